@@ -1,0 +1,37 @@
+PYTHON3 ?= python3.11
+PYTHON := .venv/bin/python
+HDL21 := .venv-hdl21/bin/python
+VIEWS := build/views
+
+.PHONY: all venvs views rebuilt test clean
+
+all: views
+
+venvs: .venv/done .venv-hdl21/done
+
+.venv/done:
+	$(PYTHON3) -m venv .venv
+	.venv/bin/pip install --quiet numpy scipy gdstk pytest
+	touch $@
+
+# hdl21 runs in a venv of its own, and only the netlist step uses it
+.venv-hdl21/done:
+	$(PYTHON3) -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install --quiet hdl21==7.0.0 vlsirtools==7.0.0 sky130-hdl21==7.0.0
+	touch $@
+
+views: venvs
+	$(HDL21) -m hush.netlist
+	$(PYTHON) -m hush.stick
+
+rebuilt: venvs
+	rm -rf $(VIEWS)
+	$(HDL21) -m hush.netlist --cdl-dir $(VIEWS)/cdl --spice-dir $(VIEWS)/spice
+	$(PYTHON) -m hush.stick --mag $(VIEWS)/mag --lef $(VIEWS)/lef --work $(VIEWS)/work
+
+test: rebuilt
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/hush.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+* Written by .venv-hdl21/bin/python -m hush.netlist from hush/circuits.py and cells/sizes.toml.
+
+.subckt hush__fill_1 VPWR VGND VPB VNB
+.ends

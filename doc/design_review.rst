@@ -1,0 +1,324 @@
+Design review findings
+======================
+
+This page is the project's table of the findings of the design review of the
+plan, numbered as in the review. For each finding it gives the severity, the
+fix in the design (or the reason there is none), the test or run that must
+show the fix, and the part of the project that carries that test. The failing
+case of each finding follows the table. No results are quoted here. They are
+added when the tests have been run.
+
+Parts
+-----
+
+The project is built in parts, one issue each. Parts 1 to 4 are filed, and
+part 1 is the one now being built. The later parts are not filed
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Part
+     - Content
+     - Findings
+   * - 1
+     - Row template, stick-to-layout and the first central cells (tap_1,
+       fill_1, conb_1, inv_1) through sign-off in CI
+     - 2, 7, 10
+   * - 2
+     - Characteriser, Liberty and Verilog
+     - 5, 6
+   * - 3
+     - Schmitt central cells schmitt_inv_1 and schmitt_buf_1, their benches
+       and the specification rows at all five corners
+     - 1 in part, 6 (bench gmin)
+   * - 4
+     - OpenROAD platform and the routed central block
+     - 2 and 3 in the block
+   * - Sizing loop
+     - Later part
+     - 1, 6 (ranking), 9
+   * - Fallback writer
+     - Later part, the gdstk writer
+     - 8
+   * - SR latch
+     - Later part, srlatch_n_1 and the debounce block
+     - 4
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 26 26 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Test
+     - Part and status
+   * - 1
+     - The loop judges feasibility at corners other than the
+       specification's.
+     - High
+     - The loop reads its corners from the ``[[corner]]`` list of
+       ``signoff/hush.limits.toml`` and accepts a point only if it passes at
+       all five. CI runs its six points at all five corners.
+     - A loop test marks the minimum-size point infeasible and names
+       sf_n40C_3v30, and marks a long-L point infeasible at ss_125C_3v00.
+       ``signoff run`` passes the specification rows on the chosen point.
+     - Part 3 brings the benches and specification rows at all five
+       corners. The loop test and the run on the chosen point belong to the
+       sizing loop. Not run yet.
+   * - 2
+     - hvi and hvntm are grown per cell, so a merged block fails DRC.
+     - High
+     - Every cell's .mag, fill_1 and tap_1 included, carries
+       ``MASKHINTS_HVI`` from x = 0 to the cell width and past both rails,
+       and ``MASKHINTS_HVNTM`` as a band over the n-device region, kept clear
+       of p taps. The gdstk fallback draws the same rectangles.
+     - The abutment check of ``signoff run`` over every pair of row cells,
+       fill_1 and tap_1 included, in every flip, and its drc check. The
+       routed check of the central block.
+     - Part 1, runs in CI (``make test``). The routed check comes with
+       part 4 and is not run yet.
+   * - 3
+     - OpenROAD deletes or resizes instantiated Schmitt cells.
+     - High
+     - ``set_dont_touch`` on every instantiated Schmitt and latch instance
+       before floorplan repair. Ports that feed a Schmitt pin are not
+       buffered (``DONT_BUFFER_PORTS``).
+     - The count of each Schmitt and latch cell after synthesis equals its
+       count in ``6_final``, and every S_N and R_N net runs from its port to
+       the pin with no buffer.
+     - Part 4 for the central block. Not run yet. The S_N and R_N nets exist
+       only once the SR latch part has built the debounce block.
+   * - 4
+     - The DC operating point of the SR latch lands on its metastable point.
+     - High
+     - Each stored state is set by a transient or ``.nodeset`` before the
+       operating point, and an operating point whose outputs are not within
+       10% of a rail is rejected. S_N thresholds are measured on Q with R_N
+       held low, and R_N thresholds on Q_N with S_N held low.
+     - The latch's DC bench at tt gives both hold currents under 1 nA with
+       Q at a rail, and a copy of the bench without the state setting fails.
+     - SR latch part. Not run yet.
+   * - 5
+     - A failed ngspice measure leaves a stale value and exit code 0.
+     - Medium
+     - Every measure has a name of its own per step (figure, corner, slew,
+       load), and the reader requires exactly one numeric value for each
+       expected name. A ``failed`` measure, an error line, a missing name or
+       a truncated log fails the run, and the loop writes such a point as
+       infeasible with its reason.
+     - Reader tests. The reader raises on the failing log and on a
+       truncated log, and reads a clean one.
+     - Part 2. Not run yet.
+   * - 6
+     - gmin is lost at ``reset``, and gmin 1e-15 still biases long-L
+       leakage.
+     - Medium
+     - gmin is set by ``.option`` in the netlist and never by ``option`` in
+       ``.control``, and the benches carry ``.option gmin=1e-15``. Liberty
+       leakage is taken at 1e-15. The loop ranks points by leakage at 1e-18,
+       prints the 1e-15 figure and the share of gmin beside it, and treats
+       differences smaller than that share as ties.
+     - Every leakage figure recorded in one session agrees within 2% with a
+       lone ``.op`` deck at the same gmin. The chosen point's IDD at 1e-18
+       and at 1e-20 agree within 1%.
+     - Part 2 (the one-session test), part 3 (bench gmin) and the sizing
+       loop (ranking and the 1e-18 against 1e-20 test). Not run yet.
+   * - 7
+     - Magic's timestamp makes every committed .mag differ from its rebuild.
+     - Medium
+     - The generator writes a fixed ``timestamp`` line into every .mag
+       after Magic has saved it.
+     - A pytest that two builds of every cell give byte-equal .mag files,
+       and the rebuilt check of ``signoff run``.
+     - Part 1, runs in CI (``make test``).
+   * - 8
+     - The XOR of the gdstk fallback against Magic's GDS fails on a correct
+       layout.
+     - Medium
+     - The gdstk GDS is read into Magic and written back before the XOR, and
+       both layouts are extracted and DRC-checked. The fallback runs only
+       when asked for by name, so a failure of Magic is an error and never a
+       silent switch of writer.
+     - After the round trip the XOR of schmitt_inv_1 is empty, and a poly
+       gate shifted by one grid step in the gdstk path is caught.
+     - Fallback writer part. Not run yet.
+   * - 9
+     - The grid of ``make sweep`` is unbounded, and ``.lib`` loading is slow.
+     - Medium
+     - Devices are tied in the groups of the plan's sizing loop, and
+       ``doc/loop.rst`` states the grid of 1,000 to 2,000 points inside the
+       width caps. The models are loaded by expanding the corner's section
+       of ``sky130.lib.spice`` into ``.include`` lines.
+     - ``make sweep`` reports its point count and seconds per point, and
+       ``doc/ci_budget.rst`` records the time of each CI step measured on a
+       2-core run.
+     - Sizing loop. Not run yet.
+   * - 10
+     - A one-site tap fails abutment beside thick-oxide cells.
+     - Medium
+     - tap_1 is two sites wide, with its p tap at least 0.37 um from every n
+       diffusion, the flipped row's included. The tap's extents are kept in
+       ``tech/template.toml``.
+     - The abutment check of ``signoff run``, tap_1 against every row cell
+       in every flip. DRC of the routed central block.
+     - Part 1, runs in CI (``make test``). DRC of the routed block comes with
+       part 4 and is not run yet.
+   * - 11
+     - Sign-off re-simulates leakage at the default gmin only.
+     - Refuted
+     - None. The claim rests on ``signoff sim`` of a bench, not on the arcs
+       check, which compares Liberty leakage with runs at the configured gmin
+       and at 1e-15.
+     - None
+     - None
+
+Failing cases
+-------------
+
+1. Loop corners
+^^^^^^^^^^^^^^^
+
+With every device at W = 0.42 um and L = 0.5 um, Vth- lies between 32.1% and
+33.1% of VDD at tt, ss and ff at 25 C and at tt at 125 C. These were the
+loop's corners (tt in CI, and tt, ff, ss and 125 C in the sweep), so the loop
+marked the point feasible. At sf_n40C_3v30 Vth- is 28.4% and fails the 30%
+row. At ss_125C_3v00 schmitt_buf_1 with a minimum output inverter takes
+2.15 ns into 50 fF against its 2.0 ns bound, and schmitt_inv_1 at L = 0.6 um
+takes 5.67 ns against 5.0 ns. Minimising leakage drives the chosen point onto
+exactly these edges.
+
+2. Thick-oxide markers
+^^^^^^^^^^^^^^^^^^^^^^
+
+Magic writes hvi only around each cell's thick-oxide diffusion, grown by
+0.185 um, and over the nwell that holds it. It writes hvntm only around n
+diffusion. fill_1 has no diffusion and gets no hvi at all. The flow merges the
+GDS of each cell, so the row inv_1, fill_1, inv_1, inv_1 fails nwell.9 and
+hvi.2a on the fill, and fails hvi.2a and hvntm.2 across a 0.43 um gap where n
+diffusion sits 0.40 um from the side edge. A row assembled in Magic hides the
+fault, because Magic adds hvi in the parent cell.
+
+The design review found that Magic writes hvi (75/20) edge to edge from the
+property, fill_1 included. The abutment check of ``signoff`` places the row
+cells side by side, in every pair and flip and in rows that share rails, and
+judges the array with the kit's KLayout deck and Magic's full rules.
+
+3. Schmitt instances in OpenROAD
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With kit cells standing in, the flow's global placement step
+(``remove_buffers``, ``buffer_ports``) deleted two instantiated dont_use
+buffers and logged "Removed 2 buffers", and ``repair_design`` resized a
+dont_use inv_1 driving 2 pF to inv_8. dont_use keeps a cell out of synthesis
+and the resizer but does not protect an instance that already exists. In the
+block, schmitt_buf_1 and buf_2 would vanish, so the routed check fails,
+schmitt_inv_1 could become a plain inverter, and a buffer would be inserted in
+front of every Schmitt input.
+
+4. SR latch operating point
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A NAND SR latch at W = 0.42 um and L = 0.5 um, at tt and 25 C with gmin 1e-15
+and S_N = R_N = 3.3 V, settles under a plain ``op`` at Q = Q_N = 1.36 V and
+draws 39.7 uA. Unequal junction areas, as an extraction gives, do not move it.
+The hold-state leakage row would fail by a factor of about 4000 on a correct
+design, the Liberty leakage would be wrong by the same factor, and a DC sweep
+of S_N would start from this point. Vth+ of S_N cannot be seen on Q while R_N
+is high, because Q holds once it is set.
+
+5. Failed measures
+^^^^^^^^^^^^^^^^^^
+
+Two DC sweeps run in one session, and the second stops at 1.5 V, short of
+Vth+. Its ``meas`` prints ``failed``, the echo prints ``vth_rise =`` with no
+number, and ngspice exits 0. The last ``vth_rise = number`` line in the log is
+2.065 V, from the first sweep, and a reader that takes the last match returns
+it.
+
+6. gmin
+^^^^^^^
+
+In ngspice 45, ``option gmin=1e-15`` in ``.control`` followed by ``op`` gives
+0.281 pA for schmitt_inv_1 at L = 1.0 um with the input high at tt. After
+``reset`` the same ``op`` gives 16.8 pA, at the default gmin. Even at 1e-15,
+gmin adds about 17 fA to the core, which reads 0.249 pA at 1e-15 against
+0.231 pA at 1e-18 (8%), and 78.6 fA against 61.1 fA at fs and -40 C (29%). Ranked at
+1e-15, points would be ordered partly by gmin.
+
+7. Magic timestamp
+^^^^^^^^^^^^^^^^^^
+
+The same cell saved twice, 3 s apart, gives two files that differ only in
+their ``timestamp`` line. The rebuilt check of ``signoff`` compares committed
+and rebuilt views other than Liberty word for word, so every landing would
+fail it.
+
+8. Fallback writer comparison
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A thick-oxide nfet painted in Magic and written to GDS also holds nsdm
+(93/44), hvi (75/20), hvntm (125/20), li1 and a 0.17 um by 0.17 um licon cut,
+all generated by Magic. A gdstk writer emits only the drawn shapes, so an XOR
+on every central cell reports differences on a correct layout.
+
+9. Sweep size and model loading
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+W, fingers and L of eight devices make 24 parameters, and two levels of each
+give 16.8 million points. Each point loads the models four times, at 8.8 s a
+load with ``.lib ... tt``, before Hdl21, Magic and ``signoff extract`` add
+their own time, so the sweep would take years. Expanding the corner's section
+into ``.include`` lines loads the models in 0.45 s. The expansion is part of
+the characteriser.
+
+10. Tap cell width
+^^^^^^^^^^^^^^^^^^
+
+A one-site tap with a centred p tap, between cells whose n diffusion ends
+0.15 um from the edge, fails diff/tap.15b (spacing of p tap to n diffusion)
+and hvntm.2 in Magic's full rules. The flipped row puts n diffusion 0.235 um
+below VGND, under the tap. A two-site tap was found clean.
+
+11. Leakage in sign-off
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The claim was that ``signoff`` re-simulates leakage only at ngspice's default
+gmin, so that every Liberty leakage taken at 1e-15 would fail the arcs check
+by a factor of 7 to 69. The claim came from ``signoff sim`` on a bench. The
+design review refuted it from the wording of the arcs check's leakage items
+and from its source. The arcs check simulates each state at the configured
+gmin and at 1e-15 and passes a Liberty figure near either. The specification
+benches carry their own ``.option`` line, so they run at gmin 1e-15
+themselves.
+
+Checked and found sound
+-----------------------
+
+The design review found the following points of the plan sound.
+
+* Rows that share VGND need 2.0 um between their nwells, which an nwell edge
+  1.0 um above VGND gives. A 0.42 um nfet below the edge needs the edge at
+  1.085 um or more.
+* The n and p devices of a cell can reach 2.84 um of width together, with at
+  least 0.76 um between them.
+* Nine of the eleven met1 tracks of a row are free for wiring.
+* schmitt_buf_1 fits in 10 sites at L = 0.5 um. L = 1.0 um on every device
+  would need 14 sites.
+* The specification can be met. With M1 and M2 at 0.63 um, every corner
+  gives Vth+ of at most 66.3%, Vth- of at least 31.6% and hysteresis of at
+  least 23.8% of VDD.
+* The planted faults are caught by the checks named for them. A floating
+  input draws 23 uA with the input at 1.07 V, which the independent
+  operating-point test catches. The removed M6 drain contact is caught by
+  lvs, the swap of A and B by the hysteresis row of A, and the swap of S_N
+  and R_N by logic. Reading pre-layout delay moves delay by 3 to 8% at 50 fF
+  and by 12 to 25% at 5 fF, well beyond the 2% of the rebuild test.
+* OpenSTA reads a Liberty SR latch described by a ``statetable`` without a
+  warning.

@@ -1,0 +1,154 @@
+Stick files
+===========
+
+Each cell's layout is described by a stick file, ``sticks/CELL.stick``, and
+generated from it by ``hush/stick.py``. A stick file places devices in
+columns and names the nets of their diffusion nodes and gates. It gives no
+coordinates and no sizes: the generator reads the widths and lengths from
+``cells/sizes.toml`` and every dimension from ``tech/template.toml``, so one
+stick file serves every size that the sizing loop tries.
+
+Running the generator
+---------------------
+
+``make`` runs ``.venv/bin/python -m hush.stick``, which writes
+``mag/CELL.mag`` and ``lef/CELL.lef`` for every stick file, and
+``lef/hushsite.lef`` for the site. For each cell the generator writes a
+Magic Tcl script into ``build/stick/``, and Magic runs it in batch with the
+kit's magicrc. The script paints the layers, labels every port on metal in
+the top cell, sets ``FIXED_BBOX`` and the LEF properties, saves the .mag and
+writes the LEF with ``lef write``. The generator then sets the ``timestamp``
+line to 0 and writes the ``MASKHINTS_`` lines of the template into the
+saved .mag. Magic 8.3.629 writes back an empty value for a mask hint that
+was set with its ``property`` command, although it reads such a value from a
+.mag file correctly, so the hints cannot be set in the script. A Magic
+failure stops the build with the name of the cell and its log.
+
+Format
+------
+
+A stick file holds one statement per line. ``#`` starts a comment. The
+statements are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Statement
+     - Meaning
+   * - ``cell NAME``
+     - the cell's name, which must match the file's name
+   * - ``sites N``
+     - the least width in sites; the generator otherwise takes the fewest
+       sites that hold the devices with the template's side margins
+   * - ``n SLOT ...`` and ``p SLOT ...``
+     - the slots of the n and p diffusion rows, from left to right
+   * - ``gate COLUMN TRACK``
+     - a poly contact on the gate of column COLUMN, centred on met1 track
+       TRACK (``t0`` to ``t10``); ``COLUMN.n`` or ``COLUMN.p`` contacts the
+       gate of one row where the two rows' gates carry different nets
+   * - ``strap LAYER NET POINT POINT ...``
+     - a wire on ``li1`` or ``met1`` through the given points
+   * - ``input NET SITE LEVEL LEVEL`` and ``output ...``
+     - a pin strip on li1, centred on site column SITE and running between
+       the two levels; pins become ports in the order written, after VPWR,
+       VGND, VPB and VNB
+   * - ``ptap NET`` and ``ntap NET``
+     - the tap cell's substrate and well ties, placed by the template
+
+Slots
+~~~~~
+
+The two rows have the same number of slots. Even slots are diffusion nodes
+and odd slots are gate columns, so the rows line up column by column. A
+slot is one of the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slot
+     - Meaning
+   * - ``DEVICE:NET``
+     - a gate of DEVICE on the gate net NET; a device with several fingers
+       takes one gate column for each finger
+   * - ``NET``
+     - a diffusion node with a column of contacts, joined to NET
+   * - ``~NET``
+     - a diffusion node with no contact, such as the inner node of a series
+       stack
+   * - ``A|B``
+     - a diffusion break: node A ends one strip and node B starts the next
+   * - ``.``
+     - no diffusion in this row
+
+The width of each slot is the larger of the two rows' needs. A gate column
+is as wide as its gate length. A contacted node between two gates takes two
+licon-to-gate spacings and a contact, and one at the end of a strip also
+takes the licon enclosure of the diffusion. An uncontacted node between
+gates takes the poly spacing. The n devices stand on the template's n
+diffusion base and the p devices hang from its p diffusion top, so the gap
+between the rows grows as the devices shrink.
+
+A gate column whose n and p gates carry the same net gets one poly line
+from the n row to the p row. Otherwise each gate's poly runs from its device
+to its own poly contact.
+
+Points and levels
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Place
+   * - ``nK``, ``pK``
+     - the contact column of node K in the n or p row; ``nKl`` and ``nKr``
+       pick the left or right node of a break
+   * - ``gK``
+     - the poly contact of gate column K (``gKn`` or ``gKp`` where split)
+   * - ``vgnd``, ``vpwr``
+     - the rail, straight above or below the previous point
+   * - ``tJ``
+     - met1 track J, straight above or below the previous point
+
+A strap joins each pair of points with a vertical run from the first point
+and a horizontal run into the second. After a track point the order is the
+other way round, so a strap can rise to a track, run along it and drop to
+its end. A met1 strap puts an mcon on every contact that it names. The
+levels of a pin strip are tracks, node contacts or gate contacts. A track
+level covers the track with the pin's half width on each side.
+
+Errors
+------
+
+The generator stops with the file and line on any line it cannot read, an
+unknown keyword, a slot that is neither a node nor a gate where one is
+expected, rows of different lengths, and a point or level that names
+nothing. It stops with the cell and device when ``cells/sizes.toml`` lacks a
+device of the stick file or holds one that the stick file does not draw,
+when a device is narrower than 0.42 um or shorter than 0.5 um, when a
+device does not fit its row's band, and when the number of gate columns of
+a device differs from its fingers.
+
+Example
+-------
+
+The inverter is the simplest cell with devices::
+
+   cell hush__inv_1
+
+   n  VGND  MN:A  Y
+   p  VPWR  MP:A  Y
+
+   gate 1 t4
+
+   strap li1 VGND n0 vgnd
+   strap li1 VPWR p0 vpwr
+   strap li1 Y n2 p2
+
+   input  A 1 t3 t5
+   output Y 2 n2 p2
+
+The gate of column 1 is shared by MN and MP, so one poly line runs between
+the rows with its contact on track 4. The source contacts are strapped to
+the rails on li1, the drains are joined by a vertical li1 strap, and the
+pins A and Y lie on site columns 1 and 2.

@@ -1,0 +1,103 @@
+from decimal import Decimal
+
+import hdl21 as h
+from sky130_hdl21 import Sky130MosParams
+from sky130_hdl21.primitives import NMOS_5p5V_D10_STD, PMOS_5p5V_D10_STD
+
+
+@h.paramclass
+class Mos:
+    w = h.Param(dtype=Decimal, desc="width of one finger in um")
+    l = h.Param(dtype=Decimal, desc="gate length in um")
+    fingers = h.Param(dtype=int, desc="number of fingers")
+
+
+def kit_params(size: Mos) -> Sky130MosParams:
+    # the kit's w is the total width, shared by nf fingers
+    return Sky130MosParams(w=size.w * size.fingers, l=size.l, nf=size.fingers)
+
+
+def nfet(size: Mos):
+    return NMOS_5p5V_D10_STD(kit_params(size))
+
+
+def pfet(size: Mos):
+    return PMOS_5p5V_D10_STD(kit_params(size))
+
+
+@h.paramclass
+class Conb1:
+    MD = h.Param(dtype=Mos, desc="diode-connected nfet that holds tie low")
+    MH = h.Param(dtype=Mos, desc="pfet that drives HI")
+    ML = h.Param(dtype=Mos, desc="nfet that drives LO")
+
+
+@h.paramclass
+class Inv1:
+    MN = h.Param(dtype=Mos, desc="pull-down nfet")
+    MP = h.Param(dtype=Mos, desc="pull-up pfet")
+
+
+def tap_1() -> h.Module:
+    # the taps join VPB to VPWR and VNB to VGND inside the cell, so only the rails are ports
+    @h.module
+    class hush__tap_1:
+        VPWR, VGND = h.Inouts(2)
+
+    return hush__tap_1
+
+
+def fill_1() -> h.Module:
+    @h.module
+    class hush__fill_1:
+        VPWR, VGND, VPB, VNB = h.Inouts(4)
+
+    return hush__fill_1
+
+
+def conb_1(params: Conb1) -> h.Module:
+    @h.module
+    class hush__conb_1:
+        VPWR, VGND, VPB, VNB = h.Inouts(4)
+        HI, LO = h.Outputs(2)
+        tie = h.Signal()
+
+        MD = nfet(params.MD)(d=tie, g=tie, s=VGND, b=VNB)
+        MH = pfet(params.MH)(d=HI, g=tie, s=VPWR, b=VPB)
+        ML = nfet(params.ML)(d=LO, g=HI, s=VGND, b=VNB)
+
+    return hush__conb_1
+
+
+def inv_1(params: Inv1) -> h.Module:
+    @h.module
+    class hush__inv_1:
+        VPWR, VGND, VPB, VNB = h.Inouts(4)
+        A = h.Input()
+        Y = h.Output()
+
+        MN = nfet(params.MN)(d=Y, g=A, s=VGND, b=VNB)
+        MP = pfet(params.MP)(d=Y, g=A, s=VPWR, b=VPB)
+
+    return hush__inv_1
+
+
+CELLS = {
+    "hush__tap_1": (tap_1, None),
+    "hush__fill_1": (fill_1, None),
+    "hush__conb_1": (conb_1, Conb1),
+    "hush__inv_1": (inv_1, Inv1),
+}
+
+
+def devices(cell: str) -> list:
+    params = CELLS[cell][1]
+    return list(params.__params__) if params else []
+
+
+def module(cell: str, sizes: dict) -> h.Module:
+    build, params = CELLS[cell]
+    if params is None:
+        return build()
+    sized = {device: Mos(w=size.w, l=size.l, fingers=size.fingers) for device, size in sizes.items()}
+    return build(params(**sized))

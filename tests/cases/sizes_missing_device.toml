@@ -1,0 +1,6 @@
+# Sizes of hush__inv_1 without its pull-up pfet MP.
+
+[hush__inv_1.MN]
+w = 0.75
+l = 0.5
+fingers = 1

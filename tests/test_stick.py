@@ -1,0 +1,100 @@
+import filecmp
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hush import sizes as sizing
+from hush import stick
+from hush import template as templates
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CELLS = ["hush__tap_1", "hush__fill_1", "hush__conb_1", "hush__inv_1"]
+
+
+def geometry(stick_path, sizes_path=sizing.SIZES):
+    return stick.Geometry(stick.parse(stick_path), sizing.load(sizes_path), templates.load())
+
+
+def test_garbled_line_names_file_and_line():
+    with pytest.raises(stick.StickError, match=r"stick_garbled\.stick:7: strap layer copper"):
+        stick.parse(CASES / "stick_garbled.stick")
+
+
+def test_unknown_device_names_it():
+    with pytest.raises(stick.StickError, match=r"stick_unknown_device\.stick: hush__inv_1 device MX"):
+        geometry(CASES / "stick_unknown_device.stick")
+
+
+def test_missing_size_names_cell_and_device():
+    with pytest.raises(stick.StickError, match=r"hush__inv_1 device MP"):
+        geometry(ROOT / "sticks" / "hush__inv_1.stick", CASES / "stick_missing_size.toml")
+
+
+def test_missing_stick_file():
+    with pytest.raises(stick.StickError, match=r"hush__nokit_1\.stick: no such stick file"):
+        stick.parse(CASES / "hush__nokit_1.stick")
+
+
+def test_rows_of_unequal_length():
+    with pytest.raises(stick.StickError, match=r"stick_uneven_rows\.stick:4: rows n and p"):
+        stick.parse(CASES / "stick_uneven_rows.stick")
+
+
+def test_gate_in_a_node_slot():
+    with pytest.raises(stick.StickError, match=r"stick_gate_in_node_slot\.stick:3: slot 0"):
+        stick.parse(CASES / "stick_gate_in_node_slot.stick")
+
+
+def test_template_missing_key(tmp_path):
+    lines = templates.TEMPLATE.read_text().splitlines()
+    broken = tmp_path / "template.toml"
+    broken.write_text("\n".join(line for line in lines if not line.startswith("n_base")) + "\n")
+    with pytest.raises(templates.TemplateError, match=r"missing key n_base in \[diffusion\]"):
+        templates.load(broken)
+
+
+def test_template_missing_file(tmp_path):
+    with pytest.raises(templates.TemplateError, match="no such template file"):
+        templates.load(tmp_path / "template.toml")
+
+
+def test_widths_in_sites():
+    sites = {cell: geometry(ROOT / "sticks" / f"{cell}.stick").sites for cell in CELLS}
+    assert sites == {"hush__tap_1": 2, "hush__fill_1": 1, "hush__conb_1": 5, "hush__inv_1": 3}
+
+
+def test_tap_clearances():
+    # The p tap straddles VGND, so the n diffusion and hvntm of both rows
+    # must clear it. 0.37 um is difftap.15b, 0.185 um is the hvntm clearance
+    # that Magic's rules keep from a p tap, and 0.27 um is difftap.3 between
+    # the p taps of two abutted tap cells.
+    template = templates.load()
+    tap = geometry(ROOT / "sticks" / "hush__tap_1.stick")
+    ptap = [shape for shape in tap.shapes if shape[0] == "mvpsd"]
+    assert len(ptap) == 1
+    _, x1, y1, x2, y2 = ptap[0]
+    assert y1 == -y2
+    assert template["diffusion"]["n_base"] - y2 >= 0.37
+    assert template["masks"]["hvntm_bottom"] - y2 >= 0.185
+    assert 2 * x1 >= 0.27 - 1e-9
+
+
+def test_two_builds_are_byte_equal(tmp_path):
+    for run in ("first", "second"):
+        for cell in CELLS:
+            stick.build(cell, tmp_path / run / "mag", tmp_path / run / "lef", tmp_path / run / "work")
+    for cell in CELLS:
+        first = tmp_path / "first" / "mag" / f"{cell}.mag"
+        second = tmp_path / "second" / "mag" / f"{cell}.mag"
+        assert first.read_bytes() == second.read_bytes()
+        assert b"timestamp 0\n" in first.read_bytes()
+        assert b"MASKHINTS_HVI" in first.read_bytes()
+
+
+def test_finish_mag_refuses_a_cut_file(tmp_path):
+    cut = tmp_path / "cut.mag"
+    cut.write_text("magic\ntech sky130A\ntimestamp 12\n<< metal1 >>\nrect 0 0 10 10\n")
+    with pytest.raises(stick.StickError, match="no properties section"):
+        stick.finish_mag(cut, {"HVI": "0 0 10 10"})

@@ -1,0 +1,25 @@
+# hush-sizer
+
+hush is a SKY130 standard-cell library of 3.3 V thick-oxide cells for the Schmitt-trigger inputs of sensor interfaces, which must draw the least static current while the chip sleeps. Every transistor is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with a gate length of at least 0.5 um, on the project's own row template (site `hushsite`, 0.48 um by 4.07 um). The layout of each cell is generated from a stick file, and its schematic is an Hdl21 module.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | installs both Python venvs and writes every committed view (`cdl/`, `mag/`, `lef/`) from the sources |
+| `make test` | rebuilds the views into `build/views/`, runs the tests and then `signoff run signoff/hush.toml` |
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this machine, besides Magic, Netgen, KLayout and ngspice with the sky130A kit under `PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. Items that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
+
+## Cells
+
+| Cell | Function | Sites |
+|---|---|---|
+| hush__tap_1 | well and substrate ties | 2 |
+| hush__fill_1 | filler | 1 |
+| hush__conb_1 | constant tie, HI = 1 and LO = 0 | 5 |
+| hush__inv_1 | Y = !A | 3 |
+
+The row template is described in `doc/template.rst`, the stick format in `doc/stick.rst`, and the findings of the design review of the plan in `doc/design_review.rst`.
