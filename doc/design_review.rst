@@ -5,8 +5,8 @@ This page is the project's table of the findings of the design review of the
 plan, numbered as in the review. For each finding it gives the severity, the
 fix in the design (or the reason there is none), the test or run that must
 show the fix, and the part of the project that carries that test. The failing
-case of each finding follows the table. No results are quoted here. They are
-added when the tests have been run.
+case of each finding follows the table, and the results of the tests that
+have been run close the page.
 
 Parts
 -----
@@ -76,9 +76,12 @@ Findings
      - hvi and hvntm are grown per cell, so a merged block fails DRC.
      - High
      - Every cell's .mag, fill_1 and tap_1 included, carries
-       ``MASKHINTS_HVI`` from x = 0 to the cell width and past both rails,
-       and ``MASKHINTS_HVNTM`` as a band over the n-device region, kept clear
-       of p taps. The gdstk fallback draws the same rectangles.
+       ``MASKHINTS_HVI`` across the whole width and past both rails, and
+       ``MASKHINTS_HVNTM`` as a band over the n-device region, kept clear of
+       p taps. As built, hvi also runs 0.19 um past both side edges with the
+       nwell, the hvntm band lies 0.7 um from the flipped row's band, and
+       nsdm and psdm are carried as hints too (``doc/template.rst``). The
+       gdstk fallback will draw the same rectangles.
      - The abutment check of ``signoff run`` over every pair of row cells,
        fill_1 and tap_1 included, in every flip, and its drc check. The
        routed check of the central block.
@@ -164,8 +167,9 @@ Findings
      - A one-site tap fails abutment beside thick-oxide cells.
      - Medium
      - tap_1 is two sites wide, with its p tap at least 0.37 um from every n
-       diffusion, the flipped row's included. The tap's extents are kept in
-       ``tech/template.toml``.
+       diffusion, the flipped row's included. As built, the p tap straddles
+       the VGND line, 0.41 um from the n diffusion of both rows. The tap's
+       extents are kept in ``tech/template.toml``.
      - The abutment check of ``signoff run``, tap_1 against every row cell
        in every flip. DRC of the routed central block.
      - Part 1, runs in CI (``make test``). DRC of the routed block comes with
@@ -301,7 +305,9 @@ themselves.
 Checked and found sound
 -----------------------
 
-The design review found the following points of the plan sound.
+The design review found the following points of the plan sound. They concern the
+plan's starting template. The template that part 1 built moves the n diffusion
+and the nwell edge up, and ``doc/template.rst`` gives its values.
 
 * Rows that share VGND need 2.0 um between their nwells, which an nwell edge
   1.0 um above VGND gives. A 0.42 um nfet below the edge needs the edge at
@@ -322,3 +328,26 @@ The design review found the following points of the plan sound.
   and by 12 to 25% at 5 fF, well beyond the 2% of the rebuild test.
 * OpenSTA reads a Liberty SR latch described by a ``statetable`` without a
   warning.
+
+Results of part 1
+-----------------
+
+The figures below come from ``make test`` on the commit that added part 1,
+run on this machine, and from the development runs of ``signoff run`` that
+led to it.
+
+* Finding 2. The abutment check of ``signoff run`` passes on the array of
+  tap_1, fill_1, conb_1 and inv_1 in every pair and flip, with the kit's
+  KLayout deck and Magic's full rules. The first layouts, with the plan's
+  starting template, failed it with hvntm.1 and hvntm.2 (a fill cell between
+  two taps, and taps of rows that share VGND placed one site apart) and with
+  nsdm.1, nsdm.2, psdm.1 and psdm.2 where the tap's implants met a
+  neighbour's at a corner. The template was changed as ``doc/template.rst``
+  records.
+* Finding 7. ``tests/test_stick.py`` builds every cell twice and finds the
+  .mag files byte-equal, and the rebuilt check of ``signoff run`` passes for
+  cdl/, mag/ and lef/.
+* Finding 10. The abutment check passes with tap_1 against every row cell in
+  every flip. A p tap inside the n band at y = 0.185 to 0.595 um, tried
+  first, failed Magic's hvntm.1 where the hvntm of the neighbouring rows met
+  around it.

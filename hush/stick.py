@@ -185,6 +185,9 @@ class Geometry:
                     self.devices.setdefault(slot.device, row)
                     if self.devices[slot.device] != row:
                         raise StickError(f"{self.where(row)}: device {slot.device} is in both rows")
+        for device, row in self.devices.items():
+            if device not in sizes.get(stick.cell, {}):
+                raise StickError(f"{self.where(row)}: device {device} of {stick.cell} has no size table")
         try:
             table = sizing.cell_sizes(sizes, stick.cell, list(counts), str(stick.path))
         except sizing.SizesError as error:

@@ -23,12 +23,12 @@ def test_garbled_line_names_file_and_line():
 
 
 def test_unknown_device_names_it():
-    with pytest.raises(stick.StickError, match=r"stick_unknown_device\.stick: hush__inv_1 device MX"):
+    with pytest.raises(stick.StickError, match=r"stick_unknown_device\.stick:3: device MX of hush__inv_1 has no size"):
         geometry(CASES / "stick_unknown_device.stick")
 
 
 def test_missing_size_names_cell_and_device():
-    with pytest.raises(stick.StickError, match=r"hush__inv_1 device MP"):
+    with pytest.raises(stick.StickError, match=r"hush__inv_1\.stick:4: device MP of hush__inv_1 has no size"):
         geometry(ROOT / "sticks" / "hush__inv_1.stick", CASES / "stick_missing_size.toml")
 
 
