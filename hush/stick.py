@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -20,7 +21,6 @@ TIMESTAMP = 0
 ROWS = ("n", "p")
 LAYERS = {"li1": "locali", "met1": "metal1"}
 PORT_USE = {"VPWR": "power", "VGND": "ground", "VPB": "power", "VNB": "ground"}
-MASK_HINTS = ("HVI", "HVNTM", "NSDM", "PSDM")
 
 
 class StickError(Exception):
@@ -582,7 +582,7 @@ PAINT_ORDER = ["mvndiff", "mvpdiff", "mvpsd", "mvnsd", "poly", "mvndc", "mvpdc",
                "pc", "locali", "viali", "metal1", "nwell", "pwell"]
 
 
-def magic_script(geometry, mag_path, lef_path):
+def magic_script(geometry, cell, lef_path):
     lines = ["drc off", "snap internal", f"load {geometry.stick.cell} -force"]
     for layer in PAINT_ORDER:
         for name, x1, y1, x2, y2 in geometry.shapes:
@@ -617,7 +617,7 @@ def magic_script(geometry, mag_path, lef_path):
         f"property LEFsite {geometry.template['site']['name']}",
         f"property LEFsymmetry {{{geometry.template['site']['macro_symmetry']}}}",
         "select top cell",
-        f"save {mag_path}",
+        f"save {cell}",
         f"lef write {lef_path}",
         "quit -noprompt",
     ]
@@ -650,7 +650,6 @@ def finish_lef(path, command):
 
 
 def pdk_root():
-    import os
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / MAGICRC).is_file():
         raise StickError("PDK_ROOT does not hold sky130A's magicrc")
