@@ -541,11 +541,14 @@ class Geometry:
         nwell = self.template["nwell"]
         side = nwell["side_overhang"]
         self.rect("nwell", -side, nwell["edge"], self.width + side, self.height + nwell["overhang"])
+        # A cell without taps names its wells VPB and VNB. The pwell shape is
+        # only a marker for the substrate's label, and Magic writes no mask
+        # layer for it.
         if not self.stick.taps:
-            y = (nwell["edge"] + self.height) / 2
-            self.labels.append(("VPB", "nwell", 0.1, y, 0.2, y + 0.1))
-            self.rect("pwell", 0.1, 0.0, self.width - 0.1, 0.2)
-            self.labels.append(("VNB", "pwell", self.width / 2 - 0.05, 0.0, self.width / 2 + 0.05, 0.1))
+            self.labels.append(("VPB", "nwell", 0, nwell["edge"], self.width, self.height))
+            marker = (0, 0, self.width, self.template["rails"]["li1_width"] / 2)
+            self.rect("pwell", *marker)
+            self.labels.append(("VNB", "pwell", *marker))
 
     def ports(self):
         order = ["VPWR", "VGND"] + ([] if self.stick.taps else ["VPB", "VNB"])
@@ -676,8 +679,11 @@ def build(cell, mag_folder, lef_folder, work, sizes_path=sizing.SIZES, template_
     script.write_text(magic_script(geometry, cell, lef_path))
 
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(pdk_root() / MAGICRC), str(script)]
-    result = subprocess.run(command, cwd=mag_path.parent, capture_output=True, text=True, timeout=300,
-                            stdin=subprocess.DEVNULL)
+    try:
+        result = subprocess.run(command, cwd=mag_path.parent, capture_output=True, text=True,
+                                timeout=300, stdin=subprocess.DEVNULL)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise StickError(f"Magic did not run on {cell}: {error}") from error
     (work / f"{cell}.magic.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not mag_path.is_file() or not lef_path.is_file():
         raise StickError(f"Magic failed on {cell} (exit {result.returncode}), "

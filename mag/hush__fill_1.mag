@@ -5,7 +5,7 @@ timestamp 0
 << nwell >>
 rect -38 361 134 852
 << pwell >>
-rect 20 0 76 40
+rect 0 0 96 17
 << locali >>
 rect 0 797 31 831
 rect 65 797 96 831
@@ -28,9 +28,9 @@ flabel metal1 0 -48 96 48 0 FreeSans 160 0 0 0 VGND
 port 2 nsew ground bidirectional
 flabel metal1 0 766 96 862 0 FreeSans 160 0 0 0 VPWR
 port 1 nsew power bidirectional
-flabel nwell 20 588 40 608 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 361 96 814 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 38 0 58 20 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 96 17 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 96 814

@@ -5,7 +5,7 @@ timestamp 0
 << nwell >>
 rect -38 361 326 852
 << pwell >>
-rect 20 0 268 40
+rect 0 0 288 17
 << mvnmos >>
 rect 94 107 194 257
 << mvpmos >>
@@ -136,9 +136,9 @@ flabel metal1 0 -48 288 48 0 FreeSans 160 0 0 0 VGND
 port 2 nsew ground bidirectional
 flabel metal1 0 766 288 862 0 FreeSans 160 0 0 0 VPWR
 port 1 nsew power bidirectional
-flabel nwell 20 588 40 608 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 361 288 814 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 134 0 154 20 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 288 17 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 288 814

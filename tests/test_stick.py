@@ -98,3 +98,48 @@ def test_finish_mag_refuses_a_cut_file(tmp_path):
     cut.write_text("magic\ntech sky130A\ntimestamp 12\n<< metal1 >>\nrect 0 0 10 10\n")
     with pytest.raises(stick.StickError, match="no properties section"):
         stick.finish_mag(cut, {"HVI": "0 0 10 10"})
+
+
+def gate_edges(shapes):
+    return sorted({(x1, x2) for layer, x1, y1, x2, y2 in shapes if layer == "poly"})
+
+
+def test_series_node_takes_the_poly_spacing():
+    case = geometry(CASES / "stick_series.stick", CASES / "stick_case_sizes.toml")
+    (left_1, right_1), (left_3, right_3) = gate_edges(case.shapes)
+    assert right_1 - left_1 == pytest.approx(0.5)
+    assert left_3 - right_1 == pytest.approx(templates.load()["rules"]["poly_spacing"])
+
+
+def test_met1_strap_puts_an_mcon_on_each_contact():
+    case = geometry(CASES / "stick_series.stick", CASES / "stick_case_sizes.toml")
+    net, x, low, high = case.contacts[("n", 4, "both")]
+    mcons = [shape for shape in case.shapes if shape[0] == "viali" and shape[2] > 0.3 and shape[4] < 3.9]
+    assert len(mcons) == 2
+    assert all(shape[1] == pytest.approx(x - 0.085) for shape in mcons)
+
+
+def test_break_holds_two_ends_and_the_diffusion_spacing():
+    rules = templates.load()["rules"]
+    case = geometry(CASES / "stick_break.stick", CASES / "stick_case_sizes.toml")
+    left, right = case.edges[2]
+    end = rules["licon_gate_spacing"] + rules["licon_size"] + rules["licon_diff_end"]
+    assert right - left == pytest.approx(2 * end + rules["diff_spacing"])
+    strips = sorted(shape[1:] for shape in case.shapes if shape[0] == "mvndiff")
+    assert strips[1][0] - strips[0][2] == pytest.approx(rules["diff_spacing"])
+
+
+def test_shared_contact_on_gates_of_different_nets():
+    with pytest.raises(stick.StickError, match=r"stick_split_nets\.stick:6: gates of column 1"):
+        geometry(CASES / "stick_split_nets.stick", CASES / "stick_case_sizes.toml")
+
+
+def test_fingers_must_match_gate_columns():
+    with pytest.raises(stick.StickError, match=r"device MA has 1 gate columns but 2 fingers"):
+        geometry(CASES / "stick_series.stick", CASES / "stick_case_fingers.toml")
+
+
+def test_build_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(stick.StickError, match="PDK_ROOT does not hold"):
+        stick.build("hush__fill_1", tmp_path / "mag", tmp_path / "lef", tmp_path / "work")
