@@ -122,8 +122,8 @@ Errors
 
 The generator stops with the file and line on any line it cannot read, an
 unknown keyword, a slot that is neither a node nor a gate where one is
-expected, rows of different lengths, and a point or level that names
-nothing. It stops with the cell and device when ``cells/sizes.toml`` lacks a
+expected, rows of different lengths, a point or level that names
+nothing, and a strap that touches a contact of another net. It stops with the cell and device when ``cells/sizes.toml`` lacks a
 device of the stick file or holds one that the stick file does not draw,
 when a device is narrower than 0.42 um or shorter than 0.5 um, when a
 device does not fit its row's band, and when the number of gate columns of

@@ -410,6 +410,16 @@ class Geometry:
         net, x, low, high = self.contact_at(text, number)
         return x, (low + high) / 2, "contact"
 
+    def net_at(self, text, number):
+        if text.startswith("g"):
+            self.gate_at(text, number)
+            match = re.fullmatch(r"g(\d+)(n|p)?", text)
+            column = int(match.group(1))
+            rows = [row for row in ROWS if row in (match.group(2) or "np")
+                    and self.stick.rows[row][column].kind == "gate"]
+            return self.stick.rows[rows[0]][column].nets[0]
+        return self.contact_at(text, number)[0]
+
     def draw_gate_contact(self, column, rows, level, number):
         rules = self.rules
         if not level.startswith("t"):
@@ -490,7 +500,10 @@ class Geometry:
         resolved = []
         for text in points:
             resolved.append(self.point(text, resolved[-1] if resolved else None, number))
-        for index, (x, y, kind) in enumerate(resolved):
+        for text, (x, y, kind) in zip(points, resolved):
+            if kind == "contact" and self.net_at(text, number) != net:
+                raise StickError(f"{self.stick.path}:{number}: {text} is on net "
+                                 f"{self.net_at(text, number)}, not {net}")
             if layer == "met1" and kind == "contact":
                 size = rules["mcon_size"] / 2
                 self.rect("viali", x - size, y - size, x + size, y + size)

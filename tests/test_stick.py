@@ -143,3 +143,8 @@ def test_build_without_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(stick.StickError, match="PDK_ROOT does not hold"):
         stick.build("hush__fill_1", tmp_path / "mag", tmp_path / "lef", tmp_path / "work")
+
+
+def test_strap_onto_another_net():
+    with pytest.raises(stick.StickError, match=r"stick_strap_wrong_net\.stick:10: p0 is on net VPWR, not Y"):
+        geometry(CASES / "stick_strap_wrong_net.stick")
