@@ -15,11 +15,6 @@ The project needs `signoff`, the sign-off command of this machine, besides Magic
 
 ## Cells
 
-| Cell | Function | Sites |
-|---|---|---|
-| hush__tap_1 | well and substrate ties | 2 |
-| hush__fill_1 | filler | 1 |
-| hush__conb_1 | constant tie, HI = 1 and LO = 0 | 5 |
-| hush__inv_1 | Y = !A | 3 |
+The library so far holds hush__tap_1 (well and substrate ties), hush__fill_1 (filler), hush__conb_1 (constant tie) and hush__inv_1 (inverter). Their ports, circuits and sizes are given in `doc/cells.rst`.
 
 The row template is described in `doc/template.rst`, the stick format in `doc/stick.rst`, and the findings of the design review of the plan in `doc/design_review.rst`.
