@@ -3,10 +3,15 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from hush import template as templates
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "cells" / "sizes.toml"
 
-MIN_L = Decimal("0.5")
+# the thick-oxide limits are the template's, read as Decimal like the sizes
+RULES = templates.load()["rules"]
+MIN_L = Decimal(str(RULES["gate_length_min"]))
+MIN_W = Decimal(str(RULES["device_width_min"]))
 KEYS = ("w", "l", "fingers")
 
 
@@ -62,6 +67,10 @@ def size(entry: dict, cell: str, device: str, where: str) -> Size:
             raise SizesError(f"{where}: {cell} device {device} has {key} = {value}, not a positive number of um")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SizesError(f"{where}: {cell} device {device} has fingers = {fingers}, not a positive integer")
+    if w < MIN_W:
+        raise SizesError(
+            f"{where}: {cell} device {device} has w = {w} um, under the {MIN_W} um minimum of the thick-oxide devices"
+        )
     if l < MIN_L:
         raise SizesError(
             f"{where}: {cell} device {device} has l = {l} um, under the {MIN_L} um minimum of the thick-oxide devices"

@@ -194,9 +194,6 @@ class Geometry:
             raise StickError(str(error)) from error
         for device, size in table.items():
             self.size[device] = {"w": float(size.w), "l": float(size.l), "fingers": size.fingers}
-            if float(size.w) < rules["device_width_min"] - 1e-9:
-                raise StickError(f"{self.where(self.devices[device])}: device {device} is narrower "
-                                 f"than {rules['device_width_min']} um")
         for device, count in counts.items():
             if count != self.size[device]["fingers"]:
                 raise StickError(f"{self.where(self.devices[device])}: device {device} has "
@@ -255,11 +252,9 @@ class Geometry:
             return 0.0
         if slot.kind == "gate":
             return self.size[slot.device]["l"]
-        gate_left = index > 0 and cells[index - 1].kind == "gate"
-        gate_right = index + 1 < len(cells) and cells[index + 1].kind == "gate"
         if slot.kind == "break":
             return self.end_width(slot.nets[0]) + rules["diff_spacing"] + self.end_width(slot.nets[1])
-        if gate_left and gate_right:
+        if all(self.gated(cells, index)):
             if slot.nets[0].startswith("~"):
                 return rules["poly_spacing"]
             return 2 * rules["licon_gate_spacing"] + rules["licon_size"]

@@ -36,3 +36,14 @@ def test_short_gate_refused():
 def test_missing_sizes_file_fails(tmp_path):
     with pytest.raises(sizes.SizesError, match="no such sizes file"):
         sizes.load(tmp_path / "sizes.toml")
+
+
+def test_narrow_device_refused():
+    with pytest.raises(sizes.SizesError, match="hush__inv_1 device MN has w = 0.415 um, under the 0.42 um minimum"):
+        cell_sizes("sizes_narrow_w.toml")
+
+
+def test_width_at_the_minimum_accepted():
+    table = sizes.load(CASES / "sizes_narrow_w.toml")
+    del table["hush__inv_1"]["MN"]
+    assert sizes.cell_sizes(table, "hush__inv_1", ["MP"], "case")["MP"].w == sizes.MIN_W
