@@ -23,11 +23,16 @@ venvs: .venv/done .venv-hdl21/done
 views: venvs
 	$(HDL21) -m hush.netlist
 	$(PYTHON) -m hush.stick
+	signoff extract signoff/hush.toml -D views=. --to build/extracted --out build/extract
+	$(PYTHON) -m hush.characterise --extracted build/extracted
 
 rebuilt: venvs
 	rm -rf $(VIEWS)
 	$(HDL21) -m hush.netlist --cdl-dir $(VIEWS)/cdl --spice-dir $(VIEWS)/spice
 	$(PYTHON) -m hush.stick --mag $(VIEWS)/mag --lef $(VIEWS)/lef --work $(VIEWS)/work
+	signoff extract signoff/hush.toml --to $(VIEWS)/extracted --out $(VIEWS)/extract
+	$(PYTHON) -m hush.characterise --extracted $(VIEWS)/extracted --cdl-dir $(VIEWS)/cdl --lef-dir $(VIEWS)/lef \
+		--lib-dir $(VIEWS)/lib --verilog-dir $(VIEWS)/verilog --work $(VIEWS)/characterise
 
 test: rebuilt
 	$(PYTHON) -m pytest -q tests

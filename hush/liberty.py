@@ -1,0 +1,186 @@
+import re
+from pathlib import Path
+
+from hush import library
+
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+LIBRARY = "hush"
+PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+
+
+class LibertyError(Exception):
+    pass
+
+
+def file_name(corner: str) -> str:
+    return f"{LIBRARY}__{corner}.lib"
+
+
+def area(lef: Path) -> float:
+    try:
+        text = Path(lef).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{lef}: no such LEF file") from None
+    sizes = SIZE.findall(text)
+    if len(sizes) != 1:
+        raise LibertyError(f"{lef}: expected one SIZE line, found {len(sizes)}")
+    try:
+        width, height = (float(value) for value in sizes[0])
+    except ValueError:
+        raise LibertyError(f"{lef}: SIZE {' BY '.join(sizes[0])} is not a pair of numbers") from None
+    return round(width * height, 6)
+
+
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def row(values) -> str:
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def table(name: str, template: str, values: list, indent: str) -> list:
+    inner = indent + "  "
+    rows = (",\n" + inner + "       ").join(row(line) for line in values)
+    return [f"{indent}{name} (\"{template}\") {{", f"{inner}values ({rows});", f"{indent}}}"]
+
+
+def supply_voltages(corner) -> dict:
+    return {"VPWR": corner.vdd, "VGND": 0.0, "VPB": corner.vdd, "VNB": 0.0}
+
+
+def header(corner, settings: dict) -> list:
+    slews = ", ".join(number(value) for value in settings["slews_ns"])
+    loads = ", ".join(number(value) for value in settings["loads_pf"])
+    lines = [
+        f"/* Written by .venv/bin/python -m hush.characterise from the netlists of signoff extract,",
+        f"   with cells/characterisation.toml. Do not edit. */",
+        f"library (\"{LIBRARY}__{corner.name}\") {{",
+        "  technology (\"cmos\");",
+        "  delay_model : \"table_lookup\";",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1mA\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  leakage_power_unit : \"1pW\";",
+        "  capacitive_load_unit (1, \"pf\");",
+        "  nom_process : 1;",
+        f"  nom_voltage : {number(corner.vdd)};",
+        f"  nom_temperature : {number(corner.temp)};",
+        f"  operating_conditions (\"{corner.name}\") {{",
+        "    process : 1;",
+        f"    voltage : {number(corner.vdd)};",
+        f"    temperature : {number(corner.temp)};",
+        "  }",
+        f"  default_operating_conditions : \"{corner.name}\";",
+    ]
+    lines += [f"  voltage_map (\"{name}\", {number(value)});" for name, value in supply_voltages(corner).items()]
+    for edge in ("rise", "fall"):
+        lines += [
+            f"  input_threshold_pct_{edge} : {number(settings['delay_pct'])};",
+            f"  output_threshold_pct_{edge} : {number(settings['delay_pct'])};",
+            f"  slew_lower_threshold_pct_{edge} : {number(settings['slew_low_pct'])};",
+            f"  slew_upper_threshold_pct_{edge} : {number(settings['slew_high_pct'])};",
+        ]
+    lines += [
+        "  slew_derate_from_library : 1;",
+        f"  default_max_transition : {number(settings['slews_ns'][-1])};",
+        "  default_cell_leakage_power : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_inout_pin_cap : 0;",
+        "  default_fanout_load : 1;",
+        "  lu_table_template (\"hush_delay\") {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{slews}\");",
+        f"    index_2 (\"{loads}\");",
+        "  }",
+        "  power_lut_template (\"hush_energy\") {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{slews}\");",
+        f"    index_2 (\"{loads}\");",
+        "  }",
+    ]
+    return lines
+
+
+def pg_pins(ports: list) -> list:
+    lines = []
+    for port in ports:
+        if port not in PG_TYPES:
+            continue
+        lines += [f"    pg_pin (\"{port}\") {{", f"      pg_type : {PG_TYPES[port]};", f"      voltage_name : \"{port}\";"]
+        if port in ("VPB", "VNB"):
+            lines.append("      physical_connection : device_layer;")
+        lines.append("    }")
+    return lines
+
+
+def supplies_of(ports: list) -> list:
+    return [f"      related_power_pin : \"VPWR\";", f"      related_ground_pin : \"VGND\";"] if "VPWR" in ports else []
+
+
+def cell_lines(result: dict, settings: dict, cell_area: float, cdl_dir) -> list:
+    name = result["cell"]
+    described = library.cell(name)
+    ports = library.ports(name, cdl_dir)
+    lines = [f"  cell (\"{name}\") {{", f"    area : {number(cell_area)};"]
+
+    # leakage, the mean over the input states as the kit gives it
+    leakage = result["leakage"]
+    mean = sum(item["power_w"] for item in leakage) / len(leakage) * 1e12 if leakage else 0.0
+    lines.append(f"    cell_leakage_power : {number(mean)};")
+    for item in leakage:
+        if item["when"]:
+            lines += ["    leakage_power () {", f"      when : \"{item['when']}\";",
+                      f"      value : {number(item['power_w'] * 1e12)};", "    }"]
+    lines += pg_pins(ports)
+
+    for pin in library.inputs(name, cdl_dir):
+        capacitances = result["pins"][pin]
+        rise, fall = capacitances["rise_capacitance"], capacitances["fall_capacitance"]
+        lines += [
+            f"    pin (\"{pin}\") {{",
+            "      direction : input;",
+            f"      capacitance : {number((rise + fall) / 2)};",
+            f"      rise_capacitance : {number(rise)};",
+            f"      fall_capacitance : {number(fall)};",
+            f"      max_transition : {number(settings['slews_ns'][-1])};",
+        ]
+        lines += supplies_of(ports)
+        lines.append("    }")
+
+    for output, function in described.functions.items():
+        lines += [f"    pin (\"{output}\") {{", "      direction : output;", f"      function : \"{function}\";"]
+        lines += supplies_of(ports)
+        arcs = [arc for arc in result["arcs"] if arc["output"] == output]
+        if arcs:
+            lines.append(f"      max_capacitance : {number(settings['loads_pf'][-1])};")
+        for arc in arcs:
+            lines += [
+                "      timing () {",
+                f"        related_pin : \"{arc['input']}\";",
+                f"        timing_sense : {arc['sense']};",
+                "        timing_type : combinational;",
+            ]
+            for figure in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table(figure, "hush_delay", arc[figure], "        ")
+            lines += ["      }", "      internal_power () {", f"        related_pin : \"{arc['input']}\";"]
+            lines += table("rise_power", "hush_energy", arc["rise_energy"], "        ")
+            lines += table("fall_power", "hush_energy", arc["fall_energy"], "        ")
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def render(corner, settings: dict, results: list, areas: dict, cdl_dir) -> str:
+    lines = header(corner, settings)
+    for result in results:
+        if result["corner"] != corner.name:
+            raise LibertyError(f"{result['cell']}: result of {result['corner']} offered for {corner.name}")
+        lines += cell_lines(result, settings, areas[result["cell"]], cdl_dir)
+    lines.append("}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,170 @@
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hush import cdl
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+class LibraryError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    role: str
+    functions: dict = field(default_factory=dict)
+
+    @property
+    def outputs(self) -> list:
+        return list(self.functions)
+
+
+# the role decides which views a cell gets: logic cells get arcs, ties only
+# their constant outputs, taps and fills only their area and supply pins
+CELLS = {
+    "hush__tap_1": Cell("hush__tap_1", "tap"),
+    "hush__fill_1": Cell("hush__fill_1", "fill"),
+    "hush__conb_1": Cell("hush__conb_1", "tie", {"HI": "1", "LO": "0"}),
+    "hush__inv_1": Cell("hush__inv_1", "logic", {"Y": "!A"}),
+}
+
+
+def cell(name: str) -> Cell:
+    if name not in CELLS:
+        raise LibraryError(f"unknown cell {name}, known cells are {', '.join(CELLS)}")
+    return CELLS[name]
+
+
+def ports(name: str, cdl_dir=ROOT / "cdl") -> list:
+    path = Path(cdl_dir) / f"{name}.cdl"
+    try:
+        subckts = cdl.parse(cdl.read(path), str(path))
+    except cdl.CdlError as error:
+        raise LibraryError(str(error)) from None
+    for subckt in subckts:
+        if subckt.name == name:
+            return subckt.ports
+    raise LibraryError(f"{path}: no subcircuit {name}")
+
+
+def inputs(name: str, cdl_dir=ROOT / "cdl") -> list:
+    described = cell(name)
+    signals = [port for port in ports(name, cdl_dir) if port not in SUPPLIES]
+    missing = [pin for pin in described.outputs if pin not in signals]
+    if missing:
+        raise LibraryError(f"{name}: output {', '.join(missing)} is not a port of the schematic")
+    return [port for port in signals if port not in described.functions]
+
+
+def tokens(expression: str) -> list:
+    result = []
+    position = 0
+    text = expression.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        name, constant, symbol = match.groups()
+        if symbol is not None and symbol not in "!&|^()":
+            raise LibraryError(f"function {expression!r}: unexpected {symbol!r}")
+        result.append(name or constant or symbol)
+        position = match.end()
+    return result
+
+
+def evaluate(expression: str, values: dict) -> bool:
+    # precedence as in Liberty: ! binds tightest, then &, then ^, then |
+    items = tokens(expression)
+    position = 0
+
+    def peek():
+        return items[position] if position < len(items) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return items[position - 1]
+
+    def primary():
+        item = peek()
+        if item is None:
+            raise LibraryError(f"function {expression!r} ends early")
+        take()
+        if item == "!":
+            return not primary()
+        if item == "(":
+            value = either()
+            if take_if(")") is None:
+                raise LibraryError(f"function {expression!r} has an unclosed bracket")
+            return value
+        if item in ("0", "1"):
+            return item == "1"
+        if item in "&|^)":
+            raise LibraryError(f"function {expression!r}: unexpected {item!r}")
+        if item not in values:
+            raise LibraryError(f"function {expression!r} reads {item}, which is not an input")
+        return bool(values[item])
+
+    def take_if(symbol):
+        if peek() == symbol:
+            return take()
+        return None
+
+    def both():
+        value = primary()
+        while take_if("&"):
+            value = primary() and value
+        return value
+
+    def differ():
+        value = both()
+        while take_if("^"):
+            value = both() != value
+        return value
+
+    def either():
+        value = differ()
+        while take_if("|"):
+            value = differ() or value
+        return value
+
+    result = either()
+    if position != len(items):
+        raise LibraryError(f"function {expression!r}: unexpected {items[position]!r}")
+    return result
+
+
+def states(pins: list) -> list:
+    return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+def when(state: dict) -> str:
+    return " & ".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def find_arcs(functions: dict, pins: list) -> list:
+    """Each input and output pair with the side states in which the input moves the output."""
+    result = []
+    for output, function in functions.items():
+        for pin in pins:
+            others = [other for other in pins if other != pin]
+            sides, senses = [], set()
+            for side in states(others):
+                low = evaluate(function, {**side, pin: 0})
+                high = evaluate(function, {**side, pin: 1})
+                if low != high:
+                    sides.append(side)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if not sides:
+                continue
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            result.append({"input": pin, "output": output, "sense": sense, "sides": sides})
+    return result
+
+
+def arcs(name: str, cdl_dir=ROOT / "cdl") -> list:
+    return find_arcs(cell(name).functions, inputs(name, cdl_dir))

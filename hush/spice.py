@@ -1,0 +1,110 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT_LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|\babort", re.IGNORECASE)
+DONE = "hush_run_complete"
+
+
+class SpiceError(Exception):
+    pass
+
+
+def kit_library() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / KIT_LIBRARY
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such model library")
+    return path
+
+
+def corner_lines(process: str, library=None) -> list:
+    library = Path(library) if library else kit_library()
+    lines, inside, found = [], False, False
+    for number, line in enumerate(library.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".lib" and len(words) == 2 and words[1] == process:
+            inside = found = True
+            continue
+        if not inside:
+            continue
+        if head == ".endl":
+            break
+        if head.startswith("*"):
+            continue
+
+        # a section must hold only parameters and plain includes, so that every model is loaded once
+        if head == ".param":
+            lines.append(line.strip())
+        elif head == ".include" and len(words) == 2:
+            target = (library.parent / words[1].strip("\"'")).resolve()
+            if not target.is_file():
+                raise SpiceError(f"{library}:{number}: {target} does not exist")
+            lines.append(f".include {target}")
+        else:
+            raise SpiceError(f"{library}:{number}: unexpected line in section {process}: {line.strip()}")
+    else:
+        if inside:
+            raise SpiceError(f"{library}: section {process} has no .endl")
+    if not found:
+        raise SpiceError(f"{library}: no section {process}")
+    return lines
+
+
+def run(deck: Path, folder: Path) -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], capture_output=True, text=True,
+                                cwd=folder, env=environment)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH") from None
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
+    return log
+
+
+def read_values(log: str, names, where="ngspice log") -> dict:
+    # ngspice exits 0 after a failed measure and its echo prints the name with no
+    # value, so every expected name must appear exactly once with one number
+    lines = log.splitlines()
+    if DONE not in (line.strip() for line in lines):
+        raise SpiceError(f"{where}: the log is cut short, no {DONE} line")
+    for number, line in enumerate(lines, 1):
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"{where}:{number}: {line.strip()}")
+
+    wanted = set(names)
+    found = {}
+    for number, line in enumerate(lines, 1):
+        name, equals, rest = line.partition("=")
+        name = name.strip()
+        if not equals or name not in wanted:
+            continue
+        words = rest.split()
+        if not words or not NUMBER.fullmatch(words[0]):
+            raise SpiceError(f"{where}:{number}: {name} has no numeric value: {line.strip()}")
+        if name in found:
+            raise SpiceError(f"{where}:{number}: {name} is printed twice")
+        value = float(words[0])
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}:{number}: {name} = {words[0]} is not finite")
+        found[name] = value
+
+    missing = sorted(wanted - set(found))
+    if missing:
+        shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise SpiceError(f"{where}: no value for {shown}")
+    return found
