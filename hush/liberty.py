@@ -184,3 +184,42 @@ def render(corner, settings: dict, results: list, areas: dict, cdl_dir) -> str:
         lines += cell_lines(result, settings, areas[result["cell"]], cdl_dir)
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+def blocks(text: str, head: str) -> list:
+    """The bodies of every group whose head matches the regular expression head."""
+    result = []
+    pattern = re.compile(rf"\b{head}\s*\{{")
+    for match in pattern.finditer(text):
+        depth, position = 1, match.end()
+        while depth and position < len(text):
+            depth += {"{": 1, "}": -1}.get(text[position], 0)
+            position += 1
+        if depth:
+            raise LibertyError(f"group {head} is not closed")
+        result.append(text[match.end():position - 1])
+    return result
+
+
+def one(text: str, head: str, where: str) -> str:
+    found = blocks(text, head)
+    if len(found) != 1:
+        raise LibertyError(f"{where}: expected one group {head}, found {len(found)}")
+    return found[0]
+
+
+def read_table(text: str, cell: str, pin: str, related: str, figure: str) -> list:
+    where = f"cell {cell} pin {pin}"
+    body = one(one(text, rf'cell\s*\("{re.escape(cell)}"\)', "library"), rf'pin\s*\("{re.escape(pin)}"\)', f"cell {cell}")
+    group = r"internal_power\s*\(\)" if figure.endswith("_power") else r"timing\s*\(\)"
+    matches = [item for item in blocks(body, group) if re.search(rf'related_pin\s*:\s*"{re.escape(related)}"', item)]
+    if len(matches) != 1:
+        raise LibertyError(f"{where}: expected one group of {figure} from {related}, found {len(matches)}")
+    table = one(matches[0], rf'{figure}\s*\("[^"]*"\)', where)
+    values = re.search(r"values\s*\((.*?)\)\s*;", table, re.DOTALL)
+    if not values:
+        raise LibertyError(f"{where}: {figure} has no values")
+    try:
+        return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', values.group(1))]
+    except ValueError:
+        raise LibertyError(f"{where}: {figure} holds a value that is not a number") from None

@@ -1,0 +1,1 @@
+corners = ["tt_025C_3v30"

@@ -1,0 +1,2 @@
+* included by models_sections.spice
+.param included_here=1

@@ -1,0 +1,81 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from hush import characterise, liberty, library, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+SETTINGS = characterise.load_settings()
+TYPICAL = (ROOT / "lib" / liberty.file_name(SETTINGS["typical"])).read_text()
+SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);", re.MULTILINE)
+
+
+def test_area_is_the_lef_size():
+    assert liberty.area(ROOT / "lef" / "hush__inv_1.lef") == pytest.approx(1.44 * 4.07)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("lef_two_sizes.lef", "expected one SIZE line, found 2"),
+    ("lef_garbled_size.lef", "not a pair of numbers"),
+    ("lef_absent.lef", "no such LEF file"),
+])
+def test_bad_lef_fails(case, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.area(CASES / case)
+
+
+def test_table_reads():
+    table = liberty.read_table(TYPICAL, "hush__inv_1", "Y", "A", "cell_fall")
+    assert len(table) == len(SETTINGS["slews_ns"])
+    assert all(len(row) == len(SETTINGS["loads_pf"]) for row in table)
+    # delay grows with load along every row
+    assert all(later > earlier for row in table for earlier, later in zip(row, row[1:]))
+
+
+@pytest.mark.parametrize("case, arguments, message", [
+    ("liberty_open_group.lib", ("hush__inv_1", "Y", "A", "cell_rise"), "not closed"),
+    ("liberty_garbled_value.lib", ("hush__inv_1", "Y", "A", "cell_rise"), "not a number"),
+    ("liberty_garbled_value.lib", ("hush__inv_1", "Y", "B", "cell_rise"), "found 0"),
+    ("liberty_garbled_value.lib", ("hush__nokit_1", "Y", "A", "cell_rise"), "found 0"),
+])
+def test_bad_liberty_fails(case, arguments, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.read_table((CASES / case).read_text(), *arguments)
+
+
+@pytest.mark.parametrize("function, expected", [
+    ("!A", "~A"), ("!(A & B)", "~( A & B )"), ("1", "1'b1"), ("0", "1'b0"),
+])
+def test_functions_translate(function, expected):
+    assert verilog.expression(function) == expected
+
+
+def test_specify_delays_are_the_named_table_entries():
+    # each committed specify delay is the typical entry at the grid point that the file names
+    row = SETTINGS["slews_ns"].index(SETTINGS["verilog_slew_ns"])
+    column = SETTINGS["loads_pf"].index(SETTINGS["verilog_load_pf"])
+    checked = 0
+    for cell in library.CELLS:
+        text = (ROOT / "verilog" / f"{cell}.v").read_text()
+        arcs = library.arcs(cell)
+        paths = SPECIFY.findall(text)
+        assert len(paths) == len(arcs), cell
+        if arcs:
+            assert f"input transition {SETTINGS['verilog_slew_ns']:g} ns and load {SETTINGS['verilog_load_pf']:g} pF" in text
+        for pin, output, rise, fall in paths:
+            for figure, value in (("cell_rise", rise), ("cell_fall", fall)):
+                entry = liberty.read_table(TYPICAL, cell, output, pin, figure)[row][column]
+                assert float(value) == pytest.approx(entry, abs=0.0005), (cell, figure)
+                checked += 1
+    assert checked == 2
+
+
+def test_rise_and_fall_differ_at_the_named_point():
+    # otherwise a swap of rise and fall in the specify line would go unseen
+    row = SETTINGS["slews_ns"].index(SETTINGS["verilog_slew_ns"])
+    column = SETTINGS["loads_pf"].index(SETTINGS["verilog_load_pf"])
+    rise = liberty.read_table(TYPICAL, "hush__inv_1", "Y", "A", "cell_rise")[row][column]
+    fall = liberty.read_table(TYPICAL, "hush__inv_1", "Y", "A", "cell_fall")[row][column]
+    assert abs(rise - fall) > 0.002
