@@ -101,7 +101,82 @@ devices on a 2.72 um row.
      - sky130_fd_sc_hd__inv_1
      - 3.754
 
-Timing, energy and leakage figures come with the characteriser. A
-comparison with kit cells at the same supply would need the kit's
-high-voltage library, sky130_fd_sc_hvl, which is not installed under
-PDK_ROOT on this machine.
+Timing and leakage
+------------------
+
+The figures below are entries of the committed Liberty files, which
+``make`` wrote on the commit that added the characteriser
+(``doc/characterisation.rst``). Delays, transitions and energy are taken at
+an input transition of 0.2 ns. Leakage is taken at gmin 1e-15 S.
+
+.. list-table:: hush__inv_1
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - tt_025C_3v30
+     - ss_125C_3v00
+   * - Capacitance of A (fF)
+     - 4.45
+     - 4.38
+   * - Rise and fall delay into 5 fF (ps)
+     - 129.2, 102.9
+     - 157.6, 141.1
+   * - Rise and fall delay into 40 fF (ps)
+     - 395.1, 342.2
+     - 518.5, 471.3
+   * - Rise and fall transition into 40 fF (ps)
+     - 448.7, 355.9
+     - 627.5, 528.1
+   * - Energy of a rise and a fall into 5 fF (fJ)
+     - 34.05
+     - 26.21
+   * - Leakage with A low and A high (pW)
+     - 11.84, 0.0314
+     - 429.3, 11.28
+
+With A low the nfet blocks the supply, and it leaks about 380 times more
+than the pfet does with A high at tt_025C_3v30. conb_1 has no device that
+blocks the supply, and its simulated leakage is below 0.001 pW in magnitude
+at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
+
+Comparison with the kit
+-----------------------
+
+The kit under PDK_ROOT holds no 3.3 V library, so the nearest cells are those
+of sky130_fd_sc_hd, thin-oxide cells at 1.8 V, and the comparison is given for
+scale only. ``python -m hush.compare`` on that commit printed the figures
+below, interpolated in each library's own typical tables at an input
+transition of 0.2 ns. The hush figures are at 3.3 V and those of the kit at
+1.8 V, both at tt and 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - hush__inv_1
+     - sky130_fd_sc_hd__inv_1
+   * - Area (um2)
+     - 5.861
+     - 3.754
+   * - Capacitance of A (fF)
+     - 4.453
+     - 2.302
+   * - Rise and fall delay into 5 fF (ps)
+     - 129.2, 102.9
+     - 117.1, 77.71
+   * - Rise and fall delay into 40 fF (ps)
+     - 395.1, 342.2
+     - 326.7, 219.8
+   * - Energy of a rise and a fall into 5 fF (fJ)
+     - 34.05
+     - 5.269
+   * - Leakage, mean of the two states (pW)
+     - 5.935
+     - 5.327
+
+The thick-oxide inverter is 1.6 times the area of the kit's and 10% to 56%
+slower, and it takes 6.5 times the energy of an edge. The square of the
+supply alone accounts for a factor of 3.4 of that. Its mean leakage at 3.3 V is close to
+that of the thin-oxide inverter at 1.8 V.

@@ -11,9 +11,9 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 to 4 are filed, and
-part 1 is the one now being built. The later parts are not filed
-yet.
+The project is built in parts, one issue each. Parts 1 and 2 are built.
+Parts 3 and 4, the fallback writer and the reference solver are filed, and
+the other parts are not filed yet.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ Findings
        infeasible with its reason.
      - Reader tests. The reader raises on the failing log and on a
        truncated log, and reads a clean one.
-     - Part 2. Not run yet.
+     - Part 2, runs in CI (``tests/test_spice.py``).
    * - 6
      - gmin is lost at ``reset``, and gmin 1e-15 still biases long-L
        leakage.
@@ -131,8 +131,9 @@ Findings
      - Every leakage figure recorded in one session agrees within 2% with a
        lone ``.op`` deck at the same gmin. The chosen point's IDD at 1e-18
        and at 1e-20 agree within 1%.
-     - Part 2 (the one-session test), part 3 (bench gmin) and the sizing
-       loop (ranking and the 1e-18 against 1e-20 test). Not run yet.
+     - Part 2, runs in CI for inv_1 (``tests/test_inv_figures.py``). Part 3
+       (bench gmin) and the sizing loop (ranking and the 1e-18 against 1e-20
+       test) are not built yet.
    * - 7
      - Magic's timestamp makes every committed .mag differ from its rebuild.
      - Medium
@@ -153,7 +154,8 @@ Findings
        gate shifted by one grid step in the gdstk path is caught.
      - Fallback writer part. Not run yet.
    * - 9
-     - The grid of ``make sweep`` is unbounded, and ``.lib`` loading is slow.
+     - The grid of ``make sweep`` is unbounded, and ``.lib`` loading is
+       slow.
      - Medium
      - Devices are tied in the groups of the plan's sizing loop, and
        ``doc/loop.rst`` states the grid of 1,000 to 2,000 points inside the
@@ -351,3 +353,80 @@ led to it.
   every flip. A p tap inside the n band at y = 0.185 to 0.595 um, tried
   first, failed Magic's hvntm.1 where the hvntm of the neighbouring rows met
   around it.
+
+Results of part 2
+-----------------
+
+The figures below come from ``make test`` on the commit that added the
+characteriser, run on this machine, and from ``pytest -s`` on
+``tests/test_inv_figures.py``.
+
+* Finding 5. ``tests/test_spice.py`` gives the reader a log with a failed
+  measure, one whose echo has no number, one cut short, one missing a name
+  and one with a name printed twice, and each fails. It also runs two DC
+  sweeps in ngspice, the second stopped short of the crossing that the first
+  found, and the reader refuses that log. A clean log reads.
+* Finding 6. The characteriser sets gmin on an ``.option`` line. The leakage
+  of inv_1 taken in its session, after the operating point of the other
+  input state, was 3.587 pA with A low and 0.009506 pA with A high at
+  tt_025C_3v30, the same to four digits as a lone ``.op`` deck that loads the
+  models through ``.lib``. The arcs check of ``signoff run`` passed all four
+  leakage items of inv_1, whose Liberty figures it found at gmin 1e-15.
+* Finding 9 in part. Expanding the tt section of ``sky130.lib.spice`` into
+  ``.include`` lines loaded the models in 0.3 s, against 6.8 s through
+  ``.lib``, in a probe with inv_1.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two cases about
+the SR latch, which is not built yet. Each was tried in a short ngspice run
+of a schematic latch, two cross-coupled Schmitt NAND gates with every device
+at W = 0.42 um and L = 0.5 um except M1 and M2 at 0.63 um. In each gate the
+nfet of the plain input sits in series below M5, and its pfet lies in
+parallel with the pull-up. The probe decks were written for the runs and are
+not committed. The rules that follow from the cases are in
+``doc/characterisation.rst`` and ``signoff/pending`` lists both cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - Case
+     - Claim
+     - Run
+     - Result
+   * - 1
+     - The load on one output of the latch delays the other, so delays and
+       ``min_pulse_width`` taken with that output unloaded are too short.
+     - At ss_125C_3v00 with 5 fF on Q_N and a 0.2 ns input transition, the
+       delay from S_N to Q_N was 0.81 ns with Q unloaded and 3.75 ns with
+       50 fF on Q. The shortest S_N pulse that set the latch was 0.42 ns
+       unloaded and 5.00 ns with 50 fF on both outputs, and 5.28 ns against
+       11.96 ns at a 10 ns transition. A pulse halfway between lost the set
+       with the outputs loaded.
+     - Holds. The latch is characterised with the other output at its
+       ``max_capacitance``, and ``min_pulse_width`` with both outputs at
+       ``max_capacitance`` and the slowest input transition.
+   * - 2
+     - A closed contact that holds S_N low lets M3 of the S_N gate block the
+       full supply, which neither stored state shows, so the stored states
+       understate the leakage.
+     - At gmin 1e-15, with each state set by a transient and an
+       ``.nodeset`` before the operating point, the latch drew 6.62 pA in
+       either stored state and 4.22 pA with one input low at tt_025C_3v30,
+       and 1769 pA against 1184 pA at ff_125C_3v60. Node y of the S_N gate
+       was at 3.291 V in the stored state with Q high and at 3.300 V with
+       S_N low, so M3 blocks nearly the full supply in both.
+     - Does not hold for this circuit. The stored states leak most, through
+       the plain input's nfet, whose source M6 lifts to 2.60 V. The leakage
+       row still takes the largest of all four states, as the plan states,
+       since it costs one operating point more and serves any sizing.
+
+Two more observations came from the same runs. A plain operating point of
+the latch with both inputs high settled at Q = Q_N = 1.37 V and 39.2 uA at
+tt_025C_3v30, as finding 4 describes. At the end of a 200 ns transient that
+stored Q high, the inner nodes y and z of the S_N gate still stood above
+VPWR (3.57 V and 3.54 V), lifted by the rise of Q, so the hold current is
+taken from an operating point after the transient and never from the end of
+the transient itself.

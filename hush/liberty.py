@@ -208,18 +208,61 @@ def one(text: str, head: str, where: str) -> str:
     return found[0]
 
 
-def read_table(text: str, cell: str, pin: str, related: str, figure: str) -> list:
+def numbers(text: str, where: str) -> list:
+    try:
+        return [float(value) for value in text.split(",")]
+    except ValueError:
+        raise LibertyError(f"{where}: {text!r} holds a value that is not a number") from None
+
+
+def read_indexed(text: str, cell: str, pin: str, related: str, figure: str) -> tuple:
+    """The indexes and values of one table, the indexes taken from its template where it has none."""
     where = f"cell {cell} pin {pin}"
     body = one(one(text, rf'cell\s*\("{re.escape(cell)}"\)', "library"), rf'pin\s*\("{re.escape(pin)}"\)', f"cell {cell}")
     group = r"internal_power\s*\(\)" if figure.endswith("_power") else r"timing\s*\(\)"
     matches = [item for item in blocks(body, group) if re.search(rf'related_pin\s*:\s*"{re.escape(related)}"', item)]
     if len(matches) != 1:
         raise LibertyError(f"{where}: expected one group of {figure} from {related}, found {len(matches)}")
+    head = re.search(rf'\b{figure}\s*\("([^"]*)"\)', matches[0])
+    if not head:
+        raise LibertyError(f"{where}: no table {figure} from {related}")
     table = one(matches[0], rf'{figure}\s*\("[^"]*"\)', where)
     values = re.search(r"values\s*\((.*?)\)\s*;", table, re.DOTALL)
     if not values:
         raise LibertyError(f"{where}: {figure} has no values")
-    try:
-        return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', values.group(1))]
-    except ValueError:
-        raise LibertyError(f"{where}: {figure} holds a value that is not a number") from None
+    rows = [numbers(row, f"{where} {figure}") for row in re.findall(r'"([^"]*)"', values.group(1))]
+
+    indexes = []
+    for number in (1, 2):
+        found = re.search(rf'index_{number}\s*\(\s*"([^"]*)"\s*\)', table)
+        if not found:
+            template = one(text, rf'(?:lu_table_template|power_lut_template)\s*\("{re.escape(head.group(1))}"\)', "library")
+            found = re.search(rf'index_{number}\s*\(\s*"([^"]*)"\s*\)', template)
+        if not found:
+            raise LibertyError(f"{where}: {figure} has no index_{number}")
+        indexes.append(numbers(found.group(1), f"{where} {figure} index_{number}"))
+    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
+        raise LibertyError(f"{where}: {figure} has values that do not fit its indexes")
+    return indexes[0], indexes[1], rows
+
+
+def read_table(text: str, cell: str, pin: str, related: str, figure: str) -> list:
+    return read_indexed(text, cell, pin, related, figure)[2]
+
+
+def interpolate(first: list, second: list, rows: list, x: float, y: float) -> float:
+    """Bilinear interpolation inside a table, never beyond its indexes."""
+    for index, value, name in ((first, x, "index_1"), (second, y, "index_2")):
+        if not index[0] <= value <= index[-1]:
+            raise LibertyError(f"{value:g} lies outside {name} ({index[0]:g} to {index[-1]:g})")
+
+    def locate(index, value):
+        for position in range(len(index) - 1):
+            if value <= index[position + 1]:
+                return position, (value - index[position]) / (index[position + 1] - index[position])
+        return len(index) - 2, 1.0
+
+    i, u = locate(first, x)
+    j, v = locate(second, y)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])

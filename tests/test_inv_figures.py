@@ -62,6 +62,8 @@ def test_leakage_agrees_with_a_lone_operating_point(inv):
     ]
     alone = run_deck(folder, "leakage", lines, ["low", "high"])
     session = {item["when"]: item["current_a"] for item in figures["leakage"]}
+    print(f"leakage pA, session and alone: A low {session['!A'] * 1e12:.4g} {alone['low'] * 1e12:.4g},"
+          f" A high {session['A'] * 1e12:.4g} {alone['high'] * 1e12:.4g}")
     assert session["!A"] == pytest.approx(alone["low"], rel=0.02)
     assert session["A"] == pytest.approx(alone["high"], rel=0.02)
     assert session["!A"] > 10 * session["A"]
@@ -91,6 +93,8 @@ def test_pin_capacitance_near_the_gate_area(inv):
             wiring += float(words[3])
     hand = (gates + wiring) * 1e12
     measured = figures["pins"]["A"]
+    print(f"pin A fF: hand {hand * 1e3:.4g} (gates {gates * 1e15:.4g}, wiring {wiring * 1e15:.4g}),"
+          f" rise {measured['rise_capacitance'] * 1e3:.4g}, fall {measured['fall_capacitance'] * 1e3:.4g}")
     for figure in ("rise_capacitance", "fall_capacitance"):
         assert 0.75 * hand < measured[figure] < 1.33 * hand, (figure, measured[figure], hand)
 
@@ -121,6 +125,8 @@ def test_delay_agrees_with_a_separate_transient(inv):
     alone = run_deck(folder, "delay", lines, ["fall", "rise"])
     arc = figures["arcs"][0]
     table_rise, table_fall = arc["cell_rise"][row][column], arc["cell_fall"][row][column]
+    print(f"delay ps at {slew} ns and {load} pF, table and alone: rise {table_rise * 1e3:.4g} {alone['rise'] * 1e12:.4g},"
+          f" fall {table_fall * 1e3:.4g} {alone['fall'] * 1e12:.4g}")
     assert table_rise == pytest.approx(alone["rise"] * 1e9, rel=0.02)
     assert table_fall == pytest.approx(alone["fall"] * 1e9, rel=0.02)
     # the edges differ by more than the tolerance, so a swap would fail

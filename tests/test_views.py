@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hush import characterise, liberty, library, verilog
+from hush import characterise, compare, liberty, library, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -79,3 +79,46 @@ def test_rise_and_fall_differ_at_the_named_point():
     rise = liberty.read_table(TYPICAL, "hush__inv_1", "Y", "A", "cell_rise")[row][column]
     fall = liberty.read_table(TYPICAL, "hush__inv_1", "Y", "A", "cell_fall")[row][column]
     assert abs(rise - fall) > 0.002
+
+
+FIRST, SECOND = [0.1, 0.2, 0.4], [1.0, 2.0]
+ROWS = [[10.0, 20.0], [30.0, 50.0], [70.0, 110.0]]
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    (0.1, 1.0, 10.0), (0.4, 2.0, 110.0), (0.2, 2.0, 50.0),
+    (0.15, 1.5, (10 + 20 + 30 + 50) / 4),
+    (0.3, 1.0, 50.0), (0.4, 1.25, 80.0),
+])
+def test_interpolation_inside_the_table(x, y, expected):
+    assert liberty.interpolate(FIRST, SECOND, ROWS, x, y) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("x, y", [(0.05, 1.0), (0.5, 1.0), (0.2, 0.5), (0.2, 2.5)])
+def test_interpolation_beyond_the_table_fails(x, y):
+    with pytest.raises(liberty.LibertyError, match="outside"):
+        liberty.interpolate(FIRST, SECOND, ROWS, x, y)
+
+
+def test_template_indexes_are_read():
+    first, second, _ = liberty.read_indexed(TYPICAL, "hush__inv_1", "Y", "A", "rise_power")
+    assert first == SETTINGS["slews_ns"] and second == SETTINGS["loads_pf"]
+
+
+def test_leakage_units():
+    assert compare.leakage_scale(TYPICAL, "typical") == 1.0
+    with pytest.raises(liberty.LibertyError, match="unknown leakage_power_unit 1fW"):
+        compare.leakage_scale((CASES / "liberty_units_garbled.lib").read_text(), "case")
+    with pytest.raises(liberty.LibertyError, match="time_unit is not 1ns"):
+        compare.leakage_scale((CASES / "liberty_units_ps.lib").read_text(), "case")
+
+
+def test_comparison_figures_are_table_points():
+    arcs = library.arcs("hush__inv_1")
+    figures = compare.figures(TYPICAL, "hush__inv_1", arcs, SETTINGS["verilog_slew_ns"],
+                              [SETTINGS["verilog_load_pf"]], "typical")
+    row = SETTINGS["slews_ns"].index(SETTINGS["verilog_slew_ns"])
+    column = SETTINGS["loads_pf"].index(SETTINGS["verilog_load_pf"])
+    rise = liberty.read_table(TYPICAL, "hush__inv_1", "Y", "A", "cell_rise")[row][column]
+    assert figures[f"A_Y_rise_ps_{SETTINGS['verilog_load_pf']:g}"] == pytest.approx(rise * 1e3)
+    assert figures["area_um2"] == pytest.approx(1.44 * 4.07)

@@ -6,8 +6,9 @@ hush is a SKY130 standard-cell library of 3.3 V thick-oxide cells for the Schmit
 
 | Command | What it does |
 |---|---|
-| `make` | installs both Python venvs and writes every committed view (`cdl/`, `mag/`, `lef/`) from the sources |
+| `make` | installs both Python venvs and writes every committed view (`cdl/`, `mag/`, `lef/`, `lib/`, `verilog/`) from the sources |
 | `make test` | rebuilds the views into `build/views/`, runs the tests and then `signoff run signoff/hush.toml` |
+| `.venv/bin/python -m hush.compare` | prints the typical figures of each cell beside the kit cell of the same function |
 
 ## Tools
 
@@ -15,6 +16,17 @@ The project needs `signoff`, the sign-off command of this machine, besides Magic
 
 ## Cells
 
-The library so far holds hush__tap_1 (well and substrate ties), hush__fill_1 (filler), hush__conb_1 (constant tie) and hush__inv_1 (inverter). Their ports, circuits and sizes are given in `doc/cells.rst`.
+The library so far holds hush__tap_1 (well and substrate ties), hush__fill_1 (filler), hush__conb_1 (constant tie) and hush__inv_1 (inverter). Their ports, circuits, sizes, timing and leakage are given in `doc/cells.rst`.
+
+## Views
+
+| Folder | View | Written by |
+|---|---|---|
+| `cdl/` | schematic netlists for LVS | `hush/netlist.py` from the Hdl21 modules in `hush/circuits.py` |
+| `mag/`, `lef/` | layout and abstract | `hush/stick.py` from the stick files in `sticks/` |
+| `lib/` | Liberty at tt_025C_3v30 and ss_125C_3v00 | `hush/characterise.py` from the netlists of `signoff extract` |
+| `verilog/` | functional models with specify delays | `hush/characterise.py` from the typical Liberty file |
+
+The characteriser, its grid and thresholds are described in `doc/characterisation.rst`.
 
 The row template is described in `doc/template.rst`, the stick format in `doc/stick.rst`, and the findings of the design review of the plan in `doc/design_review.rst`.
