@@ -13,16 +13,16 @@ def read(case, names=NAMES):
 
 
 def test_clean_log_reads():
-    assert read("ngspice_clean.log") == {"leak_0": 3.58723e-12, "d_0_0_r_0_1": 4.522921e-11,
+    assert read("ngspice_clean.out") == {"leak_0": 3.58723e-12, "d_0_0_r_0_1": 4.522921e-11,
                                          "t_0_0_r_0_1": 3.301829e-11}
 
 
 @pytest.mark.parametrize("case, names, message", [
-    ("ngspice_failed_measure.log", ["vth_rise"], "failed|Error"),
-    ("ngspice_empty_value.log", ["vth_rise"], "no numeric value"),
-    ("ngspice_cut_short.log", NAMES, "cut short"),
-    ("ngspice_missing_name.log", NAMES, "no value for t_0_0_r_0_1"),
-    ("ngspice_printed_twice.log", NAMES, "printed twice"),
+    ("ngspice_failed_measure.out", ["vth_rise"], "failed|Error"),
+    ("ngspice_empty_value.out", ["vth_rise"], "no numeric value"),
+    ("ngspice_cut_short.out", NAMES, "cut short"),
+    ("ngspice_missing_name.out", NAMES, "no value for t_0_0_r_0_1"),
+    ("ngspice_printed_twice.out", NAMES, "printed twice"),
 ])
 def test_bad_log_fails(case, names, message):
     with pytest.raises(spice.SpiceError, match=message):
