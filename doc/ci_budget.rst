@@ -3,10 +3,12 @@ CI budget
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME, and must end within
 60 minutes on a 2-core machine. The table gives the time of each step of
-``.ci/run`` as measured on the commit that added the first four cells
-(tap_1, fill_1, conb_1 and inv_1). The steps were timed one by one on a
-fresh clone of that commit on this machine, which has 8 cores. The last
-three steps were then run again pinned to 2 of the cores with ``taskset``.
+``.ci/run`` as measured on the commit that added the characteriser. The
+steps were timed one by one on a fresh clone of that commit on this machine,
+which has 8 cores, and the last three were then run again pinned to 2 of the
+cores with ``taskset``. The two install steps were timed on the commit that
+added the first four cells, and were not timed again, since the
+characteriser adds no package.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +22,23 @@ three steps were then run again pinned to 2 of the cores with ``taskset``.
    * - ``make venvs`` (both venvs from PyPI)
      - 70.6
      - not measured
-   * - ``make rebuilt`` (netlists, layouts and LEF into ``build/views/``)
-     - 5.2
-     - 5.1
+   * - ``make rebuilt`` (netlists, layouts, LEF, extraction, Liberty and
+       Verilog into ``build/views/``)
+     - 9.4
+     - 10.0
    * - ``pytest`` (the project's tests)
-     - 27.0
-     - 22.8
+     - 38.6
+     - 35.7
    * - ``signoff run signoff/hush.toml``
-     - 11.6
-     - 14.9
+     - 9.1
+     - 13.9
    * - Total
-     - 118.5
+     - 131.8
      -
 
-The installs are bound by the network, not by the cores. The whole run
-takes about 2 minutes, far inside the budget. The table is measured again
+The whole of ``.ci/run`` on that clone took 122 s on 8 cores, where the venv
+install was faster than in the earlier measurement. The characteriser takes
+about 2 s of ``make rebuilt`` for both corners, and
+``tests/test_inv_figures.py`` about 20 s of ``pytest``, most of it in two
+decks that load the models through ``.lib``. The table is measured again
 whenever a part adds a step that takes more than a minute.

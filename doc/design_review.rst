@@ -164,7 +164,9 @@ Findings
      - ``make sweep`` reports its point count and seconds per point, and
        ``doc/ci_budget.rst`` records the time of each CI step measured on a
        2-core run.
-     - Sizing loop. Not run yet.
+     - The expansion of the models is part 2's and runs in CI with the
+       characteriser. The grid and ``make sweep`` belong to the sizing loop
+       and are not built yet.
    * - 10
      - A one-site tap fails abutment beside thick-oxide cells.
      - Medium

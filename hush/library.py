@@ -1,4 +1,5 @@
 import itertools
+import operator
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,6 +8,8 @@ from hush import cdl
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+# Liberty's binary operators from the loosest to the tightest, below the ! of one operand
+PRECEDENCE = (("|", operator.or_), ("^", operator.ne), ("&", operator.and_))
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
@@ -77,7 +80,6 @@ def tokens(expression: str) -> list:
 
 
 def evaluate(expression: str, values: dict) -> bool:
-    # precedence as in Liberty: ! binds tightest, then &, then ^, then |
     items = tokens(expression)
     position = 0
 
@@ -97,7 +99,7 @@ def evaluate(expression: str, values: dict) -> bool:
         if item == "!":
             return not primary()
         if item == "(":
-            value = either()
+            value = binary()
             if take_if(")") is None:
                 raise LibraryError(f"function {expression!r} has an unclosed bracket")
             return value
@@ -114,25 +116,16 @@ def evaluate(expression: str, values: dict) -> bool:
             return take()
         return None
 
-    def both():
-        value = primary()
-        while take_if("&"):
-            value = primary() and value
+    def binary(level=0):
+        if level == len(PRECEDENCE):
+            return primary()
+        symbol, combine = PRECEDENCE[level]
+        value = binary(level + 1)
+        while take_if(symbol):
+            value = combine(value, binary(level + 1))
         return value
 
-    def differ():
-        value = both()
-        while take_if("^"):
-            value = both() != value
-        return value
-
-    def either():
-        value = differ()
-        while take_if("|"):
-            value = differ() or value
-        return value
-
-    result = either()
+    result = binary()
     if position != len(items):
         raise LibraryError(f"function {expression!r}: unexpected {items[position]!r}")
     return result

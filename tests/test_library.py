@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from hush import library
@@ -12,6 +14,8 @@ from hush import library
     ("A | B & C", {"A": 1, "B": 0, "C": 0}, True),
     ("!A & B", {"A": 0, "B": 1}, True),
     ("A ^ B | C", {"A": 1, "B": 1, "C": 1}, True),
+    ("A | B ^ C", {"A": 1, "B": 1, "C": 1}, True),
+    ("A & B ^ C", {"A": 0, "B": 1, "C": 1}, True),
     ("1", {}, True),
     ("0", {}, False),
 ])
@@ -68,3 +72,10 @@ def test_unknown_cell_fails():
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(library.LibraryError, match="no such netlist"):
         library.ports("hush__inv_1", tmp_path)
+
+
+def test_every_configured_cell_is_described():
+    # the Hdl21 modules live in another venv, so the cell list is held equal to the configuration's
+    configuration = tomllib.loads((library.ROOT / "signoff" / "hush.toml").read_text())
+    assert list(library.CELLS) == configuration["library"]["cells"]
+    assert sorted(path.stem for path in (library.ROOT / "cdl").glob("*.cdl")) == sorted(library.CELLS)
