@@ -2,9 +2,9 @@ Characterisation
 ================
 
 The characteriser, ``hush/characterise.py``, simulates each cell's extracted
-netlist in ngspice and writes the timing views of the library: the Liberty
-files ``lib/hush__tt_025C_3v30.lib`` and ``lib/hush__ss_125C_3v00.lib`` and
-the Verilog models ``verilog/CELL.v``. It characterises the netlist that
+netlist in ngspice and writes the timing views of the library, which are the
+Liberty files ``lib/hush__tt_025C_3v30.lib`` and ``lib/hush__ss_125C_3v00.lib``
+and the Verilog models ``verilog/CELL.v``. It characterises the netlist that
 ``signoff extract`` writes, with the wiring capacitance of the layout, because
 that is the netlist that the sign-off checks simulate again. Its settings are
 kept in ``cells/characterisation.toml``, and the functions of the cells in

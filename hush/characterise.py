@@ -12,7 +12,6 @@ from hush import liberty, library, spice, verilog
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = ROOT / "cells" / "characterisation.toml"
 LIMITS = ROOT / "signoff" / "hush.limits.toml"
-COMMAND = ".venv/bin/python -m hush.characterise"
 START_NS = 0.2
 SETTLED_PCT = 1.0
 
@@ -80,10 +79,13 @@ def load_corners(names: list, limits=LIMITS) -> list:
         if name not in entries:
             raise CharacteriseError(f"{limits}: no [[corner]] named {name}")
         entry = entries[name]
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CharacteriseError(f"{limits}: corner {name} has no {', '.join(missing)}")
         try:
-            corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
-        except KeyError as error:
-            raise CharacteriseError(f"{limits}: corner {name} has no {error.args[0]}") from None
+            corners.append(Corner(name, str(entry["process"]), float(entry["vdd"]), float(entry["temp"])))
+        except (TypeError, ValueError):
+            raise CharacteriseError(f"{limits}: corner {name} has a supply or temperature that is not a number") from None
     return corners
 
 

@@ -5,6 +5,7 @@ from hush import library
 
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 LIBRARY = "hush"
+WRITER = ".venv/bin/python -m hush.characterise"
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 
 
@@ -53,8 +54,8 @@ def header(corner, settings: dict) -> list:
     slews = ", ".join(number(value) for value in settings["slews_ns"])
     loads = ", ".join(number(value) for value in settings["loads_pf"])
     lines = [
-        f"/* Written by .venv/bin/python -m hush.characterise from the netlists of signoff extract,",
-        f"   with cells/characterisation.toml. Do not edit. */",
+        f"/* Written by {WRITER} from the netlists of signoff extract,",
+        "   with cells/characterisation.toml. Do not edit. */",
         f"library (\"{LIBRARY}__{corner.name}\") {{",
         "  technology (\"cmos\");",
         "  delay_model : \"table_lookup\";",
@@ -119,7 +120,7 @@ def pg_pins(ports: list) -> list:
 
 
 def supplies_of(ports: list) -> list:
-    return [f"      related_power_pin : \"VPWR\";", f"      related_ground_pin : \"VGND\";"] if "VPWR" in ports else []
+    return ["      related_power_pin : \"VPWR\";", "      related_ground_pin : \"VGND\";"] if "VPWR" in ports else []
 
 
 def cell_lines(result: dict, settings: dict, cell_area: float, cdl_dir) -> list:

@@ -22,7 +22,7 @@ def render(cell: str, result: dict, settings: dict, cdl_dir) -> str:
     signals = [f"  input {pin}" for pin in inputs] + [f"  output {pin}" for pin in described.outputs]
 
     lines = [
-        f"// Written by .venv/bin/python -m hush.characterise from hush/library.py and",
+        f"// Written by {liberty.WRITER} from hush/library.py and",
         f"// lib/{liberty.file_name(settings['typical'])}. Do not edit.",
         TIMESCALE,
         "",
