@@ -111,3 +111,12 @@ def test_missing_entry_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(characterise.CharacteriseError, match="no extracted netlist"):
         characterise.characterise_one("hush__inv_1", CORNER, SETTINGS, tmp_path, characterise.ROOT / "cdl", tmp_path / "run")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("limits_corner_no_temp.toml", "corner tt_025C_3v30 has no temp"),
+    ("limits_corner_garbled_vdd.toml", "not a number"),
+])
+def test_bad_corner_fails(case, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.load_corners(["tt_025C_3v30"], CASES / case)

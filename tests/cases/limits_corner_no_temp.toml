@@ -1,0 +1,7 @@
+kind = "cells"
+kit = "sky130"
+
+[[corner]]
+name = "tt_025C_3v30"
+process = "tt"
+vdd = 3.3
