@@ -105,8 +105,8 @@ files carry as the templates ``hush_delay`` and ``hush_energy``.
 
 The largest load is each output's ``max_capacitance`` and the largest input
 transition each input's ``max_transition``. At 0.1 pF inv_1 gives an output
-transition of 2.5 ns at ss_125C_3v00, well inside the input range of the
-next cell. The delay threshold is 50% and the transition thresholds are 20%
+transition of 1.52 ns at ss_125C_3v00 from a fast input and 3.22 ns from the
+slowest, well inside the input range of the next cell. The delay threshold is 50% and the transition thresholds are 20%
 and 80%, for rising and falling edges alike, with ``slew_derate_from_library``
 of 1, so a Liberty transition is the 20% to 80% time itself.
 
