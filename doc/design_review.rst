@@ -421,7 +421,7 @@ not committed. The rules that follow from the cases are in
        was at 3.291 V in the stored state with Q high and at 3.300 V with
        S_N low, so M3 blocks nearly the full supply in both.
      - Does not hold for this circuit. The stored states leak most, through
-       the plain input's nfet, whose source M6 lifts to 2.60 V. The leakage
+       the plain input's nfet, whose drain M6 and M5 lift to 2.60 V. The leakage
        row still takes the largest of all four states, as the plan states,
        since it costs one operating point more and serves any sizing.
 
