@@ -36,41 +36,24 @@ def leakage_scale(text: str, where: str) -> float:
 
 
 def figures(text: str, cell: str, arcs: list, slew: float, loads: list, where: str) -> dict:
+    """The comparison figures of one cell, by the label that the table prints."""
     body = liberty.one(text, rf'cell\s*\("{re.escape(cell)}"\)', where)
     result = {
-        "area_um2": float(attribute(body, "area", f"{where} {cell}")),
-        "leakage_pw": float(attribute(body, "cell_leakage_power", f"{where} {cell}")) * leakage_scale(text, where),
+        "area (um2)": float(attribute(body, "area", f"{where} {cell}")),
+        "leakage, mean of the states (pW)":
+            float(attribute(body, "cell_leakage_power", f"{where} {cell}")) * leakage_scale(text, where),
     }
     for arc in arcs:
         pin, output = arc["input"], arc["output"]
         pin_body = liberty.one(body, rf'pin\s*\("{re.escape(pin)}"\)', f"{where} {cell}")
-        result[f"{pin}_capacitance_ff"] = float(attribute(pin_body, "capacitance", f"{where} {cell} {pin}")) * 1e3
+        result[f"{pin} capacitance (fF)"] = float(attribute(pin_body, "capacitance", f"{where} {cell} {pin}")) * 1e3
         for load in loads:
             for edge in ("rise", "fall"):
                 table = liberty.read_indexed(text, cell, output, pin, f"cell_{edge}")
-                result[f"{pin}_{output}_{edge}_ps_{load:g}"] = liberty.interpolate(*table, slew, load) * 1e3
+                result[f"{pin} to {output} {edge} delay at {load:g} pF (ps)"] = liberty.interpolate(*table, slew, load) * 1e3
         energy = sum(liberty.interpolate(*liberty.read_indexed(text, cell, output, pin, f"{edge}_power"), slew, loads[0])
                      for edge in ("rise", "fall"))
-        result[f"{pin}_{output}_energy_fj"] = energy * 1e3
-    return result
-
-
-def rows(ours: dict, kit: dict) -> list:
-    labels = {"area_um2": "area (um2)", "leakage_pw": "leakage, mean of the states (pW)"}
-    result = []
-    for key, value in ours.items():
-        if key not in kit:
-            raise liberty.LibertyError(f"the kit cell has no figure {key}")
-        label = labels.get(key)
-        if label is None:
-            parts = key.split("_")
-            if key.endswith("_capacitance_ff"):
-                label = f"{parts[0]} capacitance (fF)"
-            elif key.endswith("_energy_fj"):
-                label = f"{parts[0]} to {parts[1]} energy, rise plus fall (fJ)"
-            else:
-                label = f"{parts[0]} to {parts[1]} {parts[2]} delay at {parts[4]} pF (ps)"
-        result.append((label, value, kit[key]))
+        result[f"{pin} to {output} energy, rise plus fall (fJ)"] = energy * 1e3
     return result
 
 
@@ -101,8 +84,10 @@ def main(argv=None) -> int:
             ours = figures(texts[ours_path], cell, arcs, slew, loads, ours_path.name)
             kit = figures(texts[kit_path], kit_cell, arcs, slew, loads, kit_path.name)
             print(f"\n{cell} beside {kit_cell}")
-            for label, value, kit_value in rows(ours, kit):
-                print(f"  {label:48} {value:10.4g} {kit_value:10.4g}")
+            for label, value in ours.items():
+                if label not in kit:
+                    raise liberty.LibertyError(f"{kit_cell} has no figure {label}")
+                print(f"  {label:48} {value:10.4g} {kit[label]:10.4g}")
     except (characterise.CharacteriseError, liberty.LibertyError, library.LibraryError) as error:
         sys.exit(f"compare: {error}")
     return 0

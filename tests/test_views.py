@@ -120,5 +120,5 @@ def test_comparison_figures_are_table_points():
     row = SETTINGS["slews_ns"].index(SETTINGS["verilog_slew_ns"])
     column = SETTINGS["loads_pf"].index(SETTINGS["verilog_load_pf"])
     rise = liberty.read_table(TYPICAL, "hush__inv_1", "Y", "A", "cell_rise")[row][column]
-    assert figures[f"A_Y_rise_ps_{SETTINGS['verilog_load_pf']:g}"] == pytest.approx(rise * 1e3)
-    assert figures["area_um2"] == pytest.approx(1.44 * 4.07)
+    assert figures[f"A to Y rise delay at {SETTINGS['verilog_load_pf']:g} pF (ps)"] == pytest.approx(rise * 1e3)
+    assert figures["area (um2)"] == pytest.approx(1.44 * 4.07)
