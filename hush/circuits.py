@@ -38,6 +38,28 @@ class Inv1:
     MP = h.Param(dtype=Mos, desc="pull-up pfet")
 
 
+@h.paramclass
+class SchmittInv1:
+    M1 = h.Param(dtype=Mos, desc="input pfet, source at VPWR")
+    M2 = h.Param(dtype=Mos, desc="input pfet, drain at the output")
+    M3 = h.Param(dtype=Mos, desc="feedback pfet, drain at VGND")
+    M4 = h.Param(dtype=Mos, desc="input nfet, drain at the output")
+    M5 = h.Param(dtype=Mos, desc="input nfet, source at VGND")
+    M6 = h.Param(dtype=Mos, desc="feedback nfet, drain at VPWR")
+
+
+@h.paramclass
+class SchmittBuf1:
+    M1 = h.Param(dtype=Mos, desc="input pfet, source at VPWR")
+    M2 = h.Param(dtype=Mos, desc="input pfet, drain at the Schmitt output")
+    M3 = h.Param(dtype=Mos, desc="feedback pfet, drain at VGND")
+    M4 = h.Param(dtype=Mos, desc="input nfet, drain at the Schmitt output")
+    M5 = h.Param(dtype=Mos, desc="input nfet, source at VGND")
+    M6 = h.Param(dtype=Mos, desc="feedback nfet, drain at VPWR")
+    MN7 = h.Param(dtype=Mos, desc="output inverter nfet")
+    MP7 = h.Param(dtype=Mos, desc="output inverter pfet")
+
+
 def tap_1() -> h.Module:
     # the taps join VPB to VPWR and VNB to VGND inside the cell, so only the rails are ports
     @h.module
@@ -82,11 +104,54 @@ def inv_1(params: Inv1) -> h.Module:
     return hush__inv_1
 
 
+def schmitt_core(module, params, a, x, y, z, vpwr, vgnd, vpb, vnb):
+    # the chapter's six devices, with its numbers as instance names
+    module.M5 = nfet(params.M5)(d=z, g=a, s=vgnd, b=vnb)
+    module.M4 = nfet(params.M4)(d=x, g=a, s=z, b=vnb)
+    module.M6 = nfet(params.M6)(d=vpwr, g=x, s=z, b=vnb)
+    module.M1 = pfet(params.M1)(d=y, g=a, s=vpwr, b=vpb)
+    module.M2 = pfet(params.M2)(d=x, g=a, s=y, b=vpb)
+    module.M3 = pfet(params.M3)(d=vgnd, g=x, s=y, b=vpb)
+
+
+def schmitt_inv_1(params: SchmittInv1) -> h.Module:
+    @h.module
+    class hush__schmitt_inv_1:
+        VPWR, VGND, VPB, VNB = h.Inouts(4)
+        A = h.Input()
+        Y = h.Output()
+        sy, sz = h.Signals(2)
+
+    module = hush__schmitt_inv_1
+    schmitt_core(module, params, module.A, module.Y, module.sy, module.sz,
+                 module.VPWR, module.VGND, module.VPB, module.VNB)
+    return module
+
+
+def schmitt_buf_1(params: SchmittBuf1) -> h.Module:
+    # the Schmitt output is sx, since SPICE would read a node x as the pin X
+    @h.module
+    class hush__schmitt_buf_1:
+        VPWR, VGND, VPB, VNB = h.Inouts(4)
+        A = h.Input()
+        X = h.Output()
+        sx, sy, sz = h.Signals(3)
+
+    module = hush__schmitt_buf_1
+    schmitt_core(module, params, module.A, module.sx, module.sy, module.sz,
+                 module.VPWR, module.VGND, module.VPB, module.VNB)
+    module.MN7 = nfet(params.MN7)(d=module.X, g=module.sx, s=module.VGND, b=module.VNB)
+    module.MP7 = pfet(params.MP7)(d=module.X, g=module.sx, s=module.VPWR, b=module.VPB)
+    return module
+
+
 CELLS = {
     "hush__tap_1": (tap_1, None),
     "hush__fill_1": (fill_1, None),
     "hush__conb_1": (conb_1, Conb1),
     "hush__inv_1": (inv_1, Inv1),
+    "hush__schmitt_inv_1": (schmitt_inv_1, SchmittInv1),
+    "hush__schmitt_buf_1": (schmitt_buf_1, SchmittBuf1),
 }
 
 

@@ -35,6 +35,8 @@ CELLS = {
     "hush__fill_1": Cell("hush__fill_1", "fill"),
     "hush__conb_1": Cell("hush__conb_1", "tie", {"HI": "1", "LO": "0"}),
     "hush__inv_1": Cell("hush__inv_1", "logic", {"Y": "!A"}),
+    "hush__schmitt_inv_1": Cell("hush__schmitt_inv_1", "logic", {"Y": "!A"}),
+    "hush__schmitt_buf_1": Cell("hush__schmitt_buf_1", "logic", {"X": "A"}),
 }
 
 

@@ -255,9 +255,12 @@ class Geometry:
         if slot.kind == "break":
             return self.end_width(slot.nets[0]) + rules["diff_spacing"] + self.end_width(slot.nets[1])
         if all(self.gated(cells, index)):
+            # the wider device keeps its drain overhang and poly spacing past the narrower one
+            unequal = self.size[cells[index - 1].device]["w"] != self.size[cells[index + 1].device]["w"]
+            stepped = rules["diff_overhang"] + rules["poly_diff_spacing"] if unequal else 0.0
             if slot.nets[0].startswith("~"):
-                return rules["poly_spacing"]
-            return 2 * rules["licon_gate_spacing"] + rules["licon_size"]
+                return max(rules["poly_spacing"], stepped)
+            return max(2 * rules["licon_gate_spacing"] + rules["licon_size"], stepped)
         return self.end_width(slot.nets[0])
 
     def end_width(self, net):
@@ -286,7 +289,14 @@ class Geometry:
                 raise StickError(f"{self.where(row)}: gate {slot.device} needs a diffusion node on each side")
             x1 = self.node_reach(cells, index - 1, "right")
             x2 = self.node_reach(cells, index + 1, "left")
-            y1, y2 = self.band(row, self.size[slot.device]["w"])
+
+            # a device wider than the one across a shared node stops short of its gate (poly.4)
+            width = self.size[slot.device]["w"]
+            if self.narrower_across(cells, index, -1):
+                x1 += rules["poly_diff_spacing"]
+            if self.narrower_across(cells, index, 1):
+                x2 -= rules["poly_diff_spacing"]
+            y1, y2 = self.band(row, width)
             self.rect(layer, x1, y1, x2, y2)
 
         for index, slot in enumerate(cells):
@@ -312,6 +322,12 @@ class Geometry:
                 high = bottom + stack + rules["li_licon_end"]
                 self.rect("locali", x1, low, x2, high)
                 self.contacts[(row, index, side)] = (net, (x1 + x2) / 2, low, high)
+
+    def narrower_across(self, cells, index, step):
+        node, other = index + step, index + 2 * step
+        if not 0 <= other < len(cells) or cells[node].kind != "node" or cells[other].kind != "gate":
+            return False
+        return self.size[cells[other].device]["w"] < self.size[cells[index].device]["w"]
 
     def neighbours(self, cells, index, side):
         found = []
@@ -577,8 +593,9 @@ class Geometry:
         if self.stick.taps:
             tap = self.template["tap"]
             hints["PSDM"] = [(0, tap["ptap_implant_bottom"], width, tap["ptap_implant_top"]),
-                             (0, split, width, tap["ntap_implant_bottom"])]
-            hints["NSDM"] = [lower, (0, tap["ntap_implant_bottom"], width, height)]
+                             (0, split, width, tap["ntap_implant_bottom"]),
+                             (0, tap["ntap_implant_top"], width, height)]
+            hints["NSDM"] = [lower, (0, tap["ntap_implant_bottom"], width, tap["ntap_implant_top"])]
         else:
             hints["NSDM"] = [lower]
             hints["PSDM"] = [(0, split, width, height)]

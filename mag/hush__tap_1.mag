@@ -10,20 +10,20 @@ rect 27 -17 79 17
 rect 113 -17 165 17
 rect 27 -25 165 -17
 << mvnsubdiff >>
-rect 55 753 137 777
-rect 55 719 79 753
-rect 113 719 137 753
-rect 55 695 137 719
+rect 55 689 137 713
+rect 55 655 79 689
+rect 113 655 137 689
+rect 55 631 137 655
 << mvpsubdiffcont >>
 rect 79 -17 113 17
 << mvnsubdiffcont >>
-rect 79 719 113 753
+rect 79 655 113 689
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 192 831
-rect 79 753 113 797
-rect 79 703 113 719
+rect 79 689 113 797
+rect 79 639 113 655
 rect 0 -17 31 17
 rect 65 -17 79 17
 rect 113 -17 127 17
@@ -56,6 +56,6 @@ string LEFsite hushsite
 string LEFsymmetry X Y
 string MASKHINTS_HVI -38 -62 230 852
 string MASKHINTS_HVNTM 0 70 192 312
-string MASKHINTS_NSDM 0 50 192 361 0 670 192 814
-string MASKHINTS_PSDM 0 -50 192 50 0 361 192 670
+string MASKHINTS_NSDM 0 50 192 361 0 606 192 738
+string MASKHINTS_PSDM 0 -50 192 50 0 361 192 606 0 738 192 814
 << end >>
