@@ -31,7 +31,7 @@ library ("hush__ss_125C_3v00") {
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
-  default_max_transition : 10;
+  default_max_transition : 10000;
   default_cell_leakage_power : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
@@ -40,13 +40,13 @@ library ("hush__ss_125C_3v00") {
   lu_table_template ("hush_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.2, 0.6, 1.5, 4, 10");
+    index_1 ("0.02, 0.06, 0.2, 0.6, 1.5, 4, 10, 40, 150, 600, 2500, 10000");
     index_2 ("0.0005, 0.002, 0.005, 0.015, 0.04, 0.1");
   }
   power_lut_template ("hush_energy") {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.2, 0.6, 1.5, 4, 10");
+    index_1 ("0.02, 0.06, 0.2, 0.6, 1.5, 4, 10, 40, 150, 600, 2500, 10000");
     index_2 ("0.0005, 0.002, 0.005, 0.015, 0.04, 0.1");
   }
   cell ("hush__tap_1") {
@@ -148,10 +148,10 @@ library ("hush__ss_125C_3v00") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00438407;
-      rise_capacitance : 0.0043828;
-      fall_capacitance : 0.00438533;
-      max_transition : 10;
+      capacitance : 0.0043848;
+      rise_capacitance : 0.00438467;
+      fall_capacitance : 0.00438493;
+      max_transition : 10000;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -166,61 +166,367 @@ library ("hush__ss_125C_3v00") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("hush_delay") {
-          values ("0.0482008, 0.0664645, 0.0991319, 0.2029, 0.458851, 1.07214",
-                 "0.0611255, 0.0778114, 0.110389, 0.21509, 0.471766, 1.0856",
-                 "0.0918283, 0.117435, 0.157589, 0.261574, 0.518454, 1.13283",
+          values ("0.0482009, 0.0664674, 0.099136, 0.20297, 0.459232, 1.07281",
+                 "0.0611203, 0.0778195, 0.110384, 0.215093, 0.471989, 1.08595",
+                 "0.0918353, 0.117435, 0.157589, 0.261595, 0.518486, 1.13283",
                  "0.141576, 0.179845, 0.241249, 0.392825, 0.658603, 1.2702",
                  "0.217728, 0.27351, 0.36202, 0.576077, 0.952966, 1.59068",
-                 "0.368734, 0.452389, 0.585813, 0.90631, 1.45487, 2.38612",
-                 "0.654742, 0.772913, 0.965938, 1.43669, 2.23926, 3.56337");
+                 "0.368733, 0.452387, 0.585811, 0.90631, 1.45487, 2.38612",
+                 "0.654742, 0.772913, 0.965938, 1.43669, 2.23926, 3.56337",
+                 "1.88983, 2.06197, 2.36704, 3.16909, 4.59657, 6.96252",
+                 "6.25435, 6.45117, 6.83205, 7.97551, 10.2649, 14.3026",
+                 "24.0587, 24.2602, 24.6615, 25.9758, 29.0485, 35.3247",
+                 "99.2246, 99.4266, 99.8305, 101.174, 104.506, 112.244",
+                 "395.93, 396.132, 396.536, 397.884, 401.248, 409.291");
         }
         rise_transition ("hush_delay") {
-          values ("0.0380505, 0.0604264, 0.105195, 0.25442, 0.627453, 1.52262",
-                 "0.0394293, 0.0604544, 0.105226, 0.254403, 0.627466, 1.52262",
-                 "0.0717556, 0.0931551, 0.124636, 0.255972, 0.627473, 1.52261",
+          values ("0.0380504, 0.0604331, 0.105204, 0.254409, 0.627423, 1.52255",
+                 "0.0394211, 0.0604617, 0.105206, 0.254441, 0.627387, 1.52261",
+                 "0.07163, 0.0931551, 0.124703, 0.255844, 0.627411, 1.52263",
                  "0.125623, 0.155194, 0.206301, 0.332383, 0.644911, 1.52258",
                  "0.223887, 0.266823, 0.335104, 0.507943, 0.824835, 1.57327",
-                 "0.446002, 0.513791, 0.619785, 0.867416, 1.30495, 2.08675",
-                 "0.918007, 1.01169, 1.16926, 1.54739, 2.1673, 3.219");
+                 "0.446001, 0.513789, 0.619782, 0.867421, 1.30495, 2.08675",
+                 "0.918007, 1.01169, 1.16926, 1.54739, 2.1673, 3.219",
+                 "3.2655, 3.32618, 3.51308, 4.14548, 5.31405, 7.17758",
+                 "12.1921, 12.1859, 12.2038, 12.6116, 14.2607, 17.5736",
+                 "48.8297, 48.8108, 48.7806, 48.7382, 49.1783, 52.6816",
+                 "203.538, 203.519, 203.483, 203.359, 203.149, 203.221",
+                 "814.239, 814.219, 814.177, 814.051, 813.72, 813.078");
         }
         cell_fall ("hush_delay") {
-          values ("0.0482756, 0.0639665, 0.0933809, 0.187342, 0.419338, 0.975289",
-                 "0.057738, 0.0731905, 0.102946, 0.197957, 0.430595, 0.986936",
-                 "0.0774189, 0.102055, 0.141078, 0.238202, 0.471342, 1.02817",
+          values ("0.0482747, 0.0639659, 0.0933799, 0.187403, 0.419625, 0.975702",
+                 "0.0577377, 0.0731904, 0.102946, 0.197959, 0.430678, 0.987075",
+                 "0.0774135, 0.102053, 0.14109, 0.238191, 0.471339, 1.02816",
                  "0.0954265, 0.133322, 0.193559, 0.341114, 0.593702, 1.14823",
                  "0.0996788, 0.154665, 0.242331, 0.453668, 0.821351, 1.42916",
                  "0.0535372, 0.135585, 0.266786, 0.583612, 1.12608, 2.03481",
-                 "-0.132304, -0.0154548, 0.174021, 0.636128, 1.42915, 2.73912");
+                 "-0.132304, -0.0154548, 0.174021, 0.636128, 1.42915, 2.73912",
+                 "-1.26902, -1.09387, -0.787069, 0.006744, 1.40768, 3.73619",
+                 "-5.61148, -5.41165, -5.02343, -3.8626, -1.57845, 2.39404",
+                 "-23.4136, -23.2113, -22.8071, -21.4752, -18.3466, -12.0219",
+                 "-98.5795, -98.3773, -97.9726, -96.6239, -93.2634, -85.3997",
+                 "-395.287, -395.085, -394.68, -393.332, -389.96, -381.873");
         }
         fall_transition ("hush_delay") {
-          values ("0.0310117, 0.0498653, 0.0876093, 0.213446, 0.528079, 1.28297",
-                 "0.0327172, 0.0499033, 0.0876396, 0.213474, 0.52805, 1.28298",
-                 "0.0627299, 0.0813533, 0.109604, 0.21691, 0.528134, 1.28295",
+          values ("0.0310091, 0.0498671, 0.0876039, 0.213442, 0.528014, 1.28286",
+                 "0.0327335, 0.0499033, 0.0876396, 0.213456, 0.528107, 1.28298",
+                 "0.0627331, 0.0813575, 0.109803, 0.217013, 0.528119, 1.28298",
                  "0.121735, 0.14901, 0.193252, 0.304871, 0.555399, 1.28297",
                  "0.225399, 0.267547, 0.331882, 0.48485, 0.763958, 1.36209",
                  "0.457016, 0.526204, 0.632074, 0.869573, 1.26021, 1.94844",
-                 "0.941833, 1.04188, 1.20542, 1.58445, 2.18, 3.12141");
+                 "0.941833, 1.04188, 1.20542, 1.58445, 2.18, 3.12141",
+                 "3.31713, 3.40008, 3.61226, 4.28447, 5.47865, 7.31469",
+                 "12.2488, 12.2827, 12.3764, 12.9348, 14.7292, 18.1698",
+                 "48.8863, 48.9079, 48.958, 49.1844, 50.1805, 54.2551",
+                 "203.595, 203.616, 203.659, 203.802, 204.266, 205.919",
+                 "814.296, 814.316, 814.357, 814.496, 814.834, 815.807");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("hush_energy") {
-          values ("0.0324051, 0.0337574, 0.0347019, 0.0353568, 0.0352586, 0.0358637",
-                 "0.0318696, 0.0325649, 0.0334662, 0.0345557, 0.0350635, 0.0354887",
-                 "0.0339161, 0.0336892, 0.0336047, 0.0340276, 0.0347934, 0.0353086",
-                 "0.0443243, 0.0430264, 0.041321, 0.0387022, 0.0369441, 0.0362113",
-                 "0.0711262, 0.0687303, 0.0651154, 0.057973, 0.0501135, 0.0437586",
-                 "0.148939, 0.145328, 0.139394, 0.125443, 0.105744, 0.0838938",
-                 "0.338524, 0.333814, 0.325675, 0.304638, 0.269155, 0.220528");
+          values ("0.0323961, 0.0337236, 0.0346519, 0.0353564, 0.0356734, 0.0357891",
+                 "0.0313023, 0.0325548, 0.0334513, 0.0345551, 0.0353494, 0.0356481",
+                 "0.0339119, 0.0336464, 0.0335616, 0.0340768, 0.0347613, 0.035276",
+                 "0.0443312, 0.0430367, 0.0413205, 0.0387226, 0.036942, 0.0362117",
+                 "0.0711277, 0.0687389, 0.0651153, 0.0579813, 0.0501233, 0.043759",
+                 "0.148937, 0.14533, 0.139397, 0.125441, 0.105748, 0.0838942",
+                 "0.338523, 0.333816, 0.325673, 0.304639, 0.269156, 0.220528",
+                 "1.29194, 1.28591, 1.27472, 1.24279, 1.1806, 1.07298",
+                 "4.79155, 4.78498, 4.77214, 4.73203, 4.64469, 4.47527",
+                 "19.1094, 19.1027, 19.0893, 19.0455, 18.9406, 18.7125",
+                 "79.5627, 79.5558, 79.5423, 79.4976, 79.3866, 79.1274",
+                 "318.192, 318.188, 318.173, 318.128, 318.017, 317.747");
         }
         fall_power ("hush_energy") {
-          values ("-0.00744361, -0.00658102, -0.0058016, -0.00520498, -0.00474918, -0.004682",
-                 "-0.00882354, -0.008011, -0.00700529, -0.00580375, -0.00520188, -0.00494654",
-                 "-0.00762502, -0.0076586, -0.00739653, -0.00653387, -0.00565099, -0.00513558",
-                 "0.00228336, 0.00102096, -0.000581357, -0.00274387, -0.00395981, -0.00442124",
-                 "0.028961, 0.0265028, 0.0227541, 0.0154598, 0.00800747, 0.00235355",
-                 "0.106743, 0.103065, 0.0969593, 0.0823471, 0.0616797, 0.0399594",
-                 "0.296389, 0.291639, 0.283354, 0.261644, 0.224311, 0.172883");
+          values ("-0.00744206, -0.00659511, -0.00579919, -0.00512498, -0.00488114, -0.0049683",
+                 "-0.00881165, -0.00800121, -0.00700261, -0.00583589, -0.00517373, -0.00493623",
+                 "-0.00763587, -0.00765409, -0.00740573, -0.00655137, -0.00565716, -0.00514999",
+                 "0.00228247, 0.0010193, -0.000582713, -0.00274585, -0.00396464, -0.00443247",
+                 "0.0289599, 0.0265018, 0.0227527, 0.0154574, 0.0080025, 0.00234229",
+                 "0.106742, 0.103064, 0.0969579, 0.0823446, 0.0616749, 0.0399481",
+                 "0.296388, 0.291638, 0.283352, 0.261641, 0.224306, 0.172872",
+                 "1.24986, 1.24385, 1.23263, 1.20037, 1.13666, 1.02445",
+                 "4.74946, 4.74295, 4.7302, 4.69015, 4.6023, 4.42988",
+                 "19.0673, 19.0606, 19.0473, 19.0038, 18.8995, 18.6711",
+                 "79.5207, 79.5141, 79.5006, 79.4562, 79.3461, 79.0881",
+                 "318.152, 318.146, 318.134, 318.089, 317.978, 317.711");
+        }
+      }
+    }
+  }
+  cell ("hush__schmitt_inv_1") {
+    area : 19.536;
+    cell_leakage_power : 74.7801;
+    leakage_power () {
+      when : "!A";
+      value : 92.5698;
+    }
+    leakage_power () {
+      when : "A";
+      value : 56.9904;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power;
+      voltage_name : "VPWR";
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground;
+      voltage_name : "VGND";
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell;
+      voltage_name : "VPB";
+      physical_connection : device_layer;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell;
+      voltage_name : "VNB";
+      physical_connection : device_layer;
+    }
+    pin ("A") {
+      direction : input;
+      capacitance : 0.0104957;
+      rise_capacitance : 0.010527;
+      fall_capacitance : 0.0104645;
+      max_transition : 10000;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Y") {
+      direction : output;
+      function : "!A";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise ("hush_delay") {
+          values ("0.534024, 0.646538, 0.86281, 1.40416, 2.71101, 5.8518",
+                 "0.55587, 0.6683, 0.887064, 1.44338, 2.75348, 5.89526",
+                 "0.642197, 0.749422, 0.943637, 1.49571, 2.81552, 5.96196",
+                 "0.83155, 0.920165, 1.09369, 1.64823, 2.98232, 6.13776",
+                 "1.26749, 1.35622, 1.52854, 2.08573, 3.43284, 6.60183",
+                 "2.3144, 2.45766, 2.71225, 3.38522, 4.7617, 7.95835",
+                 "4.30381, 4.52911, 4.93003, 5.99089, 7.85821, 11.1955",
+                 "12.4799, 12.8985, 13.6507, 15.6808, 19.3576, 25.3671",
+                 "39.299, 40.0175, 41.323, 44.9124, 51.5659, 62.7496",
+                 "143.61, 144.81, 147.016, 153.202, 165.014, 185.482",
+                 "574.625, 576.615, 580.283, 590.659, 610.82, 646.898",
+                 "2262.11, 2265.27, 2271.23, 2287.92, 2320.6, 2380.21");
+        }
+        rise_transition ("hush_delay") {
+          values ("0.446401, 0.552647, 0.765183, 1.47327, 3.24711, 7.50773",
+                 "0.446146, 0.55244, 0.765088, 1.47335, 3.24733, 7.50783",
+                 "0.445669, 0.552009, 0.764514, 1.47307, 3.24737, 7.50788",
+                 "0.444933, 0.551166, 0.763725, 1.47313, 3.24778, 7.50821",
+                 "0.491286, 0.580789, 0.772, 1.47469, 3.2487, 7.50876",
+                 "0.676422, 0.794352, 1.0045, 1.58663, 3.24998, 7.5096",
+                 "0.84715, 1.00818, 1.30083, 2.10329, 3.62626, 7.52612",
+                 "1.11382, 1.3471, 1.78483, 3.05529, 5.56814, 10.0067",
+                 "1.32941, 1.62887, 2.20466, 3.95242, 7.65116, 14.7134",
+                 "1.49198, 1.83788, 2.52731, 4.70529, 9.61781, 19.7254",
+                 "1.57434, 1.95923, 2.71021, 5.1849, 11.0564, 23.9239",
+                 "1.60593, 1.99026, 2.8018, 5.43494, 11.8659, 26.6234");
+        }
+        cell_fall ("hush_delay") {
+          values ("0.487865, 0.5498, 0.661728, 1.0394, 2.00046, 4.32097",
+                 "0.514576, 0.583032, 0.700885, 1.08338, 2.04555, 4.36633",
+                 "0.571645, 0.637387, 0.760987, 1.15213, 2.11842, 4.43998",
+                 "0.739553, 0.804939, 0.931591, 1.33452, 2.31141, 4.63766",
+                 "1.17952, 1.25521, 1.38824, 1.80643, 2.79986, 5.13659",
+                 "2.19395, 2.31073, 2.52023, 3.0835, 4.15061, 6.52945",
+                 "4.16174, 4.34849, 4.68035, 5.5607, 7.13188, 9.77208",
+                 "12.3468, 12.7075, 13.3518, 15.0745, 18.1715, 23.2386",
+                 "39.2335, 39.8828, 41.0536, 44.2277, 50.0002, 59.5422",
+                 "143.564, 144.702, 146.783, 152.536, 163.295, 181.466",
+                 "573.86, 575.839, 579.449, 589.542, 608.861, 642.566",
+                 "2257, 2260.11, 2266.27, 2282.85, 2315.55, 2373.86");
+        }
+        fall_transition ("hush_delay") {
+          values ("0.319829, 0.394572, 0.545831, 1.05943, 2.35631, 5.47426",
+                 "0.319868, 0.394717, 0.546058, 1.05961, 2.35655, 5.47435",
+                 "0.319578, 0.394615, 0.546648, 1.06119, 2.35789, 5.47494",
+                 "0.323093, 0.398487, 0.550659, 1.06502, 2.3607, 5.47659",
+                 "0.367262, 0.430995, 0.566921, 1.06823, 2.36308, 5.47828",
+                 "0.49262, 0.583733, 0.749469, 1.20242, 2.37905, 5.47986",
+                 "0.611335, 0.733019, 0.958609, 1.59822, 2.81632, 5.56629",
+                 "0.782533, 0.952803, 1.27709, 2.24454, 4.22693, 7.84148",
+                 "0.910417, 1.12078, 1.52915, 2.79838, 5.57756, 11.0734",
+                 "1.00085, 1.24119, 1.71301, 3.23702, 6.75099, 14.2043",
+                 "1.05187, 1.31141, 1.8175, 3.5259, 7.59053, 16.6474",
+                 "1.07311, 1.33893, 1.87375, 3.6365, 7.99665, 18.2301");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("hush_energy") {
+          values ("0.0904262, 0.0944696, 0.101883, 0.107625, 0.116716, 0.138542",
+                 "0.0911105, 0.0952549, 0.102786, 0.109981, 0.119485, 0.141119",
+                 "0.0946901, 0.0982447, 0.10327, 0.110021, 0.120316, 0.14234",
+                 "0.0991513, 0.100833, 0.10364, 0.110502, 0.121999, 0.144857",
+                 "0.109852, 0.11158, 0.114486, 0.121981, 0.135073, 0.159383",
+                 "0.146217, 0.148755, 0.153111, 0.163906, 0.180772, 0.208393",
+                 "0.218736, 0.223468, 0.231639, 0.251764, 0.282813, 0.324012",
+                 "0.533387, 0.543014, 0.560132, 0.605099, 0.681682, 0.79403",
+                 "1.60666, 1.62387, 1.65493, 1.73908, 1.89112, 2.13513",
+                 "5.85567, 5.88567, 5.94045, 6.09177, 6.37467, 6.85271",
+                 "23.5355, 23.5876, 23.6831, 23.9495, 24.455, 25.3364",
+                 "92.9259, 93.0123, 93.1737, 93.6204, 94.4769, 96.0003");
+        }
+        fall_power ("hush_energy") {
+          values ("-0.00328047, -0.00237644, -0.00184836, -0.000478922, 0.0032626, 0.0123294",
+                 "-0.00177524, 6.64207e-06, 0.00121147, 0.00314139, 0.00690567, 0.0159226",
+                 "-0.000800985, 0.00055064, 0.00210436, 0.00447807, 0.00850978, 0.0175066",
+                 "0.000899327, 0.00215067, 0.00405817, 0.00774483, 0.0128815, 0.0224828",
+                 "0.0151974, 0.0168895, 0.0196465, 0.0254909, 0.0328044, 0.0437618",
+                 "0.0575672, 0.0600517, 0.064305, 0.0747279, 0.089522, 0.106033",
+                 "0.144202, 0.149139, 0.157477, 0.177262, 0.206683, 0.243165",
+                 "0.520133, 0.531182, 0.550487, 0.599474, 0.678712, 0.788459",
+                 "1.79013, 1.81135, 1.84923, 1.94952, 2.12323, 2.38633",
+                 "6.78441, 6.82317, 6.89355, 7.08546, 7.43565, 8.00468",
+                 "27.4996, 27.5692, 27.6955, 28.0453, 28.703, 29.8242",
+                 "108.697, 108.808, 109.03, 109.621, 110.771, 112.788");
+        }
+      }
+    }
+  }
+  cell ("hush__schmitt_buf_1") {
+    area : 21.4896;
+    cell_leakage_power : 270.247;
+    leakage_power () {
+      when : "!A";
+      value : 231.151;
+    }
+    leakage_power () {
+      when : "A";
+      value : 309.342;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power;
+      voltage_name : "VPWR";
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground;
+      voltage_name : "VGND";
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell;
+      voltage_name : "VPB";
+      physical_connection : device_layer;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell;
+      voltage_name : "VNB";
+      physical_connection : device_layer;
+    }
+    pin ("A") {
+      direction : input;
+      capacitance : 0.007527;
+      rise_capacitance : 0.00755117;
+      fall_capacitance : 0.00750283;
+      max_transition : 10000;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("X") {
+      direction : output;
+      function : "A";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("hush_delay") {
+          values ("0.438349, 0.483107, 0.557041, 0.761597, 1.23441, 2.35823",
+                 "0.456476, 0.501251, 0.575221, 0.780038, 1.25283, 2.37666",
+                 "0.519243, 0.564019, 0.637977, 0.842679, 1.31552, 2.43935",
+                 "0.727553, 0.7724, 0.846267, 1.05069, 1.52372, 2.64791",
+                 "1.16716, 1.21307, 1.28854, 1.49384, 1.96677, 3.09134",
+                 "2.12947, 2.17804, 2.25743, 2.46962, 2.94697, 4.07475",
+                 "4.02052, 4.07115, 4.15394, 4.37134, 4.84887, 5.9765",
+                 "12.046, 12.0992, 12.1857, 12.4097, 12.8889, 14.0137",
+                 "38.7343, 38.7887, 38.8775, 39.1057, 39.5862, 40.7101",
+                 "143.045, 143.1, 143.191, 143.424, 143.91, 145.037",
+                 "574.827, 574.882, 574.973, 575.207, 575.7, 576.834",
+                 "2266.19, 2266.2, 2266.34, 2266.58, 2267.01, 2268.14");
+        }
+        rise_transition ("hush_delay") {
+          values ("0.103474, 0.146154, 0.223122, 0.480155, 1.15672, 2.8075",
+                 "0.103534, 0.146198, 0.223137, 0.48019, 1.15673, 2.8075",
+                 "0.103927, 0.146522, 0.223512, 0.480357, 1.1569, 2.80762",
+                 "0.105689, 0.147294, 0.224112, 0.48073, 1.15698, 2.80768",
+                 "0.111654, 0.15465, 0.231014, 0.483733, 1.15727, 2.80766",
+                 "0.123457, 0.168189, 0.24672, 0.497589, 1.16618, 2.81138",
+                 "0.134353, 0.180624, 0.260859, 0.508516, 1.16839, 2.81593",
+                 "0.147357, 0.195191, 0.277739, 0.523442, 1.17342, 2.81374",
+                 "0.161237, 0.207722, 0.29024, 0.53485, 1.17793, 2.81433",
+                 "0.165872, 0.210722, 0.295182, 0.543417, 1.18693, 2.81728",
+                 "0.166379, 0.213883, 0.29789, 0.544363, 1.18875, 2.82994",
+                 "0.169048, 0.215616, 0.298886, 0.545836, 1.18409, 2.83286");
+        }
+        cell_fall ("hush_delay") {
+          values ("0.71369, 0.762068, 0.839697, 1.03532, 1.41931, 2.26363",
+                 "0.727765, 0.775821, 0.853114, 1.04859, 1.43243, 2.27672",
+                 "0.762553, 0.810324, 0.887265, 1.08226, 1.46579, 2.30977",
+                 "0.941246, 0.989065, 1.06568, 1.25993, 1.64308, 2.4868",
+                 "1.40179, 1.44908, 1.52537, 1.7193, 2.10274, 2.94701",
+                 "2.44523, 2.49723, 2.57911, 2.78551, 3.18346, 4.0349",
+                 "4.41185, 4.4682, 4.55581, 4.77316, 5.18359, 6.04288",
+                 "12.5957, 12.6576, 12.7528, 12.9833, 13.4098, 14.2757",
+                 "39.6425, 39.7073, 39.8067, 40.0445, 40.4799, 41.3507",
+                 "145.223, 145.291, 145.392, 145.633, 146.074, 146.948",
+                 "582.378, 582.447, 582.549, 582.791, 583.231, 584.109",
+                 "2295.59, 2295.66, 2295.75, 2295.95, 2296.39, 2297.3");
+        }
+        fall_transition ("hush_delay") {
+          values ("0.12015, 0.156914, 0.220168, 0.401567, 0.840476, 1.94689",
+                 "0.120197, 0.156937, 0.220147, 0.401578, 0.840568, 1.94705",
+                 "0.120371, 0.157107, 0.220305, 0.401709, 0.840699, 1.94716",
+                 "0.121817, 0.158223, 0.220656, 0.40221, 0.840701, 1.94719",
+                 "0.122538, 0.159012, 0.222425, 0.40309, 0.841258, 1.94725",
+                 "0.151064, 0.188542, 0.252317, 0.434466, 0.866811, 1.95657",
+                 "0.181211, 0.22008, 0.284168, 0.466997, 0.89251, 1.97629",
+                 "0.220961, 0.263121, 0.328808, 0.511403, 0.929713, 1.98975",
+                 "0.251695, 0.292854, 0.360237, 0.542606, 0.955517, 2.00228",
+                 "0.271668, 0.308387, 0.376649, 0.564579, 0.976093, 2.01449",
+                 "0.276764, 0.315495, 0.38556, 0.569924, 0.984562, 2.0228",
+                 "0.277569, 0.320489, 0.387743, 0.570543, 0.987321, 2.02361");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("hush_energy") {
+          values ("0.0466247, 0.046683, 0.0470762, 0.0481862, 0.0492298, 0.0499034",
+                 "0.0480737, 0.0481629, 0.0485804, 0.0497798, 0.0507328, 0.0512774",
+                 "0.0521728, 0.0522419, 0.0526006, 0.0536908, 0.0547767, 0.0553033",
+                 "0.0752321, 0.0752742, 0.0756029, 0.0766172, 0.0776755, 0.0783011",
+                 "0.125846, 0.125675, 0.125741, 0.126404, 0.127385, 0.128116",
+                 "0.243546, 0.243111, 0.242816, 0.242962, 0.2437, 0.244451",
+                 "0.483486, 0.482807, 0.482198, 0.481852, 0.482251, 0.482906",
+                 "1.54272, 1.54175, 1.5408, 1.53983, 1.53973, 1.54017",
+                 "5.15971, 5.15854, 5.15725, 5.15605, 5.15557, 5.15577",
+                 "19.479, 19.4776, 19.4764, 19.475, 19.4741, 19.475",
+                 "79.0706, 79.0691, 79.0676, 79.0664, 79.0664, 79.0667",
+                 "312.974, 312.97, 312.973, 312.973, 312.967, 312.967");
+        }
+        fall_power ("hush_energy") {
+          values ("0.118555, 0.117933, 0.11787, 0.118383, 0.119229, 0.119766",
+                 "0.117455, 0.117985, 0.117727, 0.118197, 0.11907, 0.119566",
+                 "0.11664, 0.115915, 0.115671, 0.116121, 0.116813, 0.117245",
+                 "0.124268, 0.123585, 0.123181, 0.123471, 0.124089, 0.12448",
+                 "0.152393, 0.151644, 0.151099, 0.151127, 0.151699, 0.152205",
+                 "0.221185, 0.219819, 0.218534, 0.217462, 0.217418, 0.217792",
+                 "0.358047, 0.35612, 0.354071, 0.351847, 0.350905, 0.350876",
+                 "0.96494, 0.962378, 0.959375, 0.955596, 0.953253, 0.952391",
+                 "3.07336, 3.07045, 3.06685, 3.06202, 3.0586, 3.05691",
+                 "11.5048, 11.5017, 11.4978, 11.4924, 11.4885, 11.486",
+                 "46.7585, 46.7555, 46.7513, 46.7456, 46.7411, 46.7384",
+                 "185.4, 185.396, 185.391, 185.383, 185.378, 185.378");
         }
       }
     }

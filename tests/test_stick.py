@@ -10,7 +10,7 @@ from hush import template as templates
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CELLS = ["hush__tap_1", "hush__fill_1", "hush__conb_1", "hush__inv_1"]
+CELLS = ["hush__tap_1", "hush__fill_1", "hush__conb_1", "hush__inv_1", "hush__schmitt_inv_1", "hush__schmitt_buf_1"]
 
 
 def geometry(stick_path, sizes_path=sizing.SIZES):
@@ -62,7 +62,8 @@ def test_template_missing_file(tmp_path):
 
 def test_widths_in_sites():
     sites = {cell: geometry(ROOT / "sticks" / f"{cell}.stick").sites for cell in CELLS}
-    assert sites == {"hush__tap_1": 2, "hush__fill_1": 1, "hush__conb_1": 5, "hush__inv_1": 3}
+    assert sites == {"hush__tap_1": 2, "hush__fill_1": 1, "hush__conb_1": 5, "hush__inv_1": 3,
+                     "hush__schmitt_inv_1": 10, "hush__schmitt_buf_1": 11}
 
 
 def test_tap_clearances():
@@ -79,6 +80,51 @@ def test_tap_clearances():
     assert template["diffusion"]["n_base"] - y2 >= 0.37
     assert template["masks"]["hvntm_bottom"] - y2 >= 0.185
     assert 2 * x1 >= 0.27 - 1e-9
+
+
+def test_tap_implants_leave_psdm_along_vpwr():
+    # Two taps that touch corner to corner across VPWR must not form a
+    # checkerboard of implants, so the tap's nsdm stops short of the rail and
+    # psdm of the psdm.2 width (0.38 um) runs along it, as in every other cell.
+    template = templates.load()
+    tap, height = template["tap"], template["site"]["height"]
+    hints = geometry(ROOT / "sticks" / "hush__tap_1.stick").mask_hints()
+    units = [int(value) for value in hints["PSDM"].split()]
+    boxes = [tuple(value * 0.005 for value in units[index:index + 4]) for index in range(0, len(units), 4)]
+    top = max(boxes, key=lambda box: box[3])
+    assert top[3] == pytest.approx(height)
+    assert top[3] - top[1] >= 0.38 - 1e-9
+    assert tap["ntap_bottom"] - tap["ntap_implant_bottom"] >= 0.125 - 1e-9
+    assert tap["ntap_implant_top"] - tap["ntap_top"] >= 0.125 - 1e-9
+    assert top[1] == pytest.approx(tap["ntap_implant_top"])
+
+
+def diffusion_spans(shapes, layer):
+    return {round(y2 - y1, 3): (x1, x2) for name, x1, y1, x2, y2 in shapes if name == layer}
+
+
+def test_wider_device_stops_short_of_the_narrower_gate():
+    rules = templates.load()["rules"]
+    case = geometry(CASES / "stick_stepped.stick", CASES / "stick_stepped_sizes.toml")
+    left, right = case.edges[2]
+    assert right - left == pytest.approx(rules["diff_overhang"] + rules["poly_diff_spacing"])
+
+    # n row, the wider device on the right
+    n = diffusion_spans(case.shapes, "mvndiff")
+    assert n[0.84][0] == pytest.approx(left + rules["poly_diff_spacing"])
+    assert n[0.42][1] == pytest.approx(right)
+
+    # p row, the wider device on the left
+    p = diffusion_spans(case.shapes, "mvpdiff")
+    assert p[0.84][1] == pytest.approx(right - rules["poly_diff_spacing"])
+    assert p[0.42][0] == pytest.approx(left)
+
+
+def test_equal_devices_share_a_plain_contact_node():
+    rules = templates.load()["rules"]
+    case = geometry(CASES / "stick_stepped.stick", CASES / "stick_stepped_equal_sizes.toml")
+    left, right = case.edges[2]
+    assert right - left == pytest.approx(2 * rules["licon_gate_spacing"] + rules["licon_size"])
 
 
 def test_two_builds_are_byte_equal(tmp_path):

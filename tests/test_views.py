@@ -69,7 +69,7 @@ def test_specify_delays_are_the_named_table_entries():
                 entry = liberty.read_table(TYPICAL, cell, output, pin, figure)[row][column]
                 assert float(value) == pytest.approx(entry, abs=0.0005), (cell, figure)
                 checked += 1
-    assert checked == 2
+    assert checked == 6
 
 
 def test_rise_and_fall_differ_at_the_named_point():
