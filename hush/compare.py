@@ -14,6 +14,9 @@ LEAKAGE_UNITS = {"1pW": 1.0, "1nW": 1e3, "1uW": 1e6, "1mW": 1e9}
 PAIRS = {
     "hush__conb_1": "sky130_fd_sc_hd__conb_1",
     "hush__inv_1": "sky130_fd_sc_hd__inv_1",
+    # the kit's hd library has no Schmitt cell, so the plain cell of the same function stands beside it
+    "hush__schmitt_inv_1": "sky130_fd_sc_hd__inv_1",
+    "hush__schmitt_buf_1": "sky130_fd_sc_hd__buf_1",
 }
 
 

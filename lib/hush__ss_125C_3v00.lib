@@ -148,8 +148,8 @@ library ("hush__ss_125C_3v00") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0043848;
-      rise_capacitance : 0.00438467;
+      capacitance : 0.00438482;
+      rise_capacitance : 0.0043847;
       fall_capacitance : 0.00438493;
       max_transition : 10000;
       related_power_pin : "VPWR";
@@ -166,27 +166,27 @@ library ("hush__ss_125C_3v00") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("hush_delay") {
-          values ("0.0482009, 0.0664674, 0.099136, 0.20297, 0.459232, 1.07281",
-                 "0.0611203, 0.0778195, 0.110384, 0.215093, 0.471989, 1.08595",
-                 "0.0918353, 0.117435, 0.157589, 0.261595, 0.518486, 1.13283",
+          values ("0.0482008, 0.0664673, 0.0991359, 0.20297, 0.459232, 1.07281",
+                 "0.0611202, 0.0778193, 0.110384, 0.215093, 0.471989, 1.08595",
+                 "0.0918351, 0.117435, 0.157589, 0.261595, 0.518486, 1.13283",
                  "0.141576, 0.179845, 0.241249, 0.392825, 0.658603, 1.2702",
-                 "0.217728, 0.27351, 0.36202, 0.576077, 0.952966, 1.59068",
-                 "0.368733, 0.452387, 0.585811, 0.90631, 1.45487, 2.38612",
-                 "0.654742, 0.772913, 0.965938, 1.43669, 2.23926, 3.56337",
-                 "1.88983, 2.06197, 2.36704, 3.16909, 4.59657, 6.96252",
-                 "6.25435, 6.45117, 6.83205, 7.97551, 10.2649, 14.3026",
-                 "24.0587, 24.2602, 24.6615, 25.9758, 29.0485, 35.3247",
+                 "0.217727, 0.273509, 0.362019, 0.576077, 0.952966, 1.59068",
+                 "0.368733, 0.452387, 0.585811, 0.906309, 1.45487, 2.38612",
+                 "0.654741, 0.772913, 0.965937, 1.43669, 2.23926, 3.56337",
+                 "1.88983, 2.06197, 2.36703, 3.16909, 4.59657, 6.96252",
+                 "6.25435, 6.45117, 6.83204, 7.97551, 10.2649, 14.3026",
+                 "24.0587, 24.2602, 24.6615, 25.9758, 29.0484, 35.3247",
                  "99.2246, 99.4266, 99.8305, 101.174, 104.506, 112.244",
                  "395.93, 396.132, 396.536, 397.884, 401.248, 409.291");
         }
         rise_transition ("hush_delay") {
-          values ("0.0380504, 0.0604331, 0.105204, 0.254409, 0.627423, 1.52255",
-                 "0.0394211, 0.0604617, 0.105206, 0.254441, 0.627387, 1.52261",
-                 "0.07163, 0.0931551, 0.124703, 0.255844, 0.627411, 1.52263",
-                 "0.125623, 0.155194, 0.206301, 0.332383, 0.644911, 1.52258",
-                 "0.223887, 0.266823, 0.335104, 0.507943, 0.824835, 1.57327",
-                 "0.446001, 0.513789, 0.619782, 0.867421, 1.30495, 2.08675",
-                 "0.918007, 1.01169, 1.16926, 1.54739, 2.1673, 3.219",
+          values ("0.0380502, 0.060433, 0.105204, 0.254408, 0.627423, 1.52255",
+                 "0.039421, 0.0604615, 0.105206, 0.254441, 0.627387, 1.52261",
+                 "0.0716298, 0.093155, 0.124703, 0.255844, 0.627411, 1.52263",
+                 "0.125622, 0.155194, 0.206301, 0.332383, 0.644911, 1.52258",
+                 "0.223887, 0.266822, 0.335103, 0.507942, 0.824835, 1.57327",
+                 "0.446, 0.513788, 0.619782, 0.86742, 1.30495, 2.08675",
+                 "0.918006, 1.01169, 1.16926, 1.54739, 2.1673, 3.219",
                  "3.2655, 3.32618, 3.51308, 4.14548, 5.31405, 7.17758",
                  "12.1921, 12.1859, 12.2038, 12.6116, 14.2607, 17.5736",
                  "48.8297, 48.8108, 48.7806, 48.7382, 49.1783, 52.6816",
@@ -194,27 +194,27 @@ library ("hush__ss_125C_3v00") {
                  "814.239, 814.219, 814.177, 814.051, 813.72, 813.078");
         }
         cell_fall ("hush_delay") {
-          values ("0.0482747, 0.0639659, 0.0933799, 0.187403, 0.419625, 0.975702",
-                 "0.0577377, 0.0731904, 0.102946, 0.197959, 0.430678, 0.987075",
-                 "0.0774135, 0.102053, 0.14109, 0.238191, 0.471339, 1.02816",
-                 "0.0954265, 0.133322, 0.193559, 0.341114, 0.593702, 1.14823",
-                 "0.0996788, 0.154665, 0.242331, 0.453668, 0.821351, 1.42916",
-                 "0.0535372, 0.135585, 0.266786, 0.583612, 1.12608, 2.03481",
-                 "-0.132304, -0.0154548, 0.174021, 0.636128, 1.42915, 2.73912",
-                 "-1.26902, -1.09387, -0.787069, 0.006744, 1.40768, 3.73619",
+          values ("0.0482745, 0.0639658, 0.0933798, 0.187403, 0.419625, 0.975702",
+                 "0.0577376, 0.0731903, 0.102946, 0.197958, 0.430678, 0.987075",
+                 "0.0774133, 0.102053, 0.14109, 0.238191, 0.471339, 1.02816",
+                 "0.0954262, 0.133322, 0.193559, 0.341114, 0.593702, 1.14823",
+                 "0.0996784, 0.154665, 0.242331, 0.453668, 0.821351, 1.42916",
+                 "0.0535366, 0.135585, 0.266786, 0.583612, 1.12608, 2.03481",
+                 "-0.132305, -0.0154555, 0.174021, 0.636128, 1.42915, 2.73912",
+                 "-1.26902, -1.09387, -0.78707, 0.00674331, 1.40768, 3.73619",
                  "-5.61148, -5.41165, -5.02343, -3.8626, -1.57845, 2.39404",
                  "-23.4136, -23.2113, -22.8071, -21.4752, -18.3466, -12.0219",
                  "-98.5795, -98.3773, -97.9726, -96.6239, -93.2634, -85.3997",
                  "-395.287, -395.085, -394.68, -393.332, -389.96, -381.873");
         }
         fall_transition ("hush_delay") {
-          values ("0.0310091, 0.0498671, 0.0876039, 0.213442, 0.528014, 1.28286",
-                 "0.0327335, 0.0499033, 0.0876396, 0.213456, 0.528107, 1.28298",
-                 "0.0627331, 0.0813575, 0.109803, 0.217013, 0.528119, 1.28298",
+          values ("0.031009, 0.049867, 0.0876038, 0.213442, 0.528014, 1.28286",
+                 "0.0327334, 0.0499032, 0.0876395, 0.213456, 0.528107, 1.28298",
+                 "0.062733, 0.0813574, 0.109803, 0.217013, 0.528119, 1.28298",
                  "0.121735, 0.14901, 0.193252, 0.304871, 0.555399, 1.28297",
-                 "0.225399, 0.267547, 0.331882, 0.48485, 0.763958, 1.36209",
+                 "0.225398, 0.267547, 0.331882, 0.48485, 0.763958, 1.36209",
                  "0.457016, 0.526204, 0.632074, 0.869573, 1.26021, 1.94844",
-                 "0.941833, 1.04188, 1.20542, 1.58445, 2.18, 3.12141",
+                 "0.941832, 1.04188, 1.20541, 1.58445, 2.18, 3.12141",
                  "3.31713, 3.40008, 3.61226, 4.28447, 5.47865, 7.31469",
                  "12.2488, 12.2827, 12.3764, 12.9348, 14.7292, 18.1698",
                  "48.8863, 48.9079, 48.958, 49.1844, 50.1805, 54.2551",
@@ -225,29 +225,29 @@ library ("hush__ss_125C_3v00") {
       internal_power () {
         related_pin : "A";
         rise_power ("hush_energy") {
-          values ("0.0323961, 0.0337236, 0.0346519, 0.0353564, 0.0356734, 0.0357891",
-                 "0.0313023, 0.0325548, 0.0334513, 0.0345551, 0.0353494, 0.0356481",
-                 "0.0339119, 0.0336464, 0.0335616, 0.0340768, 0.0347613, 0.035276",
-                 "0.0443312, 0.0430367, 0.0413205, 0.0387226, 0.036942, 0.0362117",
-                 "0.0711277, 0.0687389, 0.0651153, 0.0579813, 0.0501233, 0.043759",
-                 "0.148937, 0.14533, 0.139397, 0.125441, 0.105748, 0.0838942",
-                 "0.338523, 0.333816, 0.325673, 0.304639, 0.269156, 0.220528",
-                 "1.29194, 1.28591, 1.27472, 1.24279, 1.1806, 1.07298",
-                 "4.79155, 4.78498, 4.77214, 4.73203, 4.64469, 4.47527",
-                 "19.1094, 19.1027, 19.0893, 19.0455, 18.9406, 18.7125",
+          values ("0.0323883, 0.0337158, 0.0346438, 0.0353486, 0.0356644, 0.0357801",
+                 "0.0312993, 0.032547, 0.0334435, 0.0345479, 0.0353434, 0.0356421",
+                 "0.0339038, 0.0336389, 0.0335538, 0.0340696, 0.0347553, 0.03527",
+                 "0.0443231, 0.0430289, 0.041313, 0.0387148, 0.036936, 0.0362027",
+                 "0.0711199, 0.0687311, 0.0651075, 0.0579732, 0.0501143, 0.04375",
+                 "0.148929, 0.145322, 0.139389, 0.125434, 0.105739, 0.0838852",
+                 "0.338517, 0.333807, 0.325667, 0.30463, 0.269147, 0.220519",
+                 "1.29193, 1.2859, 1.27471, 1.24278, 1.18059, 1.07297",
+                 "4.79155, 4.78498, 4.77214, 4.732, 4.64469, 4.47524",
+                 "19.1094, 19.1026, 19.0893, 19.0455, 18.9406, 18.7125",
                  "79.5627, 79.5558, 79.5423, 79.4976, 79.3866, 79.1274",
                  "318.192, 318.188, 318.173, 318.128, 318.017, 317.747");
         }
         fall_power ("hush_energy") {
-          values ("-0.00744206, -0.00659511, -0.00579919, -0.00512498, -0.00488114, -0.0049683",
-                 "-0.00881165, -0.00800121, -0.00700261, -0.00583589, -0.00517373, -0.00493623",
-                 "-0.00763587, -0.00765409, -0.00740573, -0.00655137, -0.00565716, -0.00514999",
-                 "0.00228247, 0.0010193, -0.000582713, -0.00274585, -0.00396464, -0.00443247",
-                 "0.0289599, 0.0265018, 0.0227527, 0.0154574, 0.0080025, 0.00234229",
-                 "0.106742, 0.103064, 0.0969579, 0.0823446, 0.0616749, 0.0399481",
-                 "0.296388, 0.291638, 0.283352, 0.261641, 0.224306, 0.172872",
-                 "1.24986, 1.24385, 1.23263, 1.20037, 1.13666, 1.02445",
-                 "4.74946, 4.74295, 4.7302, 4.69015, 4.6023, 4.42988",
+          values ("-0.00743426, -0.00658719, -0.00579064, -0.00511694, -0.00487325, -0.00496281",
+                 "-0.0088037, -0.00799332, -0.00699472, -0.00582797, -0.00515531, -0.00489969",
+                 "-0.00762804, -0.00764671, -0.00739607, -0.0065406, -0.00565152, -0.00513985",
+                 "0.0022904, 0.00102713, -0.000574886, -0.00273802, -0.00395681, -0.00442464",
+                 "0.0289677, 0.0265096, 0.0227605, 0.0154653, 0.00801033, 0.00235012",
+                 "0.10675, 0.103072, 0.0969657, 0.0823524, 0.0616827, 0.0399559",
+                 "0.296396, 0.291646, 0.28336, 0.261649, 0.224314, 0.17288",
+                 "1.24987, 1.24386, 1.23264, 1.20038, 1.13667, 1.02445",
+                 "4.74949, 4.74295, 4.7302, 4.69015, 4.6023, 4.42988",
                  "19.0673, 19.0606, 19.0473, 19.0038, 18.8995, 18.6711",
                  "79.5207, 79.5141, 79.5006, 79.4562, 79.3461, 79.0881",
                  "318.152, 318.146, 318.134, 318.089, 317.978, 317.711");
@@ -286,8 +286,8 @@ library ("hush__ss_125C_3v00") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0104957;
-      rise_capacitance : 0.010527;
+      capacitance : 0.0104958;
+      rise_capacitance : 0.0105271;
       fall_capacitance : 0.0104645;
       max_transition : 10000;
       related_power_pin : "VPWR";
@@ -329,7 +329,7 @@ library ("hush__ss_125C_3v00") {
                  "1.32941, 1.62887, 2.20466, 3.95242, 7.65116, 14.7134",
                  "1.49198, 1.83788, 2.52731, 4.70529, 9.61781, 19.7254",
                  "1.57434, 1.95923, 2.71021, 5.1849, 11.0564, 23.9239",
-                 "1.60593, 1.99026, 2.8018, 5.43494, 11.8659, 26.6234");
+                 "1.60617, 1.99163, 2.8018, 5.43494, 11.8659, 26.6234");
         }
         cell_fall ("hush_delay") {
           values ("0.487865, 0.5498, 0.661728, 1.0394, 2.00046, 4.32097",
@@ -346,7 +346,7 @@ library ("hush__ss_125C_3v00") {
                  "2257, 2260.11, 2266.27, 2282.85, 2315.55, 2373.86");
         }
         fall_transition ("hush_delay") {
-          values ("0.319829, 0.394572, 0.545831, 1.05943, 2.35631, 5.47426",
+          values ("0.319829, 0.394572, 0.545832, 1.05943, 2.35631, 5.47426",
                  "0.319868, 0.394717, 0.546058, 1.05961, 2.35655, 5.47435",
                  "0.319578, 0.394615, 0.546648, 1.06119, 2.35789, 5.47494",
                  "0.323093, 0.398487, 0.550659, 1.06502, 2.3607, 5.47659",
@@ -363,29 +363,29 @@ library ("hush__ss_125C_3v00") {
       internal_power () {
         related_pin : "A";
         rise_power ("hush_energy") {
-          values ("0.0904262, 0.0944696, 0.101883, 0.107625, 0.116716, 0.138542",
-                 "0.0911105, 0.0952549, 0.102786, 0.109981, 0.119485, 0.141119",
-                 "0.0946901, 0.0982447, 0.10327, 0.110021, 0.120316, 0.14234",
-                 "0.0991513, 0.100833, 0.10364, 0.110502, 0.121999, 0.144857",
-                 "0.109852, 0.11158, 0.114486, 0.121981, 0.135073, 0.159383",
-                 "0.146217, 0.148755, 0.153111, 0.163906, 0.180772, 0.208393",
-                 "0.218736, 0.223468, 0.231639, 0.251764, 0.282813, 0.324012",
-                 "0.533387, 0.543014, 0.560132, 0.605099, 0.681682, 0.79403",
-                 "1.60666, 1.62387, 1.65493, 1.73908, 1.89112, 2.13513",
-                 "5.85567, 5.88567, 5.94045, 6.09177, 6.37467, 6.85271",
+          values ("0.0904205, 0.0944645, 0.101877, 0.10762, 0.11671, 0.138536",
+                 "0.0911051, 0.0952495, 0.10278, 0.109976, 0.119482, 0.141113",
+                 "0.0946844, 0.0982384, 0.103261, 0.110011, 0.12031, 0.142334",
+                 "0.0991459, 0.100828, 0.103634, 0.110497, 0.121993, 0.144851",
+                 "0.109846, 0.111574, 0.11448, 0.121976, 0.135067, 0.159377",
+                 "0.146211, 0.14875, 0.153106, 0.1639, 0.180769, 0.208387",
+                 "0.218731, 0.223463, 0.231633, 0.251758, 0.28281, 0.324009",
+                 "0.533381, 0.543008, 0.560126, 0.605093, 0.681676, 0.794024",
+                 "1.60665, 1.62387, 1.65492, 1.73908, 1.89111, 2.13513",
+                 "5.85564, 5.88567, 5.94042, 6.09177, 6.37467, 6.85271",
                  "23.5355, 23.5876, 23.6831, 23.9495, 24.455, 25.3364",
-                 "92.9259, 93.0123, 93.1737, 93.6204, 94.4769, 96.0003");
+                 "92.9259, 93.012, 93.1737, 93.6204, 94.4769, 96.0003");
         }
         fall_power ("hush_energy") {
-          values ("-0.00328047, -0.00237644, -0.00184836, -0.000478922, 0.0032626, 0.0123294",
-                 "-0.00177524, 6.64207e-06, 0.00121147, 0.00314139, 0.00690567, 0.0159226",
-                 "-0.000800985, 0.00055064, 0.00210436, 0.00447807, 0.00850978, 0.0175066",
-                 "0.000899327, 0.00215067, 0.00405817, 0.00774483, 0.0128815, 0.0224828",
-                 "0.0151974, 0.0168895, 0.0196465, 0.0254909, 0.0328044, 0.0437618",
-                 "0.0575672, 0.0600517, 0.064305, 0.0747279, 0.089522, 0.106033",
-                 "0.144202, 0.149139, 0.157477, 0.177262, 0.206683, 0.243165",
-                 "0.520133, 0.531182, 0.550487, 0.599474, 0.678712, 0.788459",
-                 "1.79013, 1.81135, 1.84923, 1.94952, 2.12323, 2.38633",
+          values ("-0.00327489, -0.00236908, -0.00184628, -0.000486248, 0.00309577, 0.0123694",
+                 "-0.00177164, 1.20433e-05, 0.00121714, 0.00315933, 0.00697848, 0.0158392",
+                 "-0.000797397, 0.000556142, 0.00210858, 0.00448599, 0.00852415, 0.0175123",
+                 "0.00090488, 0.00215619, 0.00406363, 0.00775014, 0.0128865, 0.0224877",
+                 "0.015203, 0.016895, 0.019652, 0.0254962, 0.0328095, 0.0437669",
+                 "0.0575726, 0.0600571, 0.0643104, 0.0747333, 0.0895271, 0.106038",
+                 "0.144207, 0.149145, 0.157482, 0.177268, 0.206688, 0.24317",
+                 "0.520139, 0.531188, 0.550493, 0.59948, 0.678718, 0.788465",
+                 "1.79013, 1.81136, 1.84923, 1.94953, 2.12323, 2.38633",
                  "6.78441, 6.82317, 6.89355, 7.08546, 7.43565, 8.00468",
                  "27.4996, 27.5692, 27.6955, 28.0453, 28.703, 29.8242",
                  "108.697, 108.808, 109.03, 109.621, 110.771, 112.788");
@@ -442,8 +442,8 @@ library ("hush__ss_125C_3v00") {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("hush_delay") {
-          values ("0.438349, 0.483107, 0.557041, 0.761597, 1.23441, 2.35823",
-                 "0.456476, 0.501251, 0.575221, 0.780038, 1.25283, 2.37666",
+          values ("0.438349, 0.483107, 0.557041, 0.761597, 1.2344, 2.35823",
+                 "0.456476, 0.50125, 0.575221, 0.780038, 1.25283, 2.37666",
                  "0.519243, 0.564019, 0.637977, 0.842679, 1.31552, 2.43935",
                  "0.727553, 0.7724, 0.846267, 1.05069, 1.52372, 2.64791",
                  "1.16716, 1.21307, 1.28854, 1.49384, 1.96677, 3.09134",
@@ -453,80 +453,80 @@ library ("hush__ss_125C_3v00") {
                  "38.7343, 38.7887, 38.8775, 39.1057, 39.5862, 40.7101",
                  "143.045, 143.1, 143.191, 143.424, 143.91, 145.037",
                  "574.827, 574.882, 574.973, 575.207, 575.7, 576.834",
-                 "2266.19, 2266.2, 2266.34, 2266.58, 2267.01, 2268.14");
+                 "2266.19, 2266.25, 2266.34, 2266.52, 2267.06, 2268.19");
         }
         rise_transition ("hush_delay") {
           values ("0.103474, 0.146154, 0.223122, 0.480155, 1.15672, 2.8075",
-                 "0.103534, 0.146198, 0.223137, 0.48019, 1.15673, 2.8075",
+                 "0.103534, 0.146199, 0.223137, 0.48019, 1.15673, 2.8075",
                  "0.103927, 0.146522, 0.223512, 0.480357, 1.1569, 2.80762",
                  "0.105689, 0.147294, 0.224112, 0.48073, 1.15698, 2.80768",
                  "0.111654, 0.15465, 0.231014, 0.483733, 1.15727, 2.80766",
-                 "0.123457, 0.168189, 0.24672, 0.497589, 1.16618, 2.81138",
-                 "0.134353, 0.180624, 0.260859, 0.508516, 1.16839, 2.81593",
+                 "0.123458, 0.16819, 0.24672, 0.497589, 1.16618, 2.81138",
+                 "0.134354, 0.180624, 0.260859, 0.508516, 1.16839, 2.81593",
                  "0.147357, 0.195191, 0.277739, 0.523442, 1.17342, 2.81374",
-                 "0.161237, 0.207722, 0.29024, 0.53485, 1.17793, 2.81433",
-                 "0.165872, 0.210722, 0.295182, 0.543417, 1.18693, 2.81728",
-                 "0.166379, 0.213883, 0.29789, 0.544363, 1.18875, 2.82994",
-                 "0.169048, 0.215616, 0.298886, 0.545836, 1.18409, 2.83286");
+                 "0.161238, 0.207721, 0.29024, 0.53485, 1.17793, 2.81433",
+                 "0.165873, 0.210722, 0.295182, 0.543417, 1.18693, 2.81728",
+                 "0.166378, 0.213883, 0.29789, 0.544362, 1.18875, 2.82994",
+                 "0.169048, 0.213184, 0.299291, 0.546728, 1.1847, 2.82562");
         }
         cell_fall ("hush_delay") {
           values ("0.71369, 0.762068, 0.839697, 1.03532, 1.41931, 2.26363",
                  "0.727765, 0.775821, 0.853114, 1.04859, 1.43243, 2.27672",
                  "0.762553, 0.810324, 0.887265, 1.08226, 1.46579, 2.30977",
-                 "0.941246, 0.989065, 1.06568, 1.25993, 1.64308, 2.4868",
+                 "0.941246, 0.989064, 1.06568, 1.25993, 1.64308, 2.4868",
                  "1.40179, 1.44908, 1.52537, 1.7193, 2.10274, 2.94701",
-                 "2.44523, 2.49723, 2.57911, 2.78551, 3.18346, 4.0349",
+                 "2.44523, 2.49723, 2.57911, 2.7855, 3.18346, 4.0349",
                  "4.41185, 4.4682, 4.55581, 4.77316, 5.18359, 6.04288",
                  "12.5957, 12.6576, 12.7528, 12.9833, 13.4098, 14.2757",
                  "39.6425, 39.7073, 39.8067, 40.0445, 40.4799, 41.3507",
                  "145.223, 145.291, 145.392, 145.633, 146.074, 146.948",
                  "582.378, 582.447, 582.549, 582.791, 583.231, 584.109",
-                 "2295.59, 2295.66, 2295.75, 2295.95, 2296.39, 2297.3");
+                 "2295.62, 2295.67, 2295.71, 2295.95, 2296.39, 2297.26");
         }
         fall_transition ("hush_delay") {
-          values ("0.12015, 0.156914, 0.220168, 0.401567, 0.840476, 1.94689",
+          values ("0.12015, 0.156914, 0.220168, 0.401567, 0.840477, 1.94689",
                  "0.120197, 0.156937, 0.220147, 0.401578, 0.840568, 1.94705",
                  "0.120371, 0.157107, 0.220305, 0.401709, 0.840699, 1.94716",
                  "0.121817, 0.158223, 0.220656, 0.40221, 0.840701, 1.94719",
                  "0.122538, 0.159012, 0.222425, 0.40309, 0.841258, 1.94725",
-                 "0.151064, 0.188542, 0.252317, 0.434466, 0.866811, 1.95657",
+                 "0.151065, 0.188542, 0.252317, 0.434466, 0.866811, 1.95657",
                  "0.181211, 0.22008, 0.284168, 0.466997, 0.89251, 1.97629",
-                 "0.220961, 0.263121, 0.328808, 0.511403, 0.929713, 1.98975",
+                 "0.220961, 0.263121, 0.328808, 0.511402, 0.929713, 1.98975",
                  "0.251695, 0.292854, 0.360237, 0.542606, 0.955517, 2.00228",
-                 "0.271668, 0.308387, 0.376649, 0.564579, 0.976093, 2.01449",
-                 "0.276764, 0.315495, 0.38556, 0.569924, 0.984562, 2.0228",
-                 "0.277569, 0.320489, 0.387743, 0.570543, 0.987321, 2.02361");
+                 "0.271667, 0.308387, 0.376648, 0.564579, 0.976094, 2.01449",
+                 "0.276765, 0.315495, 0.38556, 0.569924, 0.984562, 2.0228",
+                 "0.278516, 0.318464, 0.387812, 0.570541, 0.98732, 2.02327");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("hush_energy") {
-          values ("0.0466247, 0.046683, 0.0470762, 0.0481862, 0.0492298, 0.0499034",
-                 "0.0480737, 0.0481629, 0.0485804, 0.0497798, 0.0507328, 0.0512774",
-                 "0.0521728, 0.0522419, 0.0526006, 0.0536908, 0.0547767, 0.0553033",
-                 "0.0752321, 0.0752742, 0.0756029, 0.0766172, 0.0776755, 0.0783011",
-                 "0.125846, 0.125675, 0.125741, 0.126404, 0.127385, 0.128116",
-                 "0.243546, 0.243111, 0.242816, 0.242962, 0.2437, 0.244451",
-                 "0.483486, 0.482807, 0.482198, 0.481852, 0.482251, 0.482906",
-                 "1.54272, 1.54175, 1.5408, 1.53983, 1.53973, 1.54017",
-                 "5.15971, 5.15854, 5.15725, 5.15605, 5.15557, 5.15577",
-                 "19.479, 19.4776, 19.4764, 19.475, 19.4741, 19.475",
-                 "79.0706, 79.0691, 79.0676, 79.0664, 79.0664, 79.0667",
-                 "312.974, 312.97, 312.973, 312.973, 312.967, 312.967");
+          values ("0.0465836, 0.046647, 0.0470492, 0.0481508, 0.0490858, 0.0496124",
+                 "0.0480386, 0.0481347, 0.0485456, 0.0497444, 0.0506968, 0.0512144",
+                 "0.0521377, 0.0522134, 0.0525655, 0.0536554, 0.0547437, 0.0552673",
+                 "0.075197, 0.0752391, 0.0755678, 0.0765821, 0.0776395, 0.0782651",
+                 "0.12581, 0.12564, 0.125706, 0.126369, 0.127349, 0.12808",
+                 "0.243511, 0.243076, 0.24278, 0.242926, 0.243664, 0.244415",
+                 "0.48345, 0.482771, 0.482165, 0.481816, 0.482218, 0.48287",
+                 "1.54268, 1.54172, 1.54076, 1.5398, 1.53969, 1.54013",
+                 "5.15965, 5.15851, 5.15722, 5.15599, 5.15551, 5.15574",
+                 "19.4789, 19.4776, 19.4763, 19.4749, 19.474, 19.4749",
+                 "79.0706, 79.0691, 79.0676, 79.0661, 79.0664, 79.0667",
+                 "312.974, 312.976, 312.973, 312.967, 312.97, 312.973");
         }
         fall_power ("hush_energy") {
-          values ("0.118555, 0.117933, 0.11787, 0.118383, 0.119229, 0.119766",
-                 "0.117455, 0.117985, 0.117727, 0.118197, 0.11907, 0.119566",
-                 "0.11664, 0.115915, 0.115671, 0.116121, 0.116813, 0.117245",
-                 "0.124268, 0.123585, 0.123181, 0.123471, 0.124089, 0.12448",
-                 "0.152393, 0.151644, 0.151099, 0.151127, 0.151699, 0.152205",
-                 "0.221185, 0.219819, 0.218534, 0.217462, 0.217418, 0.217792",
-                 "0.358047, 0.35612, 0.354071, 0.351847, 0.350905, 0.350876",
-                 "0.96494, 0.962378, 0.959375, 0.955596, 0.953253, 0.952391",
-                 "3.07336, 3.07045, 3.06685, 3.06202, 3.0586, 3.05691",
-                 "11.5048, 11.5017, 11.4978, 11.4924, 11.4885, 11.486",
+          values ("0.11859, 0.117968, 0.117905, 0.118419, 0.119265, 0.119776",
+                 "0.117493, 0.11802, 0.117762, 0.118232, 0.119104, 0.119606",
+                 "0.116675, 0.11595, 0.115708, 0.116156, 0.116849, 0.117281",
+                 "0.124303, 0.12362, 0.123216, 0.123507, 0.124124, 0.124515",
+                 "0.152428, 0.151679, 0.151134, 0.151162, 0.151734, 0.152241",
+                 "0.22122, 0.219854, 0.218569, 0.217497, 0.217453, 0.217827",
+                 "0.358083, 0.356156, 0.354107, 0.351883, 0.350941, 0.350909",
+                 "0.964976, 0.962414, 0.959411, 0.955632, 0.953286, 0.952427",
+                 "3.07339, 3.07048, 3.06688, 3.06205, 3.05863, 3.05694",
+                 "11.5048, 11.5017, 11.4978, 11.4925, 11.4885, 11.4861",
                  "46.7585, 46.7555, 46.7513, 46.7456, 46.7411, 46.7384",
-                 "185.4, 185.396, 185.391, 185.383, 185.378, 185.378");
+                 "185.401, 185.397, 185.389, 185.383, 185.379, 185.376");
         }
       }
     }

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 361 518 852
+rect 0 361 480 852
 << pwell >>
 rect 0 0 480 17
 << mvnmos >>
@@ -131,7 +131,7 @@ string FIXED_BBOX 0 0 480 814
 string LEFclass CORE
 string LEFsite hushsite
 string LEFsymmetry X Y
-string MASKHINTS_HVI -38 -62 518 852
+string MASKHINTS_HVI 0 -62 480 852
 string MASKHINTS_HVNTM 0 70 480 312
 string MASKHINTS_NSDM 0 50 480 361
 string MASKHINTS_PSDM 0 361 480 814

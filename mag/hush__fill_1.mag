@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 361 134 852
+rect 0 361 96 852
 << pwell >>
 rect 0 0 96 17
 << locali >>
@@ -37,7 +37,7 @@ string FIXED_BBOX 0 0 96 814
 string LEFclass CORE
 string LEFsite hushsite
 string LEFsymmetry X Y
-string MASKHINTS_HVI -38 -62 134 852
+string MASKHINTS_HVI 0 -62 96 852
 string MASKHINTS_HVNTM 0 70 96 312
 string MASKHINTS_NSDM 0 50 96 361
 string MASKHINTS_PSDM 0 361 96 814

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 361 326 852
+rect 0 361 288 852
 << pwell >>
 rect 0 0 288 17
 << mvnmos >>
@@ -145,7 +145,7 @@ string FIXED_BBOX 0 0 288 814
 string LEFclass CORE
 string LEFsite hushsite
 string LEFsymmetry X Y
-string MASKHINTS_HVI -38 -62 326 852
+string MASKHINTS_HVI 0 -62 288 852
 string MASKHINTS_HVNTM 0 70 288 312
 string MASKHINTS_NSDM 0 50 288 361
 string MASKHINTS_PSDM 0 361 288 814

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 361 1094 852
+rect 0 361 1056 852
 << pwell >>
 rect 0 0 1056 17
 << mvnmos >>
@@ -362,7 +362,7 @@ string FIXED_BBOX 0 0 1056 814
 string LEFclass CORE
 string LEFsite hushsite
 string LEFsymmetry X Y
-string MASKHINTS_HVI -38 -62 1094 852
+string MASKHINTS_HVI 0 -62 1056 852
 string MASKHINTS_HVNTM 0 70 1056 312
 string MASKHINTS_NSDM 0 50 1056 361
 string MASKHINTS_PSDM 0 361 1056 814

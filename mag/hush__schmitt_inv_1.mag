@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 361 998 852
+rect 0 361 960 852
 << pwell >>
 rect 0 0 960 17
 << mvnmos >>
@@ -321,7 +321,7 @@ string FIXED_BBOX 0 0 960 814
 string LEFclass CORE
 string LEFsite hushsite
 string LEFsymmetry X Y
-string MASKHINTS_HVI -38 -62 998 852
+string MASKHINTS_HVI 0 -62 960 852
 string MASKHINTS_HVNTM 0 70 960 312
 string MASKHINTS_NSDM 0 50 960 361
 string MASKHINTS_PSDM 0 361 960 814

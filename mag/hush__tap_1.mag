@@ -3,17 +3,17 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 361 230 852
+rect 0 361 192 852
 << mvpsubdiff >>
 rect 27 17 165 25
 rect 27 -17 79 17
 rect 113 -17 165 17
 rect 27 -25 165 -17
 << mvnsubdiff >>
-rect 55 689 137 713
-rect 55 655 79 689
-rect 113 655 137 689
-rect 55 631 137 655
+rect 66 689 126 713
+rect 66 655 79 689
+rect 113 655 126 689
+rect 66 631 126 655
 << mvpsubdiffcont >>
 rect 79 -17 113 17
 << mvnsubdiffcont >>
@@ -54,7 +54,7 @@ string FIXED_BBOX 0 0 192 814
 string LEFclass CORE
 string LEFsite hushsite
 string LEFsymmetry X Y
-string MASKHINTS_HVI -38 -62 230 852
+string MASKHINTS_HVI 0 -62 192 852
 string MASKHINTS_HVNTM 0 70 192 312
 string MASKHINTS_NSDM 0 50 192 361 0 606 192 738
 string MASKHINTS_PSDM 0 -50 192 50 0 361 192 606 0 738 192 814
