@@ -74,19 +74,38 @@ slot is one of the following.
      - a diffusion node with a column of contacts, joined to NET
    * - ``~NET``
      - a diffusion node with no contact, such as the inner node of a series
-       stack
+       stack or the end of a strip that needs no contact
    * - ``A|B``
      - a diffusion break: node A ends one strip and node B starts the next
    * - ``.``
      - no diffusion in this row
 
 The width of each slot is the larger of the two rows' needs. A gate column
-is as wide as its gate length. A contacted node between two gates takes two
-licon-to-gate spacings and a contact, and one at the end of a strip also
-takes the licon enclosure of the diffusion. An uncontacted node between
-gates takes the poly spacing. The n devices stand on the template's n
-diffusion base and the p devices hang from its p diffusion top, so the gap
-between the rows grows as the devices shrink.
+is as wide as its gate length. A contacted node between two gates of equal
+width takes two licon-to-gate spacings and a contact, 0.28 um, and one at
+the end of a strip also takes the licon enclosure of the diffusion. An
+uncontacted node between two gates of equal width takes the poly spacing,
+and one at the end of a strip takes the diffusion overhang of poly.7. The n
+devices stand on the template's n diffusion base and the p devices hang
+from its p diffusion top, so the gap between the rows grows as the devices
+shrink.
+
+A node between two devices of different widths takes at least 0.325 um,
+contacted or not. This is the diffusion overhang of poly.7 (0.25) and the
+poly-to-diffusion spacing of poly.4 (0.075). The diffusion of the wider
+device stops 0.075 short of the narrower device's gate, while the diffusion
+of the narrower device crosses the node to the wider device's gate. The
+contacts of the node thus sit in the band that both devices share. Carried
+on to the narrower gate, the wider diffusion would touch that gate's poly
+outside its channel, as it did at (1.612, 3.23) in schmitt_inv_1 (poly.4).
+Stopped short within a 0.28 um node, it would leave the wider device a
+drain overhang of 0.205 (poly.7). ``tests/test_stick.py`` checks the step
+with the wider device on either side, and the equal case.
+
+The planted fault ``tests/faults/m6_drain_contact.patch`` uses an
+uncontacted end node. It writes the drain of M6 in schmitt_inv_1 as
+``~VPWR`` and drops the strap that named that contact, which takes away
+M6's only drain contact. The lvs check of ``signoff`` must catch it.
 
 A gate column whose n and p gates carry the same net gets one poly line
 from the n row to the p row. Otherwise each gate's poly runs from its device
@@ -117,20 +136,29 @@ its end. A met1 strap puts an mcon on every contact that it names. The
 levels of a pin strip are tracks, node contacts or gate contacts. A track
 level covers the track with the pin's half width on each side.
 
+The p devices beside a p contact that a met1 strap names must be at least
+0.5 um wide, so that the contact lies far enough into the p band. In a
+narrower band the met1 around the contact's mcon comes within 0.14 um of
+the VPWR rail (met1.2). For this reason every pfet of the Schmitt cells is
+at least 0.64 um wide.
+
 Errors
 ------
 
 The generator stops with the file and line on any line it cannot read, an
 unknown keyword, a slot that is neither a node nor a gate where one is
-expected, rows of different lengths, a point or level that names
-nothing, and a strap that touches a contact of another net. It stops with the cell and device when ``cells/sizes.toml`` lacks a
-device of the stick file or holds one that the stick file does not draw,
-when a device is narrower than 0.42 um or shorter than 0.5 um, when a
-device does not fit its row's band, and when the number of gate columns of
-a device differs from its fingers.
+expected, rows of different lengths, a point or level that names nothing,
+and a strap that touches a contact of another net. It stops with the cell
+and device when ``cells/sizes.toml`` lacks a device of the stick file or
+holds one that the stick file does not draw, when a device is narrower than
+0.42 um or shorter than 0.5 um, when a device does not fit its row's band,
+and when the number of gate columns of a device differs from its fingers.
 
-Example
--------
+Examples
+--------
+
+Inverter
+~~~~~~~~
 
 The inverter is the simplest cell with devices::
 
@@ -152,3 +180,59 @@ The gate of column 1 is shared by MN and MP, so one poly line runs between
 the rows with its contact on track 4. The source contacts are strapped to
 the rails on li1, the drains are joined by a vertical li1 strap, and the
 pins A and Y lie on site columns 1 and 2.
+
+Schmitt inverter
+~~~~~~~~~~~~~~~~
+
+The Schmitt inverter has split gates, straps across the cell and a
+diffusion break::
+
+   cell hush__schmitt_inv_1
+
+   n  VGND  M5:A  sz  M4:A  Y|sz  M6:Y  VPWR
+   p  VGND  M3:Y  sy  M2:A  Y|sy  M1:A  VPWR
+
+   gate 1.n t4
+   gate 1.p t6
+   gate 3 t4
+   gate 5.n t4
+   gate 5.p t6
+
+   strap li1 VGND p0 n0 vgnd
+   strap li1 VPWR n6 p6 vpwr
+   strap li1 Y n4l p4l
+   strap li1 Y n4l t4 g5n
+   strap li1 Y p4l t6 g1p
+   strap li1 A g1n g3
+   strap met1 A g3 t6 g5p
+   strap met1 sz n2 t1 n4r
+   strap met1 sy p2 t9 p4r
+
+   input  A 3 t3 t5
+   output Y 5 n4l p4l
+
+Gate columns 1 and 5 carry split gates. In column 1, M5 takes A in the n
+row and M3 takes Y in the p row. In column 5, M6 takes Y in the n row and
+M1 takes A in the p row. Each of these columns has its n gate contact on
+track 4 and its p gate contact on track 6. Column 3 is a shared gate of M4
+and M2 on A, with one contact on track 4. The gate contacts of A on track 4
+are joined on li1, and a met1 strap carries A from column 3 up to M1's gate
+on track 6, over the li1 straps of Y.
+
+The break in slot 4 separates the output Y, the drains of M4 and M2, from
+the other side of the nodes sz and sy, where M6 and M1 join them. The met1
+straps of sz on track 1 and of sy on track 9 hop over the contact column of
+Y to join the two sides.
+
+The drain of M6 is VPWR on n diffusion. The strap
+``strap li1 VPWR n6 p6 vpwr`` takes it up through the gap and through the p
+contact of M1's source to the VPWR rail. In the same way the drain of M3 is
+VGND on p diffusion, and ``strap li1 VGND p0 n0 vgnd`` takes it down to the
+VGND rail. The columns are ordered so that each of these contacts lies
+straight above or below a contact of the same rail.
+
+The Schmitt buffer ``sticks/hush__schmitt_buf_1.stick`` adds an output
+inverter on the right. Its n row has a break in slot 6 between the drain of
+M6 on VPWR and the source of MN7 on VGND, so M6's drain reaches VPWR on met1
+with ``strap met1 VPWR n6l vpwr``. The li1 strap of sx crosses under it on
+track 4 to the gate of the output inverter.

@@ -65,11 +65,11 @@ Wells and diffusion
    * - nwell edge
      - 1.805
      - the n band needs 0.535 + 0.84 + 0.43
-   * - nwell top and sides
-     - 0.19 beyond the VPWR edge and beyond both side edges
-     - p diffusion at 0.185 from a side edge keeps the 0.33 nwell enclosure
-       of diff/tap.17 in a cell alone, and the nwell merges with its
-       neighbours and the flipped row
+   * - nwell extent
+     - the whole cell width, from the nwell edge to 0.19 beyond the VPWR
+       edge
+     - merges with the nwell of the neighbours and of the flipped row, and
+       ends at the side edges so that the cell's box is its sites
    * - n diffusion base
      - 0.535
      - hvntm must enclose n diffusion by 0.185, and hvntm of two rows that
@@ -92,6 +92,23 @@ Wells and diffusion
 
 An n device and a p device in one column can thus be 2.50 um wide together.
 
+The nwell and the hvi band of a cell end at its side edges, because ``signoff``
+judges the width caps of the locked specification on the bounding box of the
+layout. Those caps are 4.80 um (10 sites) for schmitt_inv_1 and 5.28 um
+(11 sites) for schmitt_buf_1. With wells reaching 0.19 past both sides, the
+box of a cell was 0.38 wider than its sites, and the boxes of these two
+cells measured 5.18 and 5.66 um.
+
+The p diffusion of a cell still lies 0.185 from a side edge, which is less
+than the nwell enclosure of diff/tap.17 given above. A cell alone would thus
+fail that rule, and a p device at a side edge takes the rest of its
+enclosure from the nwell of the neighbouring cell. Every row cell is placed
+between other row cells, and each row ends in ``hush__tap_1``, which serves
+as the endcap, so that neighbour is always there. The drc check of
+``signoff`` places each row cell between two taps, and its abutment check
+places every pair of cells side by side. Both checks passed with this
+template.
+
 Thick-oxide and implant masks
 -----------------------------
 
@@ -108,9 +125,10 @@ layers it generates.
      - Extent in every cell
      - Reason
    * - hvi
-     - from 0.19 left of the cell to 0.19 right of it, y from -0.31 to 4.26
-     - covers the nwell (nwell.9) and the hvi that Magic grows around the
-       tap cell's p tap, so the bands of all cells merge (hvi.2a)
+     - full width, y from -0.31 to 4.26
+     - covers the nwell (nwell.9) and spans the height of the hvi that Magic
+       grows around the tap cell's p tap, so the bands of all cells merge
+       (hvi.2a)
    * - hvntm
      - full width, y from 0.35 to 1.56
      - encloses n diffusion by 0.185 and lies 0.7 from the band of the
@@ -124,18 +142,32 @@ layers it generates.
      - encloses p diffusion by 0.125
 
 The tap cell carries the same hvi, hvntm and nsdm bands, so a row stays
-continuous through it. Its psdm covers y from -0.25 to 0.25 around its p tap
-and from 1.805 to 3.35, and its nsdm covers y from 3.35 to 4.07 around its n
-tap. Every implant edge of every cell thus lies on the cell's side edges or
-on a line that all cells share, and no two implant shapes of abutted cells
-meet at a corner.
+continuous through it. Its psdm covers y from -0.25 to 0.25 around its p
+tap, from 1.805 to 3.03, and from 3.69 to 4.07. Its nsdm covers y from 3.03
+to 3.69 around its n tap. The tap thus has psdm along VPWR like every other
+cell, in a band of 0.38 that meets the minimum psdm width (psdm.2), and the
+nsdm of its n tap is an island inside its psdm.
+
+Every implant edge along a row therefore lies on a line that all cells
+share, apart from the top and bottom of the tap's nsdm island. That island
+stays clear of the VPWR edge, and at its sides it meets only the psdm of a
+neighbouring cell or the island of a neighbouring tap. No two implant shapes
+of abutted cells thus meet at a corner, whether the cells touch across a
+side edge, across a rail, or only corner to corner.
+
+The psdm band along VPWR was added to the tap for taps of two rows that
+touch at their corners. The abutment check of ``signoff`` places one tap
+from x = 8.16 to 9.12 below a VPWR rail and another from 9.12 to 10.08
+above it. While the tap's nsdm ran up to the VPWR edge, the implants of
+these two taps formed a checkerboard at (9.12, 28.49), which failed nsdm.1,
+nsdm.2, psdm.1 and psdm.2.
 
 Tap cell
 --------
 
-``hush__tap_1`` is two sites wide and is placed every 13.92 um in each row,
-checkerboarded between rows, which keeps every device within the 15 um tap
-distance of the kit.
+``hush__tap_1`` is two sites (0.96 um) wide and is placed every 13.92 um in
+each row, checkerboarded between rows, which keeps every device within the
+15 um tap distance of the kit. It also ends every row as the endcap.
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +181,11 @@ distance of the kit.
        (diff/tap.15b asks 0.37) and 0.225 from both hvntm bands; two abutted
        taps keep 0.27 between their p taps (difftap.3)
    * - n tap
-     - 0.41 wide, y from 3.475 to 3.885
-     - 0.375 inside the nwell top (0.33 asked), with its contact joined to
-       VPWR on li1
+     - 0.30 wide, 0.33 from both side edges, y from 3.155 to 3.565
+     - the tap's nwell ends at its side edges, and diff/tap.19 asks this
+       nwell enclosure of a thick-oxide n tap. The nsdm island encloses the
+       n tap by 0.125 and ends at the psdm band along VPWR. The contact is
+       joined to VPWR on li1.
    * - p tap contact
      - one licon on the VGND line
      - the rail's li1 encloses it by 0.08 along the rail (li.5)

@@ -286,9 +286,9 @@ library ("hush__ss_125C_3v00") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0104958;
-      rise_capacitance : 0.0105271;
-      fall_capacitance : 0.0104645;
+      capacitance : 0.0105759;
+      rise_capacitance : 0.0106074;
+      fall_capacitance : 0.0105444;
       max_transition : 10000;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -304,91 +304,91 @@ library ("hush__ss_125C_3v00") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("hush_delay") {
-          values ("0.534024, 0.646538, 0.86281, 1.40416, 2.71101, 5.8518",
-                 "0.55587, 0.6683, 0.887064, 1.44338, 2.75348, 5.89526",
-                 "0.642197, 0.749422, 0.943637, 1.49571, 2.81552, 5.96196",
-                 "0.83155, 0.920165, 1.09369, 1.64823, 2.98232, 6.13776",
-                 "1.26749, 1.35622, 1.52854, 2.08573, 3.43284, 6.60183",
-                 "2.3144, 2.45766, 2.71225, 3.38522, 4.7617, 7.95835",
-                 "4.30381, 4.52911, 4.93003, 5.99089, 7.85821, 11.1955",
-                 "12.4799, 12.8985, 13.6507, 15.6808, 19.3576, 25.3671",
-                 "39.299, 40.0175, 41.323, 44.9124, 51.5659, 62.7496",
-                 "143.61, 144.81, 147.016, 153.202, 165.014, 185.482",
-                 "574.625, 576.615, 580.283, 590.659, 610.82, 646.898",
-                 "2262.11, 2265.27, 2271.23, 2287.92, 2320.6, 2380.21");
+          values ("0.534905, 0.647449, 0.864822, 1.40813, 2.71473, 5.85551",
+                 "0.556775, 0.669237, 0.888852, 1.44737, 2.75748, 5.89919",
+                 "0.643433, 0.751068, 0.946685, 1.49964, 2.81956, 5.96602",
+                 "0.834481, 0.92314, 1.09692, 1.65183, 2.98619, 6.14175",
+                 "1.27046, 1.35908, 1.53148, 2.08892, 3.43639, 6.60567",
+                 "2.31814, 2.46127, 2.71563, 3.38814, 4.76482, 7.96185",
+                 "4.30815, 4.53331, 4.93399, 5.99441, 7.86125, 11.1986",
+                 "12.4858, 12.9041, 13.656, 15.6854, 19.3615, 25.3705",
+                 "39.3075, 40.0257, 41.3304, 44.9186, 51.571, 62.7539",
+                 "143.625, 144.823, 147.027, 153.211, 165.022, 185.488",
+                 "574.645, 576.634, 580.3, 590.674, 610.832, 646.907",
+                 "2262.16, 2265.32, 2271.24, 2287.94, 2320.62, 2380.23");
         }
         rise_transition ("hush_delay") {
-          values ("0.446401, 0.552647, 0.765183, 1.47327, 3.24711, 7.50773",
-                 "0.446146, 0.55244, 0.765088, 1.47335, 3.24733, 7.50783",
-                 "0.445669, 0.552009, 0.764514, 1.47307, 3.24737, 7.50788",
-                 "0.444933, 0.551166, 0.763725, 1.47313, 3.24778, 7.50821",
-                 "0.491286, 0.580789, 0.772, 1.47469, 3.2487, 7.50876",
-                 "0.676422, 0.794352, 1.0045, 1.58663, 3.24998, 7.5096",
-                 "0.84715, 1.00818, 1.30083, 2.10329, 3.62626, 7.52612",
-                 "1.11382, 1.3471, 1.78483, 3.05529, 5.56814, 10.0067",
-                 "1.32941, 1.62887, 2.20466, 3.95242, 7.65116, 14.7134",
-                 "1.49198, 1.83788, 2.52731, 4.70529, 9.61781, 19.7254",
-                 "1.57434, 1.95923, 2.71021, 5.1849, 11.0564, 23.9239",
-                 "1.60617, 1.99163, 2.8018, 5.43494, 11.8659, 26.6234");
+          values ("0.447172, 0.553415, 0.76596, 1.47406, 3.2479, 7.5085",
+                 "0.446913, 0.553207, 0.765857, 1.47415, 3.24811, 7.5086",
+                 "0.44645, 0.552766, 0.765294, 1.47385, 3.24814, 7.50864",
+                 "0.445567, 0.551916, 0.764513, 1.47387, 3.2485, 7.50896",
+                 "0.491238, 0.580829, 0.772297, 1.4754, 3.24942, 7.50949",
+                 "0.67702, 0.794801, 1.00486, 1.58675, 3.25067, 7.51032",
+                 "0.848191, 1.00903, 1.30152, 2.10364, 3.62634, 7.52668",
+                 "1.11549, 1.34866, 1.78617, 3.05636, 5.56879, 10.007",
+                 "1.3319, 1.63125, 2.20672, 3.95412, 7.6525, 14.7143",
+                 "1.49388, 1.84048, 2.5289, 4.70774, 9.61994, 19.727",
+                 "1.57798, 1.96028, 2.7137, 5.18972, 11.0578, 23.926",
+                 "1.61353, 2.01398, 2.7987, 5.43779, 11.8691, 26.6274");
         }
         cell_fall ("hush_delay") {
-          values ("0.487865, 0.5498, 0.661728, 1.0394, 2.00046, 4.32097",
-                 "0.514576, 0.583032, 0.700885, 1.08338, 2.04555, 4.36633",
-                 "0.571645, 0.637387, 0.760987, 1.15213, 2.11842, 4.43998",
-                 "0.739553, 0.804939, 0.931591, 1.33452, 2.31141, 4.63766",
-                 "1.17952, 1.25521, 1.38824, 1.80643, 2.79986, 5.13659",
-                 "2.19395, 2.31073, 2.52023, 3.0835, 4.15061, 6.52945",
-                 "4.16174, 4.34849, 4.68035, 5.5607, 7.13188, 9.77208",
-                 "12.3468, 12.7075, 13.3518, 15.0745, 18.1715, 23.2386",
-                 "39.2335, 39.8828, 41.0536, 44.2277, 50.0002, 59.5422",
-                 "143.564, 144.702, 146.783, 152.536, 163.295, 181.466",
-                 "573.86, 575.839, 579.449, 589.542, 608.861, 642.566",
-                 "2257, 2260.11, 2266.27, 2282.85, 2315.55, 2373.86");
+          values ("0.490554, 0.55332, 0.665244, 1.04281, 2.00378, 4.32423",
+                 "0.516912, 0.586291, 0.704356, 1.08678, 2.04887, 4.36961",
+                 "0.574548, 0.640453, 0.76422, 1.15544, 2.12171, 4.44324",
+                 "0.742068, 0.807484, 0.934281, 1.33733, 2.31429, 4.64056",
+                 "1.18227, 1.25764, 1.39066, 1.80894, 2.80249, 5.13927",
+                 "2.19728, 2.31394, 2.52323, 3.08615, 4.15312, 6.53204",
+                 "4.16606, 4.3526, 4.68416, 5.564, 7.13467, 9.7746",
+                 "12.3528, 12.7131, 13.357, 15.0791, 18.1753, 23.2417",
+                 "39.2418, 39.8907, 41.0609, 44.2339, 50.0054, 59.5465",
+                 "143.577, 144.713, 146.794, 152.546, 163.302, 181.472",
+                 "573.883, 575.858, 579.465, 589.555, 608.872, 642.575",
+                 "2257.07, 2260.14, 2266.32, 2282.87, 2315.57, 2373.87");
         }
         fall_transition ("hush_delay") {
-          values ("0.319829, 0.394572, 0.545832, 1.05943, 2.35631, 5.47426",
-                 "0.319868, 0.394717, 0.546058, 1.05961, 2.35655, 5.47435",
-                 "0.319578, 0.394615, 0.546648, 1.06119, 2.35789, 5.47494",
-                 "0.323093, 0.398487, 0.550659, 1.06502, 2.3607, 5.47659",
-                 "0.367262, 0.430995, 0.566921, 1.06823, 2.36308, 5.47828",
-                 "0.49262, 0.583733, 0.749469, 1.20242, 2.37905, 5.47986",
-                 "0.611335, 0.733019, 0.958609, 1.59822, 2.81632, 5.56629",
-                 "0.782533, 0.952803, 1.27709, 2.24454, 4.22693, 7.84148",
-                 "0.910417, 1.12078, 1.52915, 2.79838, 5.57756, 11.0734",
-                 "1.00085, 1.24119, 1.71301, 3.23702, 6.75099, 14.2043",
-                 "1.05187, 1.31141, 1.8175, 3.5259, 7.59053, 16.6474",
-                 "1.07311, 1.33893, 1.87375, 3.6365, 7.99665, 18.2301");
+          values ("0.320499, 0.395269, 0.546539, 1.06014, 2.357, 5.47494",
+                 "0.320536, 0.395405, 0.546769, 1.06032, 2.35726, 5.47504",
+                 "0.320233, 0.395267, 0.547309, 1.0619, 2.35855, 5.47563",
+                 "0.323621, 0.399065, 0.551265, 1.06567, 2.36135, 5.47727",
+                 "0.367343, 0.431173, 0.567311, 1.06887, 2.36374, 5.47896",
+                 "0.49319, 0.584121, 0.74987, 1.20261, 2.37957, 5.48054",
+                 "0.612096, 0.733748, 0.959314, 1.59864, 2.81646, 5.56672",
+                 "0.783727, 0.95399, 1.27811, 2.24539, 4.22748, 7.84178",
+                 "0.912233, 1.12251, 1.53068, 2.79962, 5.57859, 11.0741",
+                 "1.00397, 1.24198, 1.71515, 3.23827, 6.75225, 14.2056",
+                 "1.05477, 1.31296, 1.81927, 3.52792, 7.59207, 16.6497",
+                 "1.07243, 1.34269, 1.86986, 3.63931, 7.99741, 18.2322");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("hush_energy") {
-          values ("0.0904205, 0.0944645, 0.101877, 0.10762, 0.11671, 0.138536",
-                 "0.0911051, 0.0952495, 0.10278, 0.109976, 0.119482, 0.141113",
-                 "0.0946844, 0.0982384, 0.103261, 0.110011, 0.12031, 0.142334",
-                 "0.0991459, 0.100828, 0.103634, 0.110497, 0.121993, 0.144851",
-                 "0.109846, 0.111574, 0.11448, 0.121976, 0.135067, 0.159377",
-                 "0.146211, 0.14875, 0.153106, 0.1639, 0.180769, 0.208387",
-                 "0.218731, 0.223463, 0.231633, 0.251758, 0.28281, 0.324009",
-                 "0.533381, 0.543008, 0.560126, 0.605093, 0.681676, 0.794024",
-                 "1.60665, 1.62387, 1.65492, 1.73908, 1.89111, 2.13513",
-                 "5.85564, 5.88567, 5.94042, 6.09177, 6.37467, 6.85271",
-                 "23.5355, 23.5876, 23.6831, 23.9495, 24.455, 25.3364",
-                 "92.9259, 93.012, 93.1737, 93.6204, 94.4769, 96.0003");
+          values ("0.0907052, 0.0947519, 0.102284, 0.108214, 0.117256, 0.139121",
+                 "0.0913919, 0.0955402, 0.103158, 0.110581, 0.120079, 0.141704",
+                 "0.0950066, 0.098602, 0.103766, 0.110605, 0.120916, 0.14294",
+                 "0.0996583, 0.101341, 0.104176, 0.111072, 0.122593, 0.14546",
+                 "0.110359, 0.112088, 0.114999, 0.122516, 0.135643, 0.159974",
+                 "0.146711, 0.149251, 0.153608, 0.164409, 0.181297, 0.208954",
+                 "0.219231, 0.223959, 0.232129, 0.252256, 0.283311, 0.324534",
+                 "0.533906, 0.543527, 0.560636, 0.605594, 0.682171, 0.794522",
+                 "1.60724, 1.62444, 1.65548, 1.73961, 1.89162, 2.13561",
+                 "5.85639, 5.88639, 5.94108, 6.09237, 6.37521, 6.85322",
+                 "23.5363, 23.5884, 23.684, 23.9502, 24.4556, 25.337",
+                 "92.9277, 93.0138, 93.1743, 93.6213, 94.4775, 96.0009");
         }
         fall_power ("hush_energy") {
-          values ("-0.00327489, -0.00236908, -0.00184628, -0.000486248, 0.00309577, 0.0123694",
-                 "-0.00177164, 1.20433e-05, 0.00121714, 0.00315933, 0.00697848, 0.0158392",
-                 "-0.000797397, 0.000556142, 0.00210858, 0.00448599, 0.00852415, 0.0175123",
-                 "0.00090488, 0.00215619, 0.00406363, 0.00775014, 0.0128865, 0.0224877",
-                 "0.015203, 0.016895, 0.019652, 0.0254962, 0.0328095, 0.0437669",
-                 "0.0575726, 0.0600571, 0.0643104, 0.0747333, 0.0895271, 0.106038",
-                 "0.144207, 0.149145, 0.157482, 0.177268, 0.206688, 0.24317",
-                 "0.520139, 0.531188, 0.550493, 0.59948, 0.678718, 0.788465",
-                 "1.79013, 1.81136, 1.84923, 1.94953, 2.12323, 2.38633",
-                 "6.78441, 6.82317, 6.89355, 7.08546, 7.43565, 8.00468",
-                 "27.4996, 27.5692, 27.6955, 28.0453, 28.703, 29.8242",
-                 "108.697, 108.808, 109.03, 109.621, 110.771, 112.788");
+          values ("-0.00341733, -0.00241197, -0.00188135, -0.00053402, 0.0030262, 0.0119116",
+                 "-0.00195119, -5.51667e-05, 0.0011657, 0.00308508, 0.0068451, 0.0157401",
+                 "-0.000902265, 0.000469316, 0.00204998, 0.00442884, 0.0084277, 0.0174455",
+                 "0.000767846, 0.00204068, 0.00394042, 0.00764019, 0.0127749, 0.0223764",
+                 "0.0150492, 0.0167354, 0.0194958, 0.0253405, 0.0326682, 0.0436274",
+                 "0.0574166, 0.0598972, 0.0641445, 0.0745704, 0.0893678, 0.105887",
+                 "0.144076, 0.149006, 0.157337, 0.177112, 0.206528, 0.243013",
+                 "0.520046, 0.531086, 0.550379, 0.599351, 0.678571, 0.788309",
+                 "1.79011, 1.81132, 1.84918, 1.94944, 2.12311, 2.3862",
+                 "6.78456, 6.82326, 6.89361, 7.08549, 7.43562, 8.00459",
+                 "27.5001, 27.5695, 27.6957, 28.0455, 28.7031, 29.8242",
+                 "108.699, 108.809, 109.032, 109.621, 110.771, 112.788");
         }
       }
     }

@@ -286,9 +286,9 @@ library ("hush__tt_025C_3v30") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0105944;
-      rise_capacitance : 0.0106278;
-      fall_capacitance : 0.010561;
+      capacitance : 0.0106753;
+      rise_capacitance : 0.010709;
+      fall_capacitance : 0.0106415;
       max_transition : 10000;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -304,91 +304,91 @@ library ("hush__tt_025C_3v30") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("hush_delay") {
-          values ("0.387764, 0.469347, 0.609146, 0.964735, 1.84588, 3.96324",
-                 "0.410795, 0.491746, 0.625269, 0.986374, 1.86959, 3.9881",
-                 "0.473331, 0.535082, 0.65365, 1.02605, 1.92112, 4.04517",
-                 "0.642241, 0.70091, 0.816875, 1.19283, 2.09943, 4.23309",
-                 "1.07221, 1.14578, 1.2756, 1.653, 2.56597, 4.71132",
-                 "2.0361, 2.15284, 2.35989, 2.90635, 3.90071, 6.07318",
-                 "3.933, 4.11053, 4.42873, 5.28153, 6.8012, 9.28528",
-                 "12.1655, 12.4838, 13.0592, 14.6282, 17.5165, 22.3371",
-                 "40.1223, 40.6519, 41.6202, 44.3098, 49.3749, 58.0418",
-                 "150.73, 151.602, 153.2, 157.701, 166.412, 181.778",
-                 "611.351, 612.743, 615.343, 622.725, 637.234, 663.505",
-                 "2420.37, 2422.38, 2426.41, 2438.24, 2461.34, 2503.8");
+          values ("0.388405, 0.470039, 0.61161, 0.967476, 1.84856, 3.96589",
+                 "0.41146, 0.492595, 0.6278, 0.989229, 1.87242, 3.99086",
+                 "0.475427, 0.537289, 0.656026, 1.02864, 1.92379, 4.0479",
+                 "0.644147, 0.702836, 0.818813, 1.19502, 2.10188, 4.23571",
+                 "1.07438, 1.14789, 1.27744, 1.65491, 2.56813, 4.71375",
+                 "2.03858, 2.15525, 2.36216, 2.90837, 3.90258, 6.0753",
+                 "3.93597, 4.11339, 4.43137, 5.28389, 6.80324, 9.28714",
+                 "12.1695, 12.4877, 13.0628, 14.6313, 17.5191, 22.3393",
+                 "40.1282, 40.6575, 41.6254, 44.3141, 49.3784, 58.0447",
+                 "150.738, 151.61, 153.207, 157.708, 166.417, 181.782",
+                 "611.364, 612.755, 615.356, 622.736, 637.241, 663.511",
+                 "2420.38, 2422.4, 2426.44, 2438.26, 2461.35, 2503.81");
         }
         rise_transition ("hush_delay") {
-          values ("0.289231, 0.360785, 0.503773, 0.980008, 2.17179, 5.03252",
-                 "0.289101, 0.360692, 0.503659, 0.980095, 2.17215, 5.03263",
-                 "0.289048, 0.360668, 0.503761, 0.980799, 2.17274, 5.03292",
-                 "0.292551, 0.363562, 0.506149, 0.982287, 2.17352, 5.03332",
-                 "0.379188, 0.432718, 0.549015, 0.984362, 2.17421, 5.03374",
-                 "0.488629, 0.579661, 0.743213, 1.1793, 2.21598, 5.03429",
-                 "0.600372, 0.721487, 0.944129, 1.56506, 2.73339, 5.1859",
-                 "0.758903, 0.926534, 1.24414, 2.18182, 4.08619, 7.53902",
-                 "0.877591, 1.08394, 1.484, 2.71876, 5.39565, 10.6523",
-                 "0.961935, 1.19296, 1.65698, 3.13369, 6.532, 13.7099",
-                 "0.999372, 1.24631, 1.74808, 3.37662, 7.31301, 16.0532",
-                 "1.01302, 1.26685, 1.78703, 3.49354, 7.69921, 17.4232");
+          values ("0.289751, 0.361303, 0.504301, 0.980537, 2.17233, 5.03303",
+                 "0.289618, 0.361208, 0.504187, 0.980623, 2.17265, 5.03314",
+                 "0.28955, 0.36115, 0.50424, 0.981301, 2.17324, 5.03342",
+                 "0.292981, 0.364018, 0.50656, 0.982775, 2.17401, 5.03381",
+                 "0.378978, 0.432607, 0.54902, 0.984696, 2.17467, 5.03422",
+                 "0.489123, 0.580194, 0.743589, 1.17936, 2.21622, 5.03476",
+                 "0.601236, 0.722324, 0.944777, 1.56546, 2.73358, 5.18613",
+                 "0.76025, 0.927727, 1.24521, 2.18268, 4.08679, 7.53936",
+                 "0.878908, 1.08561, 1.48555, 2.71997, 5.3967, 10.653",
+                 "0.963936, 1.19398, 1.65847, 3.13511, 6.53329, 13.711",
+                 "1.00077, 1.24807, 1.74995, 3.37911, 7.3152, 16.0544",
+                 "1.01561, 1.26741, 1.78877, 3.49581, 7.70077, 17.4247");
         }
         cell_fall ("hush_delay") {
-          values ("0.293262, 0.326572, 0.390192, 0.604881, 1.15118, 2.47126",
-                 "0.316334, 0.351982, 0.4186, 0.635293, 1.18148, 2.50098",
-                 "0.363652, 0.399707, 0.469413, 0.693072, 1.2437, 2.56413",
-                 "0.550266, 0.588268, 0.661769, 0.893773, 1.45187, 2.7761",
-                 "0.939348, 0.994353, 1.09355, 1.35919, 1.93682, 3.2731",
-                 "1.81135, 1.89746, 2.05141, 2.4675, 3.22331, 4.62408",
-                 "3.56054, 3.69429, 3.9338, 4.57817, 5.74541, 7.67096",
-                 "11.2021, 11.4532, 11.9037, 13.1187, 15.3377, 19.0502",
-                 "37.0791, 37.5253, 38.3317, 40.5299, 44.5661, 51.3309",
-                 "138.994, 139.801, 141.218, 145.172, 152.598, 165.231",
-                 "562.288, 563.529, 566.109, 572.982, 586.294, 609.532",
-                 "2221.86, 2224.66, 2228.74, 2240.2, 2262.38, 2302.66");
+          values ("0.295124, 0.328666, 0.392254, 0.606863, 1.1531, 2.47316",
+                 "0.318147, 0.353972, 0.42062, 0.637297, 1.18342, 2.50289",
+                 "0.365351, 0.401418, 0.471179, 0.694858, 1.24549, 2.56591",
+                 "0.551798, 0.589697, 0.663258, 0.895327, 1.45346, 2.77769",
+                 "0.941214, 0.996016, 1.09521, 1.36067, 1.93832, 3.27463",
+                 "1.81373, 1.89968, 2.05352, 2.46933, 3.22487, 4.62558",
+                 "3.56349, 3.69715, 3.93645, 4.58046, 5.74734, 7.67256",
+                 "11.2063, 11.4572, 11.9073, 13.1219, 15.3403, 19.0524",
+                 "37.0847, 37.5306, 38.3367, 40.5342, 44.5697, 51.3338",
+                 "139.003, 139.809, 141.225, 145.178, 152.603, 165.235",
+                 "562.337, 563.549, 566.119, 572.992, 586.301, 609.538",
+                 "2221.86, 2224.69, 2228.8, 2240.22, 2262.39, 2302.67");
         }
         fall_transition ("hush_delay") {
-          values ("0.178456, 0.220485, 0.305598, 0.595069, 1.3276, 3.08888",
-                 "0.178404, 0.220436, 0.305614, 0.595372, 1.32801, 3.08913",
-                 "0.179498, 0.222055, 0.30811, 0.598452, 1.3301, 3.08993",
-                 "0.187144, 0.226667, 0.31163, 0.601282, 1.33216, 3.09123",
-                 "0.247653, 0.292235, 0.370571, 0.62162, 1.33348, 3.09227",
-                 "0.311485, 0.373436, 0.487589, 0.809744, 1.44705, 3.09481",
-                 "0.372201, 0.451385, 0.60043, 1.03397, 1.89204, 3.45",
-                 "0.448955, 0.551979, 0.750664, 1.3597, 2.66171, 5.14532",
-                 "0.50178, 0.620659, 0.855687, 1.60281, 3.30064, 6.8127",
-                 "0.537191, 0.670376, 0.930907, 1.77601, 3.79166, 8.21788",
-                 "0.550968, 0.685948, 0.960243, 1.87645, 4.09851, 9.2124",
-                 "0.557895, 0.699426, 0.976523, 1.92076, 4.24304, 9.71527");
+          values ("0.178831, 0.220876, 0.305998, 0.595463, 1.328, 3.08927",
+                 "0.178781, 0.220827, 0.306018, 0.595766, 1.32838, 3.08953",
+                 "0.179825, 0.222385, 0.308462, 0.598831, 1.33048, 3.09034",
+                 "0.187345, 0.226876, 0.311965, 0.601674, 1.33253, 3.09162",
+                 "0.247921, 0.292419, 0.370579, 0.621826, 1.33386, 3.09266",
+                 "0.311895, 0.37373, 0.487906, 0.809938, 1.44715, 3.09515",
+                 "0.37278, 0.451839, 0.600856, 1.03424, 1.89219, 3.45008",
+                 "0.449752, 0.552713, 0.751318, 1.3603, 2.66214, 5.14556",
+                 "0.502569, 0.621768, 0.856282, 1.60352, 3.30131, 6.81316",
+                 "0.537054, 0.671481, 0.931615, 1.77638, 3.79246, 8.21869",
+                 "0.552421, 0.687697, 0.959906, 1.87691, 4.09807, 9.21325",
+                 "0.556758, 0.699424, 0.976737, 1.92141, 4.24373, 9.71538");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("hush_energy") {
-          values ("0.114806, 0.120899, 0.128515, 0.133838, 0.144523, 0.169702",
-                 "0.11624, 0.122246, 0.128909, 0.134714, 0.145612, 0.170765",
-                 "0.117984, 0.120222, 0.123916, 0.131531, 0.144131, 0.17023",
-                 "0.119996, 0.121898, 0.125199, 0.133957, 0.148886, 0.176784",
-                 "0.14246, 0.144637, 0.148359, 0.157796, 0.174402, 0.20463",
-                 "0.20101, 0.205024, 0.211829, 0.228221, 0.253249, 0.289525",
-                 "0.318486, 0.325304, 0.337243, 0.367521, 0.415849, 0.480982",
-                 "0.848961, 0.86198, 0.885321, 0.94772, 1.05752, 1.22573",
-                 "2.69399, 2.71655, 2.75744, 2.86936, 3.07543, 3.41619",
-                 "10.0644, 10.1037, 10.1744, 10.3706, 10.7412, 11.3783",
-                 "40.8667, 40.9319, 41.053, 41.3919, 42.0413, 43.1835",
-                 "161.98, 162.077, 162.272, 162.839, 163.922, 165.862");
+          values ("0.115163, 0.121266, 0.129215, 0.134567, 0.145256, 0.170432",
+                 "0.116602, 0.122641, 0.129535, 0.13547, 0.146335, 0.171517",
+                 "0.118629, 0.120889, 0.124609, 0.132266, 0.144847, 0.170993",
+                 "0.120597, 0.122501, 0.125822, 0.134616, 0.149589, 0.177514",
+                 "0.143053, 0.14523, 0.148954, 0.158406, 0.175052, 0.205329",
+                 "0.201589, 0.205603, 0.212408, 0.228805, 0.253849, 0.290162",
+                 "0.319069, 0.325885, 0.337821, 0.368098, 0.41643, 0.481579",
+                 "0.849582, 0.862597, 0.885925, 0.948308, 1.0581, 1.2263",
+                 "2.69469, 2.71724, 2.75811, 2.86999, 3.07603, 3.41679",
+                 "10.0653, 10.1046, 10.1752, 10.3713, 10.7419, 11.379",
+                 "40.868, 40.9329, 41.054, 41.3929, 42.042, 43.1841",
+                 "161.981, 162.078, 162.274, 162.84, 163.923, 165.863");
         }
         fall_power ("hush_energy") {
-          values ("-0.00137102, -0.00065173, 0.000123766, 0.00210336, 0.00700737, 0.018769",
-                 "0.00114256, 0.00257556, 0.0040286, 0.00620314, 0.0106648, 0.0222484",
-                 "2.62462e-05, 0.00116473, 0.00270128, 0.00569913, 0.0111121, 0.0229917",
-                 "0.0106863, 0.012491, 0.0152445, 0.0206806, 0.0279471, 0.0408055",
-                 "0.0440834, 0.046559, 0.0508586, 0.0610837, 0.0738144, 0.0899418",
-                 "0.128649, 0.133146, 0.140691, 0.159008, 0.187094, 0.220172",
-                 "0.3043, 0.312545, 0.326722, 0.361663, 0.415843, 0.488004",
-                 "1.09609, 1.11386, 1.1451, 1.22539, 1.35928, 1.55471",
-                 "3.82447, 3.85846, 3.91915, 4.08048, 4.3625, 4.79883",
-                 "14.6552, 14.7198, 14.8319, 15.1404, 15.7042, 16.6242",
-                 "59.7854, 59.8871, 60.0989, 60.657, 61.7192, 63.5276",
-                 "236.951, 237.188, 237.53, 238.484, 240.309, 243.573");
+          values ("-0.00144636, -0.000681004, 7.3744e-05, 0.00202845, 0.00692134, 0.018687",
+                 "0.00104894, 0.00252042, 0.0039797, 0.00615862, 0.0105465, 0.0220989",
+                 "-6.7738e-05, 0.00106911, 0.00260477, 0.00562544, 0.0110398, 0.0228959",
+                 "0.0105233, 0.0123287, 0.0150824, 0.0205269, 0.0277953, 0.0406527",
+                 "0.0439108, 0.0463637, 0.0506867, 0.0609114, 0.0736428, 0.0897738",
+                 "0.128508, 0.132995, 0.140531, 0.158838, 0.186921, 0.219997",
+                 "0.30419, 0.312428, 0.326592, 0.361512, 0.415678, 0.487832",
+                 "1.09605, 1.11382, 1.14502, 1.22529, 1.35914, 1.55455",
+                 "3.82453, 3.85849, 3.91918, 4.08048, 4.3624, 4.79873",
+                 "14.6555, 14.72, 14.8321, 15.1405, 15.7042, 16.6241",
+                 "59.7894, 59.8884, 60.0993, 60.6573, 61.7196, 63.5276",
+                 "236.95, 237.19, 237.535, 238.485, 240.309, 243.574");
         }
       }
     }

@@ -182,9 +182,11 @@ rect 877 601 911 635
 rect 215 464 545 498
 rect 181 448 215 464
 rect 181 350 215 366
+rect 319 350 353 424
 rect 399 350 433 366
 rect 215 316 399 350
 rect 181 300 215 316
+rect 319 242 353 316
 rect 399 300 433 316
 rect 477 350 545 464
 rect 736 498 770 514
@@ -304,7 +306,7 @@ rect 833 -17 895 17
 rect 929 -17 960 17
 rect 0 -48 960 -17
 << labels >>
-flabel locali 223 316 257 350 0 FreeSans 160 0 0 0 A
+flabel locali 319 242 353 424 0 FreeSans 160 0 0 0 A
 port 5 nsew signal input
 flabel locali 511 124 545 753 0 FreeSans 160 0 0 0 Y
 port 6 nsew signal output
