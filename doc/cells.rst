@@ -38,6 +38,14 @@ so the tap cell has VPWR and VGND as its only ports.
      - Y = !A
      - A
      - Y
+   * - hush__schmitt_inv_1
+     - Y = !A
+     - A, with hysteresis
+     - Y
+   * - hush__schmitt_buf_1
+     - X = A
+     - A, with hysteresis
+     - X
 
 Circuits
 --------
@@ -58,6 +66,132 @@ test ``tests/test_conb.py`` starts the cell from all eight combinations of
 The tap cell holds a p tap that straddles the VGND line and an n tap under
 VPWR, each with one contact to its rail. Its layout is described in
 ``doc/template.rst``.
+
+Schmitt cells
+~~~~~~~~~~~~~
+
+hush__schmitt_inv_1 is the six-transistor Schmitt trigger of the Appendix,
+Schmitt Trigger Circuit, of Sequential MOS Logic Circuits (Chapter 8), with
+the chapter's device numbers as instance names. M5 and M4 pull the output
+down in series through node sz, and M1 and M2 pull it up in series through
+node sy. The feedback nfet M6, with its gate on the output, lifts sz toward
+VPWR while the output is high, so the input must rise further before M5 can
+pull sz down: M5 against M6 sets the rising threshold. The feedback pfet M3
+likewise pulls sy toward VGND while the output is low, and M1 against M3 sets
+the falling threshold. hush__schmitt_buf_1 is the same trigger, whose output
+is the inner node sx, followed by the inverter MN7 and MP7. The inner nodes
+are named sx, sy and sz in the netlists and stick files, since SPICE would
+read a node x as the pin X.
+
+In sleep the input rests at a rail. With A low, M5 and M3 hold off the full
+supply, and so does MP7 in the buffer. With A high, M1 and M6 do, and so does
+MN7. Those devices carry the long gate lengths, and the devices that conduct
+in both states (M4 and M2) stay at 0.5 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 12 12 16 16 14
+
+   * - Device
+     - Type
+     - Gate
+     - Drain
+     - Source
+     - schmitt_inv_1 W / L (um)
+     - schmitt_buf_1 W / L (um)
+     - Off in sleep
+   * - M1
+     - pfet
+     - A
+     - sy
+     - VPWR
+     - 1.07 / 1.13
+     - 1.07 / 0.65
+     - A high
+   * - M2
+     - pfet
+     - A
+     - output
+     - sy
+     - 1.07 / 0.5
+     - 0.64 / 0.5
+     -
+   * - M3
+     - pfet
+     - output
+     - VGND
+     - sy
+     - 0.95 / 1.03
+     - 0.64 / 0.55
+     - A low
+   * - M4
+     - nfet
+     - A
+     - output
+     - sz
+     - 0.84 / 0.5
+     - 0.55 / 0.5
+     -
+   * - M5
+     - nfet
+     - A
+     - sz
+     - VGND
+     - 0.42 / 1.03
+     - 0.55 / 0.55
+     - A low
+   * - M6
+     - nfet
+     - output
+     - VPWR
+     - sz
+     - 0.63 / 1.13
+     - 0.78 / 0.65
+     - A high
+   * - MN7
+     - nfet
+     - sx
+     - X
+     - VGND
+     -
+     - 0.60 / 0.62
+     - A high
+   * - MP7
+     - pfet
+     - sx
+     - X
+     - VPWR
+     -
+     - 1.07 / 0.62
+     - A low
+
+The output is Y in schmitt_inv_1 and sx in schmitt_buf_1. The sizes were
+chosen by hand, before layout, from ngspice runs of candidate points at the
+five corners of the specification with the same figures as the benches
+(``doc/benches.rst``). The candidates and their decks were written for those
+runs and are not committed. The runs reproduced design-review finding 1: with
+every device at 0.42 um and 0.5 um the falling threshold was 28.39% of VDD at
+sf_n40C_3v30. They showed that the off current of the nfets sets the leakage,
+and that it falls steeply with gate length (3.58 pA for a 0.42 um nfet at
+L = 0.5 um and 0.18 pA at L = 1.0 um, at tt and 25 C), while the pfets draw
+a few fA at L = 0.6 um and more. The rising threshold is highest at
+fs_n40C_3v30, the falling one lowest at sf_n40C_3v30 and the hysteresis least
+at ff_125C_3v60, and together these leave a window about 3.5 points of VDD
+wide in which each cell was centred. Widening M6 and M3 restores the
+hysteresis that the long lengths take away. In schmitt_buf_1 the rising edge
+of X through MP7 limits the output inverter's length to about 0.62 um under
+the 2.0 ns row.
+
+Each gate column holds one n and one p device of the same length, so the
+lengths come in pairs: M5 with M3, M6 with M1, M4 with M2, and MN7 with MP7.
+The cell widths bound their sum (``doc/stick.rst`` gives the columns). In
+schmitt_inv_1 the columns take 4.425 um with the two long pairs at 1.03 and
+1.13 um, and with the side margins the cell fills 10 sites. In schmitt_buf_1
+M2 is as wide as M3 and M4 as M5, so that the node between them needs no
+step (0.28 um against 0.325 um), and the columns take 4.91 um, which fills
+the 11 sites of its cap exactly. Its star nodes sz and sy and its output
+inverter each need a diffusion break, so it would take 11 sites even at
+L = 0.5 um throughout.
 
 Size
 ----
@@ -100,14 +234,155 @@ devices on a 2.72 um row.
      - 5.861
      - sky130_fd_sc_hd__inv_1
      - 3.754
+   * - hush__schmitt_inv_1
+     - 10
+     - 4.80
+     - 19.536
+     - sky130_fd_sc_hd__inv_1
+     - 3.754
+   * - hush__schmitt_buf_1
+     - 11
+     - 5.28
+     - 21.490
+     - sky130_fd_sc_hd__buf_1
+     - 3.754
+
+The kit's hd library has no Schmitt cell, so each Schmitt cell stands beside
+the plain cell of the same function.
+
+Specification figures
+----------------------
+
+The tables below give every figure that the benches of ``doc/benches.rst``
+print, at the five corners of the specification. They come from the spec
+check of ``signoff run signoff/hush.toml`` in ``make test`` on commit
+1fb71da, run on the rebuilt layouts, and every
+specification row of both cells was met at every corner. The bounded
+figures are the thresholds, the hysteresis, the larger supply current, the
+larger delay into 50 fF and the width.
+
+.. list-table:: hush__schmitt_inv_1
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt_025C_3v30
+     - ss_125C_3v00
+     - ff_125C_3v60
+     - sf_n40C_3v30
+     - fs_n40C_3v30
+   * - Rising threshold of A (% of VDD)
+     - 63.32
+     - 63.52
+     - 60.31
+     - 61.87
+     - 66.61
+   * - Falling threshold of A (% of VDD)
+     - 35.50
+     - 36.46
+     - 37.89
+     - 32.09
+     - 36.54
+   * - Hysteresis (% of VDD)
+     - 27.81
+     - 27.06
+     - 22.42
+     - 29.78
+     - 30.06
+   * - Delay into 5 fF, Y rising and falling (ns)
+     - 0.818, 0.663
+     - 1.096, 0.935
+     - 0.799, 0.679
+     - 0.786, 0.569
+     - 0.702, 0.635
+   * - Delay into 50 fF, Y rising and falling (ns)
+     - 2.460, 1.675
+     - 3.514, 2.703
+     - 2.401, 1.772
+     - 2.328, 1.322
+     - 1.984, 1.537
+   * - Energy of an input cycle into 5 fF (fJ)
+     - 195.7
+     - 153.6
+     - 239.8
+     - 203.7
+     - 200.3
+   * - Supply current, A low and A high (pA)
+     - 0.1818, 0.1882
+     - 30.86, 19.00
+     - 66.92, 52.50
+     - 0.02691, 0.02229
+     - 0.01778, 0.01688
+
+.. list-table:: hush__schmitt_buf_1
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt_025C_3v30
+     - ss_125C_3v00
+     - ff_125C_3v60
+     - sf_n40C_3v30
+     - fs_n40C_3v30
+   * - Rising threshold of A (% of VDD)
+     - 63.28
+     - 63.58
+     - 60.57
+     - 61.54
+     - 66.76
+   * - Falling threshold of A (% of VDD)
+     - 35.05
+     - 36.25
+     - 35.88
+     - 31.47
+     - 37.07
+   * - Hysteresis (% of VDD)
+     - 28.23
+     - 27.33
+     - 24.69
+     - 30.07
+     - 29.69
+   * - Delay into 5 fF, X rising and falling (ns)
+     - 0.652, 0.812
+     - 0.846, 1.065
+     - 0.643, 0.788
+     - 0.589, 0.764
+     - 0.624, 0.734
+   * - Delay into 50 fF, X rising and falling (ns)
+     - 1.266, 1.301
+     - 1.712, 1.786
+     - 1.231, 1.282
+     - 1.179, 1.177
+     - 1.131, 1.190
+   * - Energy of an input cycle into 5 fF (fJ)
+     - 327.4
+     - 244.1
+     - 425.9
+     - 339.8
+     - 328.6
+   * - Supply current, A low and A high (pA)
+     - 1.350, 1.616
+     - 77.05, 103.1
+     - 462.1, 515.0
+     - 0.1539, 0.1213
+     - 0.02110, 0.02130
+
+The supply current grows by more than three orders of magnitude from the
+cold corners to ff_125C_3v60, where schmitt_buf_1 draws 515 pA, about 5% of
+the 10 nA row. At tt_025C_3v30 the output inverter of schmitt_buf_1 sets
+most of its current: the buffer draws 1.62 pA with A high against 0.19 pA
+for the Schmitt inverter, whose long feedback and input devices hold the
+supply off. The slowest delay into 50 fF is that of the rising output at
+ss_125C_3v00, 3.51 ns for schmitt_inv_1 and 1.79 ns for schmitt_buf_1.
 
 Timing and leakage
 ------------------
 
-The figures below are entries of the committed Liberty files, which
-``make`` wrote on the commit that added the characteriser
+The figures below are entries of the committed Liberty files, which the
+characteriser wrote for commit 1fb71da
 (``doc/characterisation.rst``). Delays, transitions and energy are taken at
-an input transition of 0.2 ns. Leakage is taken at gmin 1e-15 S.
+an input transition of 0.2 ns unless a row names another. Leakage is taken
+at gmin 1e-15 S, and a leakage of 1 pW is 0.30 pA at 3.3 V.
 
 .. list-table:: hush__inv_1
    :header-rows: 1
@@ -118,19 +393,19 @@ an input transition of 0.2 ns. Leakage is taken at gmin 1e-15 S.
      - ss_125C_3v00
    * - Capacitance of A (fF)
      - 4.45
-     - 4.38
+     - 4.39
    * - Rise and fall delay into 5 fF (ps)
-     - 129.2, 102.9
+     - 129.2, 102.8
      - 157.6, 141.1
    * - Rise and fall delay into 40 fF (ps)
      - 395.1, 342.2
      - 518.5, 471.3
    * - Rise and fall transition into 40 fF (ps)
-     - 448.7, 355.9
-     - 627.5, 528.1
+     - 448.6, 355.8
+     - 627.4, 528.1
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 34.05
-     - 26.21
+     - 34.04
+     - 26.16
    * - Leakage with A low and A high (pW)
      - 11.84, 0.0314
      - 429.3, 11.28
@@ -140,43 +415,149 @@ than the pfet does with A high at tt_025C_3v30. conb_1 has no device that
 blocks the supply, and its simulated leakage is below 0.001 pW in magnitude
 at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
 
+.. list-table:: hush__schmitt_inv_1
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - tt_025C_3v30
+     - ss_125C_3v00
+   * - Capacitance of A (fF)
+     - 10.68
+     - 10.58
+   * - Rise and fall delay into 5 fF (ps)
+     - 656.0, 471.2
+     - 946.7, 764.2
+   * - Rise and fall delay into 40 fF (ps)
+     - 1924, 1246
+     - 2820, 2122
+   * - Rise and fall transition into 40 fF (ps)
+     - 2173, 1331
+     - 3248, 2359
+   * - Rise and fall delay into 5 fF at a 150 ns input (ns)
+     - 41.63, 38.34
+     - 41.33, 41.06
+   * - Energy of a rise and a fall into 5 fF (fJ)
+     - 127.2
+     - 105.8
+   * - Leakage with A low and A high (pW)
+     - 0.600, 0.621
+     - 92.57, 56.99
+
+.. list-table:: hush__schmitt_buf_1
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - tt_025C_3v30
+     - ss_125C_3v00
+   * - Capacitance of A (fF)
+     - 7.61
+     - 7.53
+   * - Rise and fall delay into 5 fF (ps)
+     - 450.8, 614.7
+     - 638.0, 887.3
+   * - Rise and fall delay into 40 fF (ps)
+     - 930.8, 1007
+     - 1316, 1466
+   * - Rise and fall transition into 40 fF (ps)
+     - 804.3, 552.8
+     - 1157, 840.7
+   * - Rise and fall delay into 5 fF at a 150 ns input (ns)
+     - 36.66, 41.28
+     - 38.88, 39.81
+   * - Energy of a rise and a fall into 5 fF (fJ)
+     - 209.1
+     - 168.3
+   * - Leakage with A low and A high (pW)
+     - 4.455, 5.334
+     - 231.2, 309.3
+
+A rise or fall names the edge of the output. At a 150 ns input transition a
+Schmitt cell's delay is almost all the input's travel from 50% of the supply
+to the threshold. The plain inverter's threshold lies near half the supply,
+so its delays at that transition are a few ns either way, and its fall delay
+is negative: the output falls before the input reaches 50%.
+
 Comparison with the kit
 -----------------------
 
 The kit under PDK_ROOT holds no 3.3 V library, so the nearest cells are those
 of sky130_fd_sc_hd, thin-oxide cells at 1.8 V, and the comparison is given for
-scale only. ``python -m hush.compare`` on that commit printed the figures
-below, interpolated in each library's own typical tables at an input
-transition of 0.2 ns. The hush figures are at 3.3 V and those of the kit at
-1.8 V, both at tt and 25 C.
+scale only. That library has no Schmitt cell either, so each Schmitt cell
+stands beside the plain cell of the same function. ``python -m hush.compare``
+on commit 1fb71da printed the figures below,
+interpolated in each library's own typical tables at an input transition of
+0.2 ns. The hush figures are at 3.3 V and those of the kit at 1.8 V, both at
+tt and 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - hush__inv_1
+     - hush__schmitt_inv_1
+     - sky130_fd_sc_hd__inv_1
+   * - Area (um2)
+     - 5.861
+     - 19.54
+     - 3.754
+   * - Capacitance of A (fF)
+     - 4.450
+     - 10.68
+     - 2.302
+   * - Rise and fall delay into 5 fF (ps)
+     - 129.2, 102.8
+     - 656.0, 471.2
+     - 117.1, 77.71
+   * - Rise and fall delay into 40 fF (ps)
+     - 395.1, 342.2
+     - 1924, 1245
+     - 326.7, 219.8
+   * - Energy of a rise and a fall into 5 fF (fJ)
+     - 34.04
+     - 127.2
+     - 5.269
+   * - Leakage, mean of the two states (pW)
+     - 5.935
+     - 0.6106
+     - 5.327
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Figure
-     - hush__inv_1
-     - sky130_fd_sc_hd__inv_1
+     - hush__schmitt_buf_1
+     - sky130_fd_sc_hd__buf_1
    * - Area (um2)
-     - 5.861
+     - 21.49
      - 3.754
    * - Capacitance of A (fF)
-     - 4.453
-     - 2.302
+     - 7.609
+     - 2.103
    * - Rise and fall delay into 5 fF (ps)
-     - 129.2, 102.9
-     - 117.1, 77.71
+     - 450.8, 614.7
+     - 130.6, 158.0
    * - Rise and fall delay into 40 fF (ps)
-     - 395.1, 342.2
-     - 326.7, 219.8
+     - 930.8, 1007
+     - 408.1, 307.0
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 34.05
-     - 5.269
+     - 209.1
+     - 15.62
    * - Leakage, mean of the two states (pW)
-     - 5.935
-     - 5.327
+     - 4.895
+     - 1.181
 
 The thick-oxide inverter is 1.6 times the area of the kit's and 10% to 56%
 slower, and it takes 6.5 times the energy of an edge. The square of the
-supply alone accounts for a factor of 3.4 of that. Its mean leakage at 3.3 V is close to
-that of the thin-oxide inverter at 1.8 V.
+supply alone accounts for a factor of 3.4 of that. Its mean leakage at 3.3 V
+is close to that of the thin-oxide inverter at 1.8 V.
+
+The Schmitt inverter buys its hysteresis and its low leakage with area,
+speed and energy. It takes 3.3 times the area of the thick-oxide inverter and
+3.6 to 4.9 times its delay into 40 fF, since its output is driven through two long
+devices in series, and it leaks a tenth as much, 0.61 pW against 5.9 pW. The
+Schmitt buffer leaks 4.9 pW, most of it in the output inverter, against
+1.2 pW for the kit's thin-oxide buffer at 1.8 V.

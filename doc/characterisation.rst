@@ -39,10 +39,20 @@ because ``option`` inside ``.control`` is lost at the next ``reset``
 The input is a straight ramp from rail to rail whose 20% to 80% time is the
 input transition of the table, so the whole ramp lasts the transition
 divided by 0.6. The input rises 0.2 ns into the run. Each edge is held for
-its ramp plus a settling time of 2 ns and 150 ns per pF of load before the
-next edge starts. The largest time step is a fortieth of the ramp plus
-15 ns per pF of load, held between 1 ps and 20 ps. A step of 5 ps gave the
-same delays and transitions as 1 ps within 1% on inv_1.
+its ramp plus a settling time of 4 ns and 400 ns per pF of load before the
+next edge starts. The output of schmitt_inv_1 rises through two long pfets in
+series, and at ss_125C_3v00 with 15 fF it still lay 1.4% short of the supply
+after the earlier 2 ns and 150 ns per pF.
+
+The largest time step is a fortieth of the ramp plus 15 ns per pF of load,
+held between 1 ps and the larger of 20 ps and a 5000th of the ramp. A step of
+5 ps gave the same delays and transitions as 1 ps within 1% on inv_1. The
+slow ramps of the Schmitt inputs take the longer step, and the deck sets
+``trtol`` to 0.1 so that ngspice still shortens the step at the output edge.
+At an input transition of 10 us into 0.5 fF, the output transition of
+schmitt_buf_1 at tt_025C_3v30 read 96.7 ps with a 10 ps step throughout,
+98.8 ps with a 3.3 ns step and ``trtol`` 0.1, and 974 ps with the same step
+and the default ``trtol``.
 
 Measurements
 ------------
@@ -99,12 +109,23 @@ files carry as the templates ``hush_delay`` and ``hush_energy``.
    * - Index
      - Points
    * - Input transition, 20% to 80% (ns)
-     - 0.02, 0.06, 0.2, 0.6, 1.5, 4, 10
+     - 0.02, 0.06, 0.2, 0.6, 1.5, 4, 10, 40, 150, 600, 2500, 10000
    * - Output load (pF)
      - 0.0005, 0.002, 0.005, 0.015, 0.04, 0.1
 
 The largest load is each output's ``max_capacitance`` and the largest input
-transition each input's ``max_transition``. At 0.1 pF inv_1 gives an output
+transition each input's ``max_transition``. The input transitions reach
+10 us because a Schmitt input is meant for slow edges, such as a sensor or
+contact line behind an RC filter: a 10 us transition from 20% to 80% is the
+edge of an RC filter with a time constant of about 7 us. The delay of a
+Schmitt cell is taken from 50% of the input, so it includes the input's
+travel from 50% of the supply to the threshold, and at slow input
+transitions it grows in proportion to the transition. At 10 us the typical
+rise delay of schmitt_buf_1 into 5 fF is 2.20 us, which is 13.3% of the
+supply, the distance from 50% to its rising threshold, crossed at the ramp's
+rate. The output transition stays near that of a fast input, about 0.1 ns
+into 0.5 fF, since the cell switches by its own feedback once the input
+reaches the threshold. At 0.1 pF inv_1 gives an output
 transition of 1.52 ns at ss_125C_3v00 from a fast input and 3.22 ns from the
 slowest, well inside the input range of the next cell. The delay threshold is 50% and the transition thresholds are 20%
 and 80%, for rising and falling edges alike, with ``slew_derate_from_library``
@@ -163,13 +184,24 @@ committed files. The characteriser can also be run alone.
 Results
 -------
 
-The committed files were written by ``make`` on the commit that added the
-characteriser. Both corners of the four cells took 2.3 s on this machine's
-8 cores. ``signoff run signoff/hush.toml`` on that commit passed logic,
-liberty, arcs and rebuilt. At its chosen points the arcs check found the
-tables within 1% of its own ngspice runs, for instance 70.78 ps against
-70.88 ps for the fall delay of inv_1 at 0.2 ns and 2 fF at tt_025C_3v30, and
-28.23 fJ against 28.21 fJ for its energy.
+The committed files were written by the characteriser for commit 1fb71da.
+Both corners of the six cells took about 30 s on this machine's 8 cores, most of it in the slow input ramps. ``signoff run
+signoff/hush.toml`` in ``make test`` on that commit passed logic, liberty and
+rebuilt, and 64 of the 66 items of arcs. On the commit that added the
+characteriser the arcs check had found the tables of inv_1 within 1% of its
+own ngspice runs, for instance 70.78 ps against 70.88 ps for the fall delay
+at 0.2 ns and 2 fF at tt_025C_3v30, and 28.23 fJ against 28.21 fJ for its
+energy.
+
+The two items that did not pass are the rise delay and the rise transition
+of schmitt_buf_1 at an input transition of 600 ns into 0.5 fF at
+tt_025C_3v30. The arcs check simulates that point with a largest step of
+100 ns, ``reltol`` 1e-3 and the gear method, and its run gives 124.4 ns and
+1658 ps. The same deck of the check, run again with a 10 ps step, gives
+137.9 ns and 95.6 ps, and the table holds 137.9 ns and 99.1 ps. Both items
+stand on ``signoff/pending`` with a reason that starts with ``tool:``, and
+``tests/test_schmitt_figures.py`` holds that table point to a run of its own
+with a 10 ps step within 5% in its place.
 
 The three figures that the project checks by a second calculation are those
 of ``tests/test_inv_figures.py``, which extracts inv_1 from its committed

@@ -11,9 +11,9 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 and 2 are built.
-Parts 3 and 4, the fallback writer and the reference solver are filed, and
-the other parts are not filed yet.
+The project is built in parts, one issue each. Parts 1, 2 and 3 are built.
+Part 4, the fallback writer and the reference solver are filed, and the other
+parts are not filed yet.
 
 .. list-table::
    :header-rows: 1
@@ -69,19 +69,20 @@ Findings
      - A loop test marks the minimum-size point infeasible and names
        sf_n40C_3v30, and marks a long-L point infeasible at ss_125C_3v00.
        ``signoff run`` passes the specification rows on the chosen point.
-     - Part 3 brings the benches and specification rows at all five
-       corners. The loop test and the run on the chosen point belong to the
-       sizing loop. Not run yet.
+     - Part 3, runs in CI (``make test``): the specification rows of
+       schmitt_inv_1 and schmitt_buf_1 pass at all five corners on the hand
+       sizes. The loop test and the run on the loop's chosen point belong to
+       the sizing loop and are not run yet.
    * - 2
      - hvi and hvntm are grown per cell, so a merged block fails DRC.
      - High
      - Every cell's .mag, fill_1 and tap_1 included, carries
        ``MASKHINTS_HVI`` across the whole width and past both rails, and
        ``MASKHINTS_HVNTM`` as a band over the n-device region, kept clear of
-       p taps. As built, hvi also runs 0.19 um past both side edges with the
-       nwell, the hvntm band lies 0.7 um from the flipped row's band, and
-       nsdm and psdm are carried as hints too (``doc/template.rst``). The
-       gdstk fallback will draw the same rectangles.
+       p taps. As built, hvi and nwell end at the side edges of the cell,
+       the hvntm band lies 0.7 um from the flipped row's band, and nsdm and
+       psdm are carried as hints too (``doc/template.rst``). The gdstk
+       fallback will draw the same rectangles.
      - The abutment check of ``signoff run`` over every pair of row cells,
        fill_1 and tap_1 included, in every flip, and its drc check. The
        routed check of the central block.
@@ -131,9 +132,10 @@ Findings
      - Every leakage figure recorded in one session agrees within 2% with a
        lone ``.op`` deck at the same gmin. The chosen point's IDD at 1e-18
        and at 1e-20 agree within 1%.
-     - Part 2, runs in CI for inv_1 (``tests/test_inv_figures.py``). Part 3
-       (bench gmin) and the sizing loop (ranking and the 1e-18 against 1e-20
-       test) are not built yet.
+     - Parts 2 and 3, run in CI for inv_1 (``tests/test_inv_figures.py``)
+       and for the DC bench of schmitt_buf_1
+       (``tests/test_schmitt_figures.py``). The sizing loop's ranking and
+       its 1e-18 against 1e-20 test are not built yet.
    * - 7
      - Magic's timestamp makes every committed .mag differ from its rebuild.
      - Medium
@@ -172,8 +174,9 @@ Findings
      - Medium
      - tap_1 is two sites wide, with its p tap at least 0.37 um from every n
        diffusion, the flipped row's included. As built, the p tap straddles
-       the VGND line, 0.41 um from the n diffusion of both rows. The tap's
-       extents are kept in ``tech/template.toml``.
+       the VGND line, 0.41 um from the n diffusion of both rows, and the n tap
+       lies 0.33 um inside both side edges, where the tap's nwell ends. The
+       tap's extents are kept in ``tech/template.toml``.
      - The abutment check of ``signoff run``, tap_1 against every row cell
        in every flip. DRC of the routed central block.
      - Part 1, runs in CI (``make test``). DRC of the routed block comes with
@@ -377,6 +380,38 @@ characteriser, run on this machine, and from ``pytest -s`` on
 * Finding 9 in part. Expanding the tt section of ``sky130.lib.spice`` into
   ``.include`` lines loaded the models in 0.3 s, against 6.8 s through
   ``.lib``, in a probe with inv_1.
+
+Results of part 3
+-----------------
+
+The figures below come from ``make test`` on commit 1fb71da, run on this
+machine, from ``pytest -s`` on
+``tests/test_schmitt_figures.py``, and from the pre-layout sizing runs that
+``doc/cells.rst`` describes.
+
+* Finding 1 in part. With every device at 0.42 um and 0.5 um the falling
+  threshold was 28.39% of VDD at sf_n40C_3v30, and with M1 and M2 at 0.63 um
+  the worst figures over the five corners were 66.25%, 31.58% and 23.78%,
+  as the review found. On the hand sizes of ``cells/sizes.toml`` the spec
+  check passes all ten rows of thresholds, hysteresis, leakage and delay of
+  both cells at all five corners, and both width rows.
+* Finding 6. Both DC benches carry ``.option gmin=1e-15``. The leakage of
+  schmitt_buf_1 that its bench takes after a 42 us transient was 1.3501 pA
+  with A low and 1.6164 pA with A high at tt_025C_3v30, against 1.3501 pA
+  and 1.6163 pA from a lone ``.op`` deck that loads the models through
+  ``.lib``.
+* Finding 2. The abutment check placed two taps corner to corner across
+  VPWR once the Schmitt cells joined the array, and the tap's nsdm, which
+  then ran up to VPWR where every other cell has psdm, made a checkerboard
+  of implants that failed nsdm.1, nsdm.2, psdm.1 and psdm.2. The tap's n tap
+  moved down so that psdm runs along VPWR in every cell. The width rows of
+  the specification are judged on the layout's bounding box, so nwell and
+  hvi no longer reach past the side edges (``doc/template.rst``). The
+  abutment and drc checks pass with both changes.
+* The review found that schmitt_buf_1 fits in 10 sites at L = 0.5 um. The
+  drawn cell takes 11, and would at L = 0.5 um throughout, because its star
+  nodes sz and sy and its output inverter each need a diffusion break
+  (``doc/cells.rst``).
 
 Second review
 -------------
