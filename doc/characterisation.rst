@@ -185,9 +185,10 @@ Results
 -------
 
 The committed files were written by the characteriser for commit 1fb71da.
-Both corners of the six cells took about 30 s on this machine's 8 cores, most of it in the slow input ramps. ``signoff run
-signoff/hush.toml`` in ``make test`` on that commit passed logic, liberty and
-rebuilt, and 64 of the 66 items of arcs. On the commit that added the
+Both corners of the six cells took about 30 s on this machine's 8 cores,
+most of it in the slow input ramps. ``signoff run signoff/hush.toml`` in
+``make test`` on that commit passed logic, liberty and rebuilt, and 64 of the
+66 items of arcs. On the commit that added the
 characteriser the arcs check had found the tables of inv_1 within 1% of its
 own ngspice runs, for instance 70.78 ps against 70.88 ps for the fall delay
 at 0.2 ns and 2 fF at tt_025C_3v30, and 28.23 fJ against 28.21 fJ for its
