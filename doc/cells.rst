@@ -166,9 +166,9 @@ in both states (M4 and M2) stay at 0.5 um.
      - A low
 
 The output is Y in schmitt_inv_1 and sx in schmitt_buf_1. The sizes were
-chosen by hand, before layout, from ngspice runs of candidate points at the
-five corners of the specification with the same figures as the benches
-(``doc/benches.rst``). The candidates and their decks were written for those
+chosen before layout, apart from the sizing loop, from ngspice runs of
+candidate points at the five corners of the specification with the same
+figures as the benches (``doc/benches.rst``). The candidates and their decks were written for those
 runs and are not committed. The runs reproduced design-review finding 1: with
 every device at 0.42 um and 0.5 um the falling threshold was 28.39% of VDD at
 sf_n40C_3v30. They showed that the off current of the nfets sets the leakage,

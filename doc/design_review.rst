@@ -70,8 +70,8 @@ Findings
        sf_n40C_3v30, and marks a long-L point infeasible at ss_125C_3v00.
        ``signoff run`` passes the specification rows on the chosen point.
      - Part 3, runs in CI (``make test``): the specification rows of
-       schmitt_inv_1 and schmitt_buf_1 pass at all five corners on the hand
-       sizes. The loop test and the run on the loop's chosen point belong to
+       schmitt_inv_1 and schmitt_buf_1 pass at all five corners on the sizes of
+       ``cells/sizes.toml``. The loop test and the run on the loop's chosen point belong to
        the sizing loop and are not run yet.
    * - 2
      - hvi and hvntm are grown per cell, so a merged block fails DRC.
@@ -392,7 +392,7 @@ machine, from ``pytest -s`` on
 * Finding 1 in part. With every device at 0.42 um and 0.5 um the falling
   threshold was 28.39% of VDD at sf_n40C_3v30, and with M1 and M2 at 0.63 um
   the worst figures over the five corners were 66.25%, 31.58% and 23.78%,
-  as the review found. On the hand sizes of ``cells/sizes.toml`` the spec
+  as the review found. On the sizes of ``cells/sizes.toml`` the spec
   check passes all ten rows of thresholds, hysteresis, leakage and delay of
   both cells at all five corners, and both width rows.
 * Finding 6. Both DC benches carry ``.option gmin=1e-15``. The leakage of
