@@ -14,8 +14,7 @@ REQUIRED = {
     "diffusion": ["n_base", "p_top", "n_well_space", "p_well_enclosure", "side_margin"],
     "masks": ["hvi_bottom", "hvi_top", "hvi_side", "hvntm_bottom", "hvntm_top", "implant_split", "nsdm_bottom"],
     "tap": ["cell", "sites", "spacing", "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top", "ptap_width", "ntap_width",
-            "ptap_implant_bottom", "ptap_implant_top", "ntap_implant_bottom",
-            "ntap_implant_top"],
+            "ptap_implant_bottom", "ptap_implant_top", "ntap_implant_bottom", "ntap_implant_top"],
     "grid": ["manufacturing"],
     "rules": [
         "licon_size", "licon_spacing", "licon_gate_spacing", "licon_diff_end",

@@ -48,6 +48,15 @@ def test_ramp_spans_the_whole_swing():
     assert times["fall"] - times["rise"] == pytest.approx(1.0 + SETTINGS["settle_ns"] + SETTINGS["settle_ns_per_pf"] * 0.01)
 
 
+def test_step_grows_only_with_a_slow_ramp():
+    # 20 ps up to a ramp of 100 ns, then a 5000th of the ramp, and between 1 ps and a fortieth of the ramp
+    assert characterise.timing(SETTINGS, 0.6, 0.04)["step"] == pytest.approx(0.02)
+    assert characterise.timing(SETTINGS, 60.0, 0.0005)["step"] == pytest.approx(0.02)
+    assert characterise.timing(SETTINGS, 6000.0, 0.0005)["step"] == pytest.approx(2.0)
+    assert characterise.timing(SETTINGS, 0.012, 0.0)["step"] == pytest.approx(0.001)
+    assert characterise.timing(SETTINGS, 0.06, 0.0)["step"] == pytest.approx(0.0025)
+
+
 def steps_and_values(delays: dict, final=None, charge=-3.3e-15):
     """A plan and its measured values for one arc, with a delay per side state."""
     steps, values = [], {}
