@@ -114,4 +114,25 @@ simulates in another way.
      - 2%
 
 The two thresholds lie 28 points of VDD apart, so an exchanged edge or sense
-fails the first check. Results are in ``doc/cells.rst``.
+fails the first check. A run of ``pytest -s`` on that file, on commit
+35ac8cc, printed the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure at tt_025C_3v30
+     - Bench
+     - Second simulation
+   * - schmitt_inv_1, rising and falling threshold (% of VDD)
+     - 63.316, 35.501
+     - 63.227, 35.561
+   * - schmitt_buf_1, rising and falling threshold (% of VDD)
+     - 63.284, 35.050
+     - 63.227, 35.106
+   * - schmitt_buf_1, supply current with A low and A high (pA)
+     - 1.3501, 1.6164
+     - 1.3501, 1.6163
+
+The DC sweeps step by 1 mV, so both rising thresholds read the middle of the
+same step. The figures at all five corners are in ``doc/cells.rst``.
