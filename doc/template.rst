@@ -103,8 +103,8 @@ The p diffusion of a cell still lies 0.185 from a side edge, which is less
 than the nwell enclosure of diff/tap.17 given above. A cell alone would thus
 fail that rule, and a p device at a side edge takes the rest of its
 enclosure from the nwell of the neighbouring cell. Every row cell is placed
-between other row cells, and each row ends in ``hush__tap_1``, which serves
-as the endcap, so that neighbour is always there. The drc check of
+between other row cells, and each row is to end in ``hush__tap_1`` as its
+endcap, so that neighbour is always there. The drc check of
 ``signoff`` places each row cell between two taps, and its abutment check
 places every pair of cells side by side. Both checks passed with this
 template.
@@ -167,7 +167,8 @@ Tap cell
 
 ``hush__tap_1`` is two sites (0.96 um) wide and is placed every 13.92 um in
 each row, checkerboarded between rows, which keeps every device within the
-15 um tap distance of the kit. It also ends every row as the endcap.
+15 um tap distance of the kit. It is also the endcap at both ends of every
+row, which the OpenROAD platform, not written yet, is to place.
 
 .. list-table::
    :header-rows: 1
