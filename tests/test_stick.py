@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from hush import geometry as geometries
+from hush import magic
 from hush import sizes as sizing
 from hush import stick
 from hush import template as templates
@@ -14,7 +16,7 @@ CELLS = ["hush__tap_1", "hush__fill_1", "hush__conb_1", "hush__inv_1", "hush__sc
 
 
 def geometry(stick_path, sizes_path=sizing.SIZES):
-    return stick.Geometry(stick.parse(stick_path), sizing.load(sizes_path), templates.load())
+    return geometries.Geometry(stick.parse(stick_path), sizing.load(sizes_path), templates.load())
 
 
 def test_garbled_line_names_file_and_line():
@@ -23,12 +25,12 @@ def test_garbled_line_names_file_and_line():
 
 
 def test_unknown_device_names_it():
-    with pytest.raises(stick.StickError, match=r"stick_unknown_device\.stick:3: device MX of hush__inv_1 has no size"):
+    with pytest.raises(geometries.LayoutError, match=r"stick_unknown_device\.stick:3: device MX of hush__inv_1 has no size"):
         geometry(CASES / "stick_unknown_device.stick")
 
 
 def test_missing_size_names_cell_and_device():
-    with pytest.raises(stick.StickError, match=r"hush__inv_1\.stick:4: device MP of hush__inv_1 has no size"):
+    with pytest.raises(geometries.LayoutError, match=r"hush__inv_1\.stick:4: device MP of hush__inv_1 has no size"):
         geometry(ROOT / "sticks" / "hush__inv_1.stick", CASES / "stick_missing_size.toml")
 
 
@@ -88,9 +90,7 @@ def test_tap_implants_leave_psdm_along_vpwr():
     # psdm of the psdm.2 width (0.38 um) runs along it, as in every other cell.
     template = templates.load()
     tap, height = template["tap"], template["site"]["height"]
-    hints = geometry(ROOT / "sticks" / "hush__tap_1.stick").mask_hints()
-    units = [int(value) for value in hints["PSDM"].split()]
-    boxes = [tuple(value * 0.005 for value in units[index:index + 4]) for index in range(0, len(units), 4)]
+    boxes = geometry(ROOT / "sticks" / "hush__tap_1.stick").mask_hints()["PSDM"]
     top = max(boxes, key=lambda box: box[3])
     assert top[3] == pytest.approx(height)
     assert top[3] - top[1] >= 0.38 - 1e-9
@@ -130,7 +130,7 @@ def test_equal_devices_share_a_plain_contact_node():
 def test_two_builds_are_byte_equal(tmp_path):
     for run in ("first", "second"):
         for cell in CELLS:
-            stick.build(cell, tmp_path / run / "mag", tmp_path / run / "lef", tmp_path / run / "work")
+            magic.write(stick.layout(cell), tmp_path / run / "mag", tmp_path / run / "lef", tmp_path / run / "work")
     for cell in CELLS:
         first = tmp_path / "first" / "mag" / f"{cell}.mag"
         second = tmp_path / "second" / "mag" / f"{cell}.mag"
@@ -142,8 +142,8 @@ def test_two_builds_are_byte_equal(tmp_path):
 def test_finish_mag_refuses_a_cut_file(tmp_path):
     cut = tmp_path / "cut.mag"
     cut.write_text("magic\ntech sky130A\ntimestamp 12\n<< metal1 >>\nrect 0 0 10 10\n")
-    with pytest.raises(stick.StickError, match="no properties section"):
-        stick.finish_mag(cut, {"HVI": "0 0 10 10"})
+    with pytest.raises(geometries.LayoutError, match="no properties section"):
+        magic.finish_mag(cut, {"HVI": "0 0 10 10"})
 
 
 def gate_edges(shapes):
@@ -176,21 +176,21 @@ def test_break_holds_two_ends_and_the_diffusion_spacing():
 
 
 def test_shared_contact_on_gates_of_different_nets():
-    with pytest.raises(stick.StickError, match=r"stick_split_nets\.stick:6: gates of column 1"):
+    with pytest.raises(geometries.LayoutError, match=r"stick_split_nets\.stick:6: gates of column 1"):
         geometry(CASES / "stick_split_nets.stick", CASES / "stick_case_sizes.toml")
 
 
 def test_fingers_must_match_gate_columns():
-    with pytest.raises(stick.StickError, match=r"device MA has 1 gate columns but 2 fingers"):
+    with pytest.raises(geometries.LayoutError, match=r"device MA has 1 gate columns but 2 fingers"):
         geometry(CASES / "stick_series.stick", CASES / "stick_case_fingers.toml")
 
 
 def test_build_without_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(stick.StickError, match="PDK_ROOT does not hold"):
-        stick.build("hush__fill_1", tmp_path / "mag", tmp_path / "lef", tmp_path / "work")
+    with pytest.raises(geometries.LayoutError, match="PDK_ROOT does not hold"):
+        magic.write(stick.layout("hush__fill_1"), tmp_path / "mag", tmp_path / "lef", tmp_path / "work")
 
 
 def test_strap_onto_another_net():
-    with pytest.raises(stick.StickError, match=r"stick_strap_wrong_net\.stick:10: p0 is on net VPWR, not Y"):
+    with pytest.raises(geometries.LayoutError, match=r"stick_strap_wrong_net\.stick:10: p0 is on net VPWR, not Y"):
         geometry(CASES / "stick_strap_wrong_net.stick")
