@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := build/block
 
-.PHONY: all venvs views rebuilt block test clean
+.PHONY: all venvs views rebuilt fallback block test clean
 
 all: views block
 
@@ -14,7 +14,7 @@ venvs: .venv/done .venv-hdl21/done
 
 .venv/done:
 	$(PYTHON3) -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy gdstk pytest
+	.venv/bin/pip install --quiet numpy scipy gdstk klayout pytest
 	touch $@
 
 # hdl21 runs in a venv of its own, and only the netlist step uses it
@@ -37,6 +37,12 @@ rebuilt: venvs
 	$(PYTHON) -m hush.characterise --extracted $(VIEWS)/extracted --cdl-dir $(VIEWS)/cdl --lef-dir $(VIEWS)/lef \
 		--lib-dir $(VIEWS)/lib --verilog-dir $(VIEWS)/verilog --work $(VIEWS)/characterise
 
+# The fallback writer draws each cell's GDS with gdstk, and the XOR holds it
+# equal to Magic's GDS of the committed .mag after a round trip through Magic.
+fallback: venvs
+	$(PYTHON) -m hush.stick --writer gdstk --gds $(VIEWS)/gds
+	$(PYTHON) -m hush.xor --gds $(VIEWS)/gds --mag mag --work $(VIEWS)/xor
+
 # The flow merges the GDS that Magic writes from each committed .mag. Yosys's
 # abc can hang under a long TMPDIR, so the flow runs with TMPDIR=/tmp.
 block:
@@ -46,9 +52,10 @@ block:
 		magic -dnull -noconsole -rcfile $(MAGICRC) platform/hush/write_gds.tcl > $(BLOCK)/gds/magic.log
 	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/central
 
-test: rebuilt block
+test: rebuilt fallback block
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/hush.toml
+	signoff run signoff/hush_gdstk.toml --only drc,abutment,lvs,pex,lef,original
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from hush import gds
 from hush import magic
 from hush import sizes as sizing
 from hush import template as templates
@@ -147,18 +148,26 @@ def layout(cell, sizes_path=sizing.SIZES, template_path=templates.TEMPLATE):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hush.stick")
     parser.add_argument("cells", nargs="*")
+    parser.add_argument("--writer", choices=("magic", "gdstk"), default="magic")
     parser.add_argument("--mag", default="mag")
     parser.add_argument("--lef", default="lef")
+    parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--work", default="build/stick")
     arguments = parser.parse_args(argv)
     cells = arguments.cells or sorted(path.stem for path in STICKS.glob("*.stick"))
     try:
-        template = templates.load()
-        Path(arguments.lef).mkdir(parents=True, exist_ok=True)
-        (Path(arguments.lef) / f"{template['site']['name']}.lef").write_text(magic.site_lef(template))
+        if arguments.writer == "magic":
+            template = templates.load()
+            Path(arguments.lef).mkdir(parents=True, exist_ok=True)
+            (Path(arguments.lef) / f"{template['site']['name']}.lef").write_text(magic.site_lef(template))
+        else:
+            layers = gds.kit_layers()
         for cell in cells:
             geometry = layout(cell)
-            magic.write(geometry, arguments.mag, arguments.lef, arguments.work)
+            if arguments.writer == "magic":
+                magic.write(geometry, arguments.mag, arguments.lef, arguments.work)
+            else:
+                gds.write(geometry, arguments.gds, layers)
             print(f"{cell}: {geometry.sites} sites, {geometry.width:.2f} um wide")
     except (StickError, LayoutError, sizing.SizesError, templates.TemplateError) as error:
         print(f"stick: {error}", file=sys.stderr)

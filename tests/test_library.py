@@ -76,6 +76,7 @@ def test_missing_schematic_fails(tmp_path):
 
 def test_every_configured_cell_is_described():
     # the Hdl21 modules live in another venv, so the cell list is held equal to the configuration's
-    configuration = tomllib.loads((library.ROOT / "signoff" / "hush.toml").read_text())
-    assert list(library.CELLS) == configuration["library"]["cells"]
+    for name in ("hush.toml", "hush_gdstk.toml"):
+        configuration = tomllib.loads((library.ROOT / "signoff" / name).read_text())
+        assert list(library.CELLS) == configuration["library"]["cells"]
     assert sorted(path.stem for path in (library.ROOT / "cdl").glob("*.cdl")) == sorted(library.CELLS)
