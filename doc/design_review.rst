@@ -11,9 +11,9 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 to 4 are built. The
-fallback writer and the reference solver are filed, and the other parts are
-not filed yet.
+The project is built in parts, one issue each. Parts 1 to 5 are built. The
+reference solver, the SR latch, the remaining cells and the sizing loop are
+filed, and the debounce block is not filed yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,13 @@ not filed yet.
    * - 4
      - OpenROAD platform and the routed central block
      - 2 and 3 in the block
+   * - 5
+     - The stick generator split into parser, geometry and writers, and the
+       gdstk fallback writer with its comparison against Magic
+     - 2 (hints in the gdstk GDS), 8
    * - Sizing loop
      - Later part
      - 1, 6 (ranking), 9
-   * - Fallback writer
-     - Later part, the gdstk writer
-     - 8
    * - SR latch
      - Later part, srlatch_n_1 and the debounce block
      - 4
@@ -82,7 +83,7 @@ Findings
        p taps. As built, hvi and nwell end at the side edges of the cell,
        the hvntm band lies 0.7 um from the flipped row's band, and nsdm and
        psdm are carried as hints too (``doc/template.rst``). The gdstk
-       fallback will draw the same rectangles.
+       fallback draws the same rectangles.
      - The abutment check of ``signoff run`` over every pair of row cells,
        fill_1 and tap_1 included, in every flip, and its drc check. The
        routed check of the central block.
@@ -156,7 +157,9 @@ Findings
        silent switch of writer.
      - After the round trip the XOR of schmitt_inv_1 is empty, and a poly
        gate shifted by one grid step in the gdstk path is caught.
-     - Fallback writer part. Not run yet.
+     - Part 5, runs in CI (``make test``): the XOR is empty on every cell,
+       the planted poly shift is caught by the faults check, and the
+       fallback's GDS passes the drawn checks of ``signoff``.
    * - 9
      - The grid of ``make sweep`` is unbounded, and ``.lib`` loading is
        slow.
@@ -437,6 +440,36 @@ gives the block.
   now joins the supplies before it marks them.
 * Finding 10. The block's DRC passed with taps as endcaps at both ends of
   every row and inside the rows.
+
+Results of part 5
+-----------------
+
+The figures below come from ``.ci/run`` on a fresh clone of commit 686953a,
+run on this machine with an empty HOME.
+
+* The split of the stick generator left every committed view as it was. The
+  rebuilt check of ``signoff run`` passed all 27 items, the .mag and LEF
+  files among them.
+* Finding 8. ``make fallback`` read each gdstk GDS into Magic and wrote it
+  back, and the XOR against Magic's GDS of the committed .mag was empty on
+  every layer of every cell: 21 layers in conb_1, inv_1, schmitt_inv_1 and
+  schmitt_buf_1, 15 in fill_1 and 13 in tap_1, with the ports in the order
+  of the .mag. The faults check of ``signoff run`` caught the planted poly
+  shift: ``make fallback`` exited with 2 and printed the poly XOR.
+* Finding 8, the second half of its fix. ``signoff run
+  signoff/hush_gdstk.toml --only drc,abutment,lvs,pex,lef,original`` passed
+  every item on the fallback's own GDS. Magic's and KLayout's DRC found no
+  violation in any cell, lvs passed all 12 of its items, and the abutment
+  check passed on an array of the fallback's cells.
+* Finding 2. The gdstk writer draws hvi, hvntm, nsdm and psdm from the same
+  hints as the .mag, joined with what Magic grows around the diffusion. In a
+  probe before the round trip, with a KLayout script that is not committed,
+  the gdstk GDS already equalled Magic's on every mask layer once the hvi
+  that Magic grows around tap_1's p tap was drawn too. That hvi reaches
+  0.05 um past both side edges of tap_1. Only the label texts differed, by
+  up to 3 nm, because Magic writes a text at the centre of its label box to
+  1 nm, where the gdstk writer keeps it on the 5 nm grid. The round trip
+  puts both in the same place.
 
 Second review
 -------------

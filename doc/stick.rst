@@ -11,18 +11,119 @@ stick file serves every size that the sizing loop tries.
 Running the generator
 ---------------------
 
+The generator has four modules, so that both writers draw from one
+placement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Part
+   * - ``hush/stick.py``
+     - the stick parser and the command line
+   * - ``hush/geometry.py``
+     - the placement: every shape and label of the cell, named by its Magic
+       layer, and the mask hints of the template
+   * - ``hush/magic.py``
+     - the Magic writer: the Tcl script, the fixed timestamp and the
+       ``MASKHINTS_`` lines of the .mag, and the LEF
+   * - ``hush/gds.py``
+     - the gdstk writer
+
+The geometry module is the only one that computes a coordinate. A reader who
+wants to know where a shape lies reads ``Geometry`` and neither writer.
+
 ``make`` runs ``.venv/bin/python -m hush.stick``, which writes
 ``mag/CELL.mag`` and ``lef/CELL.lef`` for every stick file, and
-``lef/hushsite.lef`` for the site. For each cell the generator writes a
-Magic Tcl script into ``build/stick/``, and Magic runs it in batch with the
-kit's magicrc. The script paints the layers, labels every port on metal in
-the top cell, sets ``FIXED_BBOX`` and the LEF properties, saves the .mag and
-writes the LEF with ``lef write``. The generator then sets the ``timestamp``
-line to 0 and writes the ``MASKHINTS_`` lines of the template into the
-saved .mag. Magic 8.3.629 writes back an empty value for a mask hint that
-was set with its ``property`` command, although it reads such a value from a
-.mag file correctly, so the hints cannot be set in the script. A Magic
-failure stops the build with the name of the cell and its log.
+``lef/hushsite.lef`` for the site. For each cell the Magic writer writes a
+Tcl script into ``build/stick/``, and Magic runs it in batch with the kit's
+magicrc. The script paints the layers, labels every port on metal in the top
+cell, sets ``FIXED_BBOX`` and the LEF properties, saves the .mag and writes
+the LEF with ``lef write``. The writer then sets the ``timestamp`` line to 0
+and writes the ``MASKHINTS_`` lines of the template into the saved .mag.
+Magic 8.3.629 writes back an empty value for a mask hint that was set with
+its ``property`` command, although it reads such a value from a .mag file
+correctly, so the hints cannot be set in the script. A Magic failure stops
+the build with the name of the cell and its log.
+
+The fallback writer
+-------------------
+
+``.venv/bin/python -m hush.stick --writer gdstk --gds FOLDER`` writes
+``FOLDER/CELL.gds`` for every stick file with gdstk, and ``make fallback``
+writes them into ``build/views/gds/``. Magic stays the default writer. The
+fallback runs only when it is named, so a failure of Magic stops the build
+and never switches writers.
+
+Each GDS holds one top cell, named as the .mag is, in units of 1 nm with
+every coordinate on the 5 nm grid. The writer reads the kit's layer and
+datatype numbers at run time from the KLayout layer properties of sky130A
+under ``PDK_ROOT``, by their names there (``poly.drawing``, ``li1.pin`` and
+so on), and stops if a name is missing or its numbers cannot be read.
+
+The writer emits every layer that Magic writes for the same cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layers
+     - Drawn from
+   * - diff, tap, poly, li1, met1, nwell
+     - the shapes of the geometry; a contact paints the layers above and
+       below its cut, as Magic's contact types do
+   * - licon1, mcon
+     - the contact cuts of the geometry, each 0.17 um square
+   * - hvi, hvntm, nsdm, psdm
+     - the mask hints of the template, joined with what Magic grows around
+       the diffusion: implants 0.125 um around n and p diffusion and taps,
+       hvi 0.185 um around thick-oxide diffusion and taps and at least
+       0.84 um across, hvntm 0.185 um around n diffusion and kept 0.185 um
+       from a p tap
+   * - npc
+     - 0.1 um around each poly contact, with gaps under 0.27 um filled
+   * - prBoundary
+     - the cell's box, as Magic writes it from ``FIXED_BBOX``
+   * - pin and label layers of li1, met1, nwell and pwell
+     - a pin rectangle and a text for each port, in port order
+
+The grown parts follow Magic's output rules for these cells, not all of its
+rules. Only tap_1 needs one of them, for the hvi around its p tap, which
+reaches 0.05 um past both side edges and 0.11 um below the hint. In the other
+cells the hints already cover what Magic grows.
+
+Comparing the writers
+---------------------
+
+Magic adds layers that a plain drawn-shape writer lacks (design-review
+finding 8), so the two GDS files are compared after a round trip through
+Magic. ``make fallback`` runs ``.venv/bin/python -m hush.xor``, which, for
+every cell,
+
+1. writes Magic's own GDS of the committed ``mag/CELL.mag``;
+2. reads the gdstk GDS into Magic with ``gds maskhints yes``, which keeps
+   its hvi, hvntm and implant layers as mask hints, as the generated .mag
+   keeps them, and writes it back to GDS and to a .mag;
+3. XORs the two GDS files in KLayout, layer by layer, with no tolerance, and
+   compares the texts of each label layer by name and place;
+4. compares the port order of the round trip's .mag with the committed
+   .mag.
+
+A layer that is present in one file and missing in the other is a
+difference. The command prints ``CELL: XOR empty on N layers, ports in
+order`` for each cell that passes, and otherwise each difference with its
+layer, the number of shapes, their area and their box, and exits with 1. A
+missing or unreadable GDS, a GDS whose top cell is not the cell, a missing
+.mag or a failed Magic run stops it with an error.
+
+``signoff`` also judges the fallback's GDS itself. ``signoff/hush_gdstk.toml``
+includes the same limits and points ``layout`` at ``build/views/gds/``, and
+``make test`` runs it with ``--only drc,abutment,lvs,pex,lef,original``. The
+routed check does not apply, because the flow merges Magic's GDS.
+
+The planted fault ``tests/faults/gdstk_poly_shift.patch`` moves the first
+poly gate of each cell one grid step to the right in the gdstk writer. Its
+``[[fault]]`` entry in ``signoff/hush.toml`` runs ``make fallback``, which
+must fail and print the poly XOR.
 
 Format
 ------

@@ -39,12 +39,13 @@ HINTS = {"HVI": "hvi.drawing", "HVNTM": "hvntm.drawing", "NSDM": "nsdm.drawing",
 
 BOUNDARY = "prBoundary.boundary"
 
-# enclosures of the kit's rules, in um, as Magic grows them
-IMPLANT_ENCLOSURE = 0.125    # nsdm.3, psdm.3
-HVI_ENCLOSURE = 0.185        # hvi.4 with Magic's margin on diff/tap.14
-HVI_LEAST = 0.84             # Magic's least hvi over a small tap
-NPC_ENCLOSURE = 0.1          # npc.4
-NPC_SPACING = 0.27           # npc.2
+# growths in um, as the gdsii output style of the kit's Magic tech file
+# gives them
+IMPLANT_ENCLOSURE = 0.125
+HVI_ENCLOSURE = 0.185
+HVI_LEAST = 0.84
+NPC_ENCLOSURE = 0.1
+NPC_SPACING = 0.27
 
 N_TYPE = {"mvndiff", "mvnsd", "mvndc", "mvnsc"}
 P_TYPE = {"mvpdiff", "mvpsd", "mvpdc", "mvpsc"}

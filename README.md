@@ -8,7 +8,8 @@ hush is a SKY130 standard-cell library of 3.3 V thick-oxide cells for the Schmit
 |---|---|
 | `make` | installs both Python venvs, writes every committed view (`cdl/`, `mag/`, `lef/`, `lib/`, `verilog/`) from the sources, and places and routes the central block |
 | `make block` | places and routes the central block into `build/block/central/` with OpenROAD-flow-scripts |
-| `make test` | rebuilds the views into `build/views/`, builds the block, runs the tests and then `signoff run signoff/hush.toml` |
+| `make fallback` | writes each cell's GDS with the gdstk fallback writer into `build/views/gds/` and XORs it with Magic's GDS of the committed .mag |
+| `make test` | rebuilds the views into `build/views/`, runs the fallback and its XOR, builds the block, runs the tests, then `signoff run signoff/hush.toml` and the drawn checks of `signoff/hush_gdstk.toml` |
 | `.venv/bin/python -m hush.compare` | prints the typical figures of each cell beside the kit cell of the same function |
 | `python3 -m hush.block SYNTH FINAL` | compares the Schmitt cells of a block's netlists after synthesis and after routing |
 
@@ -25,10 +26,10 @@ The library so far holds hush__tap_1 (well and substrate ties), hush__fill_1 (fi
 | Folder | View | Written by |
 |---|---|---|
 | `cdl/` | schematic netlists for LVS | `hush/netlist.py` from the Hdl21 modules in `hush/circuits.py` |
-| `mag/`, `lef/` | layout and abstract | `hush/stick.py` from the stick files in `sticks/` |
+| `mag/`, `lef/` | layout and abstract | `python -m hush.stick` from the stick files in `sticks/`, through the placement of `hush/geometry.py` and the Magic writer `hush/magic.py` |
 | `lib/` | Liberty at tt_025C_3v30 and ss_125C_3v00 | `hush/characterise.py` from the netlists of `signoff extract` |
 | `verilog/` | functional models with specify delays | `hush/characterise.py` from the typical Liberty file |
 
-The characteriser, its grid and thresholds are described in `doc/characterisation.rst`.
+The characteriser, its grid and thresholds are described in `doc/characterisation.rst`. The gdstk fallback writer (`hush/gds.py`) writes GDS from the same placement when it is named with `--writer gdstk`. Its GDS is not committed. It is compared with Magic's by `python -m hush.xor` and judged by `signoff` through `signoff/hush_gdstk.toml`, as `doc/stick.rst` describes.
 
 The OpenROAD platform in `platform/hush/` and the central block in `block/central/` are described in `doc/block.rst`. The row template is described in `doc/template.rst`, the stick format in `doc/stick.rst`, and the findings of the design review of the plan in `doc/design_review.rst`.
