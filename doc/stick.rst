@@ -100,12 +100,16 @@ Magic. ``make fallback`` runs ``.venv/bin/python -m hush.xor``, which, for
 every cell,
 
 1. writes Magic's own GDS of the committed ``mag/CELL.mag``;
-2. reads the gdstk GDS into Magic with ``gds maskhints yes``, which keeps
+2. checks that the gdstk GDS holds the same layers as Magic's GDS, since
+   Magic draws npc and the implants again on the way back, where a layer
+   missing from the gdstk GDS would not show;
+3. reads the gdstk GDS into Magic with ``gds maskhints yes``, which keeps
    its hvi, hvntm and implant layers as mask hints, as the generated .mag
    keeps them, and writes it back to GDS and to a .mag;
-3. XORs the two GDS files in KLayout, layer by layer, with no tolerance, and
-   compares the texts of each label layer by name and place;
-4. compares the port order of the round trip's .mag with the committed
+4. XORs the round trip's GDS with Magic's own in KLayout, layer by layer,
+   with no tolerance, and compares the texts of each label layer by name and
+   place;
+5. compares the port order of the round trip's .mag with the committed
    .mag.
 
 A layer that is present in one file and missing in the other is a

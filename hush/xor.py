@@ -6,8 +6,7 @@ import klayout.db as db
 
 from hush import gds, magic
 from hush.geometry import LayoutError
-
-STICKS = Path(__file__).resolve().parent.parent / "sticks"
+from hush.stick import STICKS
 
 
 class XorError(Exception):
@@ -43,29 +42,33 @@ def contents(layout):
     return found
 
 
-def compare(reference, candidate, names=None):
+def name(key, names):
+    return f"{key[0]}/{key[1]}" + (f" {names[key]}" if key in names else "")
+
+
+def presence(first, second, names, other):
+    """The layers that only one of two layouts holds."""
+    lines = [f"{name(key, names)} is in Magic's GDS and missing from {other}" for key in sorted(set(first) - set(second))]
+    return lines + [f"{name(key, names)} is in {other} and missing from Magic's GDS"
+                    for key in sorted(set(second) - set(first))]
+
+
+def compare(reference, candidate, names=None, other="the round trip"):
     """The layers of two GDS layouts, and each difference of their XOR as one line."""
     names = names or {}
     first, second = contents(reference), contents(candidate)
     dbu = reference.dbu
-    differences = []
-    for key in sorted(set(first) | set(second)):
-        label = f"{key[0]}/{key[1]}" + (f" {names[key]}" if key in names else "")
-        if key not in second:
-            differences.append(f"{label} is in Magic's GDS and missing from the round trip")
-            continue
-        if key not in first:
-            differences.append(f"{label} is in the round trip and missing from Magic's GDS")
-            continue
-        (region, texts), (other, other_texts) = first[key], second[key]
-        xor = region ^ other
+    differences = presence(first, second, names, other)
+    for key in sorted(set(first) & set(second)):
+        (region, texts), (other_region, other_texts) = first[key], second[key]
+        xor = region ^ other_region
         if not xor.is_empty():
             box = xor.bbox()
-            differences.append(f"{label} XOR holds {xor.count()} shapes of {xor.area() * dbu * dbu:.6f} um2 "
-                               f"within ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to "
-                               f"({box.right * dbu:.3f}, {box.top * dbu:.3f})")
+            differences.append(f"{name(key, names)} XOR holds {xor.count()} shapes of "
+                               f"{xor.area() * dbu * dbu:.6f} um2 within ({box.left * dbu:.3f}, "
+                               f"{box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})")
         if texts != other_texts:
-            differences.append(f"{label} labels differ: {texts} against {other_texts}")
+            differences.append(f"{name(key, names)} labels differ: {texts} against {other_texts}")
     return len(set(first) | set(second)), differences
 
 
@@ -136,7 +139,16 @@ def check(cells, gds_folder, mag_folder, work, layers=None):
     own, back = round_trip(cells, gds_folder, mag_folder, work)
     results = {}
     for cell in cells:
-        count, differences = compare(read(own / f"{cell}.gds", cell), read(back / f"{cell}.gds", cell), names)
+        magic_layers = contents(read(own / f"{cell}.gds", cell))
+
+        # Magic regrows npc and the implants on the way back, so the layers
+        # of the gdstk GDS itself are compared first.
+        drawn = contents(read(Path(gds_folder) / f"{cell}.gds", cell))
+        differences = presence(magic_layers, drawn, names, "the gdstk GDS")
+
+        count, round_trip_differences = compare(read(own / f"{cell}.gds", cell), read(back / f"{cell}.gds", cell),
+                                                names)
+        differences += round_trip_differences
         expected, found = port_order(Path(mag_folder) / f"{cell}.mag"), port_order(back / f"{cell}.mag")
         if expected != found:
             differences.append(f"ports come back as {' '.join(found)}, not {' '.join(expected)}")

@@ -131,15 +131,28 @@ def test_poly_shift_in_the_gdstk_path(tmp_path, layers):
     assert [line.split(" XOR")[0] for line in differences] == ["66/20 poly.drawing"]
 
 
-def test_marker_layer_missing_after_the_round_trip(tmp_path, layers):
-    cell = "hush__inv_1"
-    path = gds.write(stick.layout(cell), tmp_path / "gds", layers)
+def without_layer(folder, cell, layer, layers):
+    path = gds.write(stick.layout(cell), folder, layers)
     case = db.Layout()
     case.read(str(path))
-    case.delete_layer(case.find_layer(125, 20))
+    case.delete_layer(case.find_layer(*layer))
     case.write(str(path))
+
+
+def test_marker_layer_missing(tmp_path, layers):
+    cell = "hush__inv_1"
+    without_layer(tmp_path / "gds", cell, (125, 20), layers)
     count, differences = xor.check([cell], tmp_path / "gds", ROOT / "mag", tmp_path / "work", layers)[cell]
-    assert [line.split(" XOR")[0].split(" is ")[0] for line in differences] == ["125/20 hvntm.drawing"]
+    assert differences[0] == "125/20 hvntm.drawing is in Magic's GDS and missing from the gdstk GDS"
+    assert [line.split(" XOR")[0] for line in differences[1:]] == ["125/20 hvntm.drawing"]
+
+
+def test_layer_that_magic_regrows_missing(tmp_path, layers):
+    # Magic draws npc again from the poly contacts, so only the layer check sees this
+    cell = "hush__inv_1"
+    without_layer(tmp_path / "gds", cell, (95, 20), layers)
+    count, differences = xor.check([cell], tmp_path / "gds", ROOT / "mag", tmp_path / "work", layers)[cell]
+    assert differences == ["95/20 npc.drawing is in Magic's GDS and missing from the gdstk GDS"]
 
 
 def test_port_order_changed(tmp_path, layers, monkeypatch):
