@@ -34,7 +34,6 @@ def contents(layout):
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         region = db.Region(top.begin_shapes_rec(index))
-        region.merged_semantics = True
         texts = sorted((text.string, text.x, text.y) for text in db.Texts(top.begin_shapes_rec(index)).each())
         if region.is_empty() and not texts:
             continue
@@ -58,6 +57,8 @@ def compare(reference, candidate, names=None, other="the round trip"):
     names = names or {}
     first, second = contents(reference), contents(candidate)
     dbu = reference.dbu
+    if candidate.dbu != dbu:
+        return len(set(first) | set(second)), [f"database units differ: {dbu} um against {candidate.dbu} um"]
     differences = presence(first, second, names, other)
     for key in sorted(set(first) & set(second)):
         (region, texts), (other_region, other_texts) = first[key], second[key]

@@ -70,6 +70,16 @@ def test_label_moved_or_renamed(tmp_path):
         assert xor.compare(other, first)[1][0].startswith("67/5 labels differ")
 
 
+def test_database_units_differ(tmp_path):
+    fine = layout(tmp_path / "fine.gds", [POLY])
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.new_cell("hush__case_1").add(gdstk.rectangle(POLY[2:4], POLY[4:6], layer=66, datatype=20))
+    library.write_gds(tmp_path / "coarse.gds")
+    coarse = xor.read(tmp_path / "coarse.gds", "hush__case_1")
+    assert xor.compare(fine, coarse)[1] == ["database units differ: 0.001 um against 0.005 um"]
+    assert xor.compare(coarse, fine)[1] == ["database units differ: 0.005 um against 0.001 um"]
+
+
 def test_missing_gds(tmp_path):
     with pytest.raises(xor.XorError, match="hush__nokit_1.gds: no such GDS"):
         xor.read(tmp_path / "hush__nokit_1.gds", "hush__nokit_1")
