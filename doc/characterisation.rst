@@ -197,9 +197,11 @@ energy.
 The two items that did not pass are the rise delay and the rise transition
 of schmitt_buf_1 at an input transition of 600 ns into 0.5 fF at
 tt_025C_3v30. The arcs check simulates that point with a largest step of
-100 ns, ``reltol`` 1e-3 and the gear method, and its run gives 124.4 ns and
-1658 ps. The same deck of the check, run again with a 10 ps step, gives
-137.9 ns and 95.6 ps, and the table holds 137.9 ns and 99.1 ps. Both items
+100 ns, ``reltol`` 1e-3 and the gear method, and its figure moves with that
+step. In the clean-clone run of commit 32bac0e it gave 55.11 ns and
+5361 ps. The same deck of the check, run again with only the largest step
+changed, gave 125.3 ns and 319 ps at 10 ns and 137.9 ns and 95.6 ps at
+10 ps, and the table holds 137.9 ns and 99.1 ps. Both items
 stand on ``signoff/pending`` with a reason that starts with ``tool:``, and
 ``tests/test_schmitt_figures.py`` holds that table point to a run of its own
 with a 10 ps step within 5% in its place.
