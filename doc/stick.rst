@@ -30,8 +30,10 @@ placement.
    * - ``hush/gds.py``
      - the gdstk writer
 
-The geometry module is the only one that computes a coordinate. A reader who
-wants to know where a shape lies reads ``Geometry`` and neither writer.
+Every drawn shape and label is placed in the geometry module, so a reader
+who wants to know where a shape lies reads ``Geometry`` and neither writer.
+The gdstk writer adds only the layers that Magic grows from the drawn ones,
+as the next section describes.
 
 ``make`` runs ``.venv/bin/python -m hush.stick``, which writes
 ``mag/CELL.mag`` and ``lef/CELL.lef`` for every stick file, and
