@@ -98,7 +98,7 @@ def grown(shapes, distance):
     return [box(x1 - distance, y1 - distance, x2 + distance, y2 + distance) for x1, y1, x2, y2 in shapes]
 
 
-def least(polygons, size):
+def least(polygons, size, grid):
     # widen a merged piece narrower than size about its centre
     result = []
     for polygon in polygons:
@@ -110,7 +110,7 @@ def least(polygons, size):
             x1, x2 = (x1 + x2 - size) / 2, (x1 + x2 + size) / 2
         if y2 - y1 < size:
             y1, y2 = (y1 + y2 - size) / 2, (y1 + y2 + size) / 2
-        result += union([polygon], [box(snap(x1), snap(y1), snap(x2), snap(y2))])
+        result += union([polygon], [box(snap(x1, grid), snap(y1, grid), snap(x2, grid), snap(y2, grid))])
     return result
 
 
@@ -123,16 +123,20 @@ def derived(geometry):
     def of(kinds):
         return [shape[1:] for shape in geometry.shapes if shape[0] in kinds]
 
-    hints = {name: [box(*hint) for hint in boxes] for name, boxes in geometry.mask_hints().items()}
     thick = union(grown(of(N_TYPE | P_TYPE), HVI_ENCLOSURE))
-    masks = {
-        "hvi.drawing": union(hints["HVI"], least(thick, HVI_LEAST)),
-        "nsdm.drawing": union(hints["NSDM"], grown(of(N_TYPE), IMPLANT_ENCLOSURE)),
-        "psdm.drawing": union(hints["PSDM"], grown(of(P_TYPE), IMPLANT_ENCLOSURE)),
+    growth = {
+        "HVI": least(thick, HVI_LEAST, geometry.grid),
+        "HVNTM": grown(of({"mvndiff", "mvndc"}), HVI_ENCLOSURE),
+        "NSDM": grown(of(N_TYPE), IMPLANT_ENCLOSURE),
+        "PSDM": grown(of(P_TYPE), IMPLANT_ENCLOSURE),
     }
-    tips = union(hints["HVNTM"], grown(of({"mvndiff", "mvndc"}), HVI_ENCLOSURE))
+    masks = {HINTS[name]: union([box(*hint) for hint in boxes], growth[name])
+             for name, boxes in geometry.mask_hints().items()}
+
+    # hvntm stays clear of the p taps
     block = grown(of(P_TAP), HVI_ENCLOSURE)
-    masks["hvntm.drawing"] = gdstk.boolean(tips, block, "not") if block else tips
+    if block:
+        masks["hvntm.drawing"] = gdstk.boolean(masks["hvntm.drawing"], block, "not")
 
     # npc around each poly contact, with gaps under its spacing filled
     cuts = grown(of({"pc"}), NPC_ENCLOSURE)

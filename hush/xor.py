@@ -140,15 +140,14 @@ def check(cells, gds_folder, mag_folder, work, layers=None):
     own, back = round_trip(cells, gds_folder, mag_folder, work)
     results = {}
     for cell in cells:
-        magic_layers = contents(read(own / f"{cell}.gds", cell))
+        reference = read(own / f"{cell}.gds", cell)
 
         # Magic regrows npc and the implants on the way back, so the layers
         # of the gdstk GDS itself are compared first.
         drawn = contents(read(Path(gds_folder) / f"{cell}.gds", cell))
-        differences = presence(magic_layers, drawn, names, "the gdstk GDS")
+        differences = presence(contents(reference), drawn, names, "the gdstk GDS")
 
-        count, round_trip_differences = compare(read(own / f"{cell}.gds", cell), read(back / f"{cell}.gds", cell),
-                                                names)
+        count, round_trip_differences = compare(reference, read(back / f"{cell}.gds", cell), names)
         differences += round_trip_differences
         expected, found = port_order(Path(mag_folder) / f"{cell}.mag"), port_order(back / f"{cell}.mag")
         if expected != found:

@@ -91,7 +91,7 @@ def test_cell_is_one_top_cell_on_the_grid(tmp_path):
 
 def test_small_piece_widened_large_kept():
     small, large = gds.box(0, 0, 1.06, 0.62), gds.box(0, 1, 2, 3)
-    widened = gds.least([small, large], 0.84)
+    widened = gds.least([small, large], 0.84, 0.005)
     boxes = sorted(tuple(value for point in polygon.bounding_box() for value in point) for polygon in widened)
     assert boxes == [pytest.approx((0, -0.11, 1.06, 0.73)), pytest.approx((0, 1, 2, 3))]
 
