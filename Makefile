@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := build/block
 
-.PHONY: all venvs views rebuilt fallback block test clean
+.PHONY: all venvs views rebuilt fallback block solver fixtures test clean
 
 all: views block
 
@@ -51,6 +51,17 @@ block:
 	HUSH_MAG=$(CURDIR)/mag HUSH_GDS=$(CURDIR)/$(BLOCK)/gds \
 		magic -dnull -noconsole -rcfile $(MAGICRC) platform/hush/write_gds.tcl > $(BLOCK)/gds/magic.log
 	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/central
+
+# The reference solver prints the chapter's figures beside its own and
+# ngspice's, and the level-1 prediction of schmitt_inv_1 beside its DC bench.
+solver: venvs
+	$(PYTHON) -m hush.solver --work build/solver
+
+# The reference deck is cut from the reference documents, which CI does not
+# read, so CI runs the committed fixture and never this target.
+fixtures:
+	@test -n "$(REFERENCES)" || { echo "make fixtures needs REFERENCES=<folder of the reference documents>" >&2; exit 1; }
+	$(PYTHON3) -m hush.fixtures $(REFERENCES)
 
 test: rebuilt fallback block
 	$(PYTHON) -m pytest -q tests

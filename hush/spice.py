@@ -108,3 +108,28 @@ def read_values(log: str, names, where="ngspice log") -> dict:
         shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
         raise SpiceError(f"{where}: no value for {shown}")
     return found
+
+
+def sim_figures(output: str, bench: str, corner: str, names) -> dict:
+    # the named figures of one bench at one corner, from the lines that signoff sim prints
+    head = f"{bench} {corner}:"
+    lines = [line for line in output.splitlines() if line.startswith(head)]
+    if len(lines) != 1:
+        raise SpiceError(f"{bench}: {len(lines)} lines of figures at {corner}, not one")
+
+    wanted = set(names)
+    found = {}
+    for item in lines[0][len(head):].split(","):
+        name, _, value = item.strip().partition("=")
+        if name not in wanted:
+            continue
+        if name in found:
+            raise SpiceError(f"{bench}: {name} is printed twice")
+        if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+            raise SpiceError(f"{bench}: {name}={value} is not a number")
+        found[name] = float(value)
+
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise SpiceError(f"{bench}: no value for {', '.join(missing)}")
+    return found

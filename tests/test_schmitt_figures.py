@@ -1,4 +1,3 @@
-import math
 import subprocess
 from pathlib import Path
 
@@ -12,31 +11,6 @@ VDD = 3.3
 CELLS = ["schmitt_inv_1", "schmitt_buf_1"]
 THRESHOLDS = ["a_vth_rise_pct", "a_vth_fall_pct"]
 KIT = spice.kit_library()
-
-
-def read_figures(output: str, bench: str, names) -> dict:
-    """The named figures of one bench at tt from the lines that signoff sim prints."""
-    head = f"{bench} {CORNER}:"
-    lines = [line for line in output.splitlines() if line.startswith(head)]
-    if len(lines) != 1:
-        raise spice.SpiceError(f"{bench}: {len(lines)} lines of figures at {CORNER}, not one")
-
-    wanted = set(names)
-    found = {}
-    for item in lines[0][len(head):].split(","):
-        name, _, value = item.strip().partition("=")
-        if name not in wanted:
-            continue
-        if name in found:
-            raise spice.SpiceError(f"{bench}: {name} is printed twice")
-        if not spice.NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-            raise spice.SpiceError(f"{bench}: {name}={value} is not a number")
-        found[name] = float(value)
-
-    missing = sorted(wanted - set(found))
-    if missing:
-        raise spice.SpiceError(f"{bench}: no value for {', '.join(missing)}")
-    return found
 
 
 def run_deck(folder: Path, name: str, lines: list, names: list) -> dict:
@@ -107,7 +81,7 @@ def sweeps(extracted):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_thresholds_agree_with_plain_dc_sweeps(cell, benches, sweeps):
-    bench = read_figures(benches, f"{cell}_dc", THRESHOLDS)
+    bench = spice.sim_figures(benches, f"{cell}_dc", CORNER, THRESHOLDS)
     rise = 100 * sweeps[f"{cell}_rise"] / VDD
     fall = 100 * sweeps[f"{cell}_fall"] / VDD
     print(f"{cell} thresholds % of VDD, bench and dc sweep: rise {bench['a_vth_rise_pct']:.5g} {rise:.5g},"
@@ -119,7 +93,7 @@ def test_thresholds_agree_with_plain_dc_sweeps(cell, benches, sweeps):
 
 
 def test_buffer_leakage_agrees_with_a_lone_operating_point(extracted, benches):
-    bench = read_figures(benches, "schmitt_buf_1_dc", ["idd_a_low_pa", "idd_a_high_pa"])
+    bench = spice.sim_figures(benches, "schmitt_buf_1_dc", CORNER, ["idd_a_low_pa", "idd_a_high_pa"])
     lines = [
         "schmitt_buf_1 leakage in both input states, one operating point",
         f".lib {KIT} tt",
@@ -189,7 +163,8 @@ LINE = "schmitt_inv_1_dc tt_025C_3v30: a_vth_rise_pct=63.308, a_vth_fall_pct=35.
 
 
 def test_figures_read_from_a_clean_line():
-    assert read_figures(LINE, "schmitt_inv_1_dc", THRESHOLDS) == {"a_vth_rise_pct": 63.308, "a_vth_fall_pct": 35.497}
+    assert spice.sim_figures(LINE, "schmitt_inv_1_dc", CORNER, THRESHOLDS) == {"a_vth_rise_pct": 63.308,
+                                                                               "a_vth_fall_pct": 35.497}
 
 
 @pytest.mark.parametrize("line, message", [
@@ -201,4 +176,4 @@ def test_figures_read_from_a_clean_line():
 ])
 def test_figures_refused(line, message):
     with pytest.raises(spice.SpiceError, match=message):
-        read_figures(line, "schmitt_inv_1_dc", THRESHOLDS)
+        spice.sim_figures(line, "schmitt_inv_1_dc", CORNER, THRESHOLDS)
