@@ -56,7 +56,8 @@ slowest tests are those that load the models through ``.lib`` for a second
 simulation (``tests/test_inv_figures.py`` and
 ``tests/test_schmitt_figures.py``). The tests of the fallback writer and the
 XOR (``tests/test_gds.py`` and ``tests/test_xor.py``) took 9.7 s when run
-alone on commit 3120a4d. The faults check
+alone on commit 3120a4d, and the reference solver's tests
+(``tests/test_solver.py``) took 8.0 s alone on commit 874b78b. The faults check
 of ``signoff run`` now also runs ``make fallback`` in a copy of the project.
 The table is measured again whenever a part adds a step that takes more than
 a minute.

@@ -11,9 +11,9 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 to 5 are built. The
-reference solver, the SR latch, the remaining cells and the sizing loop are
-filed, and the debounce block is not filed yet.
+The project is built in parts, one issue each. Parts 1 to 6 are built. The
+SR latch, the remaining cells and the sizing loop are filed, and the
+debounce block is not filed yet.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +40,10 @@ filed, and the debounce block is not filed yet.
      - The stick generator split into parser, geometry and writers, and the
        gdstk fallback writer with its comparison against Magic
      - 2 (hints in the gdstk GDS), 8
+   * - 6
+     - The reference solver of the chapter's Schmitt trigger, its ngspice
+       runs, and a level-1 fit of the kit's thick-oxide devices
+     - 5 (reading the sweeps)
    * - Sizing loop
      - Later part
      - 1, 6 (ranking), 9
@@ -470,6 +474,16 @@ run on this machine with an empty HOME.
   up to 3 nm, because Magic writes a text at the centre of its label box to
   1 nm, where the gdstk writer keeps it on the 5 nm grid. The round trip
   puts both in the same place.
+
+Results of part 6
+-----------------
+
+The figures below come from ``pytest tests/test_solver.py`` on commit
+874b78b, run on this machine. ``doc/solver.rst`` gives the solver's results.
+
+* Finding 5. The chapter's deck was run in ngspice with its rising sweep
+  stopped at 3.0 V, short of the rising threshold at 3.563 V, and the
+  reader refused the log.
 
 Second review
 -------------
