@@ -317,13 +317,13 @@ class Sweep:
 
 
 def sweep(network: Network, start: float, stop: float, step: float = STEP,
-          iterations: int = ITERATIONS) -> Sweep:
+          iterations: int = ITERATIONS, relaxations: int = RELAXATIONS) -> Sweep:
     count = int(round(abs(stop - start) / step))
     inputs = np.linspace(start, stop, count + 1)
     guess = np.full(len(network.unknowns), network.supply / 2)
     rows = []
     for vin in inputs:
-        guess = solve(network, vin, guess, iterations)
+        guess = solve(network, vin, guess, iterations, relaxations)
         rows.append(guess)
     table = np.array(rows)
     return Sweep(inputs, {name: table[:, number] for number, name in enumerate(network.unknowns)})
@@ -575,7 +575,7 @@ def level1(model: Model, bias: Bias, w: float = FIT_W, l: float = FIT_L) -> floa
     return device.beta * (overdrive * bias.drain - bias.drain ** 2 / 2)
 
 
-def fit_model(polarity: int, currents: dict) -> Model:
+def fit_model(polarity: int, currents: dict, evaluations: int = EVALUATIONS) -> Model:
     # least squares on the root of the current, which weighs the window evenly
     biases = [Bias(gate, VDD, body) for body in BODY_BIASES for gate in GATE_DRIVES]
     measured = []
@@ -596,16 +596,20 @@ def fit_model(polarity: int, currents: dict) -> Model:
         return np.array([np.sqrt(level1(model(values), bias)) for bias in biases]) - measured
 
     result = least_squares(residuals, x0=[0.7, 1e-4, 0.5], bounds=([0.0, 1e-7, 0.0], [3.0, 1e-2, 3.0]),
-                           max_nfev=EVALUATIONS, x_scale=[1.0, 1e-4, 1.0])
+                           max_nfev=evaluations, x_scale=[1.0, 1e-4, 1.0])
     if not result.success:
-        raise SolverError(f"{KIT_DEVICES[polarity]}: the fit did not converge in {EVALUATIONS} evaluations: "
+        raise SolverError(f"{KIT_DEVICES[polarity]}: the fit did not converge in {evaluations} evaluations: "
                           f"{result.message}")
     return model(result.x)
 
 
-def fit(work: Path) -> dict:
+def sweep_currents(work: Path) -> dict:
     lines, names = sweep_deck()
-    currents = run_lines(lines, work, "device_sweeps", names)
+    return run_lines(lines, work, "device_sweeps", names)
+
+
+def fit(work: Path) -> dict:
+    currents = sweep_currents(work)
     return {polarity: fit_model(polarity, currents) for polarity in KIT_DEVICES}
 
 
@@ -644,6 +648,36 @@ def predict(models: dict, cell: str = CELL) -> tuple:
     return 100 * upper / VDD, 100 * lower / VDD
 
 
+def network_lines(network: Network) -> list:
+    # the network as a level-1 deck body, with one source for each fixed node
+    models = {device.model.name: device.model for device in network.devices}
+    lines = [f".model {model.name} {'nmos' if model.polarity > 0 else 'pmos'} level=1 vto={model.vto:.6g} "
+             f"kp={model.kp:.6g} gamma={model.gamma:.6g} phi={model.phi:.6g}" for model in models.values()]
+    for node, value in network.fixed.items():
+        if node == "0":
+            continue
+        name = network.source if node == network.node else f"v{node}"
+        lines.append(f"{name} {node} 0 dc {value:g}")
+    for device in network.devices:
+        lines.append(f"m{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model.name} "
+                     f"w={device.w:.6g} l={device.l:.6g}")
+    return lines
+
+
+def spice_prediction(models: dict, work: Path, cell: str = CELL, step: float = STEP) -> tuple:
+    # the same level-1 network in ngspice, on both sweeps
+    network = schmitt_network(models, cell)
+    level = VDD / 2
+    lines = [f"{cell} with level-1 models fitted to the kit", *network_lines(network), ".control",
+             f"dc {network.source} 0 {VDD:g} {step:g}",
+             f"meas dc vth_rise when v({network.output})={level:g} fall=1",
+             f"dc {network.source} {VDD:g} 0 {-step:g}",
+             f"meas dc vth_fall when v({network.output})={level:g} rise=1",
+             f"echo {spice.DONE}", ".endc", ".end"]
+    found = run_lines(lines, work, "prediction", ["vth_rise", "vth_fall"])
+    return 100 * found["vth_rise"] / VDD, 100 * found["vth_fall"] / VDD
+
+
 def bench_figures(work: Path, cell: str = CELL) -> tuple:
     # the cell's DC bench on its extracted layout, as signoff runs it at tt
     bench = f"{cell.removeprefix('hush__')}_dc"
@@ -669,6 +703,7 @@ def main(argv=None) -> int:
         rows = chapter_table(options.fixture, options.work)
         models = fit(options.work)
         predicted = predict(models)
+        level1_spice = spice_prediction(models, options.work)
         bench = bench_figures(options.work)
     except (SolverError, spice.SpiceError, sizes.SizesError) as error:
         print(f"solver: {error}", file=sys.stderr)
@@ -686,10 +721,10 @@ def main(argv=None) -> int:
         print(f"{KIT_DEVICES[polarity]:30} {model.vto:8.3f} {model.kp * 1e6:11.2f} {model.gamma:7.3f}")
 
     print()
-    print(f"{CELL} thresholds at {BENCH_CORNER}, in % of VDD")
-    print(f"{'figure':28} {'network':>8} {'DC bench':>8}")
-    for label, value, measured in zip(("Vth+", "Vth-"), predicted, bench):
-        print(f"{label:28} {value:8.2f} {measured:8.2f}")
+    print(f"{CELL} thresholds at {BENCH_CORNER}, in % of VDD, level-1 network and ngspice, and DC bench")
+    print(f"{'figure':28} {'network':>8} {'ngspice':>8} {'DC bench':>8}")
+    for label, value, in_spice, measured in zip(("Vth+", "Vth-"), predicted, level1_spice, bench):
+        print(f"{label:28} {value:8.2f} {in_spice:8.2f} {measured:8.2f}")
     return 0
 
 

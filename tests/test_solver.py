@@ -89,10 +89,23 @@ def test_chapter_steps_match_closed_forms():
     assert steps["vz_2v0"] == pytest.approx(2.976, abs=5e-4)
 
 
-def test_point_out_of_iterations_fails():
+def test_point_just_out_of_iterations_fails():
     network = solver.read_deck(FIXTURE)
-    with pytest.raises(solver.SolverError, match=r"no solution at Vin = 0\.0000 V within 2 iterations"):
-        solver.sweep(network, 0.0, 1.0, iterations=2)
+    least = next(count for count in range(1, solver.ITERATIONS + 1)
+                 if solver.newton(network, 0.0, [2.5, 2.5, 2.5], count) is not None)
+    solver.sweep(network, 0.0, 0.0, iterations=least, relaxations=0)
+    with pytest.raises(solver.SolverError, match=rf"no solution at Vin = 0\.0000 V within {least - 1} iterations"):
+        solver.sweep(network, 0.0, 0.0, iterations=least - 1, relaxations=0)
+
+
+def test_branch_end_without_relaxation_fails():
+    # Newton alone finds no solution from the last point of the rising branch
+    network = solver.read_deck(FIXTURE)
+    branch = solver.sweep(network, 0.0, 3.563)
+    last = [branch.nodes[name][-1] for name in network.unknowns]
+    assert solver.solve(network, 3.564, last)[network.unknowns.index("3")] < 0.1
+    with pytest.raises(solver.SolverError, match=r"no solution at Vin = 3\.5640 V"):
+        solver.solve(network, 3.564, last, relaxations=0)
 
 
 def step_sweep(start, stop, before, after, edge):
@@ -169,8 +182,13 @@ def test_sweep_short_of_the_crossing_fails(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def models(tmp_path_factory):
-    return solver.fit(tmp_path_factory.mktemp("fit"))
+def currents(tmp_path_factory):
+    return solver.sweep_currents(tmp_path_factory.mktemp("fit"))
+
+
+@pytest.fixture(scope="module")
+def models(currents):
+    return {polarity: solver.fit_model(polarity, currents) for polarity in solver.KIT_DEVICES}
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
@@ -182,9 +200,24 @@ def test_fit_holds_at_a_direct_operating_point(models, polarity, tmp_path):
     assert fitted == pytest.approx(direct, rel=0.15)
 
 
-def test_prediction_has_hysteresis(models):
-    upper, lower = solver.predict(models)
-    assert 50 < upper < 100 and 0 < lower < 50
+def test_fit_out_of_evaluations_fails(currents):
+    with pytest.raises(solver.SolverError, match="did not converge in 2 evaluations"):
+        solver.fit_model(1, currents, evaluations=2)
+
+
+def test_fit_refuses_a_current_against_the_drain(currents):
+    name = solver.point_name(-1, solver.Bias(1.5, 3.3, 0.5))
+    with pytest.raises(solver.SolverError, match="flows against the drain voltage"):
+        solver.fit_model(-1, {**currents, name: -currents[name]})
+
+
+def test_prediction_agrees_with_ngspice(models, tmp_path):
+    # 0.3% of VDD is 10 mV, and the thresholds lie 27 points apart
+    predicted = solver.predict(models)
+    simulated = solver.spice_prediction(models, tmp_path)
+    print(f"schmitt_inv_1 thresholds, % of VDD: network {predicted}, ngspice level 1 {simulated}")
+    assert predicted == pytest.approx(simulated, abs=0.3)
+    assert predicted[0] > predicted[1]
 
 
 def test_exchanged_sweeps_break_the_tolerance(chapter):
