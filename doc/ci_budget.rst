@@ -57,7 +57,7 @@ simulation (``tests/test_inv_figures.py`` and
 ``tests/test_schmitt_figures.py``). The tests of the fallback writer and the
 XOR (``tests/test_gds.py`` and ``tests/test_xor.py``) took 9.7 s when run
 alone on commit 3120a4d, and the reference solver's tests
-(``tests/test_solver.py``) took 8.0 s alone on commit 874b78b. The faults check
+(``tests/test_solver.py``) took 7.9 s alone on commit 4e1dd3c. The faults check
 of ``signoff run`` now also runs ``make fallback`` in a copy of the project.
 The table is measured again whenever a part adds a step that takes more than
 a minute.

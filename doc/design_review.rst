@@ -479,7 +479,7 @@ Results of part 6
 -----------------
 
 The figures below come from ``pytest tests/test_solver.py`` on commit
-874b78b, run on this machine. ``doc/solver.rst`` gives the solver's results.
+4e1dd3c, run on this machine. ``doc/solver.rst`` gives the solver's results.
 
 * Finding 5. The chapter's deck was run in ngspice with its rising sweep
   stopped at 3.0 V, short of the rising threshold at 3.563 V, and the

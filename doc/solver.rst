@@ -11,7 +11,7 @@ thick-oxide devices and predicts the thresholds of hush__schmitt_inv_1. The
 sizing loop will use that prediction to place its grid.
 
 ``make solver`` prints every table of this page. On this machine it ran in
-8.1 s on commit 874b78b.
+8.1 s on commit 4e1dd3c.
 
 The circuit
 -----------
@@ -194,7 +194,7 @@ short is an error.
 Results
 -------
 
-The table below was printed by ``make solver`` on commit 874b78b. The
+The table below was printed by ``make solver`` on commit 4e1dd3c. The
 chapter's figures are compared here and are not pass marks.
 
 .. list-table::
@@ -290,23 +290,28 @@ printed the parameters below.
      - 0.465
 
 The network solver then sweeps hush__schmitt_inv_1 at the sizes of
-``cells/sizes.toml``, with VDD = 3.3 V and both sweeps at 1 mV. The DC
-bench column is the schmitt_inv_1 DC bench, run by ``signoff sim`` on the
-extracted committed layout at tt_025C_3v30 in the same run.
+``cells/sizes.toml``, with VDD = 3.3 V and both sweeps at 1 mV. The same
+network, written as a level-1 deck with the fitted models, runs in ngspice
+on the same sweeps. The DC bench column is the schmitt_inv_1 DC bench, run
+by ``signoff sim`` on the extracted committed layout at tt_025C_3v30 in the
+same run of ``make solver``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
    * - hush__schmitt_inv_1 (% of VDD)
      - Network
+     - ngspice, level 1
      - DC bench
-     - Difference
+     - Network less bench
    * - Vth+
+     - 63.17
      - 63.17
      - 63.32
      - -0.15
    * - Vth-
+     - 36.38
      - 36.38
      - 35.50
      - +0.88
@@ -338,8 +343,12 @@ Tests
      - With s = sqrt(0.6 + Vz), the chapter's steps i and iii are
        quadratics in s. The steps match their roots within 1 nV, and
        Vy = -VT3 matches VDD less the root of step i.
-   * - iteration count
-     - A sweep that allows two iterations fails and names Vin = 0.0000 V.
+   * - counts
+     - The first point of the chapter's sweep passes with the least Newton
+       count that solves it and fails with one less, naming Vin = 0.0000 V.
+       At 3.564 V, one step past the end of the rising branch, the point
+       settles on the other branch and fails without its settling steps.
+       The fit fails when it is allowed two evaluations.
    * - threshold picking
      - Step outputs with thresholds of 3.5 V and 1.5 V, and of 2.8 V and
        2.2 V, are read on both sweeps. Exchanged sweeps, a rising threshold
@@ -356,4 +365,9 @@ Tests
    * - the fit
      - At a gate drive of 1.8 V, a drain at 3.3 V and a body bias of 0.5 V
        the fitted current of each device lies within 15% of a direct
-       ngspice operating point.
+       ngspice operating point. A current that flows against the drain
+       voltage fails the fit.
+   * - the prediction
+     - The network's thresholds of hush__schmitt_inv_1 and those of ngspice
+       on the same level-1 deck agree within 0.3% of VDD, and Vth+ lies
+       above Vth-.
