@@ -17,7 +17,7 @@ PHI = 0.6
 GMIN = 1e-12
 STEP = 0.001
 ITERATIONS = 100
-RELAXATIONS = 200
+SETTLING_STEPS = 200
 DAMPING = 1e-4
 LIMIT = 0.5
 VOLTAGE_TOLERANCE = 1e-9
@@ -254,17 +254,19 @@ def residual(network: Network, values: np.ndarray, vin: float):
     return leaving, jacobian
 
 
-def newton(network: Network, vin: float, guess: np.ndarray, iterations: int, damping: float = 0.0,
-           anchor=None):
+def newton(network: Network, vin: float, guess: np.ndarray, iterations: int, damping: float = 0.0):
     # Newton steps are clipped to LIMIT volts per node, as SPICE limits its junction voltages
     values = np.array(guess, dtype=float)
-    anchor = values.copy() if anchor is None else anchor
+    anchor = values.copy()
     size = len(values)
     for _ in range(iterations):
         leaving, jacobian = residual(network, values, vin)
         leaving = leaving + damping * (values - anchor)
         jacobian = jacobian + damping * np.eye(size)
-        step = np.linalg.solve(jacobian, -leaving)
+        try:
+            step = np.linalg.solve(jacobian, -leaving)
+        except np.linalg.LinAlgError:
+            return None
         largest = np.max(np.abs(step))
         if largest > LIMIT:
             step *= LIMIT / largest
@@ -275,17 +277,17 @@ def newton(network: Network, vin: float, guess: np.ndarray, iterations: int, dam
 
 
 def solve(network: Network, vin: float, guess: np.ndarray, iterations: int = ITERATIONS,
-          relaxations: int = RELAXATIONS) -> np.ndarray:
+          settling_steps: int = SETTLING_STEPS) -> np.ndarray:
     values = newton(network, vin, guess, iterations)
     if values is not None:
         return values
 
     # Where Newton fails, at the end of a branch, the nodes are let settle in
-    # pseudo-time: each node holds a conductance to its last value, which is
-    # halved after every settled step, so the circuit falls to the state that
-    # it would reach in time, as a real input step would take it.
+    # pseudo-time. Each node holds a conductance to its last value, halved
+    # after a step that settles and raised fourfold after one that does not,
+    # so the circuit falls to the state that an input step would take it to.
     values, damping = np.array(guess, dtype=float), DAMPING
-    for _ in range(relaxations):
+    for _ in range(settling_steps):
         settled = newton(network, vin, values, iterations, damping)
         if settled is None:
             damping *= 4
@@ -298,7 +300,7 @@ def solve(network: Network, vin: float, guess: np.ndarray, iterations: int = ITE
                 return values
             break
     raise SolverError(f"no solution at Vin = {vin:.4f} V within {iterations} iterations "
-                      f"and {relaxations} relaxation steps")
+                      f"and {settling_steps} settling steps")
 
 
 @dataclass
@@ -317,13 +319,13 @@ class Sweep:
 
 
 def sweep(network: Network, start: float, stop: float, step: float = STEP,
-          iterations: int = ITERATIONS, relaxations: int = RELAXATIONS) -> Sweep:
+          iterations: int = ITERATIONS, settling_steps: int = SETTLING_STEPS) -> Sweep:
     count = int(round(abs(stop - start) / step))
     inputs = np.linspace(start, stop, count + 1)
     guess = np.full(len(network.unknowns), network.supply / 2)
     rows = []
     for vin in inputs:
-        guess = solve(network, vin, guess, iterations, relaxations)
+        guess = solve(network, vin, guess, iterations, settling_steps)
         rows.append(guess)
     table = np.array(rows)
     return Sweep(inputs, {name: table[:, number] for number, name in enumerate(network.unknowns)})
@@ -410,8 +412,8 @@ def chapter_steps(network: Network) -> dict:
         return root(linear, max(vy_cut, vdd + overdrive), vdd, f"Vy at Vin = {vin} V")
 
     # the chapter compares VGS of M4 and of M2 with VT0 alone, without the body effect
-    upper = brentq(lambda vin: vin - vz_rising(vin) - vt0n, vt0n + 1e-6, vdd, xtol=1e-9)
-    lower = brentq(lambda vin: vin - vy_falling(vin) - vt0p, 0.0, vdd + vt0p - 1e-6, xtol=1e-9)
+    upper = root(lambda vin: vin - vz_rising(vin) - vt0n, vt0n + 1e-6, vdd, "Vth+")
+    lower = root(lambda vin: vin - vy_falling(vin) - vt0p, 0.0, vdd + vt0p - 1e-6, "Vth-")
     return {
         "vz_0v0": vz_cut,
         "vz_2v0": vz_rising(2.0),

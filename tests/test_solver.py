@@ -93,19 +93,19 @@ def test_point_just_out_of_iterations_fails():
     network = solver.read_deck(FIXTURE)
     least = next(count for count in range(1, solver.ITERATIONS + 1)
                  if solver.newton(network, 0.0, [2.5, 2.5, 2.5], count) is not None)
-    solver.sweep(network, 0.0, 0.0, iterations=least, relaxations=0)
+    solver.sweep(network, 0.0, 0.0, iterations=least, settling_steps=0)
     with pytest.raises(solver.SolverError, match=rf"no solution at Vin = 0\.0000 V within {least - 1} iterations"):
-        solver.sweep(network, 0.0, 0.0, iterations=least - 1, relaxations=0)
+        solver.sweep(network, 0.0, 0.0, iterations=least - 1, settling_steps=0)
 
 
-def test_branch_end_without_relaxation_fails():
+def test_branch_end_without_settling_fails():
     # Newton alone finds no solution from the last point of the rising branch
     network = solver.read_deck(FIXTURE)
     branch = solver.sweep(network, 0.0, 3.563)
     last = [branch.nodes[name][-1] for name in network.unknowns]
     assert solver.solve(network, 3.564, last)[network.unknowns.index("3")] < 0.1
     with pytest.raises(solver.SolverError, match=r"no solution at Vin = 3\.5640 V"):
-        solver.solve(network, 3.564, last, relaxations=0)
+        solver.solve(network, 3.564, last, settling_steps=0)
 
 
 def step_sweep(start, stop, before, after, edge):
