@@ -470,7 +470,7 @@ def network_figures(network: Network, step: float = STEP, iterations: int = ITER
     return found
 
 
-def spice_deck(fixture: Path, network: Network, step: float = STEP) -> str:
+def spice_deck(fixture: Path, network: Network, step: float = STEP) -> list:
     # the fixture's circuit, with its .dc and .print replaced by both sweeps at the solver's step
     lines = []
     for line in Path(fixture).read_text().splitlines():
@@ -491,16 +491,12 @@ def spice_deck(fixture: Path, network: Network, step: float = STEP) -> str:
     lines += [f"meas dc {figure.name} find v({nodes[figure.node]}) at={figure.vin:g}"
               for figure in FIGURES if not figure.rising and not math.isnan(figure.vin)]
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def spice_figures(fixture: Path, network: Network, work: Path, step: float = STEP) -> dict:
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    deck = work / "chapter8_sweeps.sp"
-    deck.write_text(spice_deck(fixture, network, step))
-    log = spice.run(deck, work / "chapter8")
-    return spice.read_values(log, [figure.name for figure in FIGURES], str(deck))
+    return spice.run_lines(work, "chapter8_sweeps", spice_deck(fixture, network, step),
+                           [figure.name for figure in FIGURES])
 
 
 def chapter_table(fixture: Path, work: Path) -> list:
@@ -557,15 +553,6 @@ def sweep_deck() -> tuple:
     return lines, names
 
 
-def run_lines(lines: list, work: Path, name: str, names: list) -> dict:
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    deck = work / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = spice.run(deck, work / name)
-    return spice.read_values(log, names, str(deck))
-
-
 def level1(model: Model, bias: Bias, w: float = FIT_W, l: float = FIT_L) -> float:
     # drain current magnitude in saturation or in the linear region, in the device's own sense
     device = Device("fit", "d", "g", "s", "b", model, w * 1e-6, l * 1e-6)
@@ -607,7 +594,7 @@ def fit_model(polarity: int, currents: dict, evaluations: int = EVALUATIONS) -> 
 
 def sweep_currents(work: Path) -> dict:
     lines, names = sweep_deck()
-    return run_lines(lines, work, "device_sweeps", names)
+    return spice.run_lines(work, "device_sweeps", lines, names)
 
 
 def fit(work: Path) -> dict:
@@ -627,7 +614,7 @@ def operating_current(polarity: int, bias: Bias, work: Path, name: str = "operat
               f"let drain_current = {-polarity} * i(v{prefix}d)",
               'echo "drain_current = $&drain_current"',
               f"echo {spice.DONE}", ".endc", ".end"]
-    return run_lines(lines, work, name, ["drain_current"])["drain_current"]
+    return spice.run_lines(work, name, lines, ["drain_current"])["drain_current"]
 
 
 def schmitt_network(models: dict, cell: str = CELL, table=None) -> Network:
@@ -676,7 +663,7 @@ def spice_prediction(models: dict, work: Path, cell: str = CELL, step: float = S
              f"dc {network.source} {VDD:g} 0 {-step:g}",
              f"meas dc vth_fall when v({network.output})={level:g} rise=1",
              f"echo {spice.DONE}", ".endc", ".end"]
-    found = run_lines(lines, work, "prediction", ["vth_rise", "vth_fall"])
+    found = spice.run_lines(work, "prediction", lines, ["vth_rise", "vth_fall"])
     return 100 * found["vth_rise"] / VDD, 100 * found["vth_fall"] / VDD
 
 

@@ -76,6 +76,15 @@ def run(deck: Path, folder: Path) -> str:
     return log
 
 
+def run_lines(folder: Path, name: str, lines: list, names) -> dict:
+    # one deck written from its lines, run, and read by name
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return read_values(run(deck, folder / name), names, str(deck))
+
+
 def read_values(log: str, names, where="ngspice log") -> dict:
     # ngspice exits 0 after a failed measure and its echo prints the name with no
     # value, so every expected name must appear exactly once with one number

@@ -28,13 +28,6 @@ def inv(tmp_path_factory):
     return netlist, figures, folder
 
 
-def run_deck(folder: Path, name: str, lines: list, names: list) -> dict:
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = spice.run(deck, folder / name)
-    return spice.read_values(log, names, name)
-
-
 def test_leakage_agrees_with_a_lone_operating_point(inv):
     # the kit's library is loaded with .lib here, apart from the characteriser's expansion
     netlist, figures, folder = inv
@@ -59,7 +52,7 @@ def test_leakage_agrees_with_a_lone_operating_point(inv):
         ".endc",
         ".end",
     ]
-    alone = run_deck(folder, "leakage", lines, ["low", "high"])
+    alone = spice.run_lines(folder, "leakage", lines, ["low", "high"])
     session = {item["when"]: item["current_a"] for item in figures["leakage"]}
     print(f"leakage pA, session and alone: A low {session['!A'] * 1e12:.4g} {alone['low'] * 1e12:.4g},"
           f" A high {session['A'] * 1e12:.4g} {alone['high'] * 1e12:.4g}")
@@ -121,7 +114,7 @@ def test_delay_agrees_with_a_separate_transient(inv):
         ".endc",
         ".end",
     ]
-    alone = run_deck(folder, "delay", lines, ["fall", "rise"])
+    alone = spice.run_lines(folder, "delay", lines, ["fall", "rise"])
     arc = figures["arcs"][0]
     table_rise, table_fall = arc["cell_rise"][row][column], arc["cell_fall"][row][column]
     print(f"delay ps at {slew} ns and {load} pF, table and alone: rise {table_rise * 1e3:.4g} {alone['rise'] * 1e12:.4g},"

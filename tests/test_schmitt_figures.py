@@ -13,13 +13,6 @@ THRESHOLDS = ["a_vth_rise_pct", "a_vth_fall_pct"]
 KIT = spice.kit_library()
 
 
-def run_deck(folder: Path, name: str, lines: list, names: list) -> dict:
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = spice.run(deck, folder / name)
-    return spice.read_values(log, names, name)
-
-
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     """Both cells extracted from the committed layouts, as make does."""
@@ -76,7 +69,7 @@ def sweeps(extracted):
         ".end",
     ]
     names = [f"{cell}_{edge}" for cell in CELLS for edge in ("rise", "fall")]
-    return run_deck(extracted, "sweeps", lines, names)
+    return spice.run_lines(extracted, "sweeps", lines, names)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -115,7 +108,7 @@ def test_buffer_leakage_agrees_with_a_lone_operating_point(extracted, benches):
         ".endc",
         ".end",
     ]
-    alone = run_deck(extracted, "leakage", lines, ["low", "high"])
+    alone = spice.run_lines(extracted, "leakage", lines, ["low", "high"])
     print(f"schmitt_buf_1 leakage pA, bench and alone: A low {bench['idd_a_low_pa']:.5g} {alone['low']:.5g},"
           f" A high {bench['idd_a_high_pa']:.5g} {alone['high']:.5g}")
     assert bench["idd_a_low_pa"] == pytest.approx(alone["low"], rel=0.02)
@@ -152,7 +145,7 @@ def test_slow_slew_table_point_agrees_with_a_fine_step_run(extracted):
         ".endc",
         ".end",
     ]
-    fine = run_deck(extracted, "slow_slew", lines, ["delay", "transition"])
+    fine = spice.run_lines(extracted, "slow_slew", lines, ["delay", "transition"])
     print(f"schmitt_buf_1 at 600 ns and 0.5 fF, table and 10 ps run: delay {delay:.5g} {fine['delay'] * 1e9:.5g} ns,"
           f" transition {transition:.4g} {fine['transition'] * 1e9:.4g} ns")
     assert delay == pytest.approx(fine["delay"] * 1e9, rel=0.05)
