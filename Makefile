@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := build/block
 
-.PHONY: all venvs views rebuilt fallback block solver fixtures test clean
+.PHONY: all venvs views rebuilt fallback block loop pareto solver fixtures test clean
 
 all: views block
 
@@ -52,6 +52,16 @@ block:
 		magic -dnull -noconsole -rcfile $(MAGICRC) platform/hush/write_gds.tcl > $(BLOCK)/gds/magic.log
 	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/central
 
+# The loop runs its six fixed points of cells/loop.toml afresh, and the tests
+# compare the table with the committed one, which make pareto writes.
+loop: venvs
+	rm -rf build/loop/ci
+	$(PYTHON) -m hush.loop --work build/loop/ci
+
+pareto: venvs
+	rm -rf build/loop/pareto
+	$(PYTHON) -m hush.loop --work build/loop/pareto --csv runs/pareto/ci.csv
+
 # The reference solver prints the chapter's figures beside its own and
 # ngspice's, and the level-1 prediction of schmitt_inv_1 beside its DC bench.
 solver: venvs
@@ -63,7 +73,7 @@ fixtures:
 	@test -n "$(REFERENCES)" || { echo "make fixtures needs REFERENCES=<folder of the reference documents>" >&2; exit 1; }
 	$(PYTHON3) -m hush.fixtures $(REFERENCES)
 
-test: rebuilt fallback block
+test: rebuilt fallback block loop
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/hush.toml
 	signoff run signoff/hush_gdstk.toml --only drc,abutment,lvs,pex,lef,original

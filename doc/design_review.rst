@@ -11,8 +11,9 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 to 8 are built. The
-sizing loop, the datasheets and the debounce block are filed.
+The project is built in parts, one issue each. Parts 1 to 9 are built. The
+sweep of the sizing loop with the adoption of its chosen point, the
+datasheets and the debounce block are filed.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +52,14 @@ sizing loop, the datasheets and the debounce block are filed.
      - The remaining cells schmitt_nand2_1, schmitt_inv_2 and buf_2, with
        the NAND's faults, and buf_2 as the resizer's buffer in the block
      - 3 for the new cells, 15
-   * - Sizing loop
-     - Later part
-     - 1, 6 (ranking), 9
+   * - 9
+     - The sizing loop's first part: one point from netlist to extracted
+       figures at five corners, feasibility from the limits file, the Pareto
+       table, six CI points and the three loop faults
+     - 1, 5 in the loop, 6 (ranking)
+   * - Sweep
+     - Later part: ``make sweep`` over the whole grid and the chosen point
+     - 1 on the chosen point, 6 on the chosen point, 9
    * - Debounce block
      - Later part
      -
@@ -81,10 +87,12 @@ Findings
      - A loop test marks the minimum-size point infeasible and names
        sf_n40C_3v30, and marks a long-L point infeasible at ss_125C_3v00.
        ``signoff run`` passes the specification rows on the chosen point.
-     - Part 3, runs in CI (``make test``): the specification rows of
+     - Parts 3 and 9, run in CI (``make test``): the specification rows of
        schmitt_inv_1 and schmitt_buf_1 pass at all five corners on the sizes of
-       ``cells/sizes.toml``. The loop test and the run on the loop's chosen point belong to
-       the sizing loop and are not run yet.
+       ``cells/sizes.toml``. ``tests/test_loop.py`` marks the minimum point
+       infeasible at sf_n40C_3v30 (Vth- 28.34%) and the ``long_output``
+       point infeasible on delay at ss_125C_3v00. The run on the loop's
+       chosen point belongs to the sweep and is not run yet.
    * - 2
      - hvi and hvntm are grown per cell, so a merged block fails DRC.
      - High
@@ -135,7 +143,9 @@ Findings
        infeasible with its reason.
      - Reader tests. The reader raises on the failing log and on a
        truncated log, and reads a clean one.
-     - Part 2, runs in CI (``tests/test_spice.py``).
+     - Parts 2 and 9, run in CI (``tests/test_spice.py``, and
+       ``tests/test_loop.py``, where a point whose log is cut short is
+       written infeasible with its reason).
    * - 6
      - gmin is lost at ``reset``, and gmin 1e-15 still biases long-L
        leakage.
@@ -148,10 +158,14 @@ Findings
      - Every leakage figure recorded in one session agrees within 2% with a
        lone ``.op`` deck at the same gmin. The chosen point's IDD at 1e-18
        and at 1e-20 agree within 1%.
-     - Parts 2 and 3, run in CI for inv_1 (``tests/test_inv_figures.py``)
-       and for the DC bench of schmitt_buf_1
-       (``tests/test_schmitt_figures.py``). The sizing loop's ranking and
-       its 1e-18 against 1e-20 test are not built yet.
+     - Parts 2, 3 and 9, run in CI for inv_1 (``tests/test_inv_figures.py``),
+       for the DC bench of schmitt_buf_1 (``tests/test_schmitt_figures.py``)
+       and for the loop (``tests/test_loop.py``): the library point's leakage
+       at 1e-18 and 1e-15 against lone decks, and 1e-18 against 1e-20. The
+       loop measures both gmins in one ngspice process, so its 1e-15 figures
+       follow an ``option`` line in ``.control``, with no ``reset`` after it,
+       and the lone decks check them. The 1e-18 against 1e-20 test on the
+       chosen point belongs to the sweep.
    * - 7
      - Magic's timestamp makes every committed .mag differ from its rebuild.
      - Medium
@@ -185,8 +199,9 @@ Findings
        ``doc/ci_budget.rst`` records the time of each CI step measured on a
        2-core run.
      - The expansion of the models is part 2's and runs in CI with the
-       characteriser. The grid and ``make sweep`` belong to the sizing loop
-       and are not built yet.
+       characteriser and the loop. ``doc/loop.rst`` states the grid's
+       groups. Their values and ``make sweep`` belong to the sweep and are
+       not built yet.
    * - 10
      - A one-site tap fails abutment beside thick-oxide cells.
      - Medium

@@ -163,9 +163,16 @@ statements are the following.
        gate of one row where the two rows' gates carry different nets
    * - ``strap LAYER NET POINT POINT ...``
      - a wire on ``li1`` or ``met1`` through the given points
+   * - ``align left``
+     - the devices start at the left side margin, where they are otherwise
+       centred in the cell
+   * - ``column COLUMN WIDTH``
+     - the least width in um of gate column COLUMN, which is odd; the column
+       is otherwise as wide as its longest gate
    * - ``input NET SITE LEVEL LEVEL`` and ``output ...``
      - a pin strip on li1, centred on site column SITE and running between
-       the two levels; pins become ports in the order written, after VPWR,
+       the two levels; a negative SITE counts from the right edge, so ``-1``
+       is the last site; pins become ports in the order written, after VPWR,
        VGND, VPB and VNB
    * - ``ptap NET`` and ``ntap NET``
      - the tap cell's substrate and well ties, placed by the template
@@ -364,6 +371,24 @@ inverter on the right. Its n row has a break in slot 6 between the drain of
 M6 on VPWR and the source of MN7 on VGND, so M6's drain reaches VPWR on met1
 with ``strap met1 VPWR n6l vpwr``. The li1 strap of sx crosses under it on
 track 4 to the gate of the output inverter.
+
+The sizing loop draws this stick at many sizes (``doc/loop.rst``), so three
+lines of it keep the layout clean when the sizes change. ``align left``
+keeps the input pin on site column 1 over the strap of A and clear of
+VGND's contact, since a centred block moves right by up to half a site as
+the gates shorten. The output pin is on site ``-1``, the last site, so it
+follows the cell's width. ``column 5 0.55`` keeps gate column 5 at least
+0.55 um wide. A's met1 lands on M1's gate in that column, beside VPWR's met1
+on M6's drain, and at L = 0.5 um the two come 0.13 um apart. With the sizes
+of ``cells/sizes.toml`` the column is 0.65 um wide and the layout is the same
+with or without these lines.
+
+A met1 strap that lands on the contact of a device as narrow as 0.42 um
+would put its met1 within 0.14 um of the rail, because the contact sits at
+the middle of the diffusion, close to the rail. The generator moves such a
+landing toward the middle of the cell, to the nearest place that keeps the met1
+spacing, and lengthens the contact's li1 to hold the mcon. Landings that
+already keep the spacing do not move.
 
 SR latch
 ~~~~~~~~

@@ -79,6 +79,10 @@ class Geometry:
         for row, cells in stick.rows.items():
             for index, slot in enumerate(cells):
                 widths[index] = max(widths[index], self.slot_width(cells, index))
+        for column, least in stick.columns.items():
+            if column >= slots:
+                raise LayoutError(f"{stick.path}: column {column} is past the last slot")
+            widths[column] = max(widths[column], least)
         block = sum(widths)
 
         needed = block + 2 * diffusion["side_margin"] if slots else 0
@@ -88,7 +92,12 @@ class Geometry:
         self.width = snap(sites * site["width"], self.grid)
         self.height = site["height"]
         self.sites = sites
-        left = snap((self.width - block) / 2, self.grid)
+        # A cell aligned left keeps its left devices where they are when the
+        # sizes change, so an input pin on a fixed site column stays on them.
+        if stick.align == "left":
+            left = diffusion["side_margin"]
+        else:
+            left = snap((self.width - block) / 2, self.grid)
 
         self.edges = []
         x = left
@@ -380,12 +389,15 @@ class Geometry:
         resolved = []
         for text in points:
             resolved.append(self.point(text, resolved[-1] if resolved else None, number))
-        for text, (x, y, kind) in zip(points, resolved):
+        for position, (text, (x, y, kind)) in enumerate(zip(points, resolved)):
             if kind == "contact" and self.net_at(text, number) != net:
                 raise LayoutError(f"{self.stick.path}:{number}: {text} is on net "
                                  f"{self.net_at(text, number)}, not {net}")
             if layer == "met1" and kind == "contact":
                 size = rules["mcon_size"] / 2
+                if text[0] in "np":
+                    y = self.landing(text, number, y, end)
+                    resolved[position] = (x, y, kind)
                 self.rect("viali", x - size, y - size, x + size, y + size)
         for (x1, y1, kind1), (x2, y2, kind2) in zip(resolved, resolved[1:]):
             if kind1 == "track":
@@ -400,11 +412,27 @@ class Geometry:
                           max(ax, bx) + end if ay == by else ax + half,
                           max(ay, by) + end if ax == bx else ay + half)
 
+    def landing(self, text, number, y, end):
+        # A met1 landing on the contact of a narrow device would come within
+        # met1 spacing of a rail, so it moves toward the cell's middle and the
+        # contact's li1 is lengthened to hold it.
+        rules, rails = self.rules, self.template["rails"]
+        lowest = rails["met1_width"] / 2 + rules["met1_spacing"] + end
+        highest = self.height - rails["met1_width"] / 2 - rules["met1_spacing"] - end
+        moved = snap(min(max(y, lowest), highest), self.grid)
+        if moved != y:
+            net, x, low, high = self.contact_at(text, number)
+            half = rules["licon_size"] / 2
+            self.rect("locali", x - half, min(low, moved - half), x + half, max(high, moved + half))
+        return moved
+
     def draw_pin(self, net, column, low, high, number):
         half = self.template["pins"]["width"] / 2
-        x = templates.site_centre(self.template, column)
-        if column >= self.sites:
+        # a negative column counts from the right edge, so a pin there follows the width
+        if not -self.sites <= column < self.sites:
             raise LayoutError(f"{self.stick.path}:{number}: site column {column} is outside the cell")
+        column %= self.sites
+        x = templates.site_centre(self.template, column)
         y1 = min(self.span(low, number) + self.span(high, number))
         y2 = max(self.span(low, number) + self.span(high, number))
         self.labels.append((net, "locali", x - half, y1, x + half, y2))

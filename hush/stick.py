@@ -36,6 +36,8 @@ class Stick:
     taps: list = field(default_factory=list)
     names: list = field(default_factory=list)
     lines: dict = field(default_factory=dict)
+    columns: dict = field(default_factory=dict)
+    align: str = "centre"
 
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
@@ -83,6 +85,17 @@ def parse(path):
             if key in stick.gates:
                 fail(number, f"gate {column} is given twice")
             stick.gates[key] = (level, number)
+        elif keyword == "column":
+            if len(arguments) != 2 or not arguments[0].isdigit() or int(arguments[0]) % 2 != 1 \
+                    or not re.fullmatch(r"\d+(\.\d+)?", arguments[1]):
+                fail(number, "column takes an odd gate column and its least width in um")
+            if int(arguments[0]) in stick.columns:
+                fail(number, f"column {arguments[0]} is given twice")
+            stick.columns[int(arguments[0])] = float(arguments[1])
+        elif keyword == "align":
+            if arguments not in (["left"], ["centre"]):
+                fail(number, "align takes left or centre")
+            stick.align = arguments[0]
         elif keyword == "strap":
             if len(arguments) < 4:
                 fail(number, "strap takes a layer, a net and at least two points")
@@ -94,7 +107,7 @@ def parse(path):
                     fail(number, f"strap point {point} is not understood")
             stick.straps.append((layer, net, points, number))
         elif keyword in ("input", "output"):
-            if len(arguments) != 4 or not NAME.match(arguments[0]) or not arguments[1].isdigit():
+            if len(arguments) != 4 or not NAME.match(arguments[0]) or not re.fullmatch(r"-?\d+", arguments[1]):
                 fail(number, f"{keyword} takes a net, a site column and two levels")
             net, column, low, high = arguments
             for level in (low, high):

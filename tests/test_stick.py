@@ -255,3 +255,67 @@ def test_label_of_a_port():
 def test_label_on_a_track():
     with pytest.raises(stick.StickError, match=r"stick_label_track\.stick:\d+: label takes a net and a node or gate"):
         stick.parse(CASES / "stick_label_track.stick")
+
+
+def buf_sizes(tmp_path, changes):
+    # schmitt_buf_1's sizes with some devices changed, as a sizes file
+    table = sizing.load()["hush__schmitt_buf_1"]
+    lines = []
+    for device, entry in table.items():
+        w, l = changes.get(device, (entry["w"], entry["l"]))
+        lines += [f"[hush__schmitt_buf_1.{device}]", f"w = {w}", f"l = {l}", f"fingers = {entry['fingers']}", ""]
+    path = tmp_path / "sizes.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_left_aligned_cell_keeps_its_left_devices(tmp_path):
+    buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
+    narrow = geometry(buf, buf_sizes(tmp_path, {"MN7": (0.6, 0.5), "MP7": (1.07, 0.5)}))
+    wide = geometry(buf, buf_sizes(tmp_path, {"MN7": (0.6, 0.9), "MP7": (1.07, 0.9)}))
+    assert wide.sites > narrow.sites
+    assert narrow.edges[:7] == wide.edges[:7]
+    assert narrow.edges[0][0] == templates.load()["diffusion"]["side_margin"]
+
+
+def test_least_column_width_holds_a_short_gate(tmp_path):
+    buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
+    short = geometry(buf, buf_sizes(tmp_path, {"M1": (1.07, 0.5), "M6": (0.78, 0.5)}))
+    left, right = short.edges[5]
+    assert right - left == pytest.approx(0.55)
+    longer = geometry(buf, buf_sizes(tmp_path, {"M1": (1.07, 0.6), "M6": (0.78, 0.6)}))
+    assert longer.edges[5][1] - longer.edges[5][0] == pytest.approx(0.6)
+
+
+def test_column_of_a_diffusion_slot():
+    with pytest.raises(stick.StickError, match=r"stick_even_column\.stick:6: column takes an odd gate column"):
+        stick.parse(CASES / "stick_even_column.stick")
+
+
+def test_pin_counted_from_the_right_edge(tmp_path):
+    buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
+    for sites, changes in ((11, {}), (12, {"MN7": (0.6, 0.9), "MP7": (1.07, 0.9)})):
+        built = geometry(buf, buf_sizes(tmp_path, changes))
+        assert built.sites == sites
+        name, layer, x1, y1, x2, y2 = next(label for label in built.labels if label[0] == "X")
+        assert (x1 + x2) / 2 == pytest.approx(templates.site_centre(built.template, sites - 1))
+
+
+def test_pin_left_of_the_cell():
+    with pytest.raises(geometries.LayoutError, match=r"stick_pin_outside\.stick:12: site column -4 is outside"):
+        geometry(CASES / "stick_pin_outside.stick")
+
+
+def test_met1_landing_on_a_narrow_pfet_keeps_off_the_rail(tmp_path):
+    template = templates.load()
+    rules = template["rules"]
+    end = rules["mcon_size"] / 2 + rules["mcon_met1_end"]
+    highest = template["site"]["height"] - template["rails"]["met1_width"] / 2 - rules["met1_spacing"] - end
+    buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
+    narrow = geometry(buf, buf_sizes(tmp_path, {"M1": (0.42, 0.65), "M2": (0.42, 0.5), "M3": (0.42, 0.55)}))
+    wide = geometry(buf, buf_sizes(tmp_path, {}))
+    for built in (narrow, wide):
+        cuts = [shape for shape in built.shapes if shape[0] == "viali" and 0.3 < shape[2] < 3.7]
+        assert cuts and max((y1 + y2) / 2 for layer, x1, y1, x2, y2 in cuts) <= highest + 1e-9
+    moved = [shape for shape in narrow.shapes if shape[0] == "viali" and (shape[2] + shape[4]) / 2 == highest]
+    assert len(moved) == 2

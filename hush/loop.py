@@ -1,0 +1,684 @@
+import argparse
+import csv
+import io
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass, field
+from decimal import Decimal
+from pathlib import Path
+
+from hush import characterise, magic, spice, stick
+from hush import sizes as sizing
+from hush.geometry import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+POINTS = ROOT / "cells" / "loop.toml"
+LIMITS = ROOT / "signoff" / "hush.limits.toml"
+CONFIG = "signoff/loop.toml"
+HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
+CELL = "hush__schmitt_buf_1"
+BENCH = "schmitt_buf_1"
+DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "MN7", "MP7")
+SETTING_KEYS = {"objective_corner": str, "ranked_gmin": float, "bench_gmin": float}
+TOOLS = ("ngspice", "magic", "netgen", "signoff")
+
+# The loop's figures at one corner, in the order of the CSV. Leakage is the
+# supply current with A held low and high, at the ranked gmin and at the
+# benches' gmin.
+FIGURES = ("vth_rise_pct", "vth_fall_pct", "hysteresis_pct", "tpd_5f_ns", "tpd_50f_ns", "energy_fj",
+           "idd_low_pa", "idd_high_pa", "idd_low_bench_pa", "idd_high_bench_pa")
+
+# each specification row of the cell is judged on one figure of the loop
+ROW_FIGURES = {
+    f"{BENCH}_dc.a_vth_rise_pct": "vth_rise_pct",
+    f"{BENCH}_dc.a_vth_fall_pct": "vth_fall_pct",
+    f"{BENCH}_dc.a_hysteresis_pct": "hysteresis_pct",
+    f"{BENCH}_dc.idd_max_pa": "idd_max_bench_pa",
+    f"{BENCH}_tran.tpd_50f_ns": "tpd_50f_ns",
+    f"{CELL}.width_um": "width_um",
+}
+
+SUMMARY = ("index", "name", "feasible", "front", "failed", "reason", "sites", "width_um",
+           "leakage_pa", "leakage_bench_pa", "gmin_share_pa", "tpd_50f_worst_ns")
+FIGURE_SUMMARY = ("width_um", "leakage_pa", "leakage_bench_pa", "gmin_share_pa", "tpd_50f_worst_ns")
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    index: int
+    name: str
+    sizes: dict
+
+    def size_columns(self) -> dict:
+        columns = {}
+        for device in DEVICES:
+            size = self.sizes[device]
+            columns.update({f"{device}_w": str(size.w), f"{device}_l": str(size.l),
+                            f"{device}_fingers": str(size.fingers)})
+        return columns
+
+
+@dataclass(frozen=True)
+class Limit:
+    row: str
+    figure: str
+    low: float | None
+    high: float | None
+    unit: str
+
+
+@dataclass
+class Setup:
+    corners: list
+    limits: list
+    settings: dict
+    command: str = ""
+    commit: str = ""
+
+
+@dataclass
+class Built:
+    point: Point
+    folder: Path
+    sites: int = 0
+    width_um: float = 0.0
+    reason: str = ""
+    stage: str = "build"
+    corners: dict = field(default_factory=dict)
+
+
+def read_toml(path: Path, what: str) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise LoopError(f"{path}: no such {what}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LoopError(f"{path}: {error}") from None
+
+
+def load_points(path=POINTS) -> tuple:
+    table = read_toml(path, "points file")
+    settings = table.get("settings")
+    if not isinstance(settings, dict):
+        raise LoopError(f"{path}: no [settings] table")
+    for key, kind in SETTING_KEYS.items():
+        if not isinstance(settings.get(key), kind):
+            raise LoopError(f"{path}: settings.{key} is missing or not a {kind.__name__}")
+    unknown = sorted(set(settings) - set(SETTING_KEYS))
+    if unknown:
+        raise LoopError(f"{path}: unknown setting {', '.join(unknown)}")
+
+    points = []
+    for index, entry in enumerate(table.get("point", [])):
+        name = entry.get("name")
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise LoopError(f"{path}: point {index} has no name of lower-case letters, digits and _")
+        if any(point.name == name for point in points):
+            raise LoopError(f"{path}: point {name} is given twice")
+        devices = {key: value for key, value in entry.items() if key not in ("name", "about")}
+        if sorted(devices) != sorted(DEVICES):
+            raise LoopError(f"{path}: point {name} sizes {', '.join(sorted(devices))}, "
+                            f"where {CELL} has {', '.join(DEVICES)}")
+        sizes = {}
+        for device in DEVICES:
+            values = devices[device]
+            if not isinstance(values, dict) or sorted(values) != sorted(sizing.KEYS):
+                raise LoopError(f"{path}: point {name} device {device} needs w, l and fingers")
+            decimal = {key: Decimal(str(value)) if isinstance(value, float) else value
+                       for key, value in values.items()}
+            try:
+                sizes[device] = sizing.size(decimal, CELL, device, f"{path} point {name}")
+            except sizing.SizesError as error:
+                raise LoopError(str(error)) from None
+        points.append(Point(index, name, sizes))
+    if not points:
+        raise LoopError(f"{path}: no [[point]]")
+    return points, settings
+
+
+def load_limits(path=LIMITS) -> tuple:
+    table = read_toml(path, "limits file")
+    names = [entry.get("name") for entry in table.get("corner", [])]
+    if not names:
+        raise LoopError(f"{path}: no [[corner]]")
+    try:
+        corners = characterise.load_corners(names, path)
+    except characterise.CharacteriseError as error:
+        raise LoopError(str(error)) from None
+
+    limits = []
+    for row in table.get("spec", []):
+        figure = row.get("figure", "")
+        if row.get("cell") != CELL and not figure.startswith(f"{CELL}."):
+            continue
+        if figure not in ROW_FIGURES:
+            raise LoopError(f"{path}: row {row.get('name')} bounds {figure}, which the loop does not measure")
+        limits.append(Limit(row["name"], ROW_FIGURES[figure], row.get("min"), row.get("max"), row.get("unit", "")))
+    missing = sorted(set(ROW_FIGURES) - {figure for figure, name in ROW_FIGURES.items()
+                                         if any(limit.figure == name for limit in limits)})
+    if missing:
+        raise LoopError(f"{path}: no row bounds {', '.join(missing)}")
+    return corners, limits
+
+
+def columns(corners: list) -> list:
+    sizes = [f"{device}_{key}" for device in DEVICES for key in ("w", "l", "fingers")]
+    figures = [f"{corner.name}.{figure}" for corner in corners for figure in FIGURES]
+    return list(SUMMARY) + sizes + figures
+
+
+def run_tool(command: list, folder: Path, what: str) -> subprocess.CompletedProcess:
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise LoopError(f"{command[0]} is not on the PATH") from None
+    (folder / f"{what}.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def sizes_text(point: Point) -> str:
+    lines = [f"# sizes of loop point {point.name}, written by python -m hush.loop", ""]
+    for device in DEVICES:
+        size = point.sizes[device]
+        lines += [f"[{CELL}.{device}]", f"w = {size.w}", f"l = {size.l}", f"fingers = {size.fingers}", ""]
+    return "\n".join(lines)
+
+
+def checked_reason(report_path: Path) -> str:
+    # the failed items of a signoff run, or an empty string when all passed
+    try:
+        report = json.loads(report_path.read_text())
+        checks = report["checks"]
+    except (OSError, ValueError, KeyError) as error:
+        raise LoopError(f"{report_path}: no readable signoff report ({error})") from None
+    failed = []
+    for check in ("drc", "lvs"):
+        if check not in checks:
+            raise LoopError(f"{report_path}: the report holds no {check} check")
+        if checks[check].get("status") != "pass":
+            items = [item for item in checks[check].get("items", []) if item.get("status") != "pass"]
+            text = "; ".join(f"{item.get('name')}: {item.get('text')}" for item in items[:2]) or "no item text"
+            failed.append(f"{check} failed ({text})")
+    return "; ".join(failed)
+
+
+def build(point: Point, folder: Path, width_cap: float) -> Built:
+    # netlist, stick, drc and lvs, and extraction of one point in its own folder
+    built = Built(point, folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    sizes_path = folder / "sizes.toml"
+    sizes_path.write_text(sizes_text(point))
+
+    # netlist
+    result = run_tool([str(HDL21), "-m", "hush.netlist", CELL, "--sizes", str(sizes_path),
+                       "--cdl-dir", str(folder / "cdl"), "--spice-dir", str(folder / "spice")], folder, "netlist")
+    if result.returncode != 0:
+        built.reason = f"netlist failed: {(result.stderr.strip().splitlines() or ['no message'])[-1]}"
+        return built
+
+    # stick, whose width is judged before anything is drawn
+    try:
+        geometry = stick.layout(CELL, sizes_path)
+    except (stick.StickError, LayoutError, sizing.SizesError) as error:
+        built.reason = f"stick failed: {error}"
+        return built
+    built.sites, built.width_um = geometry.sites, geometry.width
+    if geometry.width > width_cap + 1e-9:
+        built.reason = f"{geometry.sites} sites are {geometry.width:.2f} um, over the width cap of {width_cap:.2f} um"
+        return built
+    try:
+        magic.write(geometry, folder / "mag", folder / "lef", folder / "stick")
+    except LayoutError as error:
+        built.reason = f"stick failed: {error}"
+        return built
+
+    # drc and lvs
+    variable = f"build={folder}"
+    result = run_tool(["signoff", "run", CONFIG, "-D", variable, "--only", "drc,lvs", "--out", str(folder / "signoff")],
+                      folder, "signoff")
+    if result.returncode not in (0, 1):
+        raise LoopError(f"signoff could not run on {folder}, see {folder / 'signoff.log'}")
+    built.reason = checked_reason(folder / "signoff" / "report.json")
+    if built.reason:
+        return built
+
+    # extraction
+    result = run_tool(["signoff", "extract", CONFIG, "-D", variable, "--to", str(folder / "extracted"),
+                       "--out", str(folder / "extract")], folder, "extract")
+    if result.returncode != 0 or not (folder / "extracted" / f"{CELL}.spice").is_file():
+        built.reason = f"extraction failed, see {folder / 'extract.log'}"
+    return built
+
+
+def deck(corner, netlist: Path, settings: dict) -> list:
+    vdd = f"{corner.vdd:g}"
+    lines = [f"{CELL} loop point at {corner.name}, written by hush/loop.py"]
+    lines += spice.corner_lines(corner.process)
+    lines += [
+        f".temp {corner.temp:g}",
+        f".include {netlist.resolve()}",
+        # gmin on an .option line outlives any reset, so the ranked figure takes it
+        f".option gmin={settings['ranked_gmin']:g}",
+        "",
+        "* thresholds from the ramps of the DC bench, on a cell of their own",
+        f"Vdd vpwr 0 {vdd}",
+        "Vshare share 0 dc 0 pwl(0 0 20u 1 22u 1 42u 0)",
+        f"Ea a 0 share 0 {vdd}",
+        f"Xdut vpwr 0 vpwr 0 a x {CELL}",
+        "Bpct pct 0 v=100*v(share)",
+        "Bhalf half 0 v=v(x)/v(vpwr)",
+        "",
+        "* delay and energy as in the transient bench, each load on a cell and a supply of its own",
+        f"Vsmall small 0 {vdd}",
+        f"Vlarge large 0 {vdd}",
+        f"Vin in 0 pwl(0 0 1n 0 2n {vdd} 21n {vdd} 22n 0 41n 0)",
+        f"Xsmall small 0 small 0 in x5 {CELL}",
+        f"Xlarge large 0 large 0 in x50 {CELL}",
+        "C5 x5 0 5f",
+        "C50 x50 0 50f",
+        "Bin inpct 0 v=v(in)/v(small)",
+        "B5 out5 0 v=v(x5)/v(small)",
+        "B50 out50 0 v=v(x50)/v(small)",
+        "",
+        "* supply current with A held at a rail, on a cell and a supply of its own",
+        f"Vleak leak 0 {vdd}",
+        "Vhold hold 0 dc 0",
+        f"Xleak leak 0 leak 0 hold xleak {CELL}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "tran 2n 42u",
+        "meas tran vth_rise_pct find v(pct) when v(half)=0.5 rise=1",
+        "meas tran vth_fall_pct find v(pct) when v(half)=0.5 fall=1",
+        "let hysteresis_pct = vth_rise_pct - vth_fall_pct",
+        "print hysteresis_pct",
+        "tran 1p 41n",
+        "meas tran rise_5f trig v(inpct) val=0.5 rise=1 targ v(out5) val=0.5 rise=1",
+        "meas tran fall_5f trig v(inpct) val=0.5 fall=1 targ v(out5) val=0.5 fall=1",
+        "meas tran rise_50f trig v(inpct) val=0.5 rise=1 targ v(out50) val=0.5 rise=1",
+        "meas tran fall_50f trig v(inpct) val=0.5 fall=1 targ v(out50) val=0.5 fall=1",
+        "meas tran charge_5f integ i(Vsmall) from=0 to=41n",
+        "let tpd_5f_ns = 1e9 * ((fall_5f ge rise_5f) * fall_5f + (fall_5f lt rise_5f) * rise_5f)",
+        "let tpd_50f_ns = 1e9 * ((fall_50f ge rise_50f) * fall_50f + (fall_50f lt rise_50f) * rise_50f)",
+        "let energy_fj = -1e15 * charge_5f * v(small)[0]",
+        "print tpd_5f_ns tpd_50f_ns energy_fj",
+        "",
+        "* supply current with A held at each rail",
+        "op",
+        "let idd_low_pa = -1e12 * i(Vleak)",
+        "print idd_low_pa",
+        f"alter Vhold dc={vdd}",
+        "op",
+        "let idd_high_pa = -1e12 * i(Vleak)",
+        "print idd_high_pa",
+        "",
+        # Without a reset the option holds for the operating points below. The
+        # independent decks of the loop's tests check both figures.
+        f"option gmin={settings['bench_gmin']:g}",
+        "alter Vhold dc=0",
+        "op",
+        "let idd_low_bench_pa = -1e12 * i(Vleak)",
+        "print idd_low_bench_pa",
+        f"alter Vhold dc={vdd}",
+        "op",
+        "let idd_high_bench_pa = -1e12 * i(Vleak)",
+        "print idd_high_bench_pa",
+        f"echo {spice.DONE}",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def measure(built: Built, corner, settings: dict) -> dict:
+    # one ngspice process at one corner, in a folder of its own
+    folder = built.folder / corner.name
+    netlist = built.folder / "extracted" / f"{CELL}.spice"
+    return spice.run_lines(folder, "measure", deck(corner, netlist, settings), FIGURES)
+
+
+def judge(figures: dict, width_um: float, corners: list, limits: list) -> list:
+    # every failed limit as (corner, row, text), in the order of corners and rows
+    failed = []
+    for corner in corners:
+        values = dict(figures[corner.name])
+        values["idd_max_bench_pa"] = max(values["idd_low_bench_pa"], values["idd_high_bench_pa"])
+        values["width_um"] = width_um
+        for limit in limits:
+            value = values[limit.figure]
+            if limit.low is not None and value < limit.low:
+                failed.append((corner.name, limit.row, f"{value:.4g} {limit.unit} under {limit.low:g}"))
+            elif limit.high is not None and value > limit.high:
+                failed.append((corner.name, limit.row, f"{value:.4g} {limit.unit} over {limit.high:g}"))
+    return failed
+
+
+def summary(built: Built, corners: list, limits: list, settings: dict) -> dict:
+    row = {key: "" for key in columns(corners)}
+    row.update(index=str(built.point.index), name=built.point.name, front="no")
+    row.update(built.point.size_columns())
+    if built.sites:
+        row.update(sites=str(built.sites), width_um=f"{built.width_um:.2f}")
+    if built.reason:
+        row.update(feasible="no", failed=built.stage, reason=built.reason)
+        return row
+
+    for corner in corners:
+        for figure in FIGURES:
+            row[f"{corner.name}.{figure}"] = f"{built.corners[corner.name][figure]:.6g}"
+    typical = built.corners[settings["objective_corner"]]
+    leakage = max(typical["idd_low_pa"], typical["idd_high_pa"])
+    bench = max(typical["idd_low_bench_pa"], typical["idd_high_bench_pa"])
+    worst = max(built.corners[corner.name]["tpd_50f_ns"] for corner in corners)
+    row.update(leakage_pa=f"{leakage:.6g}", leakage_bench_pa=f"{bench:.6g}", gmin_share_pa=f"{bench - leakage:.6g}",
+               tpd_50f_worst_ns=f"{worst:.6g}")
+
+    failed = judge(built.corners, built.width_um, corners, limits)
+    row["feasible"] = "no" if failed else "yes"
+    row["failed"] = " ".join(f"{corner}:{name}" for corner, name, text in failed)
+    row["reason"] = "; ".join(f"{corner} {name} {text}" for corner, name, text in failed)
+    return row
+
+
+def dominates(first: dict, second: dict) -> bool:
+    # Leakage differences within gmin's share of either point are ties, since
+    # gmin alone moves the figure that much.
+    tie = max(abs(first["gmin_share_pa"]), abs(second["gmin_share_pa"]))
+    leakage = first["leakage_pa"] - second["leakage_pa"]
+    better = [leakage < -tie, first["tpd_50f_worst_ns"] < second["tpd_50f_worst_ns"],
+              first["width_um"] < second["width_um"]]
+    worse = [leakage > tie, first["tpd_50f_worst_ns"] > second["tpd_50f_worst_ns"],
+             first["width_um"] > second["width_um"]]
+    return any(better) and not any(worse)
+
+
+def front(points: list) -> set:
+    # names of the feasible points that no other feasible point dominates
+    feasible = [point for point in points if point["feasible"]]
+    return {point["name"] for point in feasible
+            if not any(dominates(other, point) for other in feasible if other is not point)}
+
+
+def numbers(row: dict) -> dict:
+    return {"name": row["name"], "feasible": row["feasible"] == "yes", "leakage_pa": float(row["leakage_pa"]),
+            "gmin_share_pa": float(row["gmin_share_pa"]), "tpd_50f_worst_ns": float(row["tpd_50f_worst_ns"]),
+            "width_um": float(row["width_um"])}
+
+
+def mark_front(rows: list) -> None:
+    feasible = [numbers(row) for row in rows if row["feasible"] == "yes"]
+    chosen = front(feasible)
+    for row in rows:
+        row["front"] = "yes" if row["name"] in chosen else "no"
+
+
+def csv_line(values: list) -> str:
+    for value in values:
+        if "\n" in value or "\r" in value:
+            raise LoopError(f"value {value!r} holds a line break")
+    stream = io.StringIO()
+    csv.writer(stream, lineterminator="").writerow(values)
+    return stream.getvalue()
+
+
+def csv_fields(line: str, where: str) -> list:
+    try:
+        fields = next(csv.reader([line], strict=True))
+    except (csv.Error, StopIteration) as error:
+        raise LoopError(f"{where}: not a CSV row ({error})") from None
+    return fields
+
+
+class Journal:
+    # Each finished point is appended as one whole line and flushed, so a run
+    # that is stopped loses only the points under way.
+
+    def __init__(self, path: Path, names: list):
+        self.path = Path(path)
+        self.names = names
+
+    def read(self) -> dict:
+        rows = {}
+        if not self.path.exists():
+            return rows
+        text = self.path.read_text()
+        lines = text.split("\n")
+        if lines and lines[-1]:
+            # a last line without its line end was cut short and is run again
+            print(f"{self.path}: the last row is cut short and is run again", flush=True)
+            text = "\n".join(lines[:-1]) + "\n" if len(lines) > 1 else ""
+            self.path.write_text(text)
+            lines = text.split("\n")
+        lines = lines[:-1]
+        if not lines:
+            return rows
+        if lines[0] != ",".join(self.names):
+            raise LoopError(f"{self.path}:1: the columns differ from this loop's, so the journal is from another version")
+        for number, line in enumerate(lines[1:], 2):
+            row = parse_row(line, self.names, f"{self.path}:{number}")
+            rows[row["name"]] = row
+        return rows
+
+    def append(self, row: dict) -> None:
+        fresh = not self.path.exists() or self.path.stat().st_size == 0
+        with self.path.open("a") as stream:
+            if fresh:
+                stream.write(",".join(self.names) + "\n")
+            stream.write(csv_line([row[name] for name in self.names]) + "\n")
+            stream.flush()
+            os.fsync(stream.fileno())
+
+
+def parse_row(line: str, names: list, where: str) -> dict:
+    values = csv_fields(line, where)
+    if len(values) != len(names):
+        raise LoopError(f"{where}: {len(values)} fields where {len(names)} columns are named")
+    row = dict(zip(names, values))
+    if row["feasible"] not in ("yes", "no") or row["front"] not in ("yes", "no"):
+        raise LoopError(f"{where}: feasible and front must be yes or no")
+    if not row["index"].isdigit() or not row["name"]:
+        raise LoopError(f"{where}: no index or name")
+    for name in names[len(SUMMARY):] + list(FIGURE_SUMMARY) + ["sites"]:
+        if row[name] and not spice.NUMBER.fullmatch(row[name]):
+            raise LoopError(f"{where}: {name} = {row[name]!r} is not a number")
+    if row["feasible"] == "yes" and any(not row[name] for name in names[len(SUMMARY):]):
+        raise LoopError(f"{where}: a feasible point lacks figures")
+    return row
+
+
+def read_table(path: Path) -> tuple:
+    # the header line and the rows of a written table
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("# "):
+        raise LoopError(f"{path}: no header line and column line")
+    names = lines[1].split(",")
+    if names[:len(SUMMARY)] != list(SUMMARY):
+        raise LoopError(f"{path}:2: the columns do not begin with {', '.join(SUMMARY)}")
+    rows = [parse_row(line, names, f"{path}:{number}") for number, line in enumerate(lines[2:], 3)]
+    return lines[0], names, rows
+
+
+def compare_tables(committed: list, fresh: list, share: float) -> list:
+    # every difference of the fresh rows from the committed ones, matched by name
+    problems = []
+    wanted = [row["name"] for row in committed]
+    found = {row["name"]: row for row in fresh}
+    if sorted(wanted) != sorted(found):
+        problems.append(f"points {', '.join(sorted(found))} where {', '.join(sorted(wanted))} were committed")
+    for old in committed:
+        new = found.get(old["name"])
+        if new is None:
+            continue
+        for key in ("feasible", "front", "failed", "sites"):
+            if old[key] != new[key]:
+                problems.append(f"{old['name']}: {key} is {new[key]!r} where {old[key]!r} was committed")
+        numeric = [key for key in old if key in FIGURE_SUMMARY or key not in SUMMARY]
+        for key in numeric:
+            if key not in new or (old[key] == "") != (new[key] == ""):
+                problems.append(f"{old['name']}: {key} is {new.get(key)!r} where {old[key]!r} was committed")
+                continue
+            if not old[key]:
+                continue
+            before, after = float(old[key]), float(new[key])
+            if abs(after - before) > share * max(abs(before), abs(after)):
+                problems.append(f"{old['name']}: {key} is {after:g} where {before:g} was committed")
+    return problems
+
+
+def write_table(path: Path, rows: list, names: list, setup: Setup) -> None:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# written by {setup.command} at {setup.commit}", ",".join(names)]
+    lines += [csv_line([row[name] for name in names]) for row in sorted(rows, key=lambda row: int(row["index"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def commit() -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise LoopError("git is not on the PATH, so the table cannot name its commit") from None
+    if head.returncode != 0:
+        raise LoopError(f"git cannot name the commit: {head.stderr.strip()}")
+    local = " with local changes" if status.stdout.strip() else ""
+    return f"commit {head.stdout.strip()}{local}"
+
+
+def width_cap(limits: list) -> float:
+    caps = [limit.high for limit in limits if limit.figure == "width_um" and limit.high is not None]
+    if len(caps) != 1:
+        raise LoopError(f"{len(caps)} width caps of {CELL} in the limits file, not one")
+    return caps[0]
+
+
+def run(points: list, setup: Setup, work: Path, jobs: int) -> list:
+    for tool in TOOLS:
+        if shutil.which(tool) is None:
+            raise LoopError(f"{tool} is not on the PATH")
+    if setup.settings["objective_corner"] not in [corner.name for corner in setup.corners]:
+        raise LoopError(f"objective corner {setup.settings['objective_corner']} is not a corner of the limits file")
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    names = columns(setup.corners)
+    journal = Journal(work / "points.csv", names)
+    done = journal.read()
+    for name, row in done.items():
+        point = next((point for point in points if point.name == name), None)
+        if point is None or any(row[key] != value for key, value in point.size_columns().items()):
+            raise LoopError(f"{journal.path}: point {name} is not a point of this run with these sizes")
+    todo = [point for point in points if point.name not in done]
+    total = len(points)
+    print(f"{len(done)} of {total} points already in {journal.path}, {len(todo)} to run on {jobs} processes",
+          flush=True)
+
+    cap = width_cap(setup.limits)
+    runs = len(todo) * len(setup.corners)
+    finished = {"points": len(done), "runs": 0}
+
+    def finish(built):
+        row = summary(built, setup.corners, setup.limits, setup.settings)
+        journal.append(row)
+        done[built.point.name] = row
+        finished["points"] += 1
+        feasible = sum(row["feasible"] == "yes" for row in done.values())
+        verdict = "feasible" if row["feasible"] == "yes" else f"infeasible: {row['reason']}"
+        print(f"point {finished['points']} of {total} ({built.point.name}) {verdict}; "
+              f"{total - finished['points']} left, {feasible} feasible so far", flush=True)
+
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        pending = {pool.submit(build, point, work / point.name, cap): (point, None) for point in todo}
+        builds = {}
+        while pending:
+            completed, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in completed:
+                point, corner = pending.pop(future)
+                if corner is None:
+                    built = future.result()
+                    builds[point.name] = built
+                    if built.reason:
+                        runs -= len(setup.corners)
+                        finish(built)
+                        continue
+                    print(f"point {point.name} built, {built.sites} sites", flush=True)
+                    for each in setup.corners:
+                        pending[pool.submit(measure, built, each, setup.settings)] = (point, each)
+                    continue
+
+                built = builds[point.name]
+                finished["runs"] += 1
+                try:
+                    built.corners[corner.name] = future.result()
+                    note = "measured"
+                except spice.SpiceError as error:
+                    if not built.reason:
+                        built.reason, built.stage = f"{corner.name}: {error}", "measure"
+                    built.corners[corner.name] = None
+                    note = "failed"
+                print(f"point {point.name} at {corner.name} {note}, corner run {finished['runs']} of {runs}",
+                      flush=True)
+                if len(built.corners) == len(setup.corners):
+                    finish(built)
+    return [done[point.name] for point in points]
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m hush.loop",
+        description=f"Build, extract and measure loop points of {CELL} at the corners of the limits file.",
+    )
+    parser.add_argument("points", nargs="*", metavar="POINT", help="points to run, every point of the file by default")
+    parser.add_argument("--points-file", type=Path, default=POINTS, help="points and settings, cells/loop.toml by default")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="corners and rows, signoff/hush.limits.toml by default")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "loop" / "ci", help="run folder")
+    parser.add_argument("--csv", type=Path, help="table to write, WORK/table.csv by default")
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="processes, the count of cores that this process may use by default")
+    args = parser.parse_args(argv)
+
+    try:
+        points, settings = load_points(args.points_file)
+        corners, limits = load_limits(args.limits)
+        unknown = sorted(set(args.points) - {point.name for point in points})
+        if unknown:
+            raise LoopError(f"{args.points_file}: no point {', '.join(unknown)}")
+        chosen = [point for point in points if not args.points or point.name in args.points]
+        command = "python -m hush.loop " + " ".join(argv if argv is not None else sys.argv[1:])
+        setup = Setup(corners, limits, settings, command.strip(), commit())
+        rows = run(chosen, setup, args.work, max(1, args.jobs))
+        mark_front(rows)
+        table = args.csv or args.work / "table.csv"
+        write_table(table, rows, columns(corners), setup)
+    except (LoopError, spice.SpiceError) as error:
+        sys.exit(f"loop: {error}")
+
+    for row in sorted(rows, key=lambda row: (row["feasible"] != "yes", float(row["leakage_pa"] or "inf"))):
+        if row["feasible"] == "yes":
+            share = float(row["gmin_share_pa"]) / float(row["leakage_bench_pa"]) * 100
+            print(f"{row['name']}: {row['leakage_pa']} pA at gmin {settings['ranked_gmin']:g}, "
+                  f"{row['leakage_bench_pa']} pA at {settings['bench_gmin']:g} (gmin's share {share:.1f}%), "
+                  f"tpd {row['tpd_50f_worst_ns']} ns, {row['sites']} sites{', on the front' if row['front'] == 'yes' else ''}")
+        else:
+            print(f"{row['name']}: infeasible, {row['reason']}")
+    print(f"wrote {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
