@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := build/block
 
-.PHONY: all venvs views rebuilt fallback block loop pareto solver fixtures test clean
+.PHONY: all venvs views rebuilt fallback block loop pareto sweep solver fixtures test clean
 
 all: views block
 
@@ -14,7 +14,7 @@ venvs: .venv/done .venv-hdl21/done
 
 .venv/done:
 	$(PYTHON3) -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy gdstk klayout pytest
+	.venv/bin/pip install --quiet numpy scipy gdstk klayout matplotlib pytest
 	touch $@
 
 # hdl21 runs in a venv of its own, and only the netlist step uses it
@@ -61,6 +61,15 @@ loop: venvs
 pareto: venvs
 	rm -rf build/loop/pareto
 	$(PYTHON) -m hush.loop --work build/loop/pareto --csv runs/pareto/ci.csv
+
+# The sweep runs the grid of each cell of cells/loop.toml. A sweep that was
+# stopped resumes from the points in its folder, so its folder is kept.
+SWEEP_CELLS := hush__schmitt_buf_1 hush__schmitt_inv_1
+
+sweep: venvs
+	for cell in $(SWEEP_CELLS); do \
+		$(PYTHON) -m hush.loop --sweep $$cell --work build/loop/sweep/$$cell --front runs/pareto/$$cell-front.csv || exit 1; \
+	done
 
 # The reference solver prints the chapter's figures beside its own and
 # ngspice's, and the level-1 prediction of schmitt_inv_1 beside its DC bench.

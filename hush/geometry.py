@@ -428,7 +428,12 @@ class Geometry:
 
     def draw_pin(self, net, column, low, high, number):
         half = self.template["pins"]["width"] / 2
-        # a negative column counts from the right edge, so a pin there follows the width
+        # A pin on a node contact takes the site nearest to it, and a negative
+        # column counts from the right edge, so either follows the sizes.
+        if isinstance(column, str):
+            x = self.contact_at(column, number)[1]
+            site = self.template["site"]["width"]
+            column = min(self.sites - 1, max(0, round((x - site / 2) / site)))
         if not -self.sites <= column < self.sites:
             raise LayoutError(f"{self.stick.path}:{number}: site column {column} is outside the cell")
         column %= self.sites

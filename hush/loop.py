@@ -1,6 +1,7 @@
 import argparse
 import csv
 import io
+import itertools
 import json
 import os
 import re
@@ -8,7 +9,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
 from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
@@ -20,12 +21,8 @@ from hush.geometry import LayoutError
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = ROOT / "cells" / "loop.toml"
 LIMITS = ROOT / "signoff" / "hush.limits.toml"
-CONFIG = "signoff/loop.toml"
 HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
-CELL = "hush__schmitt_buf_1"
-BENCH = "schmitt_buf_1"
-DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "MN7", "MP7")
-SETTING_KEYS = {"objective_corner": str, "ranked_gmin": float, "bench_gmin": float}
+SETTING_KEYS = {"objective_corner": str, "delay_corner": str, "ranked_gmin": float, "bench_gmin": float}
 TOOLS = ("ngspice", "magic", "netgen", "signoff")
 
 # The loop's figures at one corner, in the order of the CSV. Leakage is the
@@ -34,19 +31,39 @@ TOOLS = ("ngspice", "magic", "netgen", "signoff")
 FIGURES = ("vth_rise_pct", "vth_fall_pct", "hysteresis_pct", "tpd_5f_ns", "tpd_50f_ns", "energy_fj",
            "idd_low_pa", "idd_high_pa", "idd_low_bench_pa", "idd_high_bench_pa")
 
-# each specification row of the cell is judged on one figure of the loop
-ROW_FIGURES = {
-    f"{BENCH}_dc.a_vth_rise_pct": "vth_rise_pct",
-    f"{BENCH}_dc.a_vth_fall_pct": "vth_fall_pct",
-    f"{BENCH}_dc.a_hysteresis_pct": "hysteresis_pct",
-    f"{BENCH}_dc.idd_max_pa": "idd_max_bench_pa",
-    f"{BENCH}_tran.tpd_50f_ns": "tpd_50f_ns",
-    f"{CELL}.width_um": "width_um",
-}
-
-SUMMARY = ("index", "name", "feasible", "front", "failed", "reason", "sites", "width_um",
+SUMMARY = ("index", "name", "feasible", "front", "chosen", "failed", "reason", "sites", "width_um",
            "leakage_pa", "leakage_bench_pa", "gmin_share_pa", "tpd_50f_worst_ns")
 FIGURE_SUMMARY = ("width_um", "leakage_pa", "leakage_bench_pa", "gmin_share_pa", "tpd_50f_worst_ns")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    bench: str
+    devices: tuple
+    inverting: bool
+
+    @property
+    def config(self) -> str:
+        return f"signoff/loop_{self.bench}.toml"
+
+    def row_figures(self) -> dict:
+        # each specification row of the cell is judged on one figure of the loop
+        return {
+            f"{self.bench}_dc.a_vth_rise_pct": "vth_rise_pct",
+            f"{self.bench}_dc.a_vth_fall_pct": "vth_fall_pct",
+            f"{self.bench}_dc.a_hysteresis_pct": "hysteresis_pct",
+            f"{self.bench}_dc.idd_max_pa": "idd_max_bench_pa",
+            f"{self.bench}_tran.tpd_50f_ns": "tpd_50f_ns",
+            f"{self.name}.width_um": "width_um",
+        }
+
+
+CELLS = {
+    "hush__schmitt_buf_1": Cell("hush__schmitt_buf_1", "schmitt_buf_1",
+                                ("M1", "M2", "M3", "M4", "M5", "M6", "MN7", "MP7"), False),
+    "hush__schmitt_inv_1": Cell("hush__schmitt_inv_1", "schmitt_inv_1", ("M1", "M2", "M3", "M4", "M5", "M6"), True),
+}
 
 
 class LoopError(Exception):
@@ -57,11 +74,12 @@ class LoopError(Exception):
 class Point:
     index: int
     name: str
+    cell: str
     sizes: dict
 
     def size_columns(self) -> dict:
         columns = {}
-        for device in DEVICES:
+        for device in CELLS[self.cell].devices:
             size = self.sizes[device]
             columns.update({f"{device}_w": str(size.w), f"{device}_l": str(size.l),
                             f"{device}_fingers": str(size.fingers)})
@@ -79,6 +97,7 @@ class Limit:
 
 @dataclass
 class Setup:
+    cell: Cell
     corners: list
     limits: list
     settings: dict
@@ -106,7 +125,13 @@ def read_toml(path: Path, what: str) -> dict:
         raise LoopError(f"{path}: {error}") from None
 
 
-def load_points(path=POINTS) -> tuple:
+def known_cell(name, where) -> Cell:
+    if name not in CELLS:
+        raise LoopError(f"{where}: cell {name!r} is not one of the loop's cells, {', '.join(CELLS)}")
+    return CELLS[name]
+
+
+def load_settings(path=POINTS) -> dict:
     table = read_toml(path, "points file")
     settings = table.get("settings")
     if not isinstance(settings, dict):
@@ -117,36 +142,94 @@ def load_points(path=POINTS) -> tuple:
     unknown = sorted(set(settings) - set(SETTING_KEYS))
     if unknown:
         raise LoopError(f"{path}: unknown setting {', '.join(unknown)}")
+    return settings
 
+
+def size_of(values, cell: str, device: str, where: str) -> sizing.Size:
+    decimal = {key: Decimal(str(value)) if isinstance(value, float) else value for key, value in values.items()}
+    try:
+        return sizing.size(decimal, cell, device, where)
+    except sizing.SizesError as error:
+        raise LoopError(str(error)) from None
+
+
+def load_points(path=POINTS) -> tuple:
+    settings = load_settings(path)
     points = []
-    for index, entry in enumerate(table.get("point", [])):
+    for index, entry in enumerate(read_toml(path, "points file").get("point", [])):
         name = entry.get("name")
         if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
             raise LoopError(f"{path}: point {index} has no name of lower-case letters, digits and _")
         if any(point.name == name for point in points):
             raise LoopError(f"{path}: point {name} is given twice")
-        devices = {key: value for key, value in entry.items() if key not in ("name", "about")}
-        if sorted(devices) != sorted(DEVICES):
+        cell = known_cell(entry.get("cell"), f"{path} point {name}")
+        devices = {key: value for key, value in entry.items() if key not in ("name", "about", "cell")}
+        if sorted(devices) != sorted(cell.devices):
             raise LoopError(f"{path}: point {name} sizes {', '.join(sorted(devices))}, "
-                            f"where {CELL} has {', '.join(DEVICES)}")
+                            f"where {cell.name} has {', '.join(cell.devices)}")
         sizes = {}
-        for device in DEVICES:
+        for device in cell.devices:
             values = devices[device]
             if not isinstance(values, dict) or sorted(values) != sorted(sizing.KEYS):
                 raise LoopError(f"{path}: point {name} device {device} needs w, l and fingers")
-            decimal = {key: Decimal(str(value)) if isinstance(value, float) else value
-                       for key, value in values.items()}
-            try:
-                sizes[device] = sizing.size(decimal, CELL, device, f"{path} point {name}")
-            except sizing.SizesError as error:
-                raise LoopError(str(error)) from None
-        points.append(Point(index, name, sizes))
+            sizes[device] = size_of(values, cell.name, device, f"{path} point {name}")
+        points.append(Point(index, name, cell.name, sizes))
     if not points:
         raise LoopError(f"{path}: no [[point]]")
     return points, settings
 
 
-def load_limits(path=LIMITS) -> tuple:
+def load_grid(cell_name: str, path=POINTS) -> list:
+    # The grid of a cell is the product of every device's widths and lengths
+    # in the order written, and a point's index is its place in that product.
+    cell = known_cell(cell_name, path)
+    grid = read_toml(path, "grid file").get("grid", {}).get(cell.name)
+    if not isinstance(grid, dict):
+        raise LoopError(f"{path}: no [grid.{cell.name}] table")
+    if sorted(grid) != sorted(cell.devices):
+        raise LoopError(f"{path}: grid of {cell.name} sizes {', '.join(sorted(grid))}, "
+                        f"where the cell has {', '.join(cell.devices)}")
+
+    axes, ratios = [], {}
+    for device in cell.devices:
+        entry = grid[device]
+        where = f"{path} grid of {cell.name}"
+        if sorted(entry) == ["like", "ratio"]:
+            if entry["like"] not in cell.devices or "ratio" in grid[entry["like"]]:
+                raise LoopError(f"{where}: {device} follows {entry['like']!r}, which is no swept device")
+            ratios[device] = (entry["like"], Decimal(str(entry["ratio"])))
+            continue
+        if sorted(entry) != ["l", "w"]:
+            raise LoopError(f"{where}: {device} needs lists w and l, or like and ratio")
+        for key in ("w", "l"):
+            if not isinstance(entry[key], list) or not entry[key]:
+                raise LoopError(f"{where}: {device}.{key} is empty")
+            for value in entry[key]:
+                size_of({"w": value if key == "w" else 1.0, "l": value if key == "l" else 1.0, "fingers": 1},
+                        cell.name, device, where)
+        axes.append((device, [(Decimal(str(w)), Decimal(str(l))) for w in entry["w"] for l in entry["l"]]))
+
+    points = []
+    for index, choice in enumerate(itertools.product(*(values for device, values in axes))):
+        sizes = {device: sizing.Size(w, l, 1) for (device, _), (w, l) in zip(axes, choice)}
+        for device, (like, ratio) in ratios.items():
+            width = (sizes[like].w * ratio).quantize(Decimal("0.01"))
+            sizes[device] = sizing.Size(width, sizes[like].l, 1)
+        points.append(Point(index, f"g{index:05d}", cell.name, {device: sizes[device] for device in cell.devices}))
+    return points
+
+
+def load_report_corners(path=POINTS) -> list:
+    corners = []
+    for entry in read_toml(path, "points file").get("report_corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise LoopError(f"{path}: a report corner has no {', '.join(missing)}")
+        corners.append(characterise.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+    return corners
+
+
+def load_limits(cell: Cell, path=LIMITS) -> tuple:
     table = read_toml(path, "limits file")
     names = [entry.get("name") for entry in table.get("corner", [])]
     if not names:
@@ -156,23 +239,23 @@ def load_limits(path=LIMITS) -> tuple:
     except characterise.CharacteriseError as error:
         raise LoopError(str(error)) from None
 
+    figures = cell.row_figures()
     limits = []
     for row in table.get("spec", []):
         figure = row.get("figure", "")
-        if row.get("cell") != CELL and not figure.startswith(f"{CELL}."):
+        if row.get("cell") != cell.name and not figure.startswith(f"{cell.name}."):
             continue
-        if figure not in ROW_FIGURES:
+        if figure not in figures:
             raise LoopError(f"{path}: row {row.get('name')} bounds {figure}, which the loop does not measure")
-        limits.append(Limit(row["name"], ROW_FIGURES[figure], row.get("min"), row.get("max"), row.get("unit", "")))
-    missing = sorted(set(ROW_FIGURES) - {figure for figure, name in ROW_FIGURES.items()
-                                         if any(limit.figure == name for limit in limits)})
+        limits.append(Limit(row["name"], figures[figure], row.get("min"), row.get("max"), row.get("unit", "")))
+    missing = sorted(figure for figure, name in figures.items() if not any(limit.figure == name for limit in limits))
     if missing:
         raise LoopError(f"{path}: no row bounds {', '.join(missing)}")
     return corners, limits
 
 
-def columns(corners: list) -> list:
-    sizes = [f"{device}_{key}" for device in DEVICES for key in ("w", "l", "fingers")]
+def columns(cell: Cell, corners: list) -> list:
+    sizes = [f"{device}_{key}" for device in cell.devices for key in ("w", "l", "fingers")]
     figures = [f"{corner.name}.{figure}" for corner in corners for figure in FIGURES]
     return list(SUMMARY) + sizes + figures
 
@@ -188,9 +271,9 @@ def run_tool(command: list, folder: Path, what: str) -> subprocess.CompletedProc
 
 def sizes_text(point: Point) -> str:
     lines = [f"# sizes of loop point {point.name}, written by python -m hush.loop", ""]
-    for device in DEVICES:
+    for device in CELLS[point.cell].devices:
         size = point.sizes[device]
-        lines += [f"[{CELL}.{device}]", f"w = {size.w}", f"l = {size.l}", f"fingers = {size.fingers}", ""]
+        lines += [f"[{point.cell}.{device}]", f"w = {size.w}", f"l = {size.l}", f"fingers = {size.fingers}", ""]
     return "\n".join(lines)
 
 
@@ -213,7 +296,8 @@ def checked_reason(report_path: Path) -> str:
 
 
 def build(point: Point, folder: Path, width_cap: float) -> Built:
-    # netlist, stick, drc and lvs, and extraction of one point in its own folder
+    # stick, netlist, drc and lvs, and extraction of one point in its own folder
+    cell = CELLS[point.cell]
     built = Built(point, folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -221,16 +305,9 @@ def build(point: Point, folder: Path, width_cap: float) -> Built:
     sizes_path = folder / "sizes.toml"
     sizes_path.write_text(sizes_text(point))
 
-    # netlist
-    result = run_tool([str(HDL21), "-m", "hush.netlist", CELL, "--sizes", str(sizes_path),
-                       "--cdl-dir", str(folder / "cdl"), "--spice-dir", str(folder / "spice")], folder, "netlist")
-    if result.returncode != 0:
-        built.reason = f"netlist failed: {(result.stderr.strip().splitlines() or ['no message'])[-1]}"
-        return built
-
     # stick, whose width is judged before anything is drawn
     try:
-        geometry = stick.layout(CELL, sizes_path)
+        geometry = stick.layout(cell.name, sizes_path)
     except (stick.StickError, LayoutError, sizing.SizesError) as error:
         built.reason = f"stick failed: {error}"
         return built
@@ -238,6 +315,15 @@ def build(point: Point, folder: Path, width_cap: float) -> Built:
     if geometry.width > width_cap + 1e-9:
         built.reason = f"{geometry.sites} sites are {geometry.width:.2f} um, over the width cap of {width_cap:.2f} um"
         return built
+
+    # netlist
+    result = run_tool([str(HDL21), "-m", "hush.netlist", cell.name, "--sizes", str(sizes_path),
+                       "--cdl-dir", str(folder / "cdl"), "--spice-dir", str(folder / "spice")], folder, "netlist")
+    if result.returncode != 0:
+        built.reason = f"netlist failed: {(result.stderr.strip().splitlines() or ['no message'])[-1]}"
+        return built
+
+    # layout
     try:
         magic.write(geometry, folder / "mag", folder / "lef", folder / "stick")
     except LayoutError as error:
@@ -246,8 +332,8 @@ def build(point: Point, folder: Path, width_cap: float) -> Built:
 
     # drc and lvs
     variable = f"build={folder}"
-    result = run_tool(["signoff", "run", CONFIG, "-D", variable, "--only", "drc,lvs", "--out", str(folder / "signoff")],
-                      folder, "signoff")
+    result = run_tool(["signoff", "run", cell.config, "-D", variable, "--only", "drc,lvs",
+                       "--out", str(folder / "signoff")], folder, "signoff")
     if result.returncode not in (0, 1):
         raise LoopError(f"signoff could not run on {folder}, see {folder / 'signoff.log'}")
     built.reason = checked_reason(folder / "signoff" / "report.json")
@@ -255,85 +341,81 @@ def build(point: Point, folder: Path, width_cap: float) -> Built:
         return built
 
     # extraction
-    result = run_tool(["signoff", "extract", CONFIG, "-D", variable, "--to", str(folder / "extracted"),
+    result = run_tool(["signoff", "extract", cell.config, "-D", variable, "--to", str(folder / "extracted"),
                        "--out", str(folder / "extract")], folder, "extract")
-    if result.returncode != 0 or not (folder / "extracted" / f"{CELL}.spice").is_file():
+    if result.returncode != 0 or not (folder / "extracted" / f"{cell.name}.spice").is_file():
         built.reason = f"extraction failed, see {folder / 'extract.log'}"
     return built
 
 
-def deck(corner, netlist: Path, settings: dict) -> list:
+def deck(cell: str, corner, netlist: Path, settings: dict) -> list:
+    # One cell serves every figure, its input and load altered between the
+    # analyses, since each further cell in the deck adds to every transient.
     vdd = f"{corner.vdd:g}"
-    lines = [f"{CELL} loop point at {corner.name}, written by hush/loop.py"]
+    # the output edge that follows a rising and a falling input
+    after_rise, after_fall = ("fall", "rise") if CELLS[cell].inverting else ("rise", "fall")
+    lines = [f"{cell} loop point at {corner.name}, written by hush/loop.py"]
     lines += spice.corner_lines(corner.process)
     lines += [
         f".temp {corner.temp:g}",
         f".include {netlist.resolve()}",
         # gmin on an .option line outlives any reset, so the ranked figure takes it
         f".option gmin={settings['ranked_gmin']:g}",
-        "",
-        "* thresholds from the ramps of the DC bench, on a cell of their own",
         f"Vdd vpwr 0 {vdd}",
-        "Vshare share 0 dc 0 pwl(0 0 20u 1 22u 1 42u 0)",
-        f"Ea a 0 share 0 {vdd}",
-        f"Xdut vpwr 0 vpwr 0 a x {CELL}",
-        "Bpct pct 0 v=100*v(share)",
+        f"Vin a 0 dc 0 pwl(0 0 20u {vdd} 22u {vdd} 42u 0)",
+        f"Xdut vpwr 0 vpwr 0 a x {cell}",
+        "Cload x 0 5f",
+        "Bpct pct 0 v=100*v(a)/v(vpwr)",
         "Bhalf half 0 v=v(x)/v(vpwr)",
-        "",
-        "* delay and energy as in the transient bench, each load on a cell and a supply of its own",
-        f"Vsmall small 0 {vdd}",
-        f"Vlarge large 0 {vdd}",
-        f"Vin in 0 pwl(0 0 1n 0 2n {vdd} 21n {vdd} 22n 0 41n 0)",
-        f"Xsmall small 0 small 0 in x5 {CELL}",
-        f"Xlarge large 0 large 0 in x50 {CELL}",
-        "C5 x5 0 5f",
-        "C50 x50 0 50f",
-        "Bin inpct 0 v=v(in)/v(small)",
-        "B5 out5 0 v=v(x5)/v(small)",
-        "B50 out50 0 v=v(x50)/v(small)",
-        "",
-        "* supply current with A held at a rail, on a cell and a supply of its own",
-        f"Vleak leak 0 {vdd}",
-        "Vhold hold 0 dc 0",
-        f"Xleak leak 0 leak 0 hold xleak {CELL}",
-        "",
         ".control",
         "set num_threads=1",
+        "",
+        "* thresholds on the unloaded cell, from the 20 us ramps of the DC bench",
+        "alter Cload=0",
         "tran 2n 42u",
-        "meas tran vth_rise_pct find v(pct) when v(half)=0.5 rise=1",
-        "meas tran vth_fall_pct find v(pct) when v(half)=0.5 fall=1",
+        f"meas tran vth_rise_pct find v(pct) when v(half)=0.5 {after_rise}=1",
+        f"meas tran vth_fall_pct find v(pct) when v(half)=0.5 {after_fall}=1",
         "let hysteresis_pct = vth_rise_pct - vth_fall_pct",
         "print hysteresis_pct",
+        "",
+        "* delay and energy with the 1 ns edges of the transient bench",
+        f"alter @Vin[pwl] = [ 0 0 1n 0 2n {vdd} 21n {vdd} 22n 0 41n 0 ]",
+        "alter Cload=5f",
         "tran 1p 41n",
-        "meas tran rise_5f trig v(inpct) val=0.5 rise=1 targ v(out5) val=0.5 rise=1",
-        "meas tran fall_5f trig v(inpct) val=0.5 fall=1 targ v(out5) val=0.5 fall=1",
-        "meas tran rise_50f trig v(inpct) val=0.5 rise=1 targ v(out50) val=0.5 rise=1",
-        "meas tran fall_50f trig v(inpct) val=0.5 fall=1 targ v(out50) val=0.5 fall=1",
-        "meas tran charge_5f integ i(Vsmall) from=0 to=41n",
+        f"meas tran rise_5f trig v(pct) val=50 rise=1 targ v(half) val=0.5 {after_rise}=1",
+        f"meas tran fall_5f trig v(pct) val=50 fall=1 targ v(half) val=0.5 {after_fall}=1",
+        "meas tran charge_5f integ i(Vdd) from=0 to=41n",
+        # each analysis makes a new plot, so the figures of one are printed before the next
         "let tpd_5f_ns = 1e9 * ((fall_5f ge rise_5f) * fall_5f + (fall_5f lt rise_5f) * rise_5f)",
+        f"let energy_fj = -1e15 * charge_5f * {vdd}",
+        "print tpd_5f_ns energy_fj",
+        "alter Cload=50f",
+        "tran 1p 41n",
+        f"meas tran rise_50f trig v(pct) val=50 rise=1 targ v(half) val=0.5 {after_rise}=1",
+        f"meas tran fall_50f trig v(pct) val=50 fall=1 targ v(half) val=0.5 {after_fall}=1",
         "let tpd_50f_ns = 1e9 * ((fall_50f ge rise_50f) * fall_50f + (fall_50f lt rise_50f) * rise_50f)",
-        "let energy_fj = -1e15 * charge_5f * v(small)[0]",
-        "print tpd_5f_ns tpd_50f_ns energy_fj",
+        "print tpd_50f_ns",
         "",
         "* supply current with A held at each rail",
+        "alter Vin dc=0",
         "op",
-        "let idd_low_pa = -1e12 * i(Vleak)",
+        "let idd_low_pa = -1e12 * i(Vdd)",
         "print idd_low_pa",
-        f"alter Vhold dc={vdd}",
+        f"alter Vin dc={vdd}",
         "op",
-        "let idd_high_pa = -1e12 * i(Vleak)",
+        "let idd_high_pa = -1e12 * i(Vdd)",
         "print idd_high_pa",
         "",
         # Without a reset the option holds for the operating points below. The
         # independent decks of the loop's tests check both figures.
         f"option gmin={settings['bench_gmin']:g}",
-        "alter Vhold dc=0",
+        "alter Vin dc=0",
         "op",
-        "let idd_low_bench_pa = -1e12 * i(Vleak)",
+        "let idd_low_bench_pa = -1e12 * i(Vdd)",
         "print idd_low_bench_pa",
-        f"alter Vhold dc={vdd}",
+        f"alter Vin dc={vdd}",
         "op",
-        "let idd_high_bench_pa = -1e12 * i(Vleak)",
+        "let idd_high_bench_pa = -1e12 * i(Vdd)",
         "print idd_high_bench_pa",
         f"echo {spice.DONE}",
         ".endc",
@@ -345,8 +427,8 @@ def deck(corner, netlist: Path, settings: dict) -> list:
 def measure(built: Built, corner, settings: dict) -> dict:
     # one ngspice process at one corner, in a folder of its own
     folder = built.folder / corner.name
-    netlist = built.folder / "extracted" / f"{CELL}.spice"
-    return spice.run_lines(folder, "measure", deck(corner, netlist, settings), FIGURES)
+    netlist = built.folder / "extracted" / f"{built.point.cell}.spice"
+    return spice.run_lines(folder, "measure", deck(built.point.cell, corner, netlist, settings), FIGURES)
 
 
 def judge(figures: dict, width_um: float, corners: list, limits: list) -> list:
@@ -366,8 +448,8 @@ def judge(figures: dict, width_um: float, corners: list, limits: list) -> list:
 
 
 def summary(built: Built, corners: list, limits: list, settings: dict) -> dict:
-    row = {key: "" for key in columns(corners)}
-    row.update(index=str(built.point.index), name=built.point.name, front="no")
+    row = {key: "" for key in columns(CELLS[built.point.cell], corners)}
+    row.update(index=str(built.point.index), name=built.point.name, front="no", chosen="no")
     row.update(built.point.size_columns())
     if built.sites:
         row.update(sites=str(built.sites), width_um=f"{built.width_um:.2f}")
@@ -411,17 +493,35 @@ def front(points: list) -> set:
             if not any(dominates(other, point) for other in feasible if other is not point)}
 
 
-def numbers(row: dict) -> dict:
-    return {"name": row["name"], "feasible": row["feasible"] == "yes", "leakage_pa": float(row["leakage_pa"]),
-            "gmin_share_pa": float(row["gmin_share_pa"]), "tpd_50f_worst_ns": float(row["tpd_50f_worst_ns"]),
-            "width_um": float(row["width_um"])}
+def numbers(row: dict, delay_corner: str = "") -> dict:
+    point = {"name": row["name"], "index": int(row["index"]), "feasible": row["feasible"] == "yes",
+             "leakage_pa": float(row["leakage_pa"]), "gmin_share_pa": float(row["gmin_share_pa"]),
+             "tpd_50f_worst_ns": float(row["tpd_50f_worst_ns"]), "width_um": float(row["width_um"])}
+    if delay_corner:
+        point["delay_ns"] = float(row[f"{delay_corner}.tpd_50f_ns"])
+    return point
 
 
-def mark_front(rows: list) -> None:
-    feasible = [numbers(row) for row in rows if row["feasible"] == "yes"]
-    chosen = front(feasible)
+def choose(points: list) -> str:
+    # The tie set is measured from the least point and never pairwise, since a
+    # pairwise tie is not transitive and the choice would follow the order of
+    # the rows. Rows are taken in grid order for the same reason.
+    feasible = sorted((point for point in points if point["feasible"]), key=lambda point: point["index"])
+    if not feasible:
+        return ""
+    least = min(feasible, key=lambda point: (point["leakage_pa"], point["index"]))
+    tied = [point for point in feasible if point["leakage_pa"] - least["leakage_pa"] <= abs(least["gmin_share_pa"])]
+    return min(tied, key=lambda point: (point["delay_ns"], point["width_um"], point["index"]))["name"]
+
+
+def mark_front(rows: list, delay_corner: str) -> str:
+    feasible = [numbers(row, delay_corner) for row in rows if row["feasible"] == "yes"]
+    names = front(feasible)
+    chosen = choose(feasible)
     for row in rows:
-        row["front"] = "yes" if row["name"] in chosen else "no"
+        row["front"] = "yes" if row["name"] in names else "no"
+        row["chosen"] = "yes" if row["name"] == chosen else "no"
+    return chosen
 
 
 def csv_line(values: list) -> str:
@@ -486,8 +586,8 @@ def parse_row(line: str, names: list, where: str) -> dict:
     if len(values) != len(names):
         raise LoopError(f"{where}: {len(values)} fields where {len(names)} columns are named")
     row = dict(zip(names, values))
-    if row["feasible"] not in ("yes", "no") or row["front"] not in ("yes", "no"):
-        raise LoopError(f"{where}: feasible and front must be yes or no")
+    if any(row[key] not in ("yes", "no") for key in ("feasible", "front", "chosen")):
+        raise LoopError(f"{where}: feasible, front and chosen must be yes or no")
     if not row["index"].isdigit() or not row["name"]:
         raise LoopError(f"{where}: no index or name")
     for name in names[len(SUMMARY):] + list(FIGURE_SUMMARY) + ["sites"]:
@@ -524,7 +624,7 @@ def compare_tables(committed: list, fresh: list, share: float) -> list:
         new = found.get(old["name"])
         if new is None:
             continue
-        for key in ("feasible", "front", "failed", "sites"):
+        for key in ("feasible", "front", "chosen", "failed", "sites"):
             if old[key] != new[key]:
                 problems.append(f"{old['name']}: {key} is {new[key]!r} where {old[key]!r} was committed")
         numeric = [key for key in old if key in FIGURE_SUMMARY or key not in SUMMARY]
@@ -561,22 +661,27 @@ def commit() -> str:
     return f"commit {head.stdout.strip()}{local}"
 
 
-def width_cap(limits: list) -> float:
+def width_cap(cell: Cell, limits: list) -> float:
     caps = [limit.high for limit in limits if limit.figure == "width_um" and limit.high is not None]
     if len(caps) != 1:
-        raise LoopError(f"{len(caps)} width caps of {CELL} in the limits file, not one")
+        raise LoopError(f"{len(caps)} width caps of {cell.name} in the limits file, not one")
     return caps[0]
 
 
-def run(points: list, setup: Setup, work: Path, jobs: int) -> list:
+def run(points: list, setup: Setup, work: Path, jobs: int, stop_after: int | None = None) -> list:
+    # the rows of the points, in their order; with stop_after only that many new points are run
     for tool in TOOLS:
         if shutil.which(tool) is None:
             raise LoopError(f"{tool} is not on the PATH")
-    if setup.settings["objective_corner"] not in [corner.name for corner in setup.corners]:
-        raise LoopError(f"objective corner {setup.settings['objective_corner']} is not a corner of the limits file")
+    corner_names = [corner.name for corner in setup.corners]
+    for key in ("objective_corner", "delay_corner"):
+        if setup.settings[key] not in corner_names:
+            raise LoopError(f"{key} {setup.settings[key]} is not a corner of the limits file")
+    if any(point.cell != setup.cell.name for point in points):
+        raise LoopError(f"a run holds points of {setup.cell.name} only")
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    names = columns(setup.corners)
+    names = columns(setup.cell, setup.corners)
     journal = Journal(work / "points.csv", names)
     done = journal.read()
     for name, row in done.items():
@@ -584,11 +689,13 @@ def run(points: list, setup: Setup, work: Path, jobs: int) -> list:
         if point is None or any(row[key] != value for key, value in point.size_columns().items()):
             raise LoopError(f"{journal.path}: point {name} is not a point of this run with these sizes")
     todo = [point for point in points if point.name not in done]
+    if stop_after is not None:
+        todo = todo[:stop_after]
     total = len(points)
     print(f"{len(done)} of {total} points already in {journal.path}, {len(todo)} to run on {jobs} processes",
           flush=True)
 
-    cap = width_cap(setup.limits)
+    cap = width_cap(setup.cell, setup.limits)
     runs = len(todo) * len(setup.corners)
     finished = {"points": len(done), "runs": 0}
 
@@ -616,7 +723,6 @@ def run(points: list, setup: Setup, work: Path, jobs: int) -> list:
                         runs -= len(setup.corners)
                         finish(built)
                         continue
-                    print(f"point {point.name} built, {built.sites} sites", flush=True)
                     for each in setup.corners:
                         pending[pool.submit(measure, built, each, setup.settings)] = (point, each)
                     continue
@@ -635,47 +741,153 @@ def run(points: list, setup: Setup, work: Path, jobs: int) -> list:
                       flush=True)
                 if len(built.corners) == len(setup.corners):
                     finish(built)
-    return [done[point.name] for point in points]
+    return [done[point.name] for point in points if point.name in done]
+
+
+def report(rows: list, points: list, setup: Setup, work: Path, corners: list, jobs: int) -> dict:
+    # the figures of the front's points at the corners that are reported and not judged
+    chosen = {row["name"] for row in rows if "yes" in (row["front"], row["chosen"])}
+    tasks = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for point in points:
+            if point.name not in chosen:
+                continue
+            folder = Path(work).resolve() / point.name
+            built = Built(point, folder)
+            if not (folder / "extracted" / f"{point.cell}.spice").is_file():
+                raise LoopError(f"{folder}: no extracted netlist of a point on the front; run the sweep again")
+            for corner in corners:
+                tasks[pool.submit(measure, built, corner, setup.settings)] = (point.name, corner.name)
+        figures = {}
+        for count, future in enumerate(as_completed(tasks), 1):
+            name, corner = tasks[future]
+            try:
+                figures.setdefault(name, {})[corner] = future.result()
+            except spice.SpiceError as error:
+                raise LoopError(f"point {name} at {corner}: {error}") from None
+            print(f"point {name} at {corner} measured, report run {count} of {len(tasks)}", flush=True)
+    return figures
+
+
+def write_front(path: Path, rows: list, names: list, figures: dict, corners: list, setup: Setup) -> None:
+    extra = [f"{corner.name}.{figure}" for corner in corners for figure in FIGURES]
+    front_rows = []
+    for row in rows:
+        if "yes" not in (row["front"], row["chosen"]):
+            continue
+        row = dict(row)
+        for corner in corners:
+            for figure in FIGURES:
+                row[f"{corner.name}.{figure}"] = f"{figures[row['name']][corner.name][figure]:.6g}"
+        front_rows.append(row)
+    write_table(path, front_rows, names + extra, setup)
+
+
+def plot(path: Path, rows: list, cell: Cell) -> None:
+    # leakage against the slowest tpd at 50 fF, with fixed metadata and id salt so a rebuild gives the same bytes
+    import matplotlib
+    matplotlib.use("svg")
+    matplotlib.rcParams["svg.hashsalt"] = "hush"
+    from matplotlib import pyplot
+
+    drawn = [row for row in rows if row["leakage_pa"]]
+    groups = {}
+    for row in drawn:
+        if row["feasible"] == "yes":
+            key = "feasible"
+        else:
+            first = row["failed"].split()[0]
+            key = "fails " + first.partition(":")[2].removeprefix(f"{cell.bench}_")
+        groups.setdefault(key, []).append(row)
+    figure, axes = pyplot.subplots(figsize=(7, 4.5))
+    markers = iter("oxsd^v<>p*h")
+    for key in sorted(groups, key=lambda key: (key != "feasible", key)):
+        points = groups[key]
+        axes.scatter([float(row["tpd_50f_worst_ns"]) for row in points], [float(row["leakage_pa"]) for row in points],
+                     s=10, marker=next(markers), label=f"{key} ({len(points)})",
+                     color="0.6" if key == "feasible" else None)
+    on_front = sorted((row for row in drawn if row["front"] == "yes"), key=lambda row: float(row["tpd_50f_worst_ns"]))
+    axes.plot([float(row["tpd_50f_worst_ns"]) for row in on_front], [float(row["leakage_pa"]) for row in on_front],
+              color="black", marker="o", markersize=4, linewidth=1, label=f"front ({len(on_front)})")
+    for row in drawn:
+        if row["chosen"] == "yes":
+            axes.scatter([float(row["tpd_50f_worst_ns"])], [float(row["leakage_pa"])], s=120, marker="*",
+                         color="red", zorder=3, label=f"chosen ({row['name']})")
+    undrawn = len(rows) - len(drawn)
+    axes.set_xlabel("slowest tpd into 50 fF of the five corners (ns)")
+    axes.set_ylabel("leakage at tt_025C_3v30, gmin 1e-18 (pA)")
+    axes.set_yscale("log")
+    axes.set_title(f"{cell.name}: {len(rows)} points, {undrawn} without figures (over the cap or failed layout)",
+                   fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, format="svg", metadata={"Date": None, "Creator": "python -m hush.loop --sweep"})
+    pyplot.close(figure)
+
+
+def describe(rows: list, settings: dict) -> None:
+    for row in sorted(rows, key=lambda row: (row["feasible"] != "yes", float(row["leakage_pa"] or "inf"))):
+        if row["feasible"] != "yes":
+            continue
+        share = float(row["gmin_share_pa"]) / float(row["leakage_bench_pa"]) * 100
+        marks = "".join(text for key, text in (("front", ", on the front"), ("chosen", ", chosen")) if row[key] == "yes")
+        print(f"{row['name']}: {row['leakage_pa']} pA at gmin {settings['ranked_gmin']:g}, "
+              f"{row['leakage_bench_pa']} pA at {settings['bench_gmin']:g} (gmin's share {share:.1f}%), "
+              f"tpd {row['tpd_50f_worst_ns']} ns, {row['sites']} sites{marks}")
+    infeasible = [row for row in rows if row["feasible"] != "yes"]
+    print(f"{len(rows) - len(infeasible)} feasible and {len(infeasible)} infeasible points")
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m hush.loop",
-        description=f"Build, extract and measure loop points of {CELL} at the corners of the limits file.",
+        description="Build, extract and measure loop points at the corners of the limits file.",
     )
-    parser.add_argument("points", nargs="*", metavar="POINT", help="points to run, every point of the file by default")
-    parser.add_argument("--points-file", type=Path, default=POINTS, help="points and settings, cells/loop.toml by default")
+    parser.add_argument("points", nargs="*", metavar="POINT", help="points to run, every one by default")
+    parser.add_argument("--sweep", metavar="CELL", help="run the grid of CELL in place of the fixed points")
+    parser.add_argument("--points-file", type=Path, default=POINTS,
+                        help="settings, fixed points and grids, cells/loop.toml by default")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="corners and rows, signoff/hush.limits.toml by default")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "loop" / "ci", help="run folder")
     parser.add_argument("--csv", type=Path, help="table to write, WORK/table.csv by default")
+    parser.add_argument("--front", type=Path, help="with --sweep, the front's table to write; its plot goes beside it")
+    parser.add_argument("--stop-after", type=int, metavar="COUNT", help="run only this many new points, then stop")
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="processes, the count of cores that this process may use by default")
     args = parser.parse_args(argv)
 
     try:
-        points, settings = load_points(args.points_file)
-        corners, limits = load_limits(args.limits)
+        settings = load_settings(args.points_file)
+        if args.sweep:
+            points = load_grid(args.sweep, args.points_file)
+        else:
+            points, _ = load_points(args.points_file)
         unknown = sorted(set(args.points) - {point.name for point in points})
         if unknown:
             raise LoopError(f"{args.points_file}: no point {', '.join(unknown)}")
-        chosen = [point for point in points if not args.points or point.name in args.points]
+        points = [point for point in points if not args.points or point.name in args.points]
+        cell = CELLS[points[0].cell]
+        corners, limits = load_limits(cell, args.limits)
         command = "python -m hush.loop " + " ".join(argv if argv is not None else sys.argv[1:])
-        setup = Setup(corners, limits, settings, command.strip(), commit())
-        rows = run(chosen, setup, args.work, max(1, args.jobs))
-        mark_front(rows)
+        setup = Setup(cell, corners, limits, settings, command.strip(), commit())
+        rows = run(points, setup, args.work, max(1, args.jobs), args.stop_after)
+        if len(rows) < len(points):
+            print(f"stopped after {args.stop_after} new points, {len(points) - len(rows)} left", flush=True)
+            return 0
+        mark_front(rows, settings["delay_corner"])
         table = args.csv or args.work / "table.csv"
-        write_table(table, rows, columns(corners), setup)
+        names = columns(cell, corners)
+        write_table(table, rows, names, setup)
+        if args.sweep and args.front:
+            extra = load_report_corners(args.points_file)
+            figures = report(rows, points, setup, args.work, extra, max(1, args.jobs))
+            write_front(args.front, rows, names, figures, extra, setup)
+            plot(args.front.with_suffix(".svg"), rows, cell)
     except (LoopError, spice.SpiceError) as error:
         sys.exit(f"loop: {error}")
 
-    for row in sorted(rows, key=lambda row: (row["feasible"] != "yes", float(row["leakage_pa"] or "inf"))):
-        if row["feasible"] == "yes":
-            share = float(row["gmin_share_pa"]) / float(row["leakage_bench_pa"]) * 100
-            print(f"{row['name']}: {row['leakage_pa']} pA at gmin {settings['ranked_gmin']:g}, "
-                  f"{row['leakage_bench_pa']} pA at {settings['bench_gmin']:g} (gmin's share {share:.1f}%), "
-                  f"tpd {row['tpd_50f_worst_ns']} ns, {row['sites']} sites{', on the front' if row['front'] == 'yes' else ''}")
-        else:
-            print(f"{row['name']}: infeasible, {row['reason']}")
+    describe(rows, settings)
     print(f"wrote {table}")
     return 0
 

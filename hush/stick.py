@@ -107,13 +107,15 @@ def parse(path):
                     fail(number, f"strap point {point} is not understood")
             stick.straps.append((layer, net, points, number))
         elif keyword in ("input", "output"):
-            if len(arguments) != 4 or not NAME.match(arguments[0]) or not re.fullmatch(r"-?\d+", arguments[1]):
-                fail(number, f"{keyword} takes a net, a site column and two levels")
+            if len(arguments) != 4 or not NAME.match(arguments[0]) \
+                    or not (re.fullmatch(r"-?\d+", arguments[1]) or re.fullmatch(r"(n|p)\d+(l|r)?", arguments[1])):
+                fail(number, f"{keyword} takes a net, a site column or a node contact, and two levels")
             net, column, low, high = arguments
             for level in (low, high):
                 if not LEVEL.match(level):
                     fail(number, f"pin level {level} is not understood")
-            stick.pins.append((keyword, net, int(column), low, high, number))
+            column = int(column) if re.fullmatch(r"-?\d+", column) else column
+            stick.pins.append((keyword, net, column, low, high, number))
         elif keyword == "label":
             if len(arguments) != 2 or not NAME.match(arguments[0]) or not LEVEL.match(arguments[1]) \
                     or arguments[1].startswith("t"):

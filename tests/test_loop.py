@@ -1,5 +1,7 @@
+import importlib.util
 import os
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -12,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "runs" / "pareto" / "ci.csv"
 FRESH = ROOT / "build" / "loop" / "ci" / "table.csv"
 SHARE = 0.02
+BUFFER = loop.CELLS["hush__schmitt_buf_1"]
 
 
 def fresh_rows() -> dict:
@@ -27,7 +30,7 @@ def case_figures() -> tuple:
 
 
 def limits_and_corners():
-    corners, limits = loop.load_limits()
+    corners, limits = loop.load_limits(BUFFER)
     return corners, limits
 
 
@@ -175,9 +178,9 @@ def test_leakage_within_gmin_share_is_a_tie():
 @pytest.fixture(scope="module")
 def rebuilt(tmp_path_factory):
     points, settings = loop.load_points()
-    corners, limits = loop.load_limits()
+    corners, limits = loop.load_limits(BUFFER)
     chosen = next(point for point in points if point.name == "library")
-    setup = loop.Setup(corners, limits, settings, "pytest", "test")
+    setup = loop.Setup(BUFFER, corners, limits, settings, "pytest", "test")
     folder = tmp_path_factory.mktemp("loop")
     rows = loop.run([chosen], setup, folder, len(os.sched_getaffinity(0)))
     return folder / chosen.name, rows[0], corners, settings
@@ -186,18 +189,19 @@ def rebuilt(tmp_path_factory):
 def test_rebuild_matches_its_committed_row(rebuilt):
     folder, row, corners, settings = rebuilt
     committed = next(old for old in loop.read_table(COMMITTED)[2] if old["name"] == "library")
-    row["front"] = committed["front"]
+    row["front"], row["chosen"] = committed["front"], committed["chosen"]
     problems = loop.compare_tables([committed], [row], SHARE)
     assert not problems, "the rebuilt point differs from the committed row:\n" + "\n".join(problems)
 
 
 def operating_point(folder: Path, corner, gmin: float, level: float) -> float:
     # supply current of the extracted cell in a lone .op deck, in pA
-    netlist = folder / "extracted" / f"{loop.CELL}.spice"
-    lines = [f"{loop.CELL} alone at {corner.name}, gmin {gmin:g}, A at {level:g} V",
+    cell = BUFFER.name
+    netlist = folder / "extracted" / f"{cell}.spice"
+    lines = [f"{cell} alone at {corner.name}, gmin {gmin:g}, A at {level:g} V",
              *spice.corner_lines(corner.process), f".temp {corner.temp:g}", f".include {netlist}",
              f".option gmin={gmin:g}", f"Vdd vpwr 0 {corner.vdd:g}", f"Va a 0 {level:g}",
-             f"Xdut vpwr 0 vpwr 0 a x {loop.CELL}", ".control", "op", "let idd_pa = -1e12 * i(Vdd)",
+             f"Xdut vpwr 0 vpwr 0 a x {cell}", ".control", "op", "let idd_pa = -1e12 * i(Vdd)",
              "print idd_pa", f"echo {spice.DONE}", ".endc", ".end"]
     name = f"op_{corner.name}_{gmin:g}_{level:g}".replace(".", "p").replace("-", "m")
     return spice.run_lines(folder / "independent", name, lines, ["idd_pa"])["idd_pa"]
@@ -229,7 +233,7 @@ def test_gmin_of_1e18_is_small_enough(rebuilt):
 
 def test_missing_limits_file():
     with pytest.raises(loop.LoopError, match=r"nokit\.limits\.toml: no such limits file"):
-        loop.load_limits(CASES / "nokit.limits.toml")
+        loop.load_limits(BUFFER, CASES / "nokit.limits.toml")
 
 
 def test_corner_without_a_supply(tmp_path):
@@ -237,7 +241,7 @@ def test_corner_without_a_supply(tmp_path):
     broken = tmp_path / "limits.toml"
     broken.write_text(text)
     with pytest.raises(loop.LoopError, match=r"corner ss_125C_3v00 has no vdd"):
-        loop.load_limits(broken)
+        loop.load_limits(BUFFER, broken)
 
 
 def test_garbled_table_row():
@@ -293,3 +297,97 @@ def test_comparison_catches_a_missing_point_and_a_changed_verdict():
     changed = [dict(row) for row in rows]
     changed[0]["feasible"] = "yes" if changed[0]["feasible"] == "no" else "no"
     assert loop.compare_tables(rows, changed, SHARE)
+
+
+# the chosen point
+
+def ranked(name, index, leakage, delay, width=5.28, share=0.013):
+    return {"name": name, "index": index, "feasible": True, "leakage_pa": leakage, "gmin_share_pa": share,
+            "delay_ns": delay, "tpd_50f_worst_ns": delay, "width_um": width}
+
+
+def chain():
+    # A ties B and B ties C, but C lies past the share from A
+    return [ranked("a", 0, 1.000, 1.9), ranked("b", 1, 1.010, 1.8), ranked("c", 2, 1.020, 1.7)]
+
+
+def test_chosen_point_is_the_least_leakage_in_either_order():
+    points = [ranked("low", 3, 1.0, 1.9), ranked("high", 1, 2.0, 1.2), ranked("middle", 2, 1.5, 1.5)]
+    assert loop.choose(points) == loop.choose(points[::-1]) == "low"
+
+
+def test_tie_is_broken_by_delay_then_width():
+    assert loop.choose([ranked("a", 0, 1.000, 1.9), ranked("b", 1, 1.012, 1.8)]) == "b"
+    assert loop.choose([ranked("a", 0, 1.000, 1.8, 5.28), ranked("b", 1, 1.012, 1.8, 4.8)]) == "b"
+    assert loop.choose([ranked("a", 0, 1.000, 1.9), ranked("b", 1, 1.014, 1.8)]) == "a"
+
+
+def test_three_point_chain_picks_the_same_point_in_both_orders():
+    assert loop.choose(chain()) == loop.choose(chain()[::-1]) == "b"
+
+
+def test_exchanged_rule_picks_another_point(tmp_path):
+    shutil.copytree(ROOT / "hush", tmp_path / "hush")
+    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "chosen_exchanged.patch")],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    spec = importlib.util.spec_from_file_location("exchanged_loop", tmp_path / "hush" / "loop.py")
+    exchanged = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(exchanged)
+    assert exchanged.choose(chain()) != loop.choose(chain())
+    assert exchanged.choose(chain()[::-1]) != "b"
+
+
+# the grid
+
+def test_grid_in_product_order():
+    points = loop.load_grid(BUFFER.name, CASES / "loop_grid_small.toml")
+    assert [point.name for point in points] == ["g00000", "g00001", "g00002", "g00003"]
+    assert [(str(point.sizes["M1"].l), str(point.sizes["M5"].l)) for point in points] == \
+        [("0.65", "0.55"), ("0.65", "1.2"), ("1.2", "0.55"), ("1.2", "1.2")]
+    assert str(points[0].sizes["MP7"].w) == "1.07" and points[0].sizes["MP7"].l == points[0].sizes["MN7"].l
+
+
+def test_missing_grid_file():
+    with pytest.raises(loop.LoopError, match=r"nokit_grid\.toml: no such grid file"):
+        loop.load_grid(BUFFER.name, CASES / "nokit_grid.toml")
+
+
+def test_empty_grid():
+    with pytest.raises(loop.LoopError, match=r"M1\.w is empty"):
+        loop.load_grid(BUFFER.name, CASES / "loop_grid_empty.toml")
+
+
+def test_grid_under_the_length_floor():
+    with pytest.raises(loop.LoopError, match=r"device M4 has l = 0\.45 um, under the 0\.5 um minimum"):
+        loop.load_grid(BUFFER.name, CASES / "loop_grid_short.toml")
+
+
+def small_run(folder: Path, stop_after=None):
+    settings = loop.load_settings(CASES / "loop_grid_small.toml")
+    corners, limits = loop.load_limits(BUFFER)
+    points = loop.load_grid(BUFFER.name, CASES / "loop_grid_small.toml")
+    setup = loop.Setup(BUFFER, corners, limits, settings, "pytest", "test")
+    return loop.run(points, setup, folder, len(os.sched_getaffinity(0)), stop_after)
+
+
+def table_text(rows, folder: Path) -> list:
+    loop.mark_front(rows, "ss_125C_3v00")
+    corners, _ = loop.load_limits(BUFFER)
+    setup = loop.Setup(BUFFER, corners, [], {}, "pytest", "test")
+    loop.write_table(folder / "table.csv", rows, loop.columns(BUFFER, corners), setup)
+    return (folder / "table.csv").read_text().splitlines()
+
+
+def test_stopped_sweep_resumes_to_the_same_table(tmp_path):
+    whole = table_text(small_run(tmp_path / "whole"), tmp_path / "whole")
+    assert len(small_run(tmp_path / "parts", stop_after=2)) == 2
+    journal = tmp_path / "parts" / "points.csv"
+    lines = journal.read_text().splitlines()
+    journal.write_text("\n".join(lines) + "\n" + lines[-1][:40])
+    assert len(small_run(tmp_path / "parts", stop_after=1)) == 3
+    lines = journal.read_text().splitlines()
+    journal.write_text("\n".join(lines[:-1]) + "\n" + lines[-1][:40])
+    parts = table_text(small_run(tmp_path / "parts"), tmp_path / "parts")
+    assert parts == whole
+    assert [line.split(",")[1] for line in whole[2:]] == ["g00000", "g00001", "g00002", "g00003"]

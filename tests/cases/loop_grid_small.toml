@@ -1,0 +1,18 @@
+# A grid of four points of hush__schmitt_buf_1 for the resume test. Only the
+# first fits 11 sites, so the other three end at the stick.
+
+[settings]
+objective_corner = "tt_025C_3v30"
+delay_corner = "ss_125C_3v00"
+ranked_gmin = 1e-18
+bench_gmin = 1e-15
+
+[grid.hush__schmitt_buf_1]
+M1 = { w = [1.07], l = [0.65, 1.2] }
+M2 = { w = [0.64], l = [0.5] }
+M3 = { w = [0.64], l = [0.55] }
+M4 = { w = [0.55], l = [0.5] }
+M5 = { w = [0.55], l = [0.55, 1.2] }
+M6 = { w = [0.78], l = [0.65] }
+MN7 = { w = [0.6], l = [0.62] }
+MP7 = { like = "MN7", ratio = 1.78 }
