@@ -709,9 +709,21 @@ def run(points: list, setup: Setup, work: Path, jobs: int, stop_after: int | Non
         print(f"point {finished['points']} of {total} ({built.point.name}) {verdict}; "
               f"{total - finished['points']} left, {feasible} feasible so far", flush=True)
 
+    # Builds are fed in as the pool drains, so the corners of a built point
+    # run before further points are built and points finish one by one.
+    waiting = iter(todo)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        pending = {pool.submit(build, point, work / point.name, cap): (point, None) for point in todo}
+        pending = {}
         builds = {}
+
+        def feed():
+            while len(pending) < jobs:
+                point = next(waiting, None)
+                if point is None:
+                    return
+                pending[pool.submit(build, point, work / point.name, cap)] = (point, None)
+
+        feed()
         while pending:
             completed, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in completed:
@@ -741,6 +753,7 @@ def run(points: list, setup: Setup, work: Path, jobs: int, stop_after: int | Non
                       flush=True)
                 if len(built.corners) == len(setup.corners):
                     finish(built)
+            feed()
     return [done[point.name] for point in points if point.name in done]
 
 

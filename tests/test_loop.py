@@ -8,12 +8,16 @@ from pathlib import Path
 import pytest
 
 from hush import loop, spice
+from hush import sizes as sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "runs" / "pareto" / "ci.csv"
 FRESH = ROOT / "build" / "loop" / "ci" / "table.csv"
 SHARE = 0.02
+# The loop's ramp and the DC bench's are the same, so their thresholds agree
+# far closer than the 0.05% of VDD by which a DC sweep differs from both.
+THRESHOLD_PCT = 0.01
 BUFFER = loop.CELLS["hush__schmitt_buf_1"]
 
 
@@ -173,30 +177,57 @@ def test_leakage_within_gmin_share_is_a_tie():
     assert loop.front([first, second]) == {"first", "second"}
 
 
-# rebuilt from scratch
+# the chosen points, rebuilt from scratch
 
-@pytest.fixture(scope="module")
-def rebuilt(tmp_path_factory):
-    points, settings = loop.load_points()
-    corners, limits = loop.load_limits(BUFFER)
-    chosen = next(point for point in points if point.name == "library")
-    setup = loop.Setup(BUFFER, corners, limits, settings, "pytest", "test")
+def front_path(cell: str) -> Path:
+    return ROOT / "runs" / "pareto" / f"{cell}-front.csv"
+
+
+def chosen_row(cell: str) -> dict:
+    rows = [row for row in loop.read_table(front_path(cell))[2] if row["chosen"] == "yes"]
+    assert len(rows) == 1, f"{front_path(cell)} marks {len(rows)} chosen points, not one"
+    return rows[0]
+
+
+def point_of(row: dict, cell: str) -> loop.Point:
+    sizes = {device: loop.size_of({"w": float(row[f"{device}_w"]), "l": float(row[f"{device}_l"]),
+                                   "fingers": int(row[f"{device}_fingers"])}, cell, device, "front")
+             for device in loop.CELLS[cell].devices}
+    return loop.Point(int(row["index"]), row["name"], cell, sizes)
+
+
+@pytest.fixture(scope="module", params=list(loop.CELLS))
+def rebuilt(request, tmp_path_factory):
+    cell = loop.CELLS[request.param]
+    settings = loop.load_settings()
+    corners, limits = loop.load_limits(cell)
+    committed = chosen_row(cell.name)
+    setup = loop.Setup(cell, corners, limits, settings, "pytest", "test")
     folder = tmp_path_factory.mktemp("loop")
-    rows = loop.run([chosen], setup, folder, len(os.sched_getaffinity(0)))
-    return folder / chosen.name, rows[0], corners, settings
+    point = point_of(committed, cell.name)
+    rows = loop.run([point], setup, folder, len(os.sched_getaffinity(0)))
+    return cell, folder / point.name, rows[0], committed, corners, settings
 
 
 def test_rebuild_matches_its_committed_row(rebuilt):
-    folder, row, corners, settings = rebuilt
-    committed = next(old for old in loop.read_table(COMMITTED)[2] if old["name"] == "library")
+    cell, folder, row, committed, corners, settings = rebuilt
+    names = loop.columns(cell, corners)
     row["front"], row["chosen"] = committed["front"], committed["chosen"]
-    problems = loop.compare_tables([committed], [row], SHARE)
+    problems = loop.compare_tables([{name: committed[name] for name in names}], [row], SHARE)
     assert not problems, "the rebuilt point differs from the committed row:\n" + "\n".join(problems)
 
 
-def operating_point(folder: Path, corner, gmin: float, level: float) -> float:
+def test_chosen_sizes_are_the_library_sizes(rebuilt):
+    cell, folder, row, committed, corners, settings = rebuilt
+    table = sizing.load()[cell.name]
+    for device in cell.devices:
+        size = table[device]
+        assert (str(size["w"]), str(size["l"]), str(size["fingers"])) == \
+            (committed[f"{device}_w"], committed[f"{device}_l"], committed[f"{device}_fingers"]), device
+
+
+def operating_point(folder: Path, cell: str, corner, gmin: float, level: float) -> float:
     # supply current of the extracted cell in a lone .op deck, in pA
-    cell = BUFFER.name
     netlist = folder / "extracted" / f"{cell}.spice"
     lines = [f"{cell} alone at {corner.name}, gmin {gmin:g}, A at {level:g} V",
              *spice.corner_lines(corner.process), f".temp {corner.temp:g}", f".include {netlist}",
@@ -208,25 +239,41 @@ def operating_point(folder: Path, corner, gmin: float, level: float) -> float:
 
 
 def test_independent_operating_point_gives_the_leakage(rebuilt):
-    folder, row, corners, settings = rebuilt
+    cell, folder, row, committed, corners, settings = rebuilt
     corner = next(corner for corner in corners if corner.name == settings["objective_corner"])
     assert row["failed"] not in ("build", "measure"), f"the loop gave no leakage: {row['reason']}"
     for state, level in (("low", 0.0), ("high", corner.vdd)):
         for figure, gmin in ((f"idd_{state}_pa", settings["ranked_gmin"]),
                              (f"idd_{state}_bench_pa", settings["bench_gmin"])):
             loop_figure = float(row[f"{corner.name}.{figure}"])
-            alone = operating_point(folder, corner, gmin, level)
+            alone = operating_point(folder, cell.name, corner, gmin, level)
             assert abs(loop_figure - alone) <= SHARE * alone, \
                 f"{figure}: the loop gives {loop_figure:g} pA and a lone operating point {alone:g} pA"
 
 
 def test_gmin_of_1e18_is_small_enough(rebuilt):
-    folder, row, corners, settings = rebuilt
+    cell, folder, row, committed, corners, settings = rebuilt
     corner = next(corner for corner in corners if corner.name == settings["objective_corner"])
     for level in (0.0, corner.vdd):
-        ranked = operating_point(folder, corner, settings["ranked_gmin"], level)
-        smaller = operating_point(folder, corner, 1e-20, level)
+        ranked = operating_point(folder, cell.name, corner, settings["ranked_gmin"], level)
+        smaller = operating_point(folder, cell.name, corner, 1e-20, level)
         assert abs(ranked - smaller) <= 0.01 * smaller, f"A at {level:g} V: {ranked:g} pA against {smaller:g} pA"
+
+
+def test_thresholds_equal_the_dc_bench(rebuilt, tmp_path):
+    # the bench is run by signoff sim on the committed cell, which has the chosen sizes
+    cell, folder, row, committed, corners, settings = rebuilt
+    bench = f"{cell.bench}_dc"
+    names = ",".join(corner.name for corner in corners)
+    result = subprocess.run(["signoff", "sim", "signoff/hush.toml", bench, "--corner", names, "-D", "views=.",
+                             "--out", str(tmp_path / "sim")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for corner in corners:
+        printed = spice.sim_figures(result.stdout, bench, corner.name, ["a_vth_rise_pct", "a_vth_fall_pct"])
+        for figure in ("vth_rise", "vth_fall"):
+            loop_figure = float(row[f"{corner.name}.{figure}_pct"])
+            assert abs(loop_figure - printed[f"a_{figure}_pct"]) <= THRESHOLD_PCT, \
+                f"{corner.name} {figure}: the loop gives {loop_figure:g}% and the bench {printed[f'a_{figure}_pct']:g}%"
 
 
 # missing or garbled input
