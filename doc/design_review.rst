@@ -11,8 +11,7 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 to 9 are built. The
-sweep of the sizing loop with the adoption of its chosen point, the
+The project is built in parts, one issue each. Parts 1 to 10 are built. The
 datasheets and the debounce block are filed.
 
 .. list-table::
@@ -57,9 +56,11 @@ datasheets and the debounce block are filed.
        figures at five corners, feasibility from the limits file, the Pareto
        table, six CI points and the three loop faults
      - 1, 5 in the loop, 6 (ranking)
-   * - Sweep
-     - Later part: ``make sweep`` over the whole grid and the chosen point
-     - 1 on the chosen point, 6 on the chosen point, 9
+   * - 10
+     - The sizing loop's second part: ``make sweep`` over the grids of
+       schmitt_buf_1 and schmitt_inv_1, the chosen point of each adopted
+       into the library and rebuilt in CI
+     - 1 and 6 on the chosen points, 9, 18, 20, 21
    * - Debounce block
      - Later part
      -
@@ -265,6 +266,37 @@ Findings
      - Part 8, runs in CI (the ``[[fault]]`` entry
        ``nand2_b_nfet_above_z`` of ``signoff run`` and
        ``tests/test_nand_inv2_figures.py``).
+
+   * - 18
+     - A pairwise tie rule makes the chosen point depend on the order of the
+       rows.
+     - High
+     - The tie set is every feasible point within gmin's share of the least
+       leakage, measured from the least point, and the tie is broken by the
+       delay at ss_125C_3v00, then the width, then the grid index. Rows are
+       taken in grid order.
+     - The three-point chain of the finding in both orders picks the same
+       point, and a copy of the rule with least and greatest exchanged picks
+       another.
+     - Part 10, runs in CI (``tests/test_loop.py``, the tests of the chosen
+       point).
+   * - 20
+     - The sweep overruns its budget with the 125 C corners on every point.
+     - Medium
+     - The three report-only corners at 125 C and 3.3 V run on the points of
+       the feasible front and the chosen point only, and the grid is bounded.
+     - ``doc/loop.rst`` gives the measured seconds per point and the time
+       of the sweep on this machine's 8 cores.
+     - Part 10, ``make sweep`` run once, outside CI (``doc/loop.rst``).
+   * - 21
+     - Thresholds from a DC sweep sit on the unsafe side of the benches'
+       ramp.
+     - Low
+     - The loop measures the thresholds on the same 20 us ramps as the DC
+       benches.
+     - On the chosen point of each cell the loop's thresholds equal those
+       that ``signoff sim`` prints for the DC bench.
+     - Part 10, runs in CI (``test_thresholds_equal_the_dc_bench``).
 
 Failing cases
 -------------

@@ -348,12 +348,14 @@ def build(point: Point, folder: Path, width_cap: float) -> Built:
     return built
 
 
-def deck(cell: str, corner, netlist: Path, settings: dict) -> list:
+def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", inverting: bool | None = None) -> list:
     # One cell serves every figure, its input and load altered between the
     # analyses, since each further cell in the deck adds to every transient.
     vdd = f"{corner.vdd:g}"
+    instance = instance or f"Xdut vpwr 0 vpwr 0 a x {cell}"
+    inverting = CELLS[cell].inverting if inverting is None else inverting
     # the output edge that follows a rising and a falling input
-    after_rise, after_fall = ("fall", "rise") if CELLS[cell].inverting else ("rise", "fall")
+    after_rise, after_fall = ("fall", "rise") if inverting else ("rise", "fall")
     lines = [f"{cell} loop point at {corner.name}, written by hush/loop.py"]
     lines += spice.corner_lines(corner.process)
     lines += [
@@ -363,7 +365,7 @@ def deck(cell: str, corner, netlist: Path, settings: dict) -> list:
         f".option gmin={settings['ranked_gmin']:g}",
         f"Vdd vpwr 0 {vdd}",
         f"Vin a 0 dc 0 pwl(0 0 20u {vdd} 22u {vdd} 42u 0)",
-        f"Xdut vpwr 0 vpwr 0 a x {cell}",
+        instance,
         "Cload x 0 5f",
         "Bpct pct 0 v=100*v(a)/v(vpwr)",
         "Bhalf half 0 v=v(x)/v(vpwr)",
@@ -852,6 +854,35 @@ def describe(rows: list, settings: dict) -> None:
     print(f"{len(rows) - len(infeasible)} feasible and {len(infeasible)} infeasible points")
 
 
+KIT_SPICE = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_BUFFER = "sky130_fd_sc_hd__buf_1"
+# the kit's cell at its own supply, with its port order A VGND VNB VPB VPWR X
+KIT_CORNER = characterise.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+KIT_INSTANCE = f"Xdut a 0 0 vpwr vpwr x {KIT_BUFFER}"
+KIT_AREA_UM2 = 1.38 * 2.72
+
+
+def context(settings: dict, work: Path) -> list:
+    # schmitt_buf_1 as committed beside the kit's buf_1 at 1.8 V, both through the loop's deck at tt
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    cell = CELLS["hush__schmitt_buf_1"]
+    result = run_tool(["signoff", "extract", "signoff/hush.toml", cell.name, "-D", "views=.",
+                       "--to", str(work / "extracted"), "--out", str(work / "extract")], work, "extract")
+    if result.returncode != 0:
+        raise LoopError(f"signoff extract failed, see {work / 'extract.log'}")
+    corners, limits = load_limits(cell)
+    typical = next(corner for corner in corners if corner.name == settings["objective_corner"])
+    ours = spice.run_lines(work / cell.name, "measure",
+                           deck(cell.name, typical, work / "extracted" / f"{cell.name}.spice", settings), FIGURES)
+    kit = spice.run_lines(work / KIT_BUFFER, "measure",
+                          deck(KIT_BUFFER, KIT_CORNER, Path(magic.pdk_root()) / KIT_SPICE, settings,
+                               KIT_INSTANCE, False), FIGURES)
+    layout = stick.layout(cell.name)
+    return [(cell.name, typical.name, ours, layout.width * layout.height),
+            (KIT_BUFFER, KIT_CORNER.name, kit, KIT_AREA_UM2)]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m hush.loop",
@@ -866,12 +897,22 @@ def main(argv=None) -> int:
     parser.add_argument("--csv", type=Path, help="table to write, WORK/table.csv by default")
     parser.add_argument("--front", type=Path, help="with --sweep, the front's table to write; its plot goes beside it")
     parser.add_argument("--stop-after", type=int, metavar="COUNT", help="run only this many new points, then stop")
+    parser.add_argument("--context", action="store_true",
+                        help=f"print the committed schmitt_buf_1 beside {KIT_BUFFER} at 1.8 V, as context only")
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="processes, the count of cores that this process may use by default")
     args = parser.parse_args(argv)
 
     try:
         settings = load_settings(args.points_file)
+        if args.context:
+            for name, corner, figures, area in context(settings, args.work / "context"):
+                print(f"{name} at {corner}: leakage {figures['idd_low_pa']:.4g} pA with A low and "
+                      f"{figures['idd_high_pa']:.4g} pA with A high at gmin {settings['ranked_gmin']:g}, "
+                      f"{figures['idd_low_bench_pa']:.4g} and {figures['idd_high_bench_pa']:.4g} pA at "
+                      f"{settings['bench_gmin']:g}; tpd {figures['tpd_5f_ns']:.4g} ns into 5 fF and "
+                      f"{figures['tpd_50f_ns']:.4g} ns into 50 fF; {figures['energy_fj']:.4g} fJ; {area:.2f} um2")
+            return 0
         if args.sweep:
             points = load_grid(args.sweep, args.points_file)
         else:
