@@ -1,21 +1,21 @@
 Sizing loop
 ===========
 
-The sizing loop looks for the device sizes of schmitt_buf_1 that draw the
-least supply current in sleep while the cell still meets every row of the
-specification at the five corners. Its first stage is the circuit of
-schmitt_inv_1, so the same loop serves both cells. This page describes one
-point of the loop, how a point is judged and ranked, the six points that CI
-runs and the tests of the loop. The sweep over the whole grid and the
-adoption of the chosen point into ``cells/sizes.toml`` are not built yet, and
-``signoff/pending`` keeps the row ``brief:loop`` until they are.
+The sizing loop looks for the device sizes of schmitt_buf_1 and
+schmitt_inv_1 that draw the least supply current in sleep while the cell
+still meets every row of the specification at the five corners.
+schmitt_buf_1 is schmitt_inv_1's circuit followed by an output inverter, so
+one loop serves both cells. This page describes one point of the loop, how a
+point is judged and ranked, the grids that ``make sweep`` runs, the chosen
+points that the library now carries, the six points that CI runs and the
+tests of the loop.
 
 A point
 -------
 
-A point gives the width, length and finger count of every device of
-schmitt_buf_1. In a grid the devices are tied in groups, so that the count of
-points stays bounded.
+A point gives the width, length and finger count of every device of its
+cell. In a grid the devices are tied in groups, so that the count of points
+stays bounded.
 
 .. list-table::
    :header-rows: 1
@@ -32,28 +32,28 @@ points stays bounded.
    * - Feedback pair
      - M6, M3
      - W and L of each
-   * - Output inverter
+   * - Output inverter (schmitt_buf_1 only)
      - MN7, MP7
      - Wn and L, with Wp set by a fixed ratio to Wn
 
-Every device has one finger in the points written so far. The fixed points
-of ``cells/loop.toml`` give each device's W, L and fingers as
-``cells/sizes.toml`` does, so a point may also leave the ties of the grid.
+Every device has one finger. The fixed points of ``cells/loop.toml`` give
+each device's W, L and fingers as ``cells/sizes.toml`` does, so a fixed
+point may also leave the ties of the grid.
 
 Each point runs in a folder of its own under ``build/loop/``, with one worker
 process for each folder.
 
-1. ``hush.netlist`` writes the point's CDL and SPICE netlist from the Hdl21
+1. The stick generator places the point from the cell's stick file and gives
+   its width in sites. A point wider than the cell's width cap is written as
+   infeasible at this step and goes no further. The stick is never widened
+   to make a point fit.
+2. ``hush.netlist`` writes the point's CDL and SPICE netlist from the Hdl21
    module, with the point's sizes.
-2. The stick generator draws the point from ``sticks/hush__schmitt_buf_1.stick``
-   and gives its width in sites. A point wider than the width cap of
-   schmitt_buf_1 is written as infeasible at this step and is not drawn by
-   Magic. The stick is never widened to make a point fit.
 3. Magic writes the point's .mag and LEF, and ``signoff run
-   signoff/loop.toml --only drc,lvs`` checks the layout against the point's
-   own CDL, beside tap_1.
-4. ``signoff extract signoff/loop.toml`` extracts the layout with its
-   parasitics into the point's folder.
+   signoff/loop_CELL.toml --only drc,lvs`` checks the layout against the
+   point's own CDL, beside tap_1.
+4. ``signoff extract`` extracts the layout with its parasitics into the
+   point's folder.
 5. At each corner of the ``[[corner]]`` list of ``signoff/hush.limits.toml``
    one ngspice process, running one thread, loads the corner's models once
    and measures every figure of the table below on the extracted netlist.
@@ -70,22 +70,29 @@ line, a missing or repeated name and a log without its closing line.
      - Measurement
    * - ``vth_rise_pct``, ``vth_fall_pct``, ``hysteresis_pct``
      - The input level at which the output crosses half the supply, on the
-       20 us rising and falling ramps of the DC bench, in % of VDD
+       20 us rising and falling ramps of the DC bench, with no load, in % of
+       VDD
    * - ``tpd_5f_ns``, ``tpd_50f_ns``
      - The larger of the rise and fall delays into 5 fF and 50 fF, with the
        1 ns input edges of the transient bench
    * - ``energy_fj``
-     - The charge drawn by the cell with 5 fF over one rising and one
-       falling edge, times VDD
+     - The charge drawn over one rising and one falling edge into 5 fF, times
+       VDD
    * - ``idd_low_pa``, ``idd_high_pa``
      - The supply current with A held at VGND and at VPWR, at gmin 1e-18
    * - ``idd_low_bench_pa``, ``idd_high_bench_pa``
      - The same at gmin 1e-15, the gmin of the benches and of Liberty
 
+The deck holds one instance of the cell, whose input source and load are
+altered between the analyses. Each further instance would be simulated
+through every transient. In a trial on one corner (decks not committed), a
+deck with separate instances for the thresholds, the two loads and the
+leakage took 10.9 s, and the deck of one instance 5.6 s, with the same
+figures to four digits.
+
 The thresholds are taken from ramps because a DC sweep reads Vth- higher at
 sf_n40C_3v30 and Vth+ lower at fs_n40C_3v30 than the ramps of the DC bench
-that sign-off runs, which is the unsafe side. Each measurement has a cell and
-a supply of its own in the deck, so the leakage cell carries nothing else.
+that sign-off runs, which is the unsafe side (design-review finding 21).
 
 gmin 1e-18 is set by ``.option`` in the deck. The figures at 1e-15 are
 measured last, after an ``option gmin=1e-15`` line in ``.control``, because
@@ -96,15 +103,15 @@ Judgement
 ---------
 
 A point is feasible when it meets, at every one of the five corners, every
-specification row of schmitt_buf_1 in ``signoff/hush.limits.toml``. The loop
-reads the rows and their bounds from that file and maps each to one of its
-own figures. A row of the cell whose figure the loop does not measure stops
-the loop with an error, so no row is left out without notice.
+specification row of its cell in ``signoff/hush.limits.toml``. The loop reads
+the rows and their bounds from that file and maps each to one of its own
+figures. A row of the cell whose figure the loop does not measure stops the
+loop with an error, so no row is left out without notice.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Row (schmitt_buf_1, and the same for schmitt_inv_1)
      - Figure of the loop
    * - ``schmitt_buf_1_vth_rise``
      - ``vth_rise_pct``
@@ -122,22 +129,30 @@ the loop with an error, so no row is left out without notice.
 The reason of an infeasible point names each failed row with its corner, its
 figure and its bound.
 
-Ranking and the front
----------------------
+Ranking, the front and the chosen point
+---------------------------------------
 
 The objective is sleep leakage: the larger supply current of the two static
 input states at the objective corner of ``cells/loop.toml``
 (tt_025C_3v30), at gmin 1e-18. The table gives beside it the same figure at
-gmin 1e-15 and gmin's share, the difference of the two. Two leakage figures
-that differ by less than the larger share of the two points count as equal,
-since gmin alone moves the figure by that much. In the six CI points the
-share is 0.020 to 0.021 pA at tt_025C_3v30.
+gmin 1e-15 and gmin's share, the difference of the two.
 
 The Pareto front is marked among the feasible points over three figures, all
 to be made small: the leakage, the largest ``tpd_50f_ns`` of the five
 corners, and the width. A point is on the front when no other feasible
-point is at least as good in all three and better in one. The front does
-not depend on the order of the points.
+point is at least as good in all three and better in one. Two leakage
+figures that differ by less than the larger share of the two points count as
+equal there. The front does not depend on the order of the points.
+
+The chosen point is the feasible point of least leakage, with a tie rule
+that does not depend on the order of the rows (design-review finding 18).
+The tie set is every feasible point whose leakage lies within the least
+point's gmin share of the least leakage, measured from that point and never
+from one point to the next. Within the tie set the point with the least
+``tpd_50f_ns`` at the delay corner of ``cells/loop.toml`` (ss_125C_3v00) is
+chosen, then the narrower, then the one of lower grid index. A pairwise rule
+would not be transitive: at 1.000, 1.010 and 1.020 pA with a share of 1.3%
+it would take the last or the first point depending on the order.
 
 The table
 ---------
@@ -146,18 +161,141 @@ The table
 the table that ``--csv`` names, by default ``table.csv`` in the run folder.
 The first line names the command and the commit that wrote the table, with
 ``with local changes`` when tracked files differed from the commit. The
-columns are the point's index and name, ``feasible``, ``front``, ``failed``
-(each failed row as ``corner:row``, or ``build`` or ``measure``),
-``reason``, the width in sites and um, the ranked leakage with its figure at
-1e-15 and gmin's share, the slowest ``tpd_50f_ns``, the sizes of every device,
-and each figure of the table above at each corner, named ``corner.figure``.
+columns are the point's index and name, ``feasible``, ``front``, ``chosen``,
+``failed`` (each failed row as ``corner:row``, or ``build`` or
+``measure``), ``reason``, the width in sites and um, the ranked leakage with
+its figure at 1e-15 and gmin's share, the slowest ``tpd_50f_ns``, the sizes
+of every device, and each figure of the table above at each corner, named
+``corner.figure``. Rows are written in grid order.
 
 While a run goes on, each finished point is appended to ``points.csv`` in
-the run folder as one whole line. A run started again in the same folder
-skips the points that the file holds, runs again a last line that was cut
-short, and stops on a line that is garbled or a point whose sizes changed.
-Progress is printed for each point with the count done, the count left and
-the feasible count so far, and for each corner run with its count.
+the run folder as one whole line and flushed. Points are built only as the
+pool of workers drains, so that points finish one by one. A run started again
+in the same folder skips the points that the file holds, runs again a last
+line that was cut short, and stops on a line that is garbled or a point whose
+sizes changed. Progress is printed for each point with the count done, the
+count left and the feasible count so far, and for each corner run with its
+count.
+
+The grids
+---------
+
+``make sweep`` runs the grid of each cell in ``cells/loop.toml``. A grid
+gives each device lists of widths and lengths and takes every combination,
+and MP7 follows MN7 at a width ratio of 1.78 and the same length. A point's
+index is its place in that product, in the order of the devices. Every value
+must be a size that the thick-oxide devices allow, so a length under 0.5 um
+stops the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - schmitt_buf_1 W (um)
+     - schmitt_buf_1 L (um)
+     - schmitt_inv_1 W (um)
+     - schmitt_inv_1 L (um)
+   * - M1
+     - 1.07
+     - 0.55, 0.6, 0.65, 0.7, 0.75
+     - 1.07
+     - 0.8, 1.13, 1.3
+   * - M2
+     - 0.64
+     - 0.5
+     - 0.64, 1.07
+     - 0.5
+   * - M3
+     - 0.64
+     - 0.5, 0.55, 0.6
+     - 0.64, 0.95
+     - 0.8, 1.03
+   * - M4
+     - 0.55
+     - 0.5
+     - 0.55, 0.84
+     - 0.5
+   * - M5
+     - 0.55
+     - 0.5, 0.55, 0.6, 0.65
+     - 0.42, 0.55
+     - 1.03, 1.2
+   * - M6
+     - 0.63, 0.78
+     - 0.55, 0.65, 0.75
+     - 0.42, 0.63
+     - 0.8, 1.13
+   * - MN7
+     - 0.5, 0.6
+     - 0.55, 0.62, 0.7
+     -
+     -
+   * - Points
+     - 2,160
+     - 476 within 11 sites
+     - 768
+     - 320 within 10 sites
+
+The grids hold 796 points within the width caps, a third of the plan's
+2,400. At «PER_POINT» s a point on one core, 2,400 points would take about
+«FULL_HOURS» hours on 8 cores, past the 2 hours that the plan allows, so the
+grids were cut to the groups where the caps leave room. schmitt_buf_1's 11
+sites hold the least gate lengths with about 0.27 um of gate length to spare
+over its three gate columns of M5 and M3, M6 and M1, and MN7 and MP7, and
+unequal widths across a shared node cost a step of spacing, so its grid keeps
+M2 as wide as M3 and M4 as wide as M5 and spends the spare length between the
+columns. In schmitt_inv_1, M5's length stays at 1.03 um or more, because
+with a shorter first column the input pin on site 3 falls short of the strap
+of A.
+
+A first grid of schmitt_buf_1 (run at commit 1190cd7, not committed) varied
+the widths of M3 and M5 at 0.42 um and held its lengths to 0.5, 0.6 and
+0.7 um for M5 and 0.5 and 0.62 um for the output inverter. Of its 2,592
+points, 496 fit 11 sites and 282 were feasible, and its least leakage was
+2.484 pA, above the 1.596 pA of the sizes then committed, because the width
+steps and the coarse lengths left no point with the committed sizes' balance
+of the three columns. The grid above replaced it.
+
+The sweep
+---------
+
+The points of the feasible front and the chosen point are also measured at
+tt, ff and ss at 125 C and 3.3 V. Those corners are reported in the front's
+table and judge nothing. Running them on every point would add three corners
+of about «CORNER_S» s to each point (design-review finding 20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Content
+   * - ``runs/pareto/CELL-front.csv``
+     - The rows of the front and of the chosen point, with the figures at the
+       three report corners, and the command and commit in the first line
+   * - ``runs/pareto/CELL-front.svg``
+     - Leakage at tt_025C_3v30 against the slowest ``tpd_50f_ns``, with the
+       feasible points, the infeasible points by their first failed row, the
+       front and the chosen point
+   * - ``build/loop/sweep/CELL/table.csv``
+     - Every point of the grid, rebuilt by ``make sweep`` and not committed
+
+«SWEEP_RESULTS»
+
+The chosen points
+-----------------
+
+«CHOSEN_RESULTS»
+
+Context
+-------
+
+``.venv/bin/python -m hush.loop --context`` runs the loop's deck on the
+committed schmitt_buf_1 at tt_025C_3v30 and on the kit's
+sky130_fd_sc_hd__buf_1 at 1.8 V and 25 C, the kit's typical corner. The kit
+cell is thin-oxide and runs at another supply, so the comparison is context
+only and gates nothing.
+
+«CONTEXT_RESULTS»
 
 Running
 -------
@@ -173,98 +311,53 @@ Running
    * - ``make pareto``
      - Runs them in ``build/loop/pareto`` and writes the committed table
        ``runs/pareto/ci.csv``
+   * - ``make sweep``
+     - Runs the grid of each cell into ``build/loop/sweep/CELL``, resuming
+       from the points already there, and writes the front's table and plot
    * - ``.venv/bin/python -m hush.loop [POINT ...]``
-     - Runs the named points of ``--points-file`` (``cells/loop.toml`` by
-       default) in ``--work``, with ``-j`` processes, by default one for each
-       core that the process may use
+     - Runs the named fixed points, or with ``--sweep CELL`` the named grid
+       points, in ``--work``, with ``-j`` processes, by default one for each
+       core that the process may use; ``--stop-after N`` stops after N new
+       points
 
 The layout of a point
 ---------------------
 
-The stick file of schmitt_buf_1 was made to draw every size of the loop,
-and three changes to the generator serve it (``doc/stick.rst``). The cell is
-aligned left, so the input pin on site column 1 stays on the left devices
-when the width changes. The output pin is on the last site, counted from the
-right edge. The gate column of M6 and M1 is at least 0.55 um wide, so that
-the met1 landing of A on M1's gate keeps the met1 spacing from the met1 of
-VPWR on M6's drain at L = 0.5 um. A met1 landing on the contact of a narrow
-device moves away from the rail to keep the met1 spacing. With the committed
-sizes the layout is unchanged by all three.
+The stick files of schmitt_buf_1 and schmitt_inv_1 were made to draw the
+sizes of the loop (``doc/stick.rst``). Both cells are aligned left, so the
+input pin on its fixed site column stays on the left devices when the width
+changes. The output pin of schmitt_buf_1 is on the last site, counted from
+the right edge, and that of schmitt_inv_1 on the site nearest the drain
+contact of M4 and M2. The gate column of M6 and M1 in schmitt_buf_1 is at
+least 0.55 um wide, so that the met1 landing of A on M1's gate keeps the
+met1 spacing from the met1 of VPWR on M6's drain at L = 0.5 um. A met1
+landing on the contact of a narrow device moves away from the rail to keep
+the met1 spacing.
 
-Before these changes the minimum point and two other points in trial runs
-(not committed) failed DRC: li1 spacing between the input pin and VGND's
+Before these changes the minimum point and two other points failed DRC in
+trial runs (not committed): li1 spacing between the input pin and VGND's
 contact, met1 spacing between the landings of sy and the VPWR rail, and met1
-spacing between A and VPWR at column 5. In trial runs of the stick alone
-(not committed), 11 sites hold the least gate lengths with about 0.27 um of
-gate length to spare over the four gate columns, and unequal widths across a
-shared node cost a step of spacing each, so several points with longer gates
-or wider input devices take 12 sites.
+spacing between A and VPWR at column 5. With the first column of
+schmitt_inv_1 at 0.8 um, nine trial points failed li1 spacing between the
+output pin and the strap of A, which set the lower bound of M5's length in
+its grid.
 
 The six CI points
 -----------------
 
-``make test`` runs six fixed points at all five corners. They span the grid
-from every device at its least size to the longest gates that 11 sites
-hold, and include the sizes of ``cells/sizes.toml`` when the loop was
-written (``library``). The table gives their figures from the committed
-``runs/pareto/ci.csv``, written by ``make pareto`` at the commit that its
-first line names. Leakage is at tt_025C_3v30, and the delay is the slowest
-of the five corners.
+``make test`` runs six fixed points of schmitt_buf_1 at all five corners.
+They span the sizes from every device at its least size to the longest gates
+that 11 sites hold, and include the sizes of ``cells/sizes.toml`` when the
+loop was written (``library``). The table gives their figures from the
+committed ``runs/pareto/ci.csv``, written by ``make pareto`` at the commit
+that its first line names. Leakage is at tt_025C_3v30, and the delay is the
+slowest of the five corners.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - Sizes
-     - Leakage at 1e-18 (pA)
-     - At 1e-15 (pA)
-     - tpd 50 fF (ns)
-     - Result
-   * - ``minimum``
-     - W = 0.42 um and L = 0.5 um throughout
-     - 7.162
-     - 7.183
-     - 2.590
-     - Infeasible: delay at ss_125C_3v00 and Vth- of 28.34% at
-       sf_n40C_3v30
-   * - ``long_output``
-     - Output inverter 0.42 and 0.75 um at L = 0.77 um, with M1 and M6 at
-       L = 0.55 um and M5 and M3 at 0.5 um to make room
-     - 2.707
-     - 2.727
-     - 2.463
-     - Infeasible: delay at ss_125C_3v00
-   * - ``library``
-     - ``cells/sizes.toml``
-     - 1.596
-     - 1.616
-     - 1.786
-     - Feasible, on the front
-   * - ``long_input``
-     - M1 and M5 at L = 0.65 um, M3 and M6 at 0.5 um
-     - 7.043
-     - 7.064
-     - 1.595
-     - Infeasible: Vth+ of 71.75% at fs_n40C_3v30
-   * - ``long_pull_down``
-     - M5 and M3 at L = 0.6 um, M1 and M6 at 0.55 um
-     - 2.673
-     - 2.694
-     - 1.758
-     - Feasible, on the front
-   * - ``wide_output``
-     - Output inverter 0.84 and 1.5 um at L = 0.5 um
-     - 4.446
-     - 4.467
-     - 1.483
-     - Feasible, on the front
+«CI_TABLE»
 
 All six take 11 sites. The minimum point fails at sf_n40C_3v30, where Vth-
 is lowest, as the design review's finding 1 foresaw, and the point with a
-narrow output inverter at long L fails on delay only at ss_125C_3v00. The
-library point's figures at 1e-15 agree with the benches that ``signoff sim``
-ran on the committed cell: 1.616 pA at tt_025C_3v30 and 515.0 pA at
-ff_125C_3v60, and 1.786 ns at ss_125C_3v00.
+narrow output inverter at long L fails on delay only at ss_125C_3v00.
 
 Tests
 -----
@@ -279,7 +372,8 @@ Tests
      - What it shows
    * - ``test_ci_points_match_committed``
      - The fresh table of ``make loop`` matches ``runs/pareto/ci.csv``
-       within 2% in every figure, with the same verdicts and failed rows
+       within 2% in every figure, with the same verdicts, marks and failed
+       rows
    * - ``test_minimum_point_fails_at_sf``, ``test_long_output_point_fails_on_delay_at_ss``
      - Finding 1 on the fresh table
    * - ``test_figure_just_past_its_limit_fails_at_that_corner_only``,
@@ -290,19 +384,38 @@ Tests
    * - ``test_front_is_the_same_in_both_orders`` and the other front tests
      - The front of unequal points given in both orders, a point worse in
        every figure, an infeasible point and the tie within gmin's share
+   * - ``test_chosen_point_is_the_least_leakage_in_either_order``,
+       ``test_tie_is_broken_by_delay_then_width``,
+       ``test_three_point_chain_picks_the_same_point_in_both_orders``
+     - The rule of the chosen point, and finding 18's chain in both orders
+   * - ``test_exchanged_rule_picks_another_point``
+     - A copy of ``hush/loop.py`` patched with
+       ``tests/faults/chosen_exchanged.patch``, whose rule takes the greatest
+       in place of the least, picks another point on the chain
    * - ``test_rebuild_matches_its_committed_row``
-     - The library point, rebuilt from scratch in a fresh folder, matches
-       its row within 2%
+     - The chosen point of each cell, rebuilt from scratch in a fresh
+       folder, matches its row of the front within 2% in every figure
+   * - ``test_chosen_sizes_are_the_library_sizes``
+     - ``cells/sizes.toml`` holds the chosen point of each cell
    * - ``test_independent_operating_point_gives_the_leakage``
      - The rebuilt point's leakage in both states and at both gmins agrees
        within 2% with a lone ``.op`` deck on the same extracted netlist
    * - ``test_gmin_of_1e18_is_small_enough``
      - The lone deck gives the same current at gmin 1e-18 and 1e-20 within
        1% in both states (finding 6)
+   * - ``test_thresholds_equal_the_dc_bench``
+     - The rebuilt point's thresholds lie within 0.01% of VDD of those that
+       ``signoff sim`` prints for the DC bench at each corner (finding 21)
+   * - ``test_stopped_sweep_resumes_to_the_same_table``
+     - A grid of four points in ``tests/cases/loop_grid_small.toml``, run
+       through once, and run again stopped after two points, then after
+       one more with a cut last row, then to the end with its own last row
+       cut, give the same table
    * - The tests of missing and garbled input
-     - A missing limits file, a corner without ``vdd``, a point without a
-       device, a garbled row of a table or of the journal, and an ngspice
-       log cut short each fail with a message that names the file
+     - A missing limits or grid file, a corner without ``vdd``, a point
+       without a device, an empty grid, a grid length under the
+       thick-oxide minimum, a garbled row of a table or of the journal, and
+       an ngspice log cut short each fail with a message that names the file
 
 Faults
 ------
@@ -321,14 +434,15 @@ and fail on the patched one.
    * - ``loop_prelayout_delay``
      - The corner deck reads the pre-layout netlist
      - ``test_rebuild_matches_its_committed_row``. In a trial run of the
-       patched copy the pre-layout delay into 50 fF was 1.607 ns at
-       ss_125C_3v00 against the extracted 1.786 ns.
+       patched copy on the library point, the pre-layout delay into 50 fF was
+       1.607 ns at ss_125C_3v00 against the extracted 1.786 ns.
    * - ``loop_floating_input``
-     - The leakage cell's input sits on a node that nothing drives
+     - The leakage is read from a second instance whose input sits on a node
+       that nothing drives
      - ``test_independent_operating_point_gives_the_leakage``. In a trial
        run of the patched copy the operating point at gmin 1e-18 did not
-       converge at any corner, so the point was written infeasible and the
-       test failed for want of a leakage figure.
+       converge, so the point was written infeasible and the test failed for
+       want of a leakage figure.
    * - ``pareto_exchanged``
      - The front keeps the greatest figures in place of the least
      - ``test_point_worse_in_every_figure_is_never_on_the_front``
