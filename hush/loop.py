@@ -659,7 +659,9 @@ def commit() -> str:
         raise LoopError("git is not on the PATH, so the table cannot name its commit") from None
     if head.returncode != 0:
         raise LoopError(f"git cannot name the commit: {head.stderr.strip()}")
-    local = " with local changes" if status.stdout.strip() else ""
+    # the tables and plots that the loop itself writes do not count as changes
+    changed = [line for line in status.stdout.splitlines() if not line[3:].startswith("runs/pareto/")]
+    local = " with local changes" if changed else ""
     return f"commit {head.stdout.strip()}{local}"
 
 
