@@ -279,12 +279,156 @@ of about «CORNER_S» s to each point (design-review finding 20).
    * - ``build/loop/sweep/CELL/table.csv``
      - Every point of the grid, rebuilt by ``make sweep`` and not committed
 
-«SWEEP_RESULTS»
+.. list-table:: Sweeps of ``make sweep``
+   :header-rows: 1
+
+   * - Cell
+     - Points
+     - Within the cap
+     - Feasible
+     - On the front
+     - First failed row of the other points within the cap
+   * - schmitt_buf_1
+     - 2,160
+     - 476
+     - 410
+     - 5
+     - Vth- 32, Vth+ 18, delay 10, hysteresis 6
+   * - schmitt_inv_1
+     - 768
+     - 320
+     - 174
+     - 3
+     - hysteresis 113, Vth- 17, Vth+ 16
+
+The grid of schmitt_buf_1 ran at commit dfdb089 and took 40.7 minutes on
+this machine's 8 cores, the second run of ``make sweep`` in which
+schmitt_inv_1's points were all in its journal. The grid of schmitt_inv_1 ran
+at commit 1190cd7 and took about 22 minutes, after the first grid of
+schmitt_buf_1 had taken about 39 minutes in the same run of 61.5 minutes.
+The tables in ``runs/pareto/`` were then written again at commit db0b8b0 from
+the journals, with the report corners measured afresh.
+
+Most points of schmitt_inv_1 that fail do so on hysteresis, at
+ff_125C_3v60, where it is least. Those of schmitt_buf_1 fail mostly on Vth-
+at sf_n40C_3v30 and Vth+ at fs_n40C_3v30. In both grids the least leakage
+belongs to points whose off nfets (M5 and M6, and MN7 in the buffer) carry
+the longest gates that the cap leaves them.
 
 The chosen points
 -----------------
 
-«CHOSEN_RESULTS»
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - schmitt_buf_1, g00043 (um)
+     - Before (um)
+     - schmitt_inv_1, g00203 (um)
+     - Before (um)
+   * - M1
+     - 1.07 / 0.55
+     - 1.07 / 0.65
+     - 1.07 / 0.8
+     - 1.07 / 1.13
+   * - M2
+     - 0.64 / 0.5
+     - 0.64 / 0.5
+     - 1.07 / 0.5
+     - 1.07 / 0.5
+   * - M3
+     - 0.64 / 0.5
+     - 0.64 / 0.55
+     - 0.95 / 0.8
+     - 0.95 / 1.03
+   * - M4
+     - 0.55 / 0.5
+     - 0.55 / 0.5
+     - 0.55 / 0.5
+     - 0.84 / 0.5
+   * - M5
+     - 0.55 / 0.55
+     - 0.55 / 0.55
+     - 0.55 / 1.03
+     - 0.42 / 1.03
+   * - M6
+     - 0.63 / 0.65
+     - 0.78 / 0.65
+     - 0.63 / 1.13
+     - 0.63 / 1.13
+   * - MN7
+     - 0.5 / 0.62
+     - 0.6 / 0.62
+     -
+     -
+   * - MP7
+     - 0.89 / 0.62
+     - 1.07 / 0.62
+     -
+     -
+
+The sizes are W / L of one finger. The table below gives the loop's figures
+of each chosen point beside those of the sizes before it, from the same
+sweep: the previous sizes of schmitt_inv_1 are the grid's point g00499, and
+those of schmitt_buf_1 the CI point ``library`` of ``runs/pareto/ci.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - schmitt_buf_1
+     - Before
+     - schmitt_inv_1
+     - Before
+   * - Leakage at tt_025C_3v30, gmin 1e-18 (pA)
+     - 1.477
+     - 1.596
+     - 0.1786
+     - 0.1713
+   * - Leakage at tt_025C_3v30, gmin 1e-15 (pA)
+     - 1.498
+     - 1.616
+     - 0.1962
+     - 0.1883
+   * - Worse state at ff_125C_3v60, gmin 1e-15 (pA)
+     - 494.8
+     - 515.0
+     - 68.79
+     - 66.92
+   * - tpd into 50 fF at ss_125C_3v00 (ns)
+     - 1.837
+     - 1.786
+     - 2.837
+     - 3.514
+   * - Width (sites)
+     - 11
+     - 11
+     - 10
+     - 10
+
+schmitt_buf_1's chosen point draws 7.4% less at tt_025C_3v30 and 3.9% less
+at ff_125C_3v60 than the sizes before it, for 2.9% more delay at
+ss_125C_3v00. Its gate columns keep their lengths. It narrows M6 and the
+output inverter, whose nfets hold the supply off with A high, the worse
+state, and gives M1 and M3, pfets that leak little, shorter gates. Its
+hysteresis at
+ff_125C_3v60 is 21.94% of VDD, closer to the 20% floor than the 24.69% of
+the sizes before.
+
+schmitt_inv_1's least leakage, 0.1638 pA at g00449, lies within its gmin
+share of 0.0175 pA (10% of the figure) of many points, and among them the
+rule takes the fastest. The chosen point therefore draws 4.3% more at
+tt_025C_3v30 than the previous sizes, a difference within gmin's share and
+so a tie, and is 19% faster at ss_125C_3v00. It does not beat the previous
+sizes' leakage, and the page says so plainly: the loop cannot tell the two
+apart at gmin 1e-15.
+
+The chosen sizes are in ``cells/sizes.toml``, and every view of both cells
+was rebuilt from them. schmitt_inv_2 follows schmitt_inv_1, two fingers of
+each of its devices, because it is defined as schmitt_inv_1 at double drive
+and ``tests/test_nand_inv2_figures.py`` holds its output current at twice
+schmitt_inv_1's. schmitt_nand2_1 and the halves of srlatch_n_1 keep their own
+sizes, which the loop does not sweep.
 
 Context
 -------

@@ -9,15 +9,15 @@ rect 0 0 1056 17
 << mvnmos >>
 rect 94 107 204 217
 rect 260 107 360 217
-rect 534 107 664 263
-rect 838 107 962 227
+rect 534 107 664 233
+rect 838 107 962 207
 << mvpmos >>
-rect 94 631 204 759
+rect 99 631 199 759
 rect 260 631 360 759
-rect 534 545 664 759
-rect 838 545 962 759
+rect 544 545 654 759
+rect 838 581 962 759
 << mvndiff >>
-rect 477 236 534 263
+rect 477 221 534 233
 rect 37 179 94 217
 rect 37 145 49 179
 rect 83 145 94 179
@@ -30,42 +30,42 @@ rect 360 179 417 217
 rect 360 145 371 179
 rect 405 145 417 179
 rect 360 107 417 145
-rect 477 202 489 236
-rect 523 202 534 236
-rect 477 168 534 202
-rect 477 134 489 168
-rect 523 134 534 168
-rect 477 107 534 134
-rect 664 236 721 263
-rect 664 202 675 236
-rect 709 202 721 236
-rect 664 168 721 202
-rect 664 134 675 168
-rect 709 134 721 168
-rect 664 107 721 134
-rect 781 184 838 227
-rect 781 150 793 184
-rect 827 150 838 184
-rect 781 107 838 150
-rect 962 184 1019 227
-rect 962 150 973 184
-rect 1007 150 1019 184
-rect 962 107 1019 150
+rect 477 187 489 221
+rect 523 187 534 221
+rect 477 153 534 187
+rect 477 119 489 153
+rect 523 119 534 153
+rect 477 107 534 119
+rect 664 221 721 233
+rect 664 187 675 221
+rect 709 187 721 221
+rect 664 153 721 187
+rect 664 119 675 153
+rect 709 119 721 153
+rect 664 107 721 119
+rect 781 174 838 207
+rect 781 140 793 174
+rect 827 140 838 174
+rect 781 107 838 140
+rect 962 174 1019 207
+rect 962 140 973 174
+rect 1007 140 1019 174
+rect 962 107 1019 140
 << mvpdiff >>
-rect 37 746 94 759
+rect 37 746 99 759
 rect 37 712 49 746
-rect 83 712 94 746
-rect 37 678 94 712
+rect 83 712 99 746
+rect 37 678 99 712
 rect 37 644 49 678
-rect 83 644 94 678
-rect 37 631 94 644
-rect 204 746 260 759
-rect 204 712 215 746
+rect 83 644 99 678
+rect 37 631 99 644
+rect 199 746 260 759
+rect 199 712 215 746
 rect 249 712 260 746
-rect 204 678 260 712
-rect 204 644 215 678
+rect 199 678 260 712
+rect 199 644 215 678
 rect 249 644 260 678
-rect 204 631 260 644
+rect 199 631 260 644
 rect 360 746 417 759
 rect 360 712 371 746
 rect 405 712 417 746
@@ -73,46 +73,41 @@ rect 360 678 417 712
 rect 360 644 371 678
 rect 405 644 417 678
 rect 360 631 417 644
-rect 477 737 534 759
+rect 477 737 544 759
 rect 477 703 489 737
-rect 523 703 534 737
-rect 477 669 534 703
+rect 523 703 544 737
+rect 477 669 544 703
 rect 477 635 489 669
-rect 523 635 534 669
-rect 477 601 534 635
+rect 523 635 544 669
+rect 477 601 544 635
 rect 477 567 489 601
-rect 523 567 534 601
-rect 477 545 534 567
-rect 664 737 838 759
-rect 664 703 734 737
-rect 768 703 838 737
-rect 664 669 838 703
-rect 664 635 734 669
-rect 768 635 838 669
-rect 664 601 838 635
-rect 664 567 734 601
-rect 768 567 838 601
-rect 664 545 838 567
-rect 962 737 1019 759
-rect 962 703 973 737
-rect 1007 703 1019 737
-rect 962 669 1019 703
-rect 962 635 973 669
-rect 1007 635 1019 669
-rect 962 601 1019 635
-rect 962 567 973 601
-rect 1007 567 1019 601
-rect 962 545 1019 567
+rect 523 567 544 601
+rect 477 545 544 567
+rect 654 721 838 759
+rect 654 687 734 721
+rect 768 687 838 721
+rect 654 653 838 687
+rect 654 619 734 653
+rect 768 619 838 653
+rect 654 581 838 619
+rect 962 721 1019 759
+rect 962 687 973 721
+rect 1007 687 1019 721
+rect 962 653 1019 687
+rect 962 619 973 653
+rect 1007 619 1019 653
+rect 962 581 1019 619
+rect 654 545 823 581
 << mvndiffc >>
 rect 49 145 83 179
 rect 215 145 249 179
 rect 371 145 405 179
-rect 489 202 523 236
-rect 489 134 523 168
-rect 675 202 709 236
-rect 675 134 709 168
-rect 793 150 827 184
-rect 973 150 1007 184
+rect 489 187 523 221
+rect 489 119 523 153
+rect 675 187 709 221
+rect 675 119 709 153
+rect 793 140 827 174
+rect 973 140 1007 174
 << mvpdiffc >>
 rect 49 712 83 746
 rect 49 644 83 678
@@ -123,41 +118,39 @@ rect 371 644 405 678
 rect 489 703 523 737
 rect 489 635 523 669
 rect 489 567 523 601
-rect 734 703 768 737
-rect 734 635 768 669
-rect 734 567 768 601
-rect 973 703 1007 737
-rect 973 635 1007 669
-rect 973 567 1007 601
+rect 734 687 768 721
+rect 734 619 768 653
+rect 973 687 1007 721
+rect 973 619 1007 653
 << poly >>
-rect 94 759 204 785
+rect 99 759 199 785
 rect 260 759 360 785
-rect 534 759 664 785
+rect 544 759 654 785
 rect 838 759 962 785
-rect 94 498 204 631
-rect 94 464 132 498
-rect 166 464 204 498
-rect 94 448 204 464
+rect 99 498 199 631
+rect 99 464 132 498
+rect 166 464 199 498
+rect 99 448 199 464
 rect 94 350 204 366
 rect 94 316 132 350
 rect 166 316 204 350
 rect 94 217 204 316
 rect 260 350 360 631
-rect 534 498 664 545
-rect 534 464 582 498
-rect 616 464 664 498
-rect 534 448 664 464
+rect 544 498 654 545
+rect 544 464 582 498
+rect 616 464 654 498
+rect 544 448 654 464
 rect 260 316 293 350
 rect 327 316 360 350
 rect 260 217 360 316
 rect 534 350 664 366
 rect 534 316 582 350
 rect 616 316 664 350
-rect 534 263 664 316
-rect 838 350 962 545
+rect 534 233 664 316
+rect 838 350 962 581
 rect 838 316 883 350
 rect 917 316 962 350
-rect 838 227 962 316
+rect 838 207 962 316
 rect 94 81 204 107
 rect 260 81 360 107
 rect 534 81 664 107
@@ -194,17 +187,14 @@ rect 371 498 405 644
 rect 489 737 523 753
 rect 489 669 523 703
 rect 489 601 523 635
+rect 734 721 768 797
+rect 734 653 768 687
+rect 734 603 768 619
+rect 973 721 1025 737
+rect 1007 687 1025 721
+rect 973 653 1025 687
+rect 1007 619 1025 653
 rect 489 551 523 567
-rect 734 737 768 797
-rect 734 669 768 703
-rect 734 601 768 635
-rect 734 551 768 567
-rect 973 737 1025 753
-rect 1007 703 1025 737
-rect 973 669 1025 703
-rect 1007 635 1025 669
-rect 973 601 1025 635
-rect 1007 567 1025 601
 rect 166 464 405 498
 rect 132 448 166 464
 rect 132 350 166 366
@@ -228,15 +218,15 @@ rect 371 179 405 316
 rect 582 300 616 316
 rect 883 300 917 316
 rect 371 129 405 145
-rect 489 236 523 252
-rect 489 118 523 134
-rect 675 236 709 252
-rect 675 118 709 134
-rect 793 184 827 200
-rect 793 17 827 150
-rect 973 184 1025 567
-rect 1007 150 1025 184
-rect 973 134 1025 150
+rect 489 221 523 237
+rect 489 103 523 119
+rect 675 221 709 237
+rect 675 103 709 119
+rect 793 174 827 190
+rect 793 17 827 140
+rect 973 174 1025 619
+rect 1007 140 1025 174
+rect 973 124 1025 140
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -266,8 +256,8 @@ rect 489 635 523 669
 rect 293 316 327 350
 rect 582 464 616 498
 rect 215 145 249 179
-rect 489 168 523 202
-rect 675 168 709 202
+rect 489 153 523 187
+rect 675 153 709 187
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -315,18 +305,18 @@ rect 287 350 333 458
 rect 287 316 293 350
 rect 327 316 333 350
 rect 287 304 333 316
-rect 483 202 529 214
 rect 209 179 255 191
 rect 209 145 215 179
 rect 249 145 255 179
 rect 209 134 255 145
-rect 483 168 489 202
-rect 523 168 529 202
-rect 483 134 529 168
-rect 669 202 715 766
-rect 669 168 675 202
-rect 709 168 715 202
-rect 669 156 715 168
+rect 483 187 529 199
+rect 483 153 489 187
+rect 523 153 529 187
+rect 483 134 529 153
+rect 669 187 715 766
+rect 669 153 675 187
+rect 709 153 715 187
+rect 669 141 715 153
 rect 203 88 535 134
 rect 209 82 255 88
 rect 483 82 529 88
@@ -347,7 +337,7 @@ rect 0 -48 1056 -17
 << labels >>
 flabel locali 127 242 161 350 0 FreeSans 160 0 0 0 A
 port 5 nsew signal input
-flabel locali 991 134 1025 753 0 FreeSans 160 0 0 0 X
+flabel locali 991 124 1025 737 0 FreeSans 160 0 0 0 X
 port 6 nsew signal output
 flabel metal1 0 -48 1056 48 0 FreeSans 160 0 0 0 VGND
 port 2 nsew ground bidirectional

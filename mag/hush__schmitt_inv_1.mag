@@ -7,146 +7,141 @@ rect 0 361 960 852
 << pwell >>
 rect 0 0 960 17
 << mvnmos >>
-rect 95 107 301 191
-rect 366 107 466 275
-rect 640 107 866 233
+rect 94 107 300 217
+rect 365 107 465 217
+rect 639 107 865 233
 << mvpmos >>
-rect 95 569 301 759
-rect 366 545 466 759
-rect 640 545 866 759
+rect 117 569 277 759
+rect 365 545 465 759
+rect 672 545 832 759
 << mvndiff >>
-rect 316 191 366 275
-rect 38 166 95 191
-rect 38 132 50 166
-rect 84 132 95 166
-rect 38 107 95 132
-rect 301 166 366 191
-rect 301 132 316 166
-rect 350 132 366 166
-rect 301 107 366 132
-rect 466 242 523 275
-rect 466 208 477 242
-rect 511 208 523 242
-rect 466 174 523 208
-rect 466 140 477 174
-rect 511 140 523 174
-rect 466 107 523 140
-rect 583 221 640 233
-rect 583 187 595 221
-rect 629 187 640 221
-rect 583 153 640 187
-rect 583 119 595 153
-rect 629 119 640 153
-rect 583 107 640 119
-rect 866 221 923 233
-rect 866 187 877 221
-rect 911 187 923 221
-rect 866 153 923 187
-rect 866 119 877 153
-rect 911 119 923 153
-rect 866 107 923 119
+rect 582 221 639 233
+rect 37 179 94 217
+rect 37 145 49 179
+rect 83 145 94 179
+rect 37 107 94 145
+rect 300 179 365 217
+rect 300 145 316 179
+rect 350 145 365 179
+rect 300 107 365 145
+rect 465 179 522 217
+rect 465 145 476 179
+rect 510 145 522 179
+rect 465 107 522 145
+rect 582 187 594 221
+rect 628 187 639 221
+rect 582 153 639 187
+rect 582 119 594 153
+rect 628 119 639 153
+rect 582 107 639 119
+rect 865 221 922 233
+rect 865 187 876 221
+rect 910 187 922 221
+rect 865 153 922 187
+rect 865 119 876 153
+rect 910 119 922 153
+rect 865 107 922 119
 << mvpdiff >>
-rect 38 715 95 759
-rect 38 681 50 715
-rect 84 681 95 715
-rect 38 647 95 681
-rect 38 613 50 647
-rect 84 613 95 647
-rect 38 569 95 613
-rect 301 715 366 759
-rect 301 681 316 715
-rect 350 681 366 715
-rect 301 647 366 681
-rect 301 613 316 647
-rect 350 613 366 647
-rect 301 569 366 613
-rect 316 545 366 569
-rect 466 737 523 759
-rect 466 703 477 737
-rect 511 703 523 737
-rect 466 669 523 703
-rect 466 635 477 669
-rect 511 635 523 669
-rect 466 601 523 635
-rect 466 567 477 601
-rect 511 567 523 601
-rect 466 545 523 567
-rect 583 737 640 759
-rect 583 703 595 737
-rect 629 703 640 737
-rect 583 669 640 703
-rect 583 635 595 669
-rect 629 635 640 669
-rect 583 601 640 635
-rect 583 567 595 601
-rect 629 567 640 601
-rect 583 545 640 567
-rect 866 737 923 759
-rect 866 703 877 737
-rect 911 703 923 737
-rect 866 669 923 703
-rect 866 635 877 669
-rect 911 635 923 669
-rect 866 601 923 635
-rect 866 567 877 601
-rect 911 567 923 601
-rect 866 545 923 567
+rect 37 715 117 759
+rect 37 681 49 715
+rect 83 681 117 715
+rect 37 647 117 681
+rect 37 613 49 647
+rect 83 613 117 647
+rect 37 569 117 613
+rect 277 715 365 759
+rect 277 681 316 715
+rect 350 681 365 715
+rect 277 647 365 681
+rect 277 613 316 647
+rect 350 613 365 647
+rect 277 569 365 613
+rect 315 545 365 569
+rect 465 737 522 759
+rect 465 703 476 737
+rect 510 703 522 737
+rect 465 669 522 703
+rect 465 635 476 669
+rect 510 635 522 669
+rect 465 601 522 635
+rect 465 567 476 601
+rect 510 567 522 601
+rect 465 545 522 567
+rect 582 737 672 759
+rect 582 703 594 737
+rect 628 703 672 737
+rect 582 669 672 703
+rect 582 635 594 669
+rect 628 635 672 669
+rect 582 601 672 635
+rect 582 567 594 601
+rect 628 567 672 601
+rect 582 545 672 567
+rect 832 737 922 759
+rect 832 703 876 737
+rect 910 703 922 737
+rect 832 669 922 703
+rect 832 635 876 669
+rect 910 635 922 669
+rect 832 601 922 635
+rect 832 567 876 601
+rect 910 567 922 601
+rect 832 545 922 567
 << mvndiffc >>
-rect 50 132 84 166
-rect 316 132 350 166
-rect 477 208 511 242
-rect 477 140 511 174
-rect 595 187 629 221
-rect 595 119 629 153
-rect 877 187 911 221
-rect 877 119 911 153
+rect 49 145 83 179
+rect 316 145 350 179
+rect 476 145 510 179
+rect 594 187 628 221
+rect 594 119 628 153
+rect 876 187 910 221
+rect 876 119 910 153
 << mvpdiffc >>
-rect 50 681 84 715
-rect 50 613 84 647
+rect 49 681 83 715
+rect 49 613 83 647
 rect 316 681 350 715
 rect 316 613 350 647
-rect 477 703 511 737
-rect 477 635 511 669
-rect 477 567 511 601
-rect 595 703 629 737
-rect 595 635 629 669
-rect 595 567 629 601
-rect 877 703 911 737
-rect 877 635 911 669
-rect 877 567 911 601
+rect 476 703 510 737
+rect 476 635 510 669
+rect 476 567 510 601
+rect 594 703 628 737
+rect 594 635 628 669
+rect 594 567 628 601
+rect 876 703 910 737
+rect 876 635 910 669
+rect 876 567 910 601
 << poly >>
-rect 95 759 301 785
-rect 366 759 466 785
-rect 640 759 866 785
-rect 95 498 301 569
-rect 95 464 181 498
-rect 215 464 301 498
-rect 95 448 301 464
-rect 95 350 301 366
-rect 95 316 181 350
-rect 215 316 301 350
-rect 95 191 301 316
-rect 366 350 466 545
-rect 640 498 866 545
-rect 640 464 736 498
-rect 770 464 866 498
-rect 640 448 866 464
-rect 366 316 399 350
-rect 433 316 466 350
-rect 366 275 466 316
-rect 640 350 866 366
-rect 640 316 736 350
-rect 770 316 866 350
-rect 640 233 866 316
-rect 95 81 301 107
-rect 366 81 466 107
-rect 640 81 866 107
+rect 117 759 277 785
+rect 365 759 465 785
+rect 672 759 832 785
+rect 117 498 277 569
+rect 117 464 180 498
+rect 214 464 277 498
+rect 117 448 277 464
+rect 94 350 300 366
+rect 94 316 180 350
+rect 214 316 300 350
+rect 94 217 300 316
+rect 365 350 465 545
+rect 672 498 832 545
+rect 672 464 735 498
+rect 769 464 832 498
+rect 672 448 832 464
+rect 365 316 398 350
+rect 432 316 465 350
+rect 365 217 465 316
+rect 639 350 865 366
+rect 639 316 735 350
+rect 769 316 865 350
+rect 639 233 865 316
+rect 94 81 300 107
+rect 365 81 465 107
+rect 639 81 865 107
 << polycont >>
-rect 181 464 215 498
-rect 181 316 215 350
-rect 736 464 770 498
-rect 399 316 433 350
-rect 736 316 770 350
+rect 180 464 214 498
+rect 180 316 214 350
+rect 735 464 769 498
+rect 398 316 432 350
+rect 735 316 769 350
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -159,54 +154,52 @@ rect 641 797 703 831
 rect 737 797 799 831
 rect 833 797 895 831
 rect 929 797 960 831
-rect 477 737 545 753
-rect 50 715 84 731
-rect 50 647 84 681
-rect 50 166 84 613
+rect 476 737 545 753
+rect 49 715 83 731
+rect 49 647 83 681
+rect 49 179 83 613
 rect 316 715 350 731
 rect 316 597 350 613
-rect 511 703 545 737
-rect 477 669 545 703
-rect 511 635 545 669
-rect 477 601 545 635
-rect 511 567 545 601
-rect 181 498 215 514
-rect 477 498 545 567
-rect 595 737 629 753
-rect 595 669 629 703
-rect 595 601 629 635
-rect 595 551 629 567
-rect 877 737 911 797
-rect 877 669 911 703
-rect 877 601 911 635
-rect 215 464 545 498
-rect 181 448 215 464
-rect 181 350 215 366
+rect 510 703 545 737
+rect 476 669 545 703
+rect 510 635 545 669
+rect 476 601 545 635
+rect 510 567 545 601
+rect 180 498 214 514
+rect 476 498 545 567
+rect 594 737 628 753
+rect 594 669 628 703
+rect 594 601 628 635
+rect 594 551 628 567
+rect 876 737 910 797
+rect 876 669 910 703
+rect 876 601 910 635
+rect 214 464 545 498
+rect 180 448 214 464
+rect 180 350 214 366
 rect 319 350 353 424
-rect 399 350 433 366
-rect 215 316 399 350
-rect 181 300 215 316
+rect 398 350 432 366
+rect 214 316 398 350
+rect 180 300 214 316
 rect 319 242 353 316
-rect 399 300 433 316
-rect 477 350 545 464
-rect 736 498 770 514
-rect 736 448 770 464
-rect 736 350 770 366
-rect 477 316 736 350
-rect 477 242 545 316
-rect 736 300 770 316
-rect 511 208 545 242
-rect 50 17 84 132
-rect 316 166 350 182
-rect 316 116 350 132
-rect 477 174 545 208
-rect 511 140 545 174
-rect 477 124 545 140
-rect 595 221 629 237
-rect 595 103 629 119
-rect 877 221 911 567
-rect 877 153 911 187
-rect 877 103 911 119
+rect 398 300 432 316
+rect 476 350 545 464
+rect 735 498 769 514
+rect 735 448 769 464
+rect 735 350 769 366
+rect 476 316 735 350
+rect 49 17 83 145
+rect 316 179 350 195
+rect 316 129 350 145
+rect 476 179 545 316
+rect 735 300 769 316
+rect 510 145 545 179
+rect 476 129 545 145
+rect 594 221 628 237
+rect 594 103 628 119
+rect 876 221 910 567
+rect 876 153 910 187
+rect 876 103 910 119
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -230,11 +223,11 @@ rect 703 797 737 831
 rect 799 797 833 831
 rect 895 797 929 831
 rect 316 647 350 681
-rect 595 635 629 669
-rect 399 316 433 350
-rect 736 464 770 498
-rect 316 132 350 166
-rect 595 153 629 187
+rect 594 635 628 669
+rect 398 316 432 350
+rect 735 464 769 498
+rect 316 145 350 179
+rect 594 153 628 187
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -260,38 +253,37 @@ rect 833 797 895 831
 rect 929 797 960 831
 rect 0 766 960 797
 rect 310 726 356 732
-rect 589 726 635 732
-rect 304 681 641 726
+rect 588 726 634 732
+rect 304 681 640 726
 rect 304 680 316 681
 rect 310 647 316 680
-rect 350 680 641 681
+rect 350 680 640 681
 rect 350 647 356 680
 rect 310 635 356 647
-rect 589 669 635 680
-rect 589 635 595 669
-rect 629 635 635 669
-rect 589 623 635 635
-rect 393 504 439 510
-rect 387 498 782 504
-rect 387 464 736 498
-rect 770 464 782 498
-rect 387 458 782 464
-rect 393 350 439 458
-rect 393 316 399 350
-rect 433 316 439 350
-rect 393 304 439 316
-rect 589 187 635 199
-rect 310 166 356 178
-rect 310 134 316 166
-rect 304 132 316 134
-rect 350 134 356 166
-rect 589 153 595 187
-rect 629 153 635 187
-rect 589 134 635 153
-rect 350 132 641 134
-rect 304 88 641 132
+rect 588 669 634 680
+rect 588 635 594 669
+rect 628 635 634 669
+rect 588 623 634 635
+rect 392 504 438 510
+rect 386 498 781 504
+rect 386 464 735 498
+rect 769 464 781 498
+rect 386 458 781 464
+rect 392 350 438 458
+rect 392 316 398 350
+rect 432 316 438 350
+rect 392 304 438 316
+rect 310 179 356 191
+rect 310 145 316 179
+rect 350 145 356 179
+rect 310 134 356 145
+rect 588 187 634 199
+rect 588 153 594 187
+rect 628 153 634 187
+rect 588 134 634 153
+rect 304 88 640 134
 rect 310 82 356 88
-rect 589 82 635 88
+rect 588 82 634 88
 rect 0 17 960 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -308,7 +300,7 @@ rect 0 -48 960 -17
 << labels >>
 flabel locali 319 242 353 424 0 FreeSans 160 0 0 0 A
 port 5 nsew signal input
-flabel locali 511 124 545 753 0 FreeSans 160 0 0 0 Y
+flabel locali 511 129 545 753 0 FreeSans 160 0 0 0 Y
 port 6 nsew signal output
 flabel metal1 0 -48 960 48 0 FreeSans 160 0 0 0 VGND
 port 2 nsew ground bidirectional

@@ -8,20 +8,19 @@ rect 0 361 1824 852
 rect 0 0 1824 17
 << mvnmos >>
 rect 113 107 339 233
-rect 513 107 613 275
-rect 678 107 884 191
-rect 940 107 1146 191
-rect 1211 107 1311 275
+rect 513 107 613 217
+rect 678 107 884 217
+rect 940 107 1146 217
+rect 1211 107 1311 217
 rect 1485 107 1711 233
 << mvpmos >>
-rect 113 545 339 759
+rect 146 545 306 759
 rect 513 545 613 759
-rect 678 569 884 759
-rect 940 569 1146 759
+rect 701 569 861 759
+rect 963 569 1123 759
 rect 1211 545 1311 759
-rect 1485 545 1711 759
+rect 1518 545 1678 759
 << mvndiff >>
-rect 456 242 513 275
 rect 56 221 113 233
 rect 56 187 68 221
 rect 102 187 113 221
@@ -32,38 +31,31 @@ rect 56 107 113 119
 rect 339 221 396 233
 rect 339 187 350 221
 rect 384 187 396 221
+rect 1428 221 1485 233
 rect 339 153 396 187
 rect 339 119 350 153
 rect 384 119 396 153
 rect 339 107 396 119
-rect 456 208 468 242
-rect 502 208 513 242
-rect 456 174 513 208
-rect 456 140 468 174
-rect 502 140 513 174
-rect 456 107 513 140
-rect 613 191 663 275
-rect 1161 191 1211 275
-rect 613 166 678 191
-rect 613 132 628 166
-rect 662 132 678 166
-rect 613 107 678 132
-rect 884 166 940 191
-rect 884 132 895 166
-rect 929 132 940 166
-rect 884 107 940 132
-rect 1146 166 1211 191
-rect 1146 132 1162 166
-rect 1196 132 1211 166
-rect 1146 107 1211 132
-rect 1311 242 1368 275
-rect 1311 208 1322 242
-rect 1356 208 1368 242
-rect 1311 174 1368 208
-rect 1311 140 1322 174
-rect 1356 140 1368 174
-rect 1311 107 1368 140
-rect 1428 221 1485 233
+rect 456 179 513 217
+rect 456 145 468 179
+rect 502 145 513 179
+rect 456 107 513 145
+rect 613 179 678 217
+rect 613 145 628 179
+rect 662 145 678 179
+rect 613 107 678 145
+rect 884 179 940 217
+rect 884 145 895 179
+rect 929 145 940 179
+rect 884 107 940 145
+rect 1146 179 1211 217
+rect 1146 145 1162 179
+rect 1196 145 1211 179
+rect 1146 107 1211 145
+rect 1311 179 1368 217
+rect 1311 145 1322 179
+rect 1356 145 1368 179
+rect 1311 107 1368 145
 rect 1428 187 1440 221
 rect 1474 187 1485 221
 rect 1428 153 1485 187
@@ -78,26 +70,26 @@ rect 1711 119 1722 153
 rect 1756 119 1768 153
 rect 1711 107 1768 119
 << mvpdiff >>
-rect 56 737 113 759
+rect 56 737 146 759
 rect 56 703 68 737
-rect 102 703 113 737
-rect 56 669 113 703
+rect 102 703 146 737
+rect 56 669 146 703
 rect 56 635 68 669
-rect 102 635 113 669
-rect 56 601 113 635
+rect 102 635 146 669
+rect 56 601 146 635
 rect 56 567 68 601
-rect 102 567 113 601
-rect 56 545 113 567
-rect 339 737 396 759
-rect 339 703 350 737
+rect 102 567 146 601
+rect 56 545 146 567
+rect 306 737 396 759
+rect 306 703 350 737
 rect 384 703 396 737
-rect 339 669 396 703
-rect 339 635 350 669
+rect 306 669 396 703
+rect 306 635 350 669
 rect 384 635 396 669
-rect 339 601 396 635
-rect 339 567 350 601
+rect 306 601 396 635
+rect 306 567 350 601
 rect 384 567 396 601
-rect 339 545 396 567
+rect 306 545 396 567
 rect 456 737 513 759
 rect 456 703 468 737
 rect 502 703 513 737
@@ -108,27 +100,27 @@ rect 456 601 513 635
 rect 456 567 468 601
 rect 502 567 513 601
 rect 456 545 513 567
-rect 613 715 678 759
+rect 613 715 701 759
 rect 613 681 628 715
-rect 662 681 678 715
-rect 613 647 678 681
+rect 662 681 701 715
+rect 613 647 701 681
 rect 613 613 628 647
-rect 662 613 678 647
-rect 613 569 678 613
-rect 884 715 940 759
-rect 884 681 895 715
-rect 929 681 940 715
-rect 884 647 940 681
-rect 884 613 895 647
-rect 929 613 940 647
-rect 884 569 940 613
-rect 1146 715 1211 759
-rect 1146 681 1162 715
+rect 662 613 701 647
+rect 613 569 701 613
+rect 861 715 963 759
+rect 861 681 895 715
+rect 929 681 963 715
+rect 861 647 963 681
+rect 861 613 895 647
+rect 929 613 963 647
+rect 861 569 963 613
+rect 1123 715 1211 759
+rect 1123 681 1162 715
 rect 1196 681 1211 715
-rect 1146 647 1211 681
-rect 1146 613 1162 647
+rect 1123 647 1211 681
+rect 1123 613 1162 647
 rect 1196 613 1211 647
-rect 1146 569 1211 613
+rect 1123 569 1211 613
 rect 613 545 663 569
 rect 1161 545 1211 569
 rect 1311 737 1368 759
@@ -141,38 +133,36 @@ rect 1311 601 1368 635
 rect 1311 567 1322 601
 rect 1356 567 1368 601
 rect 1311 545 1368 567
-rect 1428 737 1485 759
+rect 1428 737 1518 759
 rect 1428 703 1440 737
-rect 1474 703 1485 737
-rect 1428 669 1485 703
+rect 1474 703 1518 737
+rect 1428 669 1518 703
 rect 1428 635 1440 669
-rect 1474 635 1485 669
-rect 1428 601 1485 635
+rect 1474 635 1518 669
+rect 1428 601 1518 635
 rect 1428 567 1440 601
-rect 1474 567 1485 601
-rect 1428 545 1485 567
-rect 1711 737 1768 759
-rect 1711 703 1722 737
+rect 1474 567 1518 601
+rect 1428 545 1518 567
+rect 1678 737 1768 759
+rect 1678 703 1722 737
 rect 1756 703 1768 737
-rect 1711 669 1768 703
-rect 1711 635 1722 669
+rect 1678 669 1768 703
+rect 1678 635 1722 669
 rect 1756 635 1768 669
-rect 1711 601 1768 635
-rect 1711 567 1722 601
+rect 1678 601 1768 635
+rect 1678 567 1722 601
 rect 1756 567 1768 601
-rect 1711 545 1768 567
+rect 1678 545 1768 567
 << mvndiffc >>
 rect 68 187 102 221
 rect 68 119 102 153
 rect 350 187 384 221
 rect 350 119 384 153
-rect 468 208 502 242
-rect 468 140 502 174
-rect 628 132 662 166
-rect 895 132 929 166
-rect 1162 132 1196 166
-rect 1322 208 1356 242
-rect 1322 140 1356 174
+rect 468 145 502 179
+rect 628 145 662 179
+rect 895 145 929 179
+rect 1162 145 1196 179
+rect 1322 145 1356 179
 rect 1440 187 1474 221
 rect 1440 119 1474 153
 rect 1722 187 1756 221
@@ -203,48 +193,48 @@ rect 1722 703 1756 737
 rect 1722 635 1756 669
 rect 1722 567 1756 601
 << poly >>
-rect 113 759 339 785
+rect 146 759 306 785
 rect 513 759 613 785
-rect 678 759 884 785
-rect 940 759 1146 785
+rect 701 759 861 785
+rect 963 759 1123 785
 rect 1211 759 1311 785
-rect 1485 759 1711 785
-rect 113 498 339 545
-rect 113 464 209 498
-rect 243 464 339 498
-rect 113 448 339 464
+rect 1518 759 1678 785
+rect 146 498 306 545
+rect 146 464 209 498
+rect 243 464 306 498
+rect 146 448 306 464
 rect 113 350 339 366
 rect 113 316 209 350
 rect 243 316 339 350
 rect 113 233 339 316
 rect 513 350 613 545
-rect 678 498 884 569
-rect 678 464 764 498
-rect 798 464 884 498
-rect 678 448 884 464
-rect 940 498 1146 569
-rect 940 464 1026 498
-rect 1060 464 1146 498
-rect 940 448 1146 464
+rect 701 498 861 569
+rect 701 464 764 498
+rect 798 464 861 498
+rect 701 448 861 464
+rect 963 498 1123 569
+rect 963 464 1026 498
+rect 1060 464 1123 498
+rect 963 448 1123 464
 rect 513 316 546 350
 rect 580 316 613 350
-rect 513 275 613 316
+rect 513 217 613 316
 rect 678 350 884 366
 rect 678 316 764 350
 rect 798 316 884 350
-rect 678 191 884 316
+rect 678 217 884 316
 rect 940 350 1146 366
 rect 940 316 1026 350
 rect 1060 316 1146 350
-rect 940 191 1146 316
+rect 940 217 1146 316
 rect 1211 350 1311 545
-rect 1485 498 1711 545
-rect 1485 464 1581 498
-rect 1615 464 1711 498
-rect 1485 448 1711 464
+rect 1518 498 1678 545
+rect 1518 464 1581 498
+rect 1615 464 1678 498
+rect 1518 448 1678 464
 rect 1211 316 1244 350
 rect 1278 316 1311 350
-rect 1211 275 1311 316
+rect 1211 217 1311 316
 rect 1485 350 1711 366
 rect 1485 316 1581 350
 rect 1615 316 1711 350
@@ -313,21 +303,19 @@ rect 468 350 502 464
 rect 764 448 798 464
 rect 243 316 502 350
 rect 209 300 243 316
-rect 468 242 502 316
+rect 68 153 102 187
+rect 68 103 102 119
+rect 350 221 384 237
+rect 468 179 502 316
 rect 546 350 580 366
 rect 764 350 798 366
 rect 580 316 764 350
 rect 546 300 580 316
 rect 764 300 798 316
-rect 68 153 102 187
-rect 68 103 102 119
-rect 350 221 384 237
-rect 468 174 502 208
-rect 468 124 502 140
-rect 628 166 662 182
-rect 350 103 384 119
-rect 628 116 662 132
-rect 895 166 929 613
+rect 468 129 502 145
+rect 628 179 662 195
+rect 628 129 662 145
+rect 895 179 929 613
 rect 1162 715 1196 731
 rect 1162 597 1196 613
 rect 1279 703 1322 737
@@ -356,13 +344,13 @@ rect 1581 498 1615 514
 rect 1581 448 1615 464
 rect 1581 350 1615 366
 rect 1322 316 1581 350
-rect 1322 242 1356 316
+rect 350 103 384 119
+rect 895 17 929 145
+rect 1162 179 1196 195
+rect 1162 129 1196 145
+rect 1322 179 1356 316
 rect 1581 300 1615 316
-rect 895 17 929 132
-rect 1162 166 1196 182
-rect 1162 116 1196 132
-rect 1322 174 1356 208
-rect 1322 124 1356 140
+rect 1322 129 1356 145
 rect 1440 221 1474 237
 rect 1440 103 1474 119
 rect 1722 221 1756 567
@@ -412,15 +400,15 @@ rect 350 635 384 669
 rect 628 647 662 681
 rect 209 464 243 498
 rect 764 464 798 498
-rect 546 316 580 350
 rect 350 153 384 187
-rect 628 132 662 166
+rect 546 316 580 350
+rect 628 145 662 179
 rect 1162 647 1196 681
 rect 1440 635 1474 669
 rect 1026 464 1060 498
 rect 1244 316 1278 350
 rect 1581 464 1615 498
-rect 1162 132 1196 166
+rect 1162 145 1196 179
 rect 1440 153 1474 187
 rect 31 -17 65 17
 rect 127 -17 161 17
@@ -519,21 +507,20 @@ rect 1238 304 1284 310
 rect 344 187 390 199
 rect 344 153 350 187
 rect 384 153 390 187
-rect 1434 187 1480 199
 rect 344 134 390 153
-rect 622 166 668 178
-rect 622 134 628 166
-rect 338 132 628 134
-rect 662 134 668 166
-rect 1156 166 1202 178
-rect 1156 134 1162 166
-rect 662 132 1162 134
-rect 1196 134 1202 166
+rect 622 179 668 191
+rect 622 145 628 179
+rect 662 145 668 179
+rect 622 134 668 145
+rect 1156 179 1202 191
+rect 1156 145 1162 179
+rect 1196 145 1202 179
+rect 1156 134 1202 145
+rect 1434 187 1480 199
 rect 1434 153 1440 187
 rect 1474 153 1480 187
 rect 1434 134 1480 153
-rect 1196 132 1486 134
-rect 338 88 1486 132
+rect 338 88 1486 134
 rect 344 82 390 88
 rect 622 82 668 88
 rect 1156 82 1202 88
