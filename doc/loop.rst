@@ -439,7 +439,33 @@ sky130_fd_sc_hd__buf_1 at 1.8 V and 25 C, the kit's typical corner. The kit
 cell is thin-oxide and runs at another supply, so the comparison is context
 only and gates nothing.
 
-«CONTEXT_RESULTS»
+.. list-table:: Context at the typical corner, from ``--context`` at commit f2625c3
+   :header-rows: 1
+
+   * - Figure
+     - hush__schmitt_buf_1 at 3.3 V
+     - sky130_fd_sc_hd__buf_1 at 1.8 V
+   * - Supply current, A low and A high, gmin 1e-18 (pA)
+     - 1.336, 1.477
+     - 1.547, 1.547
+   * - The same at gmin 1e-15 (pA)
+     - 1.356, 1.498
+     - 1.550, 1.550
+   * - tpd into 5 fF and 50 fF (ns)
+     - 0.771, 1.349
+     - 0.241, 0.552
+   * - Energy of an input cycle into 5 fF (fJ)
+     - 313.2
+     - 26.67
+   * - Area (um2)
+     - 21.49
+     - 3.75
+
+The kit's cell uses the netlist of its own SPICE library, which carries no
+extracted wiring, and its devices are thin-oxide at L = 0.15 um. At the
+typical corner the two cells leak about the same, while schmitt_buf_1
+switches 12 times the energy at 3.3 V and takes 5.7 times the area, the cost
+of thick oxide and of the Schmitt stage.
 
 Running
 -------
