@@ -91,7 +91,7 @@ Findings
      - Parts 3 and 9, run in CI (``make test``): the specification rows of
        schmitt_inv_1 and schmitt_buf_1 pass at all five corners on the sizes of
        ``cells/sizes.toml``. ``tests/test_loop.py`` marks the minimum point
-       infeasible at sf_n40C_3v30 (Vth- 28.34%) and the ``long_output``
+       infeasible at sf_n40C_3v30 (Vth- 28.33%) and the ``long_output``
        point infeasible on delay at ss_125C_3v00. The run on the loop's
        chosen point belongs to the sweep and is not run yet.
    * - 2

@@ -523,7 +523,52 @@ committed ``runs/pareto/ci.csv``, written by ``make pareto`` at the commit
 that its first line names. Leakage is at tt_025C_3v30, and the delay is the
 slowest of the five corners.
 
-«CI_TABLE»
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Sizes
+     - Leakage at 1e-18 (pA)
+     - At 1e-15 (pA)
+     - tpd 50 fF (ns)
+     - Result
+   * - ``minimum``
+     - W = 0.42 um and L = 0.5 um throughout
+     - 7.162
+     - 7.183
+     - 2.590
+     - Infeasible: delay at ss_125C_3v00 and Vth- of 28.33% at sf_n40C_3v30
+   * - ``long_output``
+     - Output inverter 0.42 and 0.75 um at L = 0.77 um, with M1 and M6 at
+       L = 0.55 um and M5 and M3 at 0.5 um to make room
+     - 2.706
+     - 2.727
+     - 2.463
+     - Infeasible: delay at ss_125C_3v00
+   * - ``library``
+     - ``cells/sizes.toml`` when the loop was written
+     - 1.596
+     - 1.616
+     - 1.786
+     - Feasible, on the front and chosen
+   * - ``long_input``
+     - M1 and M5 at L = 0.65 um, M3 and M6 at 0.5 um
+     - 7.043
+     - 7.064
+     - 1.595
+     - Infeasible: Vth+ of 71.74% at fs_n40C_3v30
+   * - ``long_pull_down``
+     - M5 and M3 at L = 0.6 um, M1 and M6 at 0.55 um
+     - 2.673
+     - 2.694
+     - 1.758
+     - Feasible, on the front
+   * - ``wide_output``
+     - Output inverter 0.84 and 1.5 um at L = 0.5 um
+     - 4.446
+     - 4.467
+     - 1.483
+     - Feasible, on the front
 
 All six take 11 sites. The minimum point fails at sf_n40C_3v30, where Vth-
 is lowest, as the design review's finding 1 foresaw, and the point with a

@@ -361,8 +361,9 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
     lines += [
         f".temp {corner.temp:g}",
         f".include {netlist.resolve()}",
-        # gmin on an .option line outlives any reset, so the ranked figure takes it
-        f".option gmin={settings['ranked_gmin']:g}",
+        # The transients run at the benches' gmin, since at 1e-18 the ramps put
+        # the thresholds up to 0.013% of VDD away from the DC bench's.
+        f".option gmin={settings['bench_gmin']:g}",
         f"Vdd vpwr 0 {vdd}",
         f"Vin a 0 dc 0 pwl(0 0 20u {vdd} 22u {vdd} 42u 0)",
         instance,
@@ -398,19 +399,7 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
         "let tpd_50f_ns = 1e9 * ((fall_50f ge rise_50f) * fall_50f + (fall_50f lt rise_50f) * rise_50f)",
         "print tpd_50f_ns",
         "",
-        "* supply current with A held at each rail",
-        "alter Vin dc=0",
-        "op",
-        "let idd_low_pa = -1e12 * i(Vdd)",
-        "print idd_low_pa",
-        f"alter Vin dc={vdd}",
-        "op",
-        "let idd_high_pa = -1e12 * i(Vdd)",
-        "print idd_high_pa",
-        "",
-        # Without a reset the option holds for the operating points below. The
-        # independent decks of the loop's tests check both figures.
-        f"option gmin={settings['bench_gmin']:g}",
+        "* supply current with A held at each rail, at the benches' gmin and then the ranked one",
         "alter Vin dc=0",
         "op",
         "let idd_low_bench_pa = -1e12 * i(Vdd)",
@@ -419,6 +408,18 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
         "op",
         "let idd_high_bench_pa = -1e12 * i(Vdd)",
         "print idd_high_bench_pa",
+        "",
+        # Without a reset the option holds for the operating points below. The
+        # independent decks of the loop's tests check the figures at both gmins.
+        f"option gmin={settings['ranked_gmin']:g}",
+        "alter Vin dc=0",
+        "op",
+        "let idd_low_pa = -1e12 * i(Vdd)",
+        "print idd_low_pa",
+        f"alter Vin dc={vdd}",
+        "op",
+        "let idd_high_pa = -1e12 * i(Vdd)",
+        "print idd_high_pa",
         f"echo {spice.DONE}",
         ".endc",
         ".end",

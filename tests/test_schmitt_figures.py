@@ -49,6 +49,10 @@ def sweeps(extracted):
         f".include {extracted / 'extracted' / 'hush__schmitt_buf_1.spice'}",
         ".temp 25",
         ".option gmin=1e-15",
+        # At one point of the falling sweep of schmitt_buf_1, dynamic gmin
+        # stepping failed before true gmin stepping converged, and the reader
+        # refuses that warning, so the sweeps step the sources instead.
+        ".option gminsteps=0",
         f"vvpwr vpwr 0 {VDD}",
         "va_inv a_inv 0 0",
         "va_buf a_buf 0 0",
