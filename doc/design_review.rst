@@ -92,8 +92,9 @@ Findings
        schmitt_inv_1 and schmitt_buf_1 pass at all five corners on the sizes of
        ``cells/sizes.toml``. ``tests/test_loop.py`` marks the minimum point
        infeasible at sf_n40C_3v30 (Vth- 28.33%) and the ``long_output``
-       point infeasible on delay at ss_125C_3v00. The run on the loop's
-       chosen point belongs to the sweep and is not run yet.
+       point infeasible on delay at ss_125C_3v00. Part 10 adopted the chosen
+       points of both cells, and the specification rows pass on them in
+       ``signoff run``.
    * - 2
      - hvi and hvntm are grown per cell, so a merged block fails DRC.
      - High
@@ -161,12 +162,12 @@ Findings
        and at 1e-20 agree within 1%.
      - Parts 2, 3 and 9, run in CI for inv_1 (``tests/test_inv_figures.py``),
        for the DC bench of schmitt_buf_1 (``tests/test_schmitt_figures.py``)
-       and for the loop (``tests/test_loop.py``): the library point's leakage
+       and for the loop (``tests/test_loop.py``): each chosen point's leakage
        at 1e-18 and 1e-15 against lone decks, and 1e-18 against 1e-20. The
-       loop measures both gmins in one ngspice process, so its 1e-15 figures
-       follow an ``option`` line in ``.control``, with no ``reset`` after it,
-       and the lone decks check them. The 1e-18 against 1e-20 test on the
-       chosen point belongs to the sweep.
+       loop measures both gmins in one ngspice process, so its ranked
+       figures at 1e-18 follow an ``option`` line in ``.control``, with no
+       ``reset`` after it, and the lone decks check them. The ranking and
+       the tie rule are part 10's.
    * - 7
      - Magic's timestamp makes every committed .mag differ from its rebuild.
      - Medium
@@ -200,9 +201,9 @@ Findings
        ``doc/ci_budget.rst`` records the time of each CI step measured on a
        2-core run.
      - The expansion of the models is part 2's and runs in CI with the
-       characteriser and the loop. ``doc/loop.rst`` states the grid's
-       groups. Their values and ``make sweep`` belong to the sweep and are
-       not built yet.
+       characteriser and the loop. Part 10's ``make sweep`` reports its point
+       count and progress, and ``doc/loop.rst`` states the grids, the 39.0 s
+       of one point on one core and the sweeps' times on 8 cores.
    * - 10
      - A one-site tap fails abutment beside thick-oxide cells.
      - Medium
@@ -723,3 +724,38 @@ The figures below come from the runs named in each item, on this machine.
   pins on its port with no buffer between. The one port buffer of the block
   sits on ``arm``, which feeds only the plain B pins, and the routed check
   of ``signoff run`` passed with all ten row cells used.
+
+Results of parts 9 and 10
+-------------------------
+
+The figures below come from the runs named in each item, on this machine.
+``doc/loop.rst`` gives the loop, its grids and its chosen points.
+
+* Finding 1. In ``runs/pareto/ci.csv``, written by ``make pareto`` on commit
+  cb3701d, the minimum point fails Vth- at
+  sf_n40C_3v30 with 28.33% of VDD and the delay row at ss_125C_3v00, and the
+  ``long_output`` point fails on delay at ss_125C_3v00 alone. The chosen
+  points pass every row at the five corners in ``signoff run``.
+* Finding 5. A point whose corner log fails the strict reader is written
+  infeasible with the reader's message as its reason. In the three sweeps no
+  point failed that way, and no point within a width cap failed DRC, LVS or
+  extraction.
+* Finding 6. gmin's share at tt_025C_3v30 was 0.017 to 0.021 pA on the
+  points of the sweeps, 1.4% of schmitt_buf_1's chosen leakage and 10% of
+  schmitt_inv_1's, and the tie rule used it. The lone decks of the tests
+  agree with the loop within 2% at both gmins, and 1e-18 with 1e-20 within
+  1%, on both chosen points.
+* Finding 18. The chain of three points gives the same choice in both orders
+  in ``tests/test_loop.py``, and the copy with least and greatest exchanged
+  gives another. In the sweep of schmitt_inv_1 the least leakage was
+  0.1638 pA and the tie set within its share of 0.0175 pA held the chosen
+  point g00203 at 0.1786 pA, the fastest at ss_125C_3v00.
+* Finding 20. The report corners ran on 5 points of schmitt_buf_1 and 3 of
+  schmitt_inv_1. The sweep of schmitt_buf_1's grid took 40.7 minutes on 8
+  cores at commit dfdb089, and that of schmitt_inv_1 about 22 minutes at
+  1190cd7.
+* Finding 21. ``test_thresholds_equal_the_dc_bench`` holds each chosen
+  point's thresholds within 0.01% of VDD of the DC bench at all five
+  corners. With the transients at gmin 1e-18 the difference reached
+  0.013%, at fs_n40C_3v30 on schmitt_inv_1, which is why the loop's
+  transients now run at the benches' gmin.

@@ -94,10 +94,16 @@ The thresholds are taken from ramps because a DC sweep reads Vth- higher at
 sf_n40C_3v30 and Vth+ lower at fs_n40C_3v30 than the ramps of the DC bench
 that sign-off runs, which is the unsafe side (design-review finding 21).
 
-gmin 1e-18 is set by ``.option`` in the deck. The figures at 1e-15 are
-measured last, after an ``option gmin=1e-15`` line in ``.control``, because
-one process measures both gmins. No ``reset`` follows that line, and the
-test of the lone operating point below checks the figures at both gmins.
+The deck's ``.option`` line sets gmin 1e-15, the benches' gmin, for the
+transients and the first two operating points. The ranked figures at 1e-18
+are measured last, after an ``option gmin=1e-18`` line in ``.control``,
+because one process measures both gmins. No ``reset`` follows that line, and
+the test of the lone operating point below checks the figures at both gmins.
+The transients ran at 1e-18 before commit cb3701d, and on the chosen
+points that put the thresholds up to 0.013% of VDD away from the DC bench's,
+so they now run at the benches' gmin. The sweeps and the fronts in
+``runs/pareto/`` were made before that change and were not run again. The
+rebuild test holds each chosen point's row within 2% with the present deck.
 
 Judgement
 ---------
@@ -237,9 +243,11 @@ stops the loop.
      - 320 within 10 sites
 
 The grids hold 796 points within the width caps, a third of the plan's
-2,400. At «PER_POINT» s a point on one core, 2,400 points would take about
-«FULL_HOURS» hours on 8 cores, past the 2 hours that the plan allows, so the
-grids were cut to the groups where the caps leave room. schmitt_buf_1's 11
+2,400. One point of schmitt_buf_1 at the five corners took 39.0 s on one
+core (g00043, pinned with ``taskset`` on commit b32ca2f, with the rest of the
+machine busy), against the plan's goal of 30 s. At that rate 2,400
+points would take about 3.3 hours on 8 cores, past the 2 hours that the plan
+allows, so the grids were cut to the groups where the caps leave room. schmitt_buf_1's 11
 sites hold the least gate lengths with about 0.27 um of gate length to spare
 over its three gate columns of M5 and M3, M6 and M1, and MN7 and MP7, and
 unequal widths across a shared node cost a step of spacing, so its grid keeps
@@ -262,7 +270,8 @@ The sweep
 The points of the feasible front and the chosen point are also measured at
 tt, ff and ss at 125 C and 3.3 V. Those corners are reported in the front's
 table and judge nothing. Running them on every point would add three corners
-of about «CORNER_S» s to each point (design-review finding 20).
+of 5.6 to 5.8 s each to every point, the time of one corner's deck on one
+core in the same measurement (design-review finding 20).
 
 .. list-table::
    :header-rows: 1
