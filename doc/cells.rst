@@ -114,8 +114,10 @@ read a node x as the pin X.
 
 In sleep the input rests at a rail. With A low, M5 and M3 hold off the full
 supply, and so does MP7 in the buffer. With A high, M1 and M6 do, and so does
-MN7. Those devices carry the long gate lengths, and the devices that conduct
-in both states (M4 and M2) stay at 0.5 um.
+MN7. The off nfets M5 and M6, and MN7 in the buffer, carry the long gate
+lengths. The off pfets M3 and M1 have shorter gates than the nfets that
+share their gate columns, and the devices that conduct in both states (M4
+and M2) stay at 0.5 um.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +136,8 @@ in both states (M4 and M2) stay at 0.5 um.
      - A
      - sy
      - VPWR
-     - 1.07 / 1.13
-     - 1.07 / 0.65
+     - 1.07 / 0.8
+     - 1.07 / 0.55
      - A high
    * - M2
      - pfet
@@ -150,15 +152,15 @@ in both states (M4 and M2) stay at 0.5 um.
      - output
      - VGND
      - sy
-     - 0.95 / 1.03
-     - 0.64 / 0.55
+     - 0.95 / 0.8
+     - 0.64 / 0.5
      - A low
    * - M4
      - nfet
      - A
      - output
      - sz
-     - 0.84 / 0.5
+     - 0.55 / 0.5
      - 0.55 / 0.5
      -
    * - M5
@@ -166,7 +168,7 @@ in both states (M4 and M2) stay at 0.5 um.
      - A
      - sz
      - VGND
-     - 0.42 / 1.03
+     - 0.55 / 1.03
      - 0.55 / 0.55
      - A low
    * - M6
@@ -175,7 +177,7 @@ in both states (M4 and M2) stay at 0.5 um.
      - VPWR
      - sz
      - 0.63 / 1.13
-     - 0.78 / 0.65
+     - 0.63 / 0.65
      - A high
    * - MN7
      - nfet
@@ -183,7 +185,7 @@ in both states (M4 and M2) stay at 0.5 um.
      - X
      - VGND
      -
-     - 0.60 / 0.62
+     - 0.50 / 0.62
      - A high
    * - MP7
      - pfet
@@ -191,36 +193,87 @@ in both states (M4 and M2) stay at 0.5 um.
      - X
      - VPWR
      -
-     - 1.07 / 0.62
+     - 0.89 / 0.62
      - A low
 
-The output is Y in schmitt_inv_1 and sx in schmitt_buf_1. The sizes were
-chosen before layout, apart from the sizing loop, from ngspice runs of
-candidate points at the five corners of the specification with the same
-figures as the benches (``doc/benches.rst``). The candidates and their decks were written for those
-runs and are not committed. The runs reproduced design-review finding 1: with
-every device at 0.42 um and 0.5 um the falling threshold was 28.39% of VDD at
-sf_n40C_3v30. They showed that the off current of the nfets sets the leakage,
-and that it falls steeply with gate length (3.58 pA for a 0.42 um nfet at
-L = 0.5 um and 0.18 pA at L = 1.0 um, at tt and 25 C), while the pfets draw
-a few fA at L = 0.6 um and more. The rising threshold is highest at
-fs_n40C_3v30, the falling one lowest at sf_n40C_3v30 and the hysteresis least
-at ff_125C_3v60, and together these leave a window about 3.5 points of VDD
-wide in which each cell was centred. Widening M6 and M3 restores the
-hysteresis that the long lengths take away. In schmitt_buf_1 the rising edge
-of X through MP7 limits the output inverter's length to about 0.62 um under
-the 2.0 ns row.
+The output is Y in schmitt_inv_1 and sx in schmitt_buf_1. The sizes of both
+cells come from the sizing loop (``doc/loop.rst``). ``make sweep`` ran a
+grid of each cell, with each point within the cell's width cap placed,
+extracted and simulated at the five corners of the specification, and the
+loop took the feasible point of least sleep current at tt_025C_3v30, with
+ties within gmin's share broken by the shorter delay into 50 fF at
+ss_125C_3v00. Its choices,
+g00043 of the grid of schmitt_buf_1 and g00203 of that of schmitt_inv_1,
+were adopted at commit f2625c3, where every view of both cells and of
+schmitt_inv_2 was rebuilt. The loop keeps no margin from the rows, so the
+chosen points lie near the edges of the specification (see Specification
+figures below).
 
-Each gate column holds one n and one p device of the same length, so the
-lengths come in pairs: M5 with M3, M6 with M1, M4 with M2, and MN7 with MP7.
-The cell widths bound their sum (``doc/stick.rst`` gives the columns). In
-schmitt_inv_1 the columns take 4.425 um with the two long pairs at 1.03 and
-1.13 um, and with the side margins the cell fills 10 sites. In schmitt_buf_1
-M2 is as wide as M3 and M4 as M5, so that the node between them needs no
-step (0.28 um against 0.325 um), and the columns take 4.91 um, which fills
-the 11 sites of its cap exactly. Its star nodes sz and sy and its output
-inverter each need a diffusion break, so it would take 11 sites even at
-L = 0.5 um throughout.
+The sizes before the loop are in the table below. In schmitt_inv_1 the loop
+shortened M1 and M3, narrowed M4 and widened M5. In schmitt_buf_1 it
+shortened M1 and M3 and narrowed M6 and the output inverter. M2 and M6 of
+schmitt_inv_1 and M2, M4 and M5 of schmitt_buf_1 kept their sizes.
+
+.. list-table:: Sizes before the sizing loop
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Device
+     - schmitt_inv_1 W / L (um)
+     - schmitt_buf_1 W / L (um)
+   * - M1
+     - 1.07 / 1.13
+     - 1.07 / 0.65
+   * - M2
+     - 1.07 / 0.5
+     - 0.64 / 0.5
+   * - M3
+     - 0.95 / 1.03
+     - 0.64 / 0.55
+   * - M4
+     - 0.84 / 0.5
+     - 0.55 / 0.5
+   * - M5
+     - 0.42 / 1.03
+     - 0.55 / 0.55
+   * - M6
+     - 0.63 / 1.13
+     - 0.78 / 0.65
+   * - MN7
+     -
+     - 0.60 / 0.62
+   * - MP7
+     -
+     - 1.07 / 0.62
+
+The earlier sizes were chosen ahead of layout from ngspice runs of candidate
+points at the five corners of the specification, with the same figures as
+the benches (``doc/benches.rst``). The candidates and their decks were
+written for those runs and are not committed. The runs reproduced
+design-review finding 1, since with every device at 0.42 um and 0.5 um the
+falling threshold was 28.39% of VDD at sf_n40C_3v30. They showed that the
+off current of the nfets sets the leakage, and that it falls steeply with
+gate length (3.58 pA for a 0.42 um nfet at L = 0.5 um and 0.18 pA at
+L = 1.0 um, at tt and 25 C), while the pfets draw a few fA at L = 0.6 um and
+more. The rising threshold is highest at fs_n40C_3v30, the falling one
+lowest at sf_n40C_3v30 and the hysteresis least at ff_125C_3v60. The earlier
+sizes were centred in the window of about 3.5 points of VDD that these three
+corners left. Widening M6 and M3 restores the hysteresis that the long
+lengths take away. In those runs the rising edge of X through MP7 limited
+the output inverter of schmitt_buf_1 to a length of about 0.62 um under the
+2.0 ns row, and the loop's choice keeps that length.
+
+Each gate column holds one n and one p device, M5 with M3, M6 with M1, M4
+with M2, and MN7 with MP7, and a column is as wide as the longer of its two
+gates. The cell widths bound the sum of the columns (``doc/stick.rst`` gives
+the columns). In the committed layout of schmitt_inv_1 the columns take
+4.425 um, with the column of M5 and M3 at 1.03 um and that of M6 and M1 at
+1.13 um, both set by the nfet, and with the side margins the cell fills
+10 sites. In schmitt_buf_1 M2 is as wide as M3 and M4 as M5, so that the
+node between them needs no step (0.28 um against 0.325 um), and the columns
+take 4.91 um, which fills the 11 sites of its cap exactly. Its star nodes sz
+and sy and its output inverter each need a diffusion break, so it would take
+11 sites even at L = 0.5 um throughout.
 
 Double drive
 ~~~~~~~~~~~~
@@ -228,17 +281,19 @@ Double drive
 hush__schmitt_inv_2 is schmitt_inv_1 with two fingers of every device, each
 finger of the width and length that schmitt_inv_1 gives the device, so the
 ratios of M5 to M6 and of M1 to M3 that set the thresholds are those of
-schmitt_inv_1 and the output current doubles. The n devices of
-schmitt_inv_1 could not simply be widened, since M4 is already 0.84 um, the
-widest nfet that the template's n band holds. The stick file draws the cell
-as schmitt_inv_1 beside its mirror image (``doc/stick.rst``), 19 sites wide.
+schmitt_inv_1 and the output current doubles. The devices of schmitt_inv_1
+could not simply be made twice as wide, since M4 and M5 would then need
+1.10 um, past the 0.84 um of the widest nfet that the template's n band
+holds. The stick file draws the cell as schmitt_inv_1 beside its mirror
+image (``doc/stick.rst``), 19 sites wide.
 
 The cost is leakage. The off devices are twice as wide, so the cell draws
-twice the current of schmitt_inv_1 in each state: 0.377 pA against 0.188 pA
-with A high at tt_025C_3v30, and 133.5 pA against 66.9 pA with A low at
-ff_125C_3v60 (``doc/benches.rst``). A Schmitt input that drives one gate
-needs schmitt_inv_1, and schmitt_inv_2 is for an input that fans out or
-drives a long wire.
+twice the current of schmitt_inv_1 in each state, 0.3771 pA against
+0.1885 pA with A high at tt_025C_3v30 and 137.2 pA against 68.8 pA with A
+low at ff_125C_3v60, in the run of ``signoff sim`` on commit 6d69c44 whose
+tables are given under Specification figures below. A Schmitt input that
+drives one gate needs schmitt_inv_1, and schmitt_inv_2 is for an input that
+fans out or drives a long wire.
 
 .. list-table::
    :header-rows: 1
@@ -247,19 +302,19 @@ drives a long wire.
      - W per finger / L (um)
      - Fingers
    * - M1
-     - 1.07 / 1.13
+     - 1.07 / 0.8
      - 2
    * - M2
      - 1.07 / 0.5
      - 2
    * - M3
-     - 0.95 / 1.03
+     - 0.95 / 0.8
      - 2
    * - M4
-     - 0.84 / 0.5
+     - 0.55 / 0.5
      - 2
    * - M5
-     - 0.42 / 1.03
+     - 0.55 / 1.03
      - 2
    * - M6
      - 0.63 / 1.13
@@ -405,15 +460,16 @@ against 0.21 nA at ff_125C_3v60).
      - Q or Q_N, VPWR
 
 The series nfet weakens the pull-down, so the rising threshold of a half is
-set by M5, M4 and MNB together against M6. The sizes of the Schmitt
-inverter would put it at 68.3% of VDD at fs_n40C_3v30 in a schematic run,
-1.7 points under the row. M5 was widened from 0.42 um to 0.55 um to bring it
-down, and M3 lengthened from 1.03 um to 1.1 um to raise the falling
-threshold at sf_n40C_3v30. With these sizes the schematic gave a rising
-threshold of 66.7% at fs_n40C_3v30, a falling threshold of 32.4% at
-sf_n40C_3v30 and a hysteresis of 22.7% at ff_125C_3v60, 3.3, 2.4 and 2.7
-points inside their rows. These runs were schematic probes with decks that are
-not committed, and the extracted figures are in the tables below.
+set by M5, M4 and MNB together against M6. The sizes that the Schmitt
+inverter had before the sizing loop would put it at 68.3% of VDD at
+fs_n40C_3v30 in a schematic run, 1.7 points under the row. M5 was widened
+from 0.42 um to 0.55 um to bring it down, and M3 lengthened from 1.03 um to
+1.1 um to raise the falling threshold at sf_n40C_3v30. With these sizes the
+schematic gave a rising threshold of 66.7% at fs_n40C_3v30, a falling
+threshold of 32.4% at sf_n40C_3v30 and a hysteresis of 22.7% at
+ff_125C_3v60, 3.3, 2.4 and 2.7 points inside their rows. These runs were
+schematic probes with decks that are not committed, and the extracted
+figures are in the tables below.
 
 Size
 ----
@@ -502,12 +558,20 @@ Specification figures
 ----------------------
 
 The tables below give every figure that the benches of ``doc/benches.rst``
-print, at the five corners of the specification. They come from the spec
-check of ``signoff run signoff/hush.toml`` in ``make test`` on commit
-1fb71da, run on the rebuilt layouts, and every
-specification row of both cells was met at every corner. The bounded
-figures are the thresholds, the hysteresis, the larger supply current, the
-larger delay into 50 fF and the width.
+print, at the five corners of the specification. Those of schmitt_inv_1,
+schmitt_buf_1 and schmitt_inv_2 come from the command below, with CELL
+standing for each of the three cells, run on commit 6d69c44 on the netlists
+extracted from the committed layouts, whose views were rebuilt at commit
+f2625c3::
+
+   signoff sim signoff/hush.toml CELL_dc CELL_tran \
+       --corner tt_025C_3v30,ss_125C_3v00,ff_125C_3v60,sf_n40C_3v30,fs_n40C_3v30 \
+       -D views=.
+
+The bounded figures are the thresholds, the hysteresis, the larger supply
+current, the larger delay into 50 fF and the width. Every bounded figure of
+these tables lies within its row of ``signoff/hush.limits.toml`` at every
+corner.
 
 .. list-table:: hush__schmitt_inv_1
    :header-rows: 1
@@ -520,47 +584,47 @@ larger delay into 50 fF and the width.
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - Rising threshold of A (% of VDD)
-     - 63.32
-     - 63.52
-     - 60.31
-     - 61.87
-     - 66.61
+     - 61.49
+     - 61.97
+     - 58.99
+     - 59.75
+     - 64.79
    * - Falling threshold of A (% of VDD)
-     - 35.50
-     - 36.46
-     - 37.89
-     - 32.09
-     - 36.54
+     - 36.05
+     - 37.12
+     - 38.68
+     - 32.52
+     - 37.05
    * - Hysteresis (% of VDD)
-     - 27.81
-     - 27.06
-     - 22.42
-     - 29.78
-     - 30.06
+     - 25.44
+     - 24.85
+     - 20.31
+     - 27.23
+     - 27.73
    * - Delay into 5 fF, Y rising and falling (ns)
-     - 0.818, 0.663
-     - 1.096, 0.935
-     - 0.799, 0.679
-     - 0.786, 0.569
-     - 0.702, 0.635
+     - 0.698, 0.590
+     - 0.893, 0.804
+     - 0.676, 0.606
+     - 0.683, 0.508
+     - 0.612, 0.569
    * - Delay into 50 fF, Y rising and falling (ns)
-     - 2.460, 1.675
-     - 3.514, 2.703
-     - 2.401, 1.772
-     - 2.328, 1.322
-     - 1.984, 1.537
+     - 2.035, 1.539
+     - 2.837, 2.416
+     - 1.972, 1.645
+     - 1.947, 1.224
+     - 1.667, 1.421
    * - Energy of an input cycle into 5 fF (fJ)
-     - 195.7
-     - 153.6
-     - 239.8
-     - 203.7
-     - 200.3
+     - 204.9
+     - 156.7
+     - 253.6
+     - 213.5
+     - 213.2
    * - Supply current, A low and A high (pA)
-     - 0.1818, 0.1882
-     - 30.86, 19.00
-     - 66.92, 52.50
-     - 0.02691, 0.02229
-     - 0.01778, 0.01688
+     - 0.1962, 0.1885
+     - 30.12, 19.45
+     - 68.8, 54.15
+     - 0.02504, 0.02232
+     - 0.01731, 0.01714
 
 .. list-table:: hush__schmitt_buf_1
    :header-rows: 1
@@ -573,63 +637,139 @@ larger delay into 50 fF and the width.
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - Rising threshold of A (% of VDD)
-     - 63.28
-     - 63.58
-     - 60.57
-     - 61.54
-     - 66.76
+     - 61.39
+     - 61.95
+     - 58.62
+     - 59.60
+     - 64.87
    * - Falling threshold of A (% of VDD)
-     - 35.05
-     - 36.25
-     - 35.88
-     - 31.47
-     - 37.07
+     - 35.57
+     - 36.85
+     - 36.68
+     - 31.83
+     - 37.55
    * - Hysteresis (% of VDD)
-     - 28.23
-     - 27.33
-     - 24.69
-     - 30.07
-     - 29.69
+     - 25.82
+     - 25.10
+     - 21.95
+     - 27.77
+     - 27.32
    * - Delay into 5 fF, X rising and falling (ns)
-     - 0.652, 0.812
-     - 0.846, 1.065
-     - 0.643, 0.788
-     - 0.589, 0.764
-     - 0.624, 0.734
+     - 0.629, 0.771
+     - 0.822, 1.004
+     - 0.616, 0.741
+     - 0.566, 0.730
+     - 0.600, 0.702
    * - Delay into 50 fF, X rising and falling (ns)
-     - 1.266, 1.301
-     - 1.712, 1.786
-     - 1.231, 1.282
-     - 1.179, 1.177
-     - 1.131, 1.190
+     - 1.349, 1.320
+     - 1.837, 1.821
+     - 1.301, 1.292
+     - 1.264, 1.191
+     - 1.196, 1.221
    * - Energy of an input cycle into 5 fF (fJ)
-     - 327.4
-     - 244.1
-     - 425.9
-     - 339.8
-     - 328.6
+     - 313.2
+     - 233.0
+     - 408.5
+     - 322.4
+     - 316.5
    * - Supply current, A low and A high (pA)
-     - 1.350, 1.616
-     - 77.05, 103.1
-     - 462.1, 515.0
-     - 0.1539, 0.1213
-     - 0.02110, 0.02130
+     - 1.356, 1.498
+     - 77.42, 89.52
+     - 488.3, 494.8
+     - 0.1542, 0.1302
+     - 0.02112, 0.02129
 
 The supply current grows by more than three orders of magnitude from the
-cold corners to ff_125C_3v60, where schmitt_buf_1 draws 515 pA, about 5% of
-the 10 nA row. At tt_025C_3v30 the output inverter of schmitt_buf_1 sets
-most of its current: the buffer draws 1.62 pA with A high against 0.19 pA
-for the Schmitt inverter, whose long feedback and input devices hold the
-supply off. The slowest delay into 50 fF is that of the rising output at
-ss_125C_3v00, 3.51 ns for schmitt_inv_1 and 1.79 ns for schmitt_buf_1.
+cold corners to ff_125C_3v60, where schmitt_buf_1 draws 494.8 pA in its
+worse state, about 5% of the 10 nA row. At tt_025C_3v30 the output inverter
+of schmitt_buf_1 sets most of its current, and the buffer draws 1.498 pA
+with A high against 0.1885 pA for the Schmitt inverter, whose long feedback
+and input devices hold the supply off. The slowest delay into 50 fF is that
+of the rising output at ss_125C_3v00, 2.837 ns for schmitt_inv_1 against
+the 5.0 ns row and 1.837 ns for schmitt_buf_1 against the 2.0 ns row.
 
-The figures of schmitt_inv_2 and schmitt_nand2_1 below come from
-``signoff sim signoff/hush.toml schmitt_inv_2_dc schmitt_nand2_1_dc
-schmitt_inv_2_tran schmitt_nand2_1_tran -D views=.`` at the five corners on
-commit 91d9e6d, on the netlists extracted from the committed layouts. Every
-row of both cells was met at every corner, the project's own delay rows
-included. The delays of schmitt_nand2_1 are those from A with B high, and
-those from B with A high are given on a row of their own.
+The table below sets the figures of the chosen sizes beside those of the
+sizes before the loop. The figures before are those of the earlier tables of
+this page, from the spec check of ``signoff run signoff/hush.toml`` in
+``make test`` on commit 1fb71da, run on the layouts of the earlier sizes.
+The supply current is that of the worse static input state, and the delay
+the slower of rise and fall.
+
+.. list-table:: Before and after the sizing loop
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - schmitt_inv_1, before
+     - schmitt_inv_1, after
+     - schmitt_buf_1, before
+     - schmitt_buf_1, after
+   * - Rising threshold at tt_025C_3v30 (% of VDD)
+     - 63.32
+     - 61.49
+     - 63.28
+     - 61.39
+   * - Falling threshold at tt_025C_3v30 (% of VDD)
+     - 35.50
+     - 36.05
+     - 35.05
+     - 35.57
+   * - Hysteresis at tt_025C_3v30 (% of VDD)
+     - 27.81
+     - 25.44
+     - 28.23
+     - 25.82
+   * - Rising threshold at ff_125C_3v60 (% of VDD)
+     - 60.31
+     - 58.99
+     - 60.57
+     - 58.62
+   * - Falling threshold at ff_125C_3v60 (% of VDD)
+     - 37.89
+     - 38.68
+     - 35.88
+     - 36.68
+   * - Hysteresis at ff_125C_3v60 (% of VDD)
+     - 22.42
+     - 20.31
+     - 24.69
+     - 21.95
+   * - Supply current, worse state, at tt_025C_3v30 (pA)
+     - 0.1882
+     - 0.1962
+     - 1.616
+     - 1.498
+   * - Supply current, worse state, at ff_125C_3v60 (pA)
+     - 66.92
+     - 68.8
+     - 515.0
+     - 494.8
+   * - Slower delay into 50 fF at ss_125C_3v00 (ns)
+     - 3.514
+     - 2.837
+     - 1.786
+     - 1.837
+
+schmitt_inv_1's hysteresis at ff_125C_3v60 is now 20.31% of VDD, close to
+the 20% floor, and schmitt_buf_1's is 21.95%, because the loop minimises the
+leakage up to the edges of the specification. In its worse state
+schmitt_buf_1 draws 7.3% less at tt_025C_3v30 and 3.9% less at ff_125C_3v60
+than the sizes before, for 2.9% more delay at ss_125C_3v00. schmitt_inv_1
+draws 4.3% more at tt_025C_3v30 and is 19% faster at ss_125C_3v00. The loop
+counts leakages within gmin's share of its least point as a tie and takes
+the fastest of them (``doc/loop.rst``), and the earlier sizes of
+schmitt_inv_1 fall within that tie.
+
+The figures of schmitt_inv_2 below come from the run of ``signoff sim`` on
+commit 6d69c44 named above, and every bounded figure lies within its row,
+the project's own delay row of 2.5 ns included. Those of schmitt_nand2_1
+come from ``signoff sim signoff/hush.toml schmitt_inv_2_dc
+schmitt_nand2_1_dc schmitt_inv_2_tran schmitt_nand2_1_tran -D views=.`` at
+the five corners on commit 91d9e6d, on the netlists extracted from the
+committed layouts. Every row of schmitt_nand2_1 was met at every corner in
+that run, the project's own delay row included. The delays of
+schmitt_nand2_1 are those from A with B high, and those from B with A high
+are given on a row of their own.
 
 .. list-table:: hush__schmitt_inv_2
    :header-rows: 1
@@ -642,47 +782,47 @@ those from B with A high are given on a row of their own.
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - Rising threshold of A (% of VDD)
-     - 63.32
-     - 63.52
-     - 60.32
-     - 61.87
-     - 66.61
+     - 61.48
+     - 61.97
+     - 58.99
+     - 59.74
+     - 64.80
    * - Falling threshold of A (% of VDD)
-     - 35.50
-     - 36.45
-     - 37.89
-     - 32.09
-     - 36.54
+     - 36.05
+     - 37.11
+     - 38.68
+     - 32.52
+     - 37.06
    * - Hysteresis (% of VDD)
-     - 27.82
-     - 27.07
-     - 22.43
-     - 29.78
-     - 30.07
+     - 25.43
+     - 24.86
+     - 20.31
+     - 27.23
+     - 27.74
    * - Delay into 5 fF, Y rising and falling (ns)
-     - 0.726, 0.606
-     - 0.959, 0.837
-     - 0.709, 0.617
-     - 0.699, 0.526
-     - 0.629, 0.583
+     - 0.623, 0.535
+     - 0.784, 0.715
+     - 0.604, 0.547
+     - 0.613, 0.462
+     - 0.552, 0.520
    * - Delay into 50 fF, Y rising and falling (ns)
-     - 1.566, 1.124
-     - 2.199, 1.740
-     - 1.529, 1.177
-     - 1.487, 0.912
-     - 1.286, 1.047
+     - 1.305, 1.024
+     - 1.776, 1.539
+     - 1.264, 1.080
+     - 1.256, 0.837
+     - 1.091, 0.959
    * - Energy of an input cycle into 5 fF (fJ)
-     - 330.6
-     - 258.4
-     - 407.5
-     - 346.3
-     - 338.6
+     - 344.1
+     - 261.4
+     - 430.1
+     - 359.9
+     - 358.4
    * - Supply current, A low and A high (pA)
-     - 0.3632, 0.3767
-     - 61.34, 37.62
-     - 133.5, 104.6
-     - 0.05376, 0.04441
-     - 0.03550, 0.03395
+     - 0.392, 0.3771
+     - 59.87, 38.52
+     - 137.2, 107.9
+     - 0.04977, 0.04463
+     - 0.03425, 0.0342
 
 .. list-table:: hush__schmitt_nand2_1
    :header-rows: 1
@@ -751,7 +891,7 @@ those from B with A high are given on a row of their own.
 
 The thresholds of schmitt_inv_2 equal those of schmitt_inv_1 to within 0.01
 points of VDD, since every ratio is the same, and its delay into 50 fF at
-ss_125C_3v00 is 2.20 ns against 3.51 ns. The NAND's thresholds lie within
+ss_125C_3v00 is 1.776 ns against 2.837 ns. The NAND's thresholds lie within
 0.5 points of the latch's, whose halves have the same sizes. Its largest
 delay is the rise of Y from A into 50 fF at ss_125C_3v00, 3.58 ns, under the
 5.0 ns of the project's row.
@@ -853,10 +993,12 @@ Timing and leakage
 
 The figures below are entries of the committed Liberty files, which the
 characteriser wrote for commit 1fb71da, for commit 8f12e8b in the case of
-the latch, and for commit 91d9e6d in the case of buf_2, schmitt_inv_2 and
-schmitt_nand2_1 (``doc/characterisation.rst``). Delays, transitions and energy are taken at
-an input transition of 0.2 ns unless a row names another. Leakage is taken
-at gmin 1e-15 S, and a leakage of 1 pW is 0.30 pA at 3.3 V.
+the latch, for commit 91d9e6d in the case of buf_2 and schmitt_nand2_1, and
+for commit f2625c3 in the case of schmitt_inv_1, schmitt_buf_1 and
+schmitt_inv_2, whose Liberty entries were rebuilt with the chosen sizes of
+the loop (``doc/characterisation.rst``). Delays, transitions and energy are
+taken at an input transition of 0.2 ns unless a row names another. Leakage
+is taken at gmin 1e-15 S, and a leakage of 1 pW is 0.30 pA at 3.3 V.
 
 .. list-table:: hush__inv_1
    :header-rows: 1
@@ -897,26 +1039,26 @@ at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A (fF)
-     - 10.68
-     - 10.58
+     - 9.54
+     - 9.45
    * - Rise and fall delay into 5 fF (ps)
-     - 656.0, 471.2
-     - 946.7, 764.2
+     - 515.4, 403.0
+     - 725.8, 629.5
    * - Rise and fall delay into 40 fF (ps)
-     - 1924, 1246
-     - 2820, 2122
+     - 1548, 1130
+     - 2226, 1869
    * - Rise and fall transition into 40 fF (ps)
-     - 2173, 1331
-     - 3248, 2359
+     - 1728, 1198
+     - 2554, 2078
    * - Rise and fall delay into 5 fF at a 150 ns input (ns)
-     - 41.63, 38.34
-     - 41.33, 41.06
+     - 39.61, 33.09
+     - 38.73, 36.21
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 127.2
-     - 105.8
+     - 125.4
+     - 103.9
    * - Leakage with A low and A high (pW)
-     - 0.600, 0.621
-     - 92.57, 56.99
+     - 0.647, 0.622
+     - 90.37, 58.33
 
 .. list-table:: hush__schmitt_buf_1
    :header-rows: 1
@@ -926,26 +1068,26 @@ at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A (fF)
-     - 7.61
-     - 7.53
+     - 7.32
+     - 7.23
    * - Rise and fall delay into 5 fF (ps)
-     - 450.8, 614.7
-     - 638.0, 887.3
+     - 439.5, 572.7
+     - 622.9, 821.3
    * - Rise and fall delay into 40 fF (ps)
-     - 930.8, 1007
-     - 1316, 1466
+     - 1002, 1008
+     - 1416, 1470
    * - Rise and fall transition into 40 fF (ps)
-     - 804.3, 552.8
-     - 1157, 840.7
+     - 950.3, 631.3
+     - 1371, 972.3
    * - Rise and fall delay into 5 fF at a 150 ns input (ns)
-     - 36.66, 41.28
-     - 38.88, 39.81
+     - 31.60, 39.70
+     - 34.35, 37.93
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 209.1
-     - 168.3
+     - 195.5
+     - 156.9
    * - Leakage with A low and A high (pW)
-     - 4.455, 5.334
-     - 231.2, 309.3
+     - 4.476, 4.943
+     - 232.2, 268.6
 
 A rise or fall names the edge of the output. At a 150 ns input transition a
 Schmitt cell's delay is almost all the input's travel from 50% of the supply
@@ -994,23 +1136,23 @@ input the rising output leads the input's 50% crossing by 7.7 ns.
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A (fF)
-     - 21.7
-     - 21.5
+     - 19.4
+     - 19.2
    * - Rise and fall delay into 5 fF (ps)
-     - 563.5, 419.5
-     - 791.3, 674.9
+     - 441.2, 353.4
+     - 616.8, 546.7
    * - Rise and fall delay into 40 fF (ps)
-     - 1216, 812.0
-     - 1776, 1362
+     - 969.6, 723.6
+     - 1384, 1176
    * - Rise and fall transition into 40 fF (ps)
-     - 1221, 747.6
-     - 1831, 1325
+     - 962.5, 664.6
+     - 1426, 1153
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 252.2
-     - 205.8
+     - 244.5
+     - 203.5
    * - Leakage with A low and A high (pW)
-     - 1.199, 1.243
-     - 184.0, 112.9
+     - 1.294, 1.245
+     - 179.6, 115.5
 
 .. list-table:: hush__schmitt_nand2_1
    :header-rows: 1
@@ -1103,15 +1245,17 @@ that an input edge that moves no output is counted too
 Comparison with the kit
 -----------------------
 
-The kit under PDK_ROOT holds no 3.3 V library, so the nearest cells are those
-of sky130_fd_sc_hd, thin-oxide cells at 1.8 V, and the comparison is given for
-scale only. That library has no Schmitt cell either, so each Schmitt cell
-stands beside the plain cell of the same function. ``python -m hush.compare``
-on commit 1fb71da printed the figures below, and on commit 91d9e6d those of
-buf_2, schmitt_inv_2 and schmitt_nand2_1,
+The kit under PDK_ROOT holds no 3.3 V library, so the nearest cells are
+those of sky130_fd_sc_hd, thin-oxide cells at 1.8 V, and the comparison is
+given for scale only. That library has no Schmitt cell either, so each
+Schmitt cell stands beside the plain cell of the same function.
+``python -m hush.compare`` on commit 6d69c44 printed the figures below,
 interpolated in each library's own typical tables at an input transition of
-0.2 ns. The hush figures are at 3.3 V and those of the kit at 1.8 V, both at
-tt and 25 C.
+0.2 ns. In that run the figures of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2 changed
+with their sizes, and those of inv_1, buf_2, schmitt_nand2_1 and the kit's
+cells are the same as in the earlier runs on commits 1fb71da and 91d9e6d.
+The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
+25 C.
 
 .. list-table::
    :header-rows: 1
@@ -1127,23 +1271,23 @@ tt and 25 C.
      - 3.754
    * - Capacitance of A (fF)
      - 4.450
-     - 10.68
+     - 9.537
      - 2.302
    * - Rise and fall delay into 5 fF (ps)
      - 129.2, 102.8
-     - 656.0, 471.2
+     - 515.4, 403.0
      - 117.1, 77.71
    * - Rise and fall delay into 40 fF (ps)
      - 395.1, 342.2
-     - 1924, 1245
+     - 1548, 1130
      - 326.7, 219.8
    * - Energy of a rise and a fall into 5 fF (fJ)
      - 34.04
-     - 127.2
+     - 125.4
      - 5.269
    * - Leakage, mean of the two states (pW)
      - 5.935
-     - 0.6106
+     - 0.6348
      - 5.327
 
 .. list-table::
@@ -1157,19 +1301,19 @@ tt and 25 C.
      - 21.49
      - 3.754
    * - Capacitance of A (fF)
-     - 7.609
+     - 7.316
      - 2.103
    * - Rise and fall delay into 5 fF (ps)
-     - 450.8, 614.7
+     - 439.5, 572.7
      - 130.6, 158.0
    * - Rise and fall delay into 40 fF (ps)
-     - 930.8, 1007
+     - 1002, 1008
      - 408.1, 307.0
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 209.1
+     - 195.5
      - 15.62
    * - Leakage, mean of the two states (pW)
-     - 4.895
+     - 4.710
      - 1.181
 
 The thick-oxide inverter is 1.6 times the area of the kit's and 10% to 56%
@@ -1178,11 +1322,11 @@ supply alone accounts for a factor of 3.4 of that. Its mean leakage at 3.3 V
 is close to that of the thin-oxide inverter at 1.8 V.
 
 The Schmitt inverter buys its hysteresis and its low leakage with area,
-speed and energy. It takes 3.3 times the area of the thick-oxide inverter and
-3.6 to 4.9 times its delay into 40 fF, since its output is driven through two long
-devices in series, and it leaks a tenth as much, 0.61 pW against 5.9 pW. The
-Schmitt buffer leaks 4.9 pW, most of it in the output inverter, against
-1.2 pW for the kit's thin-oxide buffer at 1.8 V.
+speed and energy. It takes 3.3 times the area of the thick-oxide inverter
+and 3.3 to 3.9 times its delay into 40 fF, since its output is driven
+through two long devices in series, and it leaks a tenth as much, 0.63 pW
+against 5.9 pW. The Schmitt buffer leaks 4.7 pW, most of it in the output
+inverter, against 1.2 pW for the kit's thin-oxide buffer at 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -1221,19 +1365,19 @@ Schmitt buffer leaks 4.9 pW, most of it in the output inverter, against
      - 37.12
      - 3.754
    * - Capacitance of A (fF)
-     - 21.61
+     - 19.34
      - 4.459
    * - Rise and fall delay into 5 fF (ps)
-     - 563.5, 419.5
+     - 441.2, 353.4
      - 97.39, 52.19
    * - Rise and fall delay into 40 fF (ps)
-     - 1216, 812.0
+     - 969.6, 723.6
      - 227.3, 144.0
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 252.2
+     - 244.5
      - 7.769
    * - Leakage, mean of the two states (pW)
-     - 1.221
+     - 1.269
      - 4.248
 
 .. list-table::
@@ -1269,6 +1413,6 @@ The thick-oxide buffer takes 2.7 times the area of the kit's buf_2 and about
 twice its delay, and it leaks 1.25 times as much, 4.9 pW against 3.9 pW,
 although its supply is 1.8 times higher. The Schmitt cells of double drive
 and the Schmitt NAND stand beside plain kit cells, as the Schmitt inverter
-does. schmitt_inv_2 leaks 0.29 times as much as the kit's inv_2 and
+does. schmitt_inv_2 leaks 0.30 times as much as the kit's inv_2 and
 schmitt_nand2_1 0.29 times as much as the kit's nand2_1, for about 10 and 8
 times the area.

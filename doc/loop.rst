@@ -253,12 +253,12 @@ over its three gate columns of M5 and M3, M6 and M1, and MN7 and MP7, and
 unequal widths across a shared node cost a step of spacing, so its grid keeps
 M2 as wide as M3 and M4 as wide as M5 and spends the spare length between the
 columns. In schmitt_inv_1, M5's length stays at 1.03 um or more, because
-with a shorter first column the input pin on site 3 falls short of the strap
-of A.
+with a first column of 0.8 um the output pin came within li1 spacing of the
+strap of A in trial runs (see below).
 
-A first grid of schmitt_buf_1 (run at commit 1190cd7, not committed) varied
-the widths of M3 and M5 at 0.42 um and held its lengths to 0.5, 0.6 and
-0.7 um for M5 and 0.5 and 0.62 um for the output inverter. Of its 2,592
+A first grid of schmitt_buf_1, run at commit 1190cd7 with its table left
+uncommitted, also tried widths of 0.42 um for M3, M5 and MN7, and held M5 to
+lengths of 0.5, 0.6 and 0.7 um and M3 to 0.5 and 0.6 um. Of its 2,592
 points, 496 fit 11 sites and 282 were feasible, and its least leakage was
 2.484 pA, above the 1.596 pA of the sizes then committed, because the width
 steps and the coarse lengths left no point with the committed sizes' balance
