@@ -172,8 +172,9 @@ statements are the following.
    * - ``input NET SITE LEVEL LEVEL`` and ``output ...``
      - a pin strip on li1, centred on site column SITE and running between
        the two levels; a negative SITE counts from the right edge, so ``-1``
-       is the last site; pins become ports in the order written, after VPWR,
-       VGND, VPB and VNB
+       is the last site, and a node contact such as ``n4l`` takes the site
+       nearest that contact; pins become ports in the order written, after
+       VPWR, VGND, VPB and VNB
    * - ``ptap NET`` and ``ntap NET``
      - the tap cell's substrate and well ties, placed by the template
    * - ``label NET POINT``
@@ -323,6 +324,7 @@ The Schmitt inverter has split gates, straps across the cell and a
 diffusion break::
 
    cell hush__schmitt_inv_1
+   align left
 
    n  VGND  M5:A  sz  M4:A  Y|sz  M6:Y  VPWR
    p  VGND  M3:Y  sy  M2:A  Y|sy  M1:A  VPWR
@@ -344,7 +346,7 @@ diffusion break::
    strap met1 sy p2 t9 p4r
 
    input  A 3 t3 t5
-   output Y 5 n4l p4l
+   output Y n4l n4l p4l
 
 Gate columns 1 and 5 carry split gates. In column 1, M5 takes A in the n
 row and M3 takes Y in the p row. In column 5, M6 takes Y in the n row and
@@ -358,6 +360,15 @@ The break in slot 4 separates the output Y, the drains of M4 and M2, from
 the other side of the nodes sz and sy, where M6 and M1 join them. The met1
 straps of sz on track 1 and of sy on track 9 hop over the contact column of
 Y to join the two sides.
+
+The sizing loop draws this stick at many sizes (``doc/loop.rst``). The cell
+is aligned left, so the pin of A on site 3 stays over the li1 strap of A
+when the gates of column 5 change length. The pin of Y is given by the
+contact ``n4l`` in place of a site number, and the generator puts it on the
+site nearest that contact, so it follows the drains of M4 and M2. With the
+first column at 0.8 um that nearest site lies left of the contact, where
+the pin came within li1 spacing of the strap of A in trial runs, so the
+loop's grid keeps that column at 1.03 um or more.
 
 The drain of M6 is VPWR on n diffusion. The strap
 ``strap li1 VPWR n6 p6 vpwr`` takes it up through the gap and through the p
