@@ -319,3 +319,28 @@ def test_met1_landing_on_a_narrow_pfet_keeps_off_the_rail(tmp_path):
         assert cuts and max((y1 + y2) / 2 for layer, x1, y1, x2, y2 in cuts) <= highest + 1e-9
     moved = [shape for shape in narrow.shapes if shape[0] == "viali" and (shape[2] + shape[4]) / 2 == highest]
     assert len(moved) == 2
+
+
+def test_pin_on_a_node_contact_takes_the_nearest_site(tmp_path):
+    inverter = ROOT / "sticks" / "hush__schmitt_inv_1.stick"
+    table = sizing.load()["hush__schmitt_inv_1"]
+    site = templates.load()["site"]["width"]
+    for length in (table["M5"]["l"], 1.2):
+        lines = []
+        for device, entry in table.items():
+            l = length if device == "M5" else entry["l"]
+            lines += [f"[hush__schmitt_inv_1.{device}]", f"w = {entry['w']}", f"l = {l}",
+                      f"fingers = {entry['fingers']}", ""]
+        sizes = tmp_path / "sizes.toml"
+        sizes.write_text("\n".join(lines))
+        built = geometry(inverter, sizes)
+        contact = built.contacts[("n", 4, "left")][1]
+        name, layer, x1, y1, x2, y2 = next(label for label in built.labels if label[0] == "Y")
+        centre = (x1 + x2) / 2
+        assert abs(centre - contact) <= site / 2 + 1e-9, length
+        assert centre == pytest.approx(templates.site_centre(built.template, round((centre - site / 2) / site)))
+
+
+def test_pin_on_a_gate_is_refused():
+    with pytest.raises(stick.StickError, match=r"stick_pin_on_gate\.stick:12: output takes a net, a site column or a node"):
+        stick.parse(CASES / "stick_pin_on_gate.stick")
