@@ -114,9 +114,9 @@ simulates in another way.
      - a lone ``.op`` deck that loads the models through ``.lib``
      - 2%
 
-The two thresholds lie 28 points of VDD apart, so an exchanged edge or sense
-fails the first check. A run of ``pytest -s`` on that file, on commit
-35ac8cc, printed the figures below.
+The two thresholds lie about 25 points of VDD apart, so an exchanged edge or
+sense fails the first check. A run of ``pytest -s`` on that file, on commit
+db518c8 with the sizes that the sizing loop chose, printed the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -126,17 +126,19 @@ fails the first check. A run of ``pytest -s`` on that file, on commit
      - Bench
      - Second simulation
    * - schmitt_inv_1, rising and falling threshold (% of VDD)
-     - 63.316, 35.501
-     - 63.227, 35.561
+     - 61.487, 36.047
+     - 61.409, 36.107
    * - schmitt_buf_1, rising and falling threshold (% of VDD)
-     - 63.284, 35.050
-     - 63.227, 35.106
+     - 61.388, 35.570
+     - 61.318, 35.621
    * - schmitt_buf_1, supply current with A low and A high (pA)
-     - 1.3501, 1.6164
-     - 1.3501, 1.6163
+     - 1.3563, 1.4980
+     - 1.3563, 1.4980
 
-The DC sweeps step by 1 mV, so both rising thresholds read the middle of the
-same step. The figures at all five corners are in ``doc/cells.rst``.
+The DC sweeps step by 1 mV. They step the sources, not gmin, where a point
+does not converge at once, because at one point of the falling sweep of
+schmitt_buf_1 with the loop's sizes dynamic gmin stepping failed before true
+gmin stepping converged, and the reader refuses that warning. The figures at all five corners are in ``doc/cells.rst``.
 
 Double drive and Schmitt NAND
 -----------------------------
