@@ -294,7 +294,10 @@ The network solver then sweeps hush__schmitt_inv_1 at the sizes of
 network, written as a level-1 deck with the fitted models, runs in ngspice
 on the same sweeps. The DC bench column is the schmitt_inv_1 DC bench, run
 by ``signoff sim`` on the extracted committed layout at tt_025C_3v30 in the
-same run of ``make solver``.
+same run of ``make solver``. The figures below were printed on commit
+09f4107, with the sizes that the sizing loop chose. On 4e1dd3c, with the
+earlier sizes, the network gave 63.17% and 36.38% against the bench's 63.32%
+and 35.50%.
 
 .. list-table::
    :header-rows: 1
@@ -306,18 +309,18 @@ same run of ``make solver``.
      - DC bench
      - Network less bench
    * - Vth+
-     - 63.17
-     - 63.17
-     - 63.32
-     - -0.15
+     - 61.53
+     - 61.53
+     - 61.49
+     - +0.04
    * - Vth-
-     - 36.38
-     - 36.38
-     - 35.50
-     - +0.88
+     - 37.11
+     - 37.11
+     - 36.05
+     - +1.06
 
 The fit is made at L = 0.5 um only, and M1, M3, M5 and M6 of the cell are
-longer, from 1.03 um to 1.13 um. The difference is a figure to report and
+longer, from 0.8 um to 1.13 um. The difference is a figure to report and
 not a gate.
 
 Tests

@@ -657,7 +657,11 @@ def spice_prediction(models: dict, work: Path, cell: str = CELL, step: float = S
     # the same level-1 network in ngspice, on both sweeps
     network = schmitt_network(models, cell)
     level = VDD / 2
-    lines = [f"{cell} with level-1 models fitted to the kit", *network_lines(network), ".control",
+    # With the loop's sizes of schmitt_inv_1, Newton's default 100 iterations
+    # left one point of a sweep to gmin stepping, which failed before true gmin
+    # stepping converged, and the reader refuses that warning.
+    lines = [f"{cell} with level-1 models fitted to the kit", *network_lines(network), ".option itl1=1000",
+             ".control",
              f"dc {network.source} 0 {VDD:g} {step:g}",
              f"meas dc vth_rise when v({network.output})={level:g} fall=1",
              f"dc {network.source} {VDD:g} 0 {-step:g}",
