@@ -295,7 +295,7 @@ network, written as a level-1 deck with the fitted models, runs in ngspice
 on the same sweeps. The DC bench column is the schmitt_inv_1 DC bench, run
 by ``signoff sim`` on the extracted committed layout at tt_025C_3v30 in the
 same run of ``make solver``. The figures below were printed on commit
-09f4107, with the sizes that the sizing loop chose. On 4e1dd3c, with the
+ffbe1cb, with the sizes that the sizing loop chose. On 4e1dd3c, with the
 earlier sizes, the network gave 63.17% and 36.38% against the bench's 63.32%
 and 35.50%.
 
