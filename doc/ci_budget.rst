@@ -3,12 +3,12 @@ CI budget
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME, and must end within
 60 minutes on a 2-core machine. The table gives the time of each step of
-``.ci/run`` as measured after buf_2, schmitt_inv_2 and schmitt_nand2_1 were
-added. Two fresh clones of commit 0a30a47 ran the whole of ``.ci/run`` at the
+``.ci/run`` as measured after the sizing loop and its chosen sizes were
+added. Two fresh clones of commit 30026cb ran the whole of ``.ci/run`` at the
 same time on this machine, which has 8 cores, one pinned to 2 cores with
 ``taskset`` and one pinned to the remaining 6, each with a read-only copy of
 the shared folder beside it. The times are read from time stamps put on each
-run's output as it was written. Both runs exited with 0, with 426 tests
+run's output as it was written. Both runs exited with 0, with 486 tests
 passed.
 
 .. list-table::
@@ -19,37 +19,53 @@ passed.
      - 2 cores (s)
    * - ``apt-get update``, ``apt-get install make time`` and the check of
        the tools
-     - 4
      - 3
+     - 4
    * - ``make venvs`` (both venvs from PyPI)
-     - 68
-     - 66
+     - 70
+     - 63
    * - ``make rebuilt`` (netlists, layouts, LEF, extraction, Liberty and
        Verilog into ``build/views/``)
-     - 331
-     - 487
+     - 301
+     - 443
    * - ``make fallback`` (the gdstk GDS of every cell, and its round trip
        through Magic and XOR)
      - 2
-     - 3
+     - 2
    * - ``make block`` (cell GDS from Magic, then OpenROAD-flow-scripts from
        RTL to the routed block)
-     - 49
-     - 53
+     - 41
+     - 45
+   * - ``make loop`` (the six CI points of the sizing loop at the five
+       corners)
+     - 42
+     - 120
    * - ``pytest`` (the project's tests)
-     - 302
-     - 307
+     - 329
+     - 376
    * - ``signoff run signoff/hush.toml``
-     - 104
-     - 220
+     - 155
+     - 351
    * - ``signoff run signoff/hush_gdstk.toml`` with the drawn checks
-     - 12
-     - 16
+     - 10
+     - 14
    * - Total
-     - 872
-     - 1155
+     - 953
+     - 1418
 
-The three new cells add about 90 s to ``make rebuilt`` on 2 cores, where
+The sizing loop adds about 4.5 minutes on 2 cores. ``make loop`` runs its six
+points two at a time. ``pytest`` rebuilds the chosen point of each cell and
+runs the resume test on a small grid. The faults check of ``signoff run``
+runs a loop test in a clean and in a patched copy of the project for each of
+the three loop faults, and two of those tests rebuild both chosen points, so
+the check took 206 s on 2 cores against 100 s on 6.
+
+The measurement before the loop, on commit 0a30a47, gave 1155 s on 2 cores
+and 872 s on 6 cores, with 487 s for ``make rebuilt``, 307 s for ``pytest``
+and 220 s for ``signoff run`` on 2 cores.
+
+In that measurement, buf_2, schmitt_inv_2 and schmitt_nand2_1 added about
+90 s to ``make rebuilt`` on 2 cores, where
 their characterisation shares the two cores with the latch's, and the two
 faults of schmitt_nand2_1 and the specification rows of the new cells add
 about 95 s to ``signoff run`` there. ``tests/test_nand_inv2_figures.py``
