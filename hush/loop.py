@@ -204,10 +204,9 @@ def load_grid(cell_name: str, path=POINTS) -> list:
         for key in ("w", "l"):
             if not isinstance(entry[key], list) or not entry[key]:
                 raise LoopError(f"{where}: {device}.{key} is empty")
-            for value in entry[key]:
-                size_of({"w": value if key == "w" else 1.0, "l": value if key == "l" else 1.0, "fingers": 1},
-                        cell.name, device, where)
-        axes.append((device, [(Decimal(str(w)), Decimal(str(l))) for w in entry["w"] for l in entry["l"]]))
+        pairs = [size_of({"w": w, "l": l, "fingers": 1}, cell.name, device, where)
+                 for w in entry["w"] for l in entry["l"]]
+        axes.append((device, [(size.w, size.l) for size in pairs]))
 
     points = []
     for index, choice in enumerate(itertools.product(*(values for device, values in axes))):
@@ -508,8 +507,8 @@ def numbers(row: dict, delay_corner: str = "") -> dict:
 def choose(points: list) -> str:
     # The tie set is measured from the least point and never pairwise, since a
     # pairwise tie is not transitive and the choice would follow the order of
-    # the rows. Rows are taken in grid order for the same reason.
-    feasible = sorted((point for point in points if point["feasible"]), key=lambda point: point["index"])
+    # the rows. The grid index settles any remaining tie for the same reason.
+    feasible = [point for point in points if point["feasible"]]
     if not feasible:
         return ""
     least = min(feasible, key=lambda point: (point["leakage_pa"], point["index"]))
@@ -517,14 +516,13 @@ def choose(points: list) -> str:
     return min(tied, key=lambda point: (point["delay_ns"], point["width_um"], point["index"]))["name"]
 
 
-def mark_front(rows: list, delay_corner: str) -> str:
+def mark_front(rows: list, delay_corner: str) -> None:
     feasible = [numbers(row, delay_corner) for row in rows if row["feasible"] == "yes"]
     names = front(feasible)
     chosen = choose(feasible)
     for row in rows:
         row["front"] = "yes" if row["name"] in names else "no"
         row["chosen"] = "yes" if row["name"] == chosen else "no"
-    return chosen
 
 
 def csv_line(values: list) -> str:
@@ -764,11 +762,11 @@ def run(points: list, setup: Setup, work: Path, jobs: int, stop_after: int | Non
 
 def report(rows: list, points: list, setup: Setup, work: Path, corners: list, jobs: int) -> dict:
     # the figures of the front's points at the corners that are reported and not judged
-    chosen = {row["name"] for row in rows if "yes" in (row["front"], row["chosen"])}
+    reported = {row["name"] for row in rows if "yes" in (row["front"], row["chosen"])}
     tasks = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for point in points:
-            if point.name not in chosen:
+            if point.name not in reported:
                 continue
             folder = Path(work).resolve() / point.name
             built = Built(point, folder)
