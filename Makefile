@@ -6,15 +6,15 @@ FLOW_HOME ?= /opt/orfs/flow
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := build/block
 
-.PHONY: all venvs views rebuilt fallback block loop pareto sweep solver fixtures test clean
+.PHONY: all venvs views rebuilt datasheets fallback block loop pareto sweep solver fixtures test clean
 
-all: views block
+all: views datasheets block
 
 venvs: .venv/done .venv-hdl21/done
 
 .venv/done:
 	$(PYTHON3) -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy gdstk klayout matplotlib pytest
+	.venv/bin/pip install --quiet numpy scipy gdstk klayout matplotlib pytest rst2pdf svglib
 	touch $@
 
 # hdl21 runs in a venv of its own, and only the netlist step uses it
@@ -36,6 +36,12 @@ rebuilt: venvs
 	signoff extract signoff/hush.toml --to $(VIEWS)/extracted --out $(VIEWS)/extract
 	$(PYTHON) -m hush.characterise --extracted $(VIEWS)/extracted --cdl-dir $(VIEWS)/cdl --lef-dir $(VIEWS)/lef \
 		--lib-dir $(VIEWS)/lib --verilog-dir $(VIEWS)/verilog --work $(VIEWS)/characterise
+	$(PYTHON) -m hush.datasheet --out $(VIEWS)/datasheets --work $(VIEWS)/datasheet
+
+# Each page is taken from the committed Liberty, LEF and .mag files, so it is
+# written after make views, and rebuilt holds it equal to a fresh copy.
+datasheets: venvs
+	$(PYTHON) -m hush.datasheet
 
 # The fallback writer draws each cell's GDS with gdstk, and the XOR holds it
 # equal to Magic's GDS of the committed .mag after a round trip through Magic.

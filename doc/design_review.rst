@@ -11,8 +11,8 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 to 10 are built. The
-datasheets and the debounce block are filed.
+The project is built in parts, one issue each. Parts 1 to 11 are built. The
+debounce block is filed.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +61,11 @@ datasheets and the debounce block are filed.
        schmitt_buf_1 and schmitt_inv_1, the chosen point of each adopted
        into the library and rebuilt in CI
      - 1 and 6 on the chosen points, 9, 18, 20, 21
+   * - 11
+     - The one-page datasheet of every cell, written by ``make datasheets``
+       from the committed views, a DC run of its own and the latch's
+       transient bench, and held by ``[[rebuilt]]``
+     - 16, 17
    * - Debounce block
      - Later part
      -
@@ -268,6 +273,25 @@ Findings
        ``nand2_b_nfet_above_z`` of ``signoff run`` and
        ``tests/test_nand_inv2_figures.py``).
 
+   * - 16
+     - A page that names its commit, or an SVG with random ids, differs from
+       its rebuilt copy on every landing.
+     - Medium
+     - A page names the file and command of each source and never a commit.
+       The SVGs carry fixed metadata, no date and a fixed ``svg.hashsalt``.
+     - One page built twice gives the same bytes, no page holds a commit,
+       and ``[[rebuilt]]`` holds every page and figure.
+     - Part 11, runs in CI (``tests/test_datasheet.py`` and the rebuilt
+       check of ``signoff run``).
+   * - 17
+     - A latch page with the Liberty corners alone passes a set pulse that
+       fails at -40 C.
+     - High
+     - The page gives the least set pulse at all five corners from the
+       latch's transient bench, at the grid's smallest slew and at 10 us.
+     - The latch page's pulse table holds five corners, and its
+       sf_n40C_3v30 figures equal those of the bench.
+     - Part 11, runs in CI (``tests/test_datasheet.py``).
    * - 18
      - A pairwise tie rule makes the chosen point depend on the order of the
        rows.
@@ -759,3 +783,19 @@ The figures below come from the runs named in each item, on this machine.
   corners. With the transients at gmin 1e-18 the difference reached
   0.013%, at fs_n40C_3v30 on schmitt_inv_1, which is why the loop's
   transients now run at the benches' gmin.
+
+Results of part 11
+------------------
+
+The figures below come from the runs named in each item, on this machine.
+``doc/datasheets.rst`` describes the pages.
+
+* Finding 16. Two runs of ``make datasheets`` on the work tree that became
+  the commit of part 11 wrote the same bytes for all 28 files, and
+  ``test_page_is_the_same_built_twice`` builds the page of inv_1 twice in
+  CI. ``test_a_page_names_no_commit`` finds no commit in any page.
+* Finding 17. The latch page gives a least set pulse of 5853 ns at a 10 us
+  slew at sf_n40C_3v30, where the typical Liberty file holds 4815.91 ns.
+  ``test_latch_pulse_table_holds_five_corners_and_the_bench_figure`` runs
+  the transient bench at sf_n40C_3v30 through ``signoff sim`` and finds the
+  page's two figures equal to the bench's.

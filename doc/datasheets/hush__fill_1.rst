@@ -1,0 +1,36 @@
+.. Written by python -m hush.datasheet (make datasheets) from the committed views and its own DC run. Do not edit.
+
+hush__fill_1
+============
+
+Filler of one site, with the rails and wells of the row and no transistors.
+
+Pins
+----
+
+Supply pins: VPWR (power), VGND (ground), VPB (n-well), VNB (p-well).
+
+Figures at the five corners
+---------------------------
+
+The cell has no transistors, so it has no thresholds and draws no current.
+
+Timing and energy
+-----------------
+
+The cell has no timing arcs.
+
+Size
+----
+
+1 sites, 0.48 um by 4.07 um, 1.954 um2, 0 transistors, from lef/hush__fill_1.lef and cdl/hush__fill_1.cdl. python -m hush.compare pairs no kit cell with it.
+
+.. figure:: hush__fill_1_layout.svg
+   :height: 1.78in
+
+   Magic's GDS of mag/hush__fill_1.mag on the 0.48 um site grid.
+
+Usage
+-----
+
+Read lib/hush__tt_025C_3v30.lib, lib/hush__ss_125C_3v00.lib, lef/hushsite.lef and lef/hush__fill_1.lef.

@@ -6,13 +6,14 @@ hush is a SKY130 standard-cell library of 3.3 V thick-oxide cells for the Schmit
 
 | Command | What it does |
 |---|---|
-| `make` | installs both Python venvs, writes every committed view (`cdl/`, `mag/`, `lef/`, `lib/`, `verilog/`) from the sources, and places and routes the central block |
+| `make` | installs both Python venvs, writes every committed view (`cdl/`, `mag/`, `lef/`, `lib/`, `verilog/`) from the sources and the datasheets from those views, and places and routes the central block |
 | `make block` | places and routes the central block into `build/block/central/` with OpenROAD-flow-scripts |
+| `make datasheets` | writes the one-page datasheet of each cell and its two figures into `doc/datasheets/` from the committed views, a DC run of its own and the latch's transient bench |
 | `make fallback` | writes each cell's GDS with the gdstk fallback writer into `build/views/gds/` and XORs it with Magic's GDS of the committed .mag |
 | `make loop` | runs the sizing loop's six fixed points of `cells/loop.toml` for hush__schmitt_buf_1 at all five corners into `build/loop/ci/` |
 | `make pareto` | runs the same six points and writes the committed table `runs/pareto/ci.csv` |
 | `make sweep` | runs the loop's grids of hush__schmitt_buf_1 and hush__schmitt_inv_1 into `build/loop/sweep/`, resuming a stopped sweep, and writes each cell's front and plot to `runs/pareto/` |
-| `make test` | rebuilds the views into `build/views/`, runs the fallback and its XOR, builds the block, runs the loop's six points, runs the tests, then `signoff run signoff/hush.toml` and the drawn checks of `signoff/hush_gdstk.toml` |
+| `make test` | rebuilds the views and datasheets into `build/views/`, runs the fallback and its XOR, builds the block, runs the loop's six points, runs the tests, then `signoff run signoff/hush.toml` and the drawn checks of `signoff/hush_gdstk.toml` |
 | `make solver` | prints the reference solver's tables: the chapter's Schmitt trigger figures beside the solver's and ngspice's, the level-1 fit of the kit's thick-oxide devices, and the predicted thresholds of hush__schmitt_inv_1 beside its DC bench |
 | `make fixtures REFERENCES=FOLDER` | cuts the chapter's Schmitt trigger deck out of the reference documents in FOLDER into `tests/fixtures/`, correcting its misread gate lengths. CI does not run it |
 | `.venv/bin/python -m hush.compare` | prints the typical figures of each cell beside the kit cell of the same function |
@@ -34,7 +35,8 @@ The library so far holds hush__tap_1 (well and substrate ties), hush__fill_1 (fi
 | `mag/`, `lef/` | layout and abstract | `python -m hush.stick` from the stick files in `sticks/`, through the placement of `hush/geometry.py` and the Magic writer `hush/magic.py` |
 | `lib/` | Liberty at tt_025C_3v30 and ss_125C_3v00 | `hush/characterise.py` from the netlists of `signoff extract` |
 | `verilog/` | functional models with specify delays | `hush/characterise.py` from the typical Liberty file |
+| `doc/datasheets/` | one-page datasheet of each cell, with its transfer curve and layout as SVG | `python -m hush.datasheet` from the views above, its own DC run and the latch's transient bench |
 
-The characteriser, its grid and thresholds are described in `doc/characterisation.rst`. The gdstk fallback writer (`hush/gds.py`) writes GDS from the same placement when it is named with `--writer gdstk`. Its GDS is not committed. It is compared with Magic's by `python -m hush.xor` and judged by `signoff` through `signoff/hush_gdstk.toml`, as `doc/stick.rst` describes.
+The characteriser, its grid and thresholds are described in `doc/characterisation.rst`, and the datasheets, their sources and checks in `doc/datasheets.rst`. The gdstk fallback writer (`hush/gds.py`) writes GDS from the same placement when it is named with `--writer gdstk`. Its GDS is not committed. It is compared with Magic's by `python -m hush.xor` and judged by `signoff` through `signoff/hush_gdstk.toml`, as `doc/stick.rst` describes.
 
 The OpenROAD platform in `platform/hush/` and the central block in `block/central/` are described in `doc/block.rst`. The reference solver, which repeats the chapter's level-1 analysis of the Schmitt trigger and fits level-1 parameters to the kit's devices, is described in `doc/solver.rst`. The sizing loop, which builds, extracts and judges points of hush__schmitt_buf_1 and hush__schmitt_inv_1 at the five corners of the specification, marks their Pareto front and chooses the sizes that the library carries, is described in `doc/loop.rst`. The row template is described in `doc/template.rst`, the stick format in `doc/stick.rst`, and the findings of the design review of the plan in `doc/design_review.rst`.
