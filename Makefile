@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := build/block
 
-.PHONY: all venvs views rebuilt datasheets fallback block loop pareto sweep solver fixtures test clean
+.PHONY: all venvs views rebuilt datasheets fallback block debounce loop pareto sweep solver fixtures test clean
 
 all: views datasheets block
 
@@ -49,14 +49,24 @@ fallback: venvs
 	$(PYTHON) -m hush.stick --writer gdstk --gds $(VIEWS)/gds
 	$(PYTHON) -m hush.xor --gds $(VIEWS)/gds --mag mag --work $(VIEWS)/xor
 
-# The flow merges the GDS that Magic writes from each committed .mag. Yosys's
-# abc can hang under a long TMPDIR, so the flow runs with TMPDIR=/tmp.
+# Both blocks are built, and the flow merges the GDS that Magic writes from
+# each committed .mag. Yosys's abc can hang under a long TMPDIR, so the flow
+# runs with TMPDIR=/tmp.
 block:
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)/gds
 	HUSH_MAG=$(CURDIR)/mag HUSH_GDS=$(CURDIR)/$(BLOCK)/gds \
 		magic -dnull -noconsole -rcfile $(MAGICRC) platform/hush/write_gds.tcl > $(BLOCK)/gds/magic.log
-	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/central
+	for design in central debounce; do \
+		TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$$design/config.mk \
+			WORK_HOME=$(CURDIR)/$(BLOCK)/$$design || exit 1; \
+	done
+
+# The routed debounce block is extracted with its wiring and simulated at
+# transistor level, with one channel bouncing and asleep, and its figures are
+# printed beside the plot of the bouncing channel.
+debounce: venvs
+	$(PYTHON) -m hush.debounce --plot doc/debounce_bounce.svg
 
 # The loop runs its six fixed points of cells/loop.toml afresh, and the tests
 # compare the table with the committed one, which make pareto writes.

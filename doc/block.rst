@@ -353,20 +353,25 @@ Running the flow
 
 ``make block`` writes the GDS of every cell with Magic into
 ``build/block/gds/``, then runs the flow with the design configuration
-``block/central/config.mk`` into ``build/block/central/``. The routed
-database and GDS are
-``build/block/central/results/hush/central/base/6_final.odb`` and
-``6_final.gds`` beside it, which ``[routed]`` in ``signoff/hush.toml`` names.
-``make test`` builds the block before the tests and ``signoff run``.
+``block/central/config.mk`` into ``build/block/central/`` and with
+``block/debounce/config.mk`` into ``build/block/debounce/``. The routed
+database and GDS of each are ``results/hush/BLOCK/base/6_final.odb`` and
+``6_final.gds`` in its folder. ``[routed]`` in ``signoff/hush.toml`` names
+those of the debounce block, and the central block keeps its own tests.
+``make test`` builds both blocks before the tests and ``signoff run``.
 The flow runs as many threads as ``NUM_CORES`` gives, which is every core of
 the machine unless it is set, so ``make block NUM_CORES=3`` holds it to three.
 
 ``python -m hush.block`` compares the netlist after synthesis
-(``1_2_yosys.v``) with the final one (``6_final.v``). It fails if the count
-of any Schmitt or latch cell differs, or if a Schmitt pin that synthesis left
-on an input port is on another net in the final netlist, which a buffer
-between the port and the pin would cause. ``tests/test_block.py`` runs it on
-the built block, and also holds the counts after synthesis and in
+(``1_2_yosys.v``) with the final one (``6_final.v``). It reads each netlist
+through Yosys, which takes the cells as black boxes from the typical Liberty
+file and writes the netlist as JSON with the direction of every cell pin. It
+fails if the count of any Schmitt or latch cell differs, if a Schmitt pin
+that synthesis left on an input port is on another net in the final
+netlist, which a buffer between the port and the pin would cause, or if a
+Schmitt pin that synthesis fed from one cell output is fed by anything else
+in the final netlist. ``tests/test_block.py`` runs it on both built blocks,
+and for the central block also holds the counts after synthesis and in
 ``6_final`` to the instances of ``central.sv`` and requires every A, S_N and
 R_N pin to be on its port, so that the check of the inputs covers each
 Schmitt input. It requires ``arm`` to be the one buffered input, with both B
@@ -475,3 +480,291 @@ KLayout's ct.1 once: the router had dropped an mcon on the pin Y of a
 schmitt_nand2_1 partly over the cell's own mcon at the drain of MPB, which
 made a cut that is no rectangle. Each cell's LEF now lists its mcons under
 OBS (``doc/stick.rst``).
+
+Debounce block
+--------------
+
+The debounce block takes four changeover switches of a sensor panel, each
+with a make and a break contact that pull their inputs low, and gives the
+debounced level of each switch, an any-pressed output and an interrupt. It
+also conditions a wake input and a power-on reset, both slow RC edges, and
+it uses every row cell of the library with a purpose.
+
+Each channel feeds its make contact into S_N and its break contact into R_N
+of one ``hush__srlatch_n_1``, whose Q is the channel's level. A press opens
+the break contact before it closes the make contact, and the latch sets on
+the first closure of the make contact and holds through its bounces. A
+release resets it on the first closure of the break contact. Two
+``hush__schmitt_nand2_1`` gates take the Q_N of two channels each, which
+gives the OR of their levels, and a third takes the inverses of those two,
+which Yosys maps onto ``hush__inv_1``, and gives ``any_pressed``. A fourth
+gates it with ``enable`` into the interrupt, which ``hush__schmitt_inv_2``
+drives to the pad as ``irq``. ``wake_rc`` passes through
+``hush__schmitt_buf_1`` to ``wake``, and ``reset_rc_n`` through
+``hush__schmitt_inv_1`` to ``reset``. Every Schmitt and latch pin is fed
+from a port or straight from another cell's output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 62
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``make_n``
+     - input
+     - 4
+     - make contacts, active low, into S_N of each latch
+   * - ``break_n``
+     - input
+     - 4
+     - break contacts, active low, into R_N of each latch
+   * - ``wake_rc``
+     - input
+     - 1
+     - slow wake edge, into schmitt_buf_1
+   * - ``reset_rc_n``
+     - input
+     - 1
+     - slow power-on reset, active low, into schmitt_inv_1
+   * - ``enable``
+     - input
+     - 1
+     - enable of the interrupt from the chip's logic, into B of a NAND
+   * - ``level``
+     - output
+     - 4
+     - Q of each latch, high while its switch is pressed
+   * - ``any_pressed``
+     - output
+     - 1
+     - high while any switch is pressed
+   * - ``irq``
+     - output
+     - 1
+     - ``any_pressed`` gated by ``enable``, with double drive for the pad
+   * - ``wake``
+     - output
+     - 1
+     - ``wake_rc`` after the Schmitt buffer
+   * - ``reset``
+     - output
+     - 1
+     - ``reset_rc_n`` inverted by the Schmitt inverter
+   * - ``revision``
+     - output
+     - 2
+     - fixed value 10 from tie cells
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 66
+
+   * - Cell
+     - Count
+     - Purpose
+   * - hush__srlatch_n_1
+     - 4
+     - debounces one switch, set by its make contact and reset by its break
+       contact
+   * - hush__schmitt_nand2_1
+     - 4
+     - the OR of the levels in two stages, and the gate of the interrupt
+   * - hush__inv_1
+     - 2
+     - inverts the two first-stage ORs, mapped by Yosys
+   * - hush__schmitt_inv_2
+     - 1
+     - drives ``irq`` to the pad with double drive
+   * - hush__schmitt_buf_1
+     - 1
+     - squares the wake edge
+   * - hush__schmitt_inv_1
+     - 1
+     - squares and inverts the reset edge
+   * - hush__buf_2
+     - 1
+     - the flow's port buffer on ``enable``, which feeds only a plain B pin
+   * - hush__conb_1
+     - 2
+     - ties the two bits of ``revision``, one HI and one LO
+   * - hush__tap_1
+     - 34
+     - well and substrate ties, placed by the flow
+   * - hush__fill_1
+     - 542
+     - fills the rows, placed by the flow
+
+The SDC is that of the central block, with 75 fF on ``irq`` for the line to
+the pad. A load of 100 fF on ``irq``, the largest load of the Liberty grid,
+left no margin for the wire, and the resizer's buffer that followed stopped
+the flow (RSZ-2008).
+
+If a contact is still bouncing when the switch moves the other way, both
+inputs of the latch can be low together, which it does not allow. The latch
+then gives Q = Q_N = 0, so its ``level`` reads low while ``any_pressed`` and
+``irq`` read high.
+
+Verification
+~~~~~~~~~~~~
+
+The block is verified in three ways, each in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Test
+     - What it runs
+   * - Logic bench
+     - ``block/debounce/debounce_tb.sv`` in Icarus Verilog, from
+       ``tests/test_debounce_logic.py``. A fixed seed drives four presses
+       and releases of each switch, break before make, each closure a burst
+       of 5 to 30 bounces of 10 to 500 us. A reference model in the bench
+       gives the expected outputs after each input event. The bench runs on
+       the RTL with the cells' Verilog models and on ``6_final.v`` with the
+       same models and their specify delays, and both give no mismatch, one
+       edge of each level per press and per release, and the same output
+       sequence.
+   * - Extracted block
+     - ``python -m hush.debounce``, from ``tests/test_debounce_extracted.py``.
+       Magic extracts ``6_final.gds`` with its wiring capacitance, and
+       ngspice runs the whole block at transistor level at tt_025C_3v30
+       and ss_125C_3v00. Channel 0 is pressed and released, each closure a
+       burst of 12 bounces of 2 to 8 us, and each contact reaches its pin
+       through an RC edge of 1 us (100 kohm into 10 pF). The other channels
+       rest. Its level must cross VDD/2 once up inside the press and once
+       down after the release, and ``any_pressed`` and ``irq`` must do the
+       same.
+   * - Sleep current
+     - The same extracted block with every contact at rest, each break
+       contact closed, ``enable`` and ``reset_rc_n`` high and ``wake_rc``
+       low, by a DC operating point at tt_025C_3v30 and ff_125C_3v60. The
+       current from VPWR is compared with the sum, over every instance of
+       ``6_final.v``, of that cell's operating-point current in the state
+       that it holds at rest, taken from its own extracted netlist. The two
+       must agree within 10%.
+
+The state of each instance at rest is found from ``6_final.v`` and the
+cells' functions, starting from the input levels. Every latch then has S_N
+high and R_N low, so its state is set by its inputs. The test of the
+reference model runs four hand-written bounce trains, whose last bounce
+comes just before and just after the other contact moves, on the make and on
+the break contact. A copy of ``6_final.v`` with S_N and R_N of one latch
+exchanged fails the gate-level comparison. A missing ``6_final.v``, an
+extracted netlist without the port VPWR (``tests/cases/debounce_no_vpwr.spice``)
+and an operating point that does not converge
+(``tests/cases/debounce_no_convergence.spice``) each fail with a message. The
+time at which the extracted level rises is checked by hand against the
+first closure of the make contact plus the time that the RC edge takes to
+fall to the falling threshold of S_N that the latch's datasheet gives.
+
+Results
+~~~~~~~
+
+The figures are from the run of ``make block`` and then
+``python -m hush.debounce --plot doc/debounce_bounce.svg`` on the work tree
+of part 12, on this machine with 8 cores, where the second took 43 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells
+     - 4 srlatch_n_1, 4 schmitt_nand2_1, 2 inv_1, 1 schmitt_inv_2,
+       1 schmitt_buf_1, 1 schmitt_inv_1, 1 buf_2, 2 conb_1, 34 tap_1,
+       542 fill_1
+   * - Core
+     - 1719.2 um2
+   * - Utilisation, all cells but fill
+     - 38.4%
+   * - Routed wire length
+     - 299 um
+   * - Worst path at ss_125C_3v00, from OpenSTA
+     - 15.93 ns, from ``break_n[0]`` through the latch, three NANDs and an
+       inverter to ``irq``
+   * - Level of the bouncing channel, tt_025C_3v30
+     - rises at 31.03 us, 1.03 us after the first closure of the make
+       contact, and falls at 283.04 us
+   * - Level of the bouncing channel, ss_125C_3v00
+     - rises at 31.02 us and falls at 283.02 us
+   * - Sleep current, tt_025C_3v30
+     - 5.825 pA, against 5.807 pA summed over the instances (+0.3%)
+   * - Sleep current, ff_125C_3v60
+     - 1885 pA, against 1885 pA summed over the instances (0.0%)
+
+The worst path is timed from an ideal input edge into the SDC's loads, with
+parasitics estimated from placement, on the ss Liberty file. The share of
+each cell in the sleep current is given below. tap_1 and fill_1 have no
+transistors, and the two conb_1 draw the model's residue of under 0.001 pA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - tt_025C_3v30 (pA)
+     - Share
+     - ff_125C_3v60 (pA)
+     - Share
+   * - srlatch_n_1
+     - 4
+     - 1.949
+     - 33.6%
+     - 650.1
+     - 34.5%
+   * - schmitt_buf_1
+     - 1
+     - 1.356
+     - 23.4%
+     - 488.3
+     - 25.9%
+   * - schmitt_nand2_1
+     - 4
+     - 0.7735
+     - 13.3%
+     - 236.3
+     - 12.5%
+   * - buf_2
+     - 1
+     - 0.6808
+     - 11.7%
+     - 207.3
+     - 11.0%
+   * - inv_1
+     - 2
+     - 0.4821
+     - 8.3%
+     - 140.8
+     - 7.5%
+   * - schmitt_inv_2
+     - 1
+     - 0.3772
+     - 6.5%
+     - 107.9
+     - 5.7%
+   * - schmitt_inv_1
+     - 1
+     - 0.1885
+     - 3.2%
+     - 54.15
+     - 2.9%
+
+Before inv_1 and buf_2 were sized for sleep, the same run on the block
+placed with inv_1 at 3 sites and L = 0.5 um and buf_2 at 7 sites and
+L = 0.605 um gave 13.90 pA at tt_025C_3v30 and 4300 pA at ff_125C_3v60, of
+which the two inv_1 drew 7.174 pA and 2102 pA, 52% and 49%.
+``doc/cells.rst`` gives the sizes and their delay cost.
+
+.. figure:: debounce_bounce.svg
+   :width: 100%
+
+   Channel 0 of the extracted block at tt_025C_3v30. The contacts are shown
+   at the block's pins, after their RC edges.
+
+The routed check of ``signoff run signoff/hush.toml --only routed -D
+views=.`` on this block passed all thirteen of its items. Each row cell is
+used as now drawn, Magic's and KLayout's DRC of the merged GDS found no
+violation, and LVS matched 146 devices.

@@ -66,8 +66,12 @@ so the tap cell has VPWR and VGND as its only ports.
 Circuits
 --------
 
-hush__inv_1 is a plain inverter. MN (0.75 um) pulls Y to VGND and MP
-(1.5 um) pulls it to VPWR, both at L = 0.5 um.
+hush__inv_1 is a plain inverter, four sites wide. MN (0.75 um) pulls Y to
+VGND and MP (1.5 um) pulls it to VPWR, both at L = 0.98 um. The two devices
+share one gate column between two contacted end nodes of 0.285 um each, and
+with the template's side margins of 0.185 um the column fills the four sites
+at this length. The cell had three sites and L = 0.5 um until the sizing for
+sleep current below.
 
 hush__conb_1 drives its outputs from devices, so that no gate is tied to a
 rail. MD is a diode-connected nfet from the inner net ``tie`` to VGND, which
@@ -80,21 +84,196 @@ test ``tests/test_conb.py`` starts the cell from all eight combinations of
 10% of VPWR and LO within 10% of VGND after 2 us.
 
 hush__buf_2 is the plain buffer that the resizer of the place-and-route
-flow inserts. Its input inverter, MN1 (0.42 um) and MP1 (0.84 um), drives the
-inner node mid, and its output inverter of two fingers, MN2 (2 x 0.75 um)
-and MP2 (2 x 1.5 um), drives X with twice the drive of inv_1. Every device
-has L = 0.6 um. In each static state one device of each stage is off, and
-the off device of the output stage, 1.5 um of nfet with A high and 3 um of
-pfet with A low, sets most of the leakage. In schematic probes at
-ff_125C_3v60, L = 0.6 um on both stages drew 310 pA with A low and 687 pA
-with A high, where L = 0.5 um drew 1000 pA and 2230 pA, and the delay into
-40 fF at tt_025C_3v30 grew from 313 ps and 329 ps to 403 ps and 425 ps for
-the rising and falling output. The probes' decks were written for that
-choice and are not committed.
+flow inserts, eight sites wide. Its input inverter, MN1 (0.42 um) and MP1
+(0.84 um) at L = 0.605 um, drives the inner node mid, and its output
+inverter of two fingers, MN2 (2 x 0.75 um) and MP2 (2 x 1.5 um) at
+L = 0.845 um, drives X with twice the device width of inv_1. In each static
+state one device of each stage is off, and an off nfet sets most of the
+leakage, since a pfet leaks far less than an nfet of the same size. With A
+high that is MN2 in the output stage, and with A low MN1 in the input stage.
+The buffer was first drawn on seven sites with L = 0.6 um on every device.
+In schematic probes at ff_125C_3v60, L = 0.6 um on both stages drew 310 pA
+with A low and 687 pA with A high, where L = 0.5 um drew 1000 pA and
+2230 pA, and the delay into 40 fF at tt_025C_3v30 grew from 313 ps and
+329 ps to 403 ps and 425 ps for the rising and falling output. The probes'
+decks were written for that choice and are not committed. The present
+lengths and the eighth site came with the sizing for sleep current below.
 
 The tap cell holds a p tap that straddles the VGND line and an n tap under
 VPWR, each with one contact to its rail. Its layout is described in
 ``doc/template.rst``.
+
+Plain cells at rest
+~~~~~~~~~~~~~~~~~~~
+
+The plain cells were sized for the sleep current of the debounce block, in
+which every inv_1 rests with A low and buf_2 buffers an input port that
+rests high. MN of inv_1, and MP1 and MN2 of buf_2, are then off. Each gate
+column of inv_1 and buf_2 holds an n and a p device on one gate net under
+one poly line, so both devices of a column take one length, and the width
+in sites sets it.
+
+inv_1 and buf_2 each gained one site, because no longer gate fits the width
+that each had before. inv_1 filled its three sites at L = 0.5 um, so at
+that width it could not change. In buf_2 the four nodes take 1.175 um and
+the side margins 0.37 um, which left 1.815 um of seven sites for the three
+gate columns. At L = 0.6 um the columns took 1.8 um, and the 15 nm to spare
+lengthened each column by one grid step of 5 nm, to L = 0.605 um. That is
+the most that seven sites hold, and it cut the current of buf_2 at rest by
+5% at ff_125C_3v60, as the tables below show.
+
+The fourth site gives the gate column of inv_1 another 0.48 um, so MN and
+MP take L = 0.98 um. The eighth site gives the columns of buf_2 another
+0.48 um, which went to the two columns of MN2, where MP2 takes the same
+length, for L = 0.845 um. The column of MN1 and MP1 keeps 0.605 um. Both
+cells are then full, and no device width changed.
+
+At L = 0.98 um the gate contact of inv_1 lies on the line between site
+columns 1 and 2, where a pin strip centred on a site column misses it. The
+pin A of ``sticks/hush__inv_1.stick`` therefore names the gate contact as
+its upper level, and ``hush/geometry.py`` widens a pin strip over a gate
+contact that it names, as it already did over a node contact. The pin A
+covers tracks 3 and 4, and the pin Y stands on the site nearest the drains.
+The generator also centred the contact of a gate of an odd number of 5 nm
+steps between two grid points, where the snapped edges left its li1
+narrower than li.1 allows and cut the gates of buf_2 off their nets in LVS.
+It now puts such a contact on the grid point left of the column's centre.
+With both changes ``python -m hush.stick`` writes the same .mag and LEF as
+before for every other cell.
+
+conb_1 was measured and left as it is. In its only state ``tie`` sits within
+1e-16 V of VGND, MH holds HI at VPWR and ML holds LO at VGND. MD is off, but
+its drain is ``tie``, which reaches only gates, so no off device lies in a
+path from VPWR to VGND, and no device has a voltage across its channel or
+its diffusion junctions.
+
+The supply currents below are those of the extracted netlists in each
+static input state. ``signoff extract CONFIG hush__inv_1 hush__buf_2 --to
+DIR --out DIR2`` wrote the netlists from three sets of views, through a
+configuration that takes the views of ``signoff/hush.toml`` from one set.
+The first set is that of commit 099fa03. The second is the one that
+``make views`` wrote with buf_2 on seven sites at L = 0.605 um, before the
+sites were added, and its inv_1 is the same as in the first. The third is
+that of this change. Each netlist ran in ``ngspice -b`` on one thread, in
+one deck for each corner. The deck loads the corner's section of the kit's
+model library as ``hush/characterise.py`` does, takes the supply and
+temperature of the corner from ``signoff/hush.limits.toml``, ties VPB to
+VPWR and VNB to VGND, sets ``.option gmin=1e-15`` and runs an operating
+point in each input state, and the figure is the current drawn from VPWR.
+The decks were written for these figures and are not committed.
+
+.. list-table:: hush__inv_1, supply current (pA)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Sites and gate length
+     - tt_025C_3v30, A low, at rest
+     - tt_025C_3v30, A high
+     - ff_125C_3v60, A low, at rest
+     - ff_125C_3v60, A high
+   * - 3 sites, L = 0.5 um
+     - 3.587
+     - 0.009506
+     - 1051
+     - 42.44
+   * - 4 sites, L = 0.98 um
+     - 0.2411
+     - 0.003629
+     - 70.40
+     - 1.726
+
+.. list-table:: hush__buf_2, supply current (pA)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Sites and gate lengths
+     - tt_025C_3v30, A low
+     - tt_025C_3v30, A high, at rest
+     - ff_125C_3v60, A low
+     - ff_125C_3v60, A high, at rest
+   * - 7 sites, L = 0.6 um (commit 099fa03)
+     - 0.8519
+     - 2.138
+     - 314.9
+     - 698.3
+   * - 7 sites, L = 0.605 um
+     - 0.8238
+     - 2.066
+     - 299.6
+     - 661.9
+   * - 8 sites, L = 0.605 um in and 0.845 um out
+     - 0.8217
+     - 0.6808
+     - 278.4
+     - 207.3
+
+.. list-table:: hush__conb_1, supply current (pA)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - State
+     - tt_025C_3v30
+     - ff_125C_3v60
+   * - HI high and LO low
+     - -0.000045
+     - -0.000013
+
+At rest inv_1 on four sites draws 93% less than on three at both corners.
+buf_2 on eight sites draws 67% less at rest than on seven sites at
+L = 0.605 um at tt_025C_3v30 and 69% less at ff_125C_3v60. With A low it
+draws 7% less at ff_125C_3v60, because its off MP2 is longer, while MN1,
+whose length was kept, carries most of that state's current. At rest at
+ff_125C_3v60 the channel of MN carries 64.88 pA of the current of inv_1,
+and the two fingers of MN2 carry 190.7 pA of that of buf_2. The current of
+conb_1 lies at the floor of the solver, and its sign is the solver's.
+
+The delays below are entries of ``lib/hush__tt_025C_3v30.lib`` in the same
+three sets of views, taken at an input transition of 0.2 ns. They are
+interpolated in the tables as ``python -m hush.compare`` does, so the figure
+into 50 fF lies on a straight line between the grid loads of 40 fF and
+100 fF. The entries of inv_1 are the same in the first two sets.
+
+.. list-table:: Delay at tt_025C_3v30 (ps)
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Cell, sites and gate lengths
+     - Rise into 5 fF
+     - Fall into 5 fF
+     - Rise into 50 fF
+     - Fall into 50 fF
+   * - inv_1, 3 sites, L = 0.5 um
+     - 129.2
+     - 102.8
+     - 469.7
+     - 407.2
+   * - inv_1, 4 sites, L = 0.98 um
+     - 219.8
+     - 176.5
+     - 909.2
+     - 668.9
+   * - buf_2, 7 sites, L = 0.6 um (commit 099fa03)
+     - 310.7
+     - 364.1
+     - 546.3
+     - 583.0
+   * - buf_2, 7 sites, L = 0.605 um
+     - 313.8
+     - 368.1
+     - 551.6
+     - 588.7
+   * - buf_2, 8 sites, L = 0.605 um in and 0.845 um out
+     - 393.8
+     - 457.2
+     - 726.8
+     - 737.2
+
+The longer gates cost speed. inv_1 on four sites is 70% to 72% slower into
+5 fF and 64% to 94% slower into 50 fF, where the rising output loses most,
+and its input capacitance is 1.6 times what it was. buf_2 on eight sites is
+24% to 26% slower into 5 fF and 25% to 32% slower into 50 fF than on seven
+sites at L = 0.605 um, and its input capacitance is unchanged, since its
+input stage is. conb_1 has no arc.
 
 Schmitt cells
 ~~~~~~~~~~~~~
@@ -507,9 +686,9 @@ devices on a 2.72 um row.
      - sky130_fd_sc_hd__conb_1
      - 3.754
    * - hush__inv_1
-     - 3
-     - 1.44
-     - 5.861
+     - 4
+     - 1.92
+     - 7.814
      - sky130_fd_sc_hd__inv_1
      - 3.754
    * - hush__schmitt_inv_1
@@ -525,9 +704,9 @@ devices on a 2.72 um row.
      - sky130_fd_sc_hd__buf_1
      - 3.754
    * - hush__buf_2
-     - 7
-     - 3.36
-     - 13.675
+     - 8
+     - 3.84
+     - 15.629
      - sky130_fd_sc_hd__buf_2
      - 5.005
    * - hush__schmitt_inv_2
@@ -993,12 +1172,14 @@ Timing and leakage
 
 The figures below are entries of the committed Liberty files, which the
 characteriser wrote for commit 1fb71da, for commit 8f12e8b in the case of
-the latch, for commit 91d9e6d in the case of buf_2 and schmitt_nand2_1, and
-for commit f2625c3 in the case of schmitt_inv_1, schmitt_buf_1 and
-schmitt_inv_2, whose Liberty entries were rebuilt with the chosen sizes of
-the loop (``doc/characterisation.rst``). Delays, transitions and energy are
-taken at an input transition of 0.2 ns unless a row names another. Leakage
-is taken at gmin 1e-15 S, and a leakage of 1 pW is 0.30 pA at 3.3 V.
+the latch, for commit 91d9e6d in the case of schmitt_nand2_1, and for commit
+f2625c3 in the case of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2, whose
+Liberty entries were rebuilt with the chosen sizes of the loop
+(``doc/characterisation.rst``). The entries of inv_1 and buf_2 were written
+by ``make views`` for this change, with the gate lengths of their added
+site. Delays, transitions and energy are taken at an input transition of
+0.2 ns unless a row names another. Leakage is taken at gmin 1e-15 S, and a
+leakage of 1 pW is 0.30 pA at 3.3 V.
 
 .. list-table:: hush__inv_1
    :header-rows: 1
@@ -1008,25 +1189,25 @@ is taken at gmin 1e-15 S, and a leakage of 1 pW is 0.30 pA at 3.3 V.
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A (fF)
-     - 4.45
-     - 4.39
+     - 7.19
+     - 7.13
    * - Rise and fall delay into 5 fF (ps)
-     - 129.2, 102.8
-     - 157.6, 141.1
+     - 219.8, 176.5
+     - 284.8, 249.9
    * - Rise and fall delay into 40 fF (ps)
-     - 395.1, 342.2
-     - 518.5, 471.3
+     - 758.4, 561.4
+     - 1049, 868.8
    * - Rise and fall transition into 40 fF (ps)
-     - 448.6, 355.8
-     - 627.4, 528.1
+     - 901.3, 601.1
+     - 1305, 999.1
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 34.04
-     - 26.16
+     - 34.21
+     - 30.83
    * - Leakage with A low and A high (pW)
-     - 11.84, 0.0314
-     - 429.3, 11.28
+     - 0.7955, 0.01198
+     - 69.73, 1.997
 
-With A low the nfet blocks the supply, and it leaks about 380 times more
+With A low the nfet blocks the supply, and it leaks about 66 times more
 than the pfet does with A high at tt_025C_3v30. conb_1 has no device that
 blocks the supply, and its simulated leakage is below 0.001 pW in magnitude
 at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
@@ -1103,30 +1284,30 @@ is negative: the output falls before the input reaches 50%.
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A (fF)
-     - 3.61
-     - 3.57
+     - 3.62
+     - 3.59
    * - Rise and fall delay into 5 fF (ps)
-     - 310.7, 364.1
-     - 436.4, 494.4
+     - 393.8, 457.2
+     - 562.0, 638.4
    * - Rise and fall delay into 40 fF (ps)
-     - 499.4, 543.2
-     - 709.8, 754.9
+     - 659.9, 686.8
+     - 948.9, 990.3
    * - Rise and fall transition into 40 fF (ps)
-     - 304.2, 251.3
-     - 442.8, 375.1
+     - 422.8, 318.4
+     - 616.7, 501.6
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 186.8
-     - 155.2
+     - 217.7
+     - 181.0
    * - Leakage with A low and A high (pW)
-     - 2.811, 7.057
-     - 135.3, 361.7
+     - 2.712, 2.247
+     - 126.8, 159.9
 
-buf_2 takes 2.4 to 3.5 times the delay of inv_1 into 5 fF, where its two
-stages count, and 1.3 to 1.6 times into 40 fF. Its output transition into
-40 fF is 0.68 to 0.71 times that of inv_1, which is what the resizer buys a
-buffer for.
+buf_2 takes 1.8 to 2.6 times the delay of inv_1 into 5 fF, where its two
+stages count, and 0.87 to 1.22 times into 40 fF, where the long gate of
+inv_1 counts more. Its output transition into 40 fF is 0.47 to 0.53 times
+that of inv_1, which is what the resizer buys a buffer for.
 Its input threshold lies a little under half the supply, so at a 150 ns
-input the rising output leads the input's 50% crossing by 7.7 ns.
+input the rising output leads the input's 50% crossing by 7.1 ns.
 
 .. list-table:: hush__schmitt_inv_2
    :header-rows: 1
@@ -1254,6 +1435,9 @@ interpolated in each library's own typical tables at an input transition of
 0.2 ns. In that run the figures of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2 changed
 with their sizes, and those of inv_1, buf_2, schmitt_nand2_1 and the kit's
 cells are the same as in the earlier runs on commits 1fb71da and 91d9e6d.
+The figures of inv_1 and buf_2 below are those of a later run of the same
+command on the views of this change, with the gate lengths of their added
+site, in which the figures of every other cell stayed the same.
 The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
 25 C.
 
@@ -1266,27 +1450,27 @@ The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
      - hush__schmitt_inv_1
      - sky130_fd_sc_hd__inv_1
    * - Area (um2)
-     - 5.861
+     - 7.814
      - 19.54
      - 3.754
    * - Capacitance of A (fF)
-     - 4.450
+     - 7.186
      - 9.537
      - 2.302
    * - Rise and fall delay into 5 fF (ps)
-     - 129.2, 102.8
+     - 219.8, 176.5
      - 515.4, 403.0
      - 117.1, 77.71
    * - Rise and fall delay into 40 fF (ps)
-     - 395.1, 342.2
+     - 758.4, 561.4
      - 1548, 1130
      - 326.7, 219.8
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 34.04
+     - 34.21
      - 125.4
      - 5.269
    * - Leakage, mean of the two states (pW)
-     - 5.935
+     - 0.4037
      - 0.6348
      - 5.327
 
@@ -1316,17 +1500,17 @@ The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
      - 4.710
      - 1.181
 
-The thick-oxide inverter is 1.6 times the area of the kit's and 10% to 56%
-slower, and it takes 6.5 times the energy of an edge. The square of the
-supply alone accounts for a factor of 3.4 of that. Its mean leakage at 3.3 V
-is close to that of the thin-oxide inverter at 1.8 V.
+The thick-oxide inverter is 2.1 times the area of the kit's, with 1.9 to
+2.6 times its delay and 6.5 times the energy of an edge. The square of the
+supply alone accounts for a factor of 3.4 of that energy. Its mean leakage
+at 3.3 V is 0.076 times that of the thin-oxide inverter at 1.8 V.
 
-The Schmitt inverter buys its hysteresis and its low leakage with area,
-speed and energy. It takes 3.3 times the area of the thick-oxide inverter
-and 3.3 to 3.9 times its delay into 40 fF, since its output is driven
-through two long devices in series, and it leaks a tenth as much, 0.63 pW
-against 5.9 pW. The Schmitt buffer leaks 4.7 pW, most of it in the output
-inverter, against 1.2 pW for the kit's thin-oxide buffer at 1.8 V.
+The Schmitt inverter buys its hysteresis with area, speed and energy. It
+takes 2.5 times the area of the thick-oxide inverter and twice its delay
+into 40 fF, since its output is driven through two long devices in series.
+The plain inverter, with its gate of 0.98 um, leaks 0.64 times as much as
+the Schmitt inverter. The Schmitt buffer leaks 4.7 pW, most of it in the
+output inverter, against 1.2 pW for the kit's thin-oxide buffer at 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -1336,22 +1520,22 @@ inverter, against 1.2 pW for the kit's thin-oxide buffer at 1.8 V.
      - hush__buf_2
      - sky130_fd_sc_hd__buf_2
    * - Area (um2)
-     - 13.68
+     - 15.63
      - 5.005
    * - Capacitance of A (fF)
-     - 3.606
+     - 3.624
      - 1.727
    * - Rise and fall delay into 5 fF (ps)
-     - 310.7, 364.1
+     - 393.8, 457.2
      - 148.8, 189.3
    * - Rise and fall delay into 40 fF (ps)
-     - 499.4, 543.2
+     - 659.9, 686.8
      - 267.0, 260.0
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 186.8
+     - 217.7
      - 25.71
    * - Leakage, mean of the two states (pW)
-     - 4.934
+     - 2.479
      - 3.934
 
 .. list-table::
@@ -1409,10 +1593,10 @@ inverter, against 1.2 pW for the kit's thin-oxide buffer at 1.8 V.
      - 0.6107
      - 2.118
 
-The thick-oxide buffer takes 2.7 times the area of the kit's buf_2 and about
-twice its delay, and it leaks 1.25 times as much, 4.9 pW against 3.9 pW,
-although its supply is 1.8 times higher. The Schmitt cells of double drive
-and the Schmitt NAND stand beside plain kit cells, as the Schmitt inverter
-does. schmitt_inv_2 leaks 0.30 times as much as the kit's inv_2 and
+The thick-oxide buffer takes 3.1 times the area of the kit's buf_2 and 2.4
+to 2.6 times its delay, and it leaks 0.63 times as much, although its
+supply is 1.8 times higher. The Schmitt cells of double drive and the
+Schmitt NAND stand beside plain kit cells, as the Schmitt inverter does.
+schmitt_inv_2 leaks 0.30 times as much as the kit's inv_2 and
 schmitt_nand2_1 0.29 times as much as the kit's nand2_1, for about 10 and 8
 times the area.

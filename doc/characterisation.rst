@@ -215,7 +215,8 @@ with a 10 ps step within 5% in its place.
 The three figures that the project checks by a second calculation are those
 of ``tests/test_inv_figures.py``, which extracts inv_1 from its committed
 layout and characterises it at tt_025C_3v30. A run of ``pytest -s`` on that
-file printed the figures below.
+file, on the work tree of part 12 with inv_1 at 4 sites and L = 0.98 um,
+printed the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -226,34 +227,34 @@ file printed the figures below.
      - Second calculation
      - Test bound
    * - Leakage, A low (pA)
-     - 3.587
-     - 3.587, lone ``.op`` deck
+     - 0.2411
+     - 0.2411, lone ``.op`` deck
      - 2%
    * - Leakage, A high (pA)
-     - 0.009506
-     - 0.009506, lone ``.op`` deck
+     - 0.003629
+     - 0.003629, lone ``.op`` deck
      - 2%
    * - Capacitance of A, rising and falling (fF)
-     - 4.45, 4.457
-     - 3.893, gate area times oxide capacitance plus wiring
+     - 7.187, 7.185
+     - 7.288, gate area times oxide capacitance plus wiring
      - 0.75 to 1.33 times
    * - Rise delay at 0.6 ns and 0.04 pF (ps)
-     - 538.7
-     - 538.6, separate transient deck
+     - 907.1
+     - 907.1, separate transient deck
      - 2%
    * - Fall delay at 0.6 ns and 0.04 pF (ps)
-     - 454.4
-     - 454.5, separate transient deck
+     - 694.2
+     - 694.2, separate transient deck
      - 2%
 
 The lone decks load the models through ``.lib``, apart from the
 characteriser's expansion. The hand figure for A takes the gate area of both
-devices (1.125 um2) times the oxide capacitance that the kit's models give
-(epsrox 3.9, toxe 11.6 nm for the nfet and 11.75 nm for the pfet), 3.32 fF,
-and adds the 0.57 fF of extracted wiring on A. The measured figure is higher
-by the gate overlap and its Miller charge, which the hand figure leaves out.
-A factor of 2 in either direction falls outside the bound, and the rise and
-fall delays differ by 16%, so an exchange of the two edges fails the test.
+devices (2.205 um2) times the oxide capacitance that the kit's models give
+(epsrox 3.9, toxe 11.6 nm for the nfet and 11.75 nm for the pfet), 6.51 fF,
+and adds the 0.78 fF of extracted wiring on A. The measured figure lies
+within 2% of it. A factor of 2 in either direction falls outside the bound,
+and the rise and fall delays differ by 31%, so an exchange of the two edges
+fails the test.
 
 conb_1 has no device that blocks the supply, since MH is on and drives only
 the gate of ML. Its leakage in the extracted netlist is the model's residue,

@@ -11,8 +11,7 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 to 11 are built. The
-debounce block is filed.
+The project is built in parts, one issue each. Parts 1 to 12 are built.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +65,12 @@ debounce block is filed.
        from the committed views, a DC run of its own and the latch's
        transient bench, and held by ``[[rebuilt]]``
      - 16, 17
-   * - Debounce block
-     - Later part
-     -
+   * - 12
+     - The four-channel debounce block, placed and routed, its logic bench
+       on the RTL and the routed netlist, its transistor-level simulation
+       after extraction and its sleep current, with inv_1 and buf_2 sized
+       for sleep and the flow's netlists read through Yosys
+     - 3 for the debounce block, 19
 
 Findings
 --------
@@ -305,6 +307,17 @@ Findings
        another.
      - Part 10, runs in CI (``tests/test_loop.py``, the tests of the chosen
        point).
+   * - 19
+     - A sum over the Schmitt and latch cells alone misses the plain cells
+       that set most of the block's sleep current.
+     - High
+     - The sum runs over every instance, plain cells and ties included, each
+       at its operating-point current in the state it holds at rest. inv_1
+       and buf_2 take long L on the devices that are off at rest.
+     - The block's operating point after extraction against that sum within
+       10% at tt_025C_3v30 and ff_125C_3v60, with each cell's share in
+       ``doc/block.rst``.
+     - Part 12, runs in CI (``tests/test_debounce_extracted.py``).
    * - 20
      - The sweep overruns its budget with the 125 C corners on every point.
      - Medium
@@ -799,3 +812,21 @@ The figures below come from the runs named in each item, on this machine.
   ``test_latch_pulse_table_holds_five_corners_and_the_bench_figure`` runs
   the transient bench at sf_n40C_3v30 through ``signoff sim`` and finds the
   page's two figures equal to the bench's.
+
+Results of part 12
+------------------
+
+The figures below come from ``python -m hush.debounce`` on the work tree of
+part 12, on this machine. ``doc/block.rst`` gives the debounce block.
+
+* Finding 19. The extracted debounce block drew 5.825 pA at tt_025C_3v30 and
+  1885 pA at ff_125C_3v60 with every contact at rest, against 5.807 pA and
+  1885 pA summed over its 592 instances, plain cells and ties included. The
+  latches drew 34.5% of it at ff_125C_3v60, schmitt_buf_1 25.9%, buf_2 11.0%
+  and the two inv_1 7.5%. Before inv_1 and buf_2 took long L, the block drew
+  4300 pA at ff_125C_3v60, and the two inv_1 drew 49% of it.
+* Finding 3. In the debounce block ``python3 -m hush.block`` found every
+  Schmitt and latch cell in equal numbers after synthesis and in
+  ``6_final``, each of the ten Schmitt pins on input ports on its port, and
+  each of the five fed by a cell output on that same output. The one port
+  buffer sits on ``enable``, which feeds only a plain B pin.

@@ -260,7 +260,11 @@ and a horizontal run into the second. After a track point the order is the
 other way round, so a strap can rise to a track, run along it and drop to
 its end. A met1 strap puts an mcon on every contact that it names. The
 levels of a pin strip are tracks, node contacts or gate contacts. A track
-level covers the track with the pin's half width on each side.
+level covers the track with the pin's half width on each side. A strip is
+widened over each node or gate contact that it names, so that the two merge
+where the contact does not lie under the strip's site column. A gate of an
+odd number of 5 nm grid steps has its centre between two grid points, and
+its contact takes the grid point to the left.
 
 The p devices beside a p contact that a met1 strap names must be at least
 0.5 um wide, so that the contact lies far enough into the p band. In a
@@ -309,13 +313,15 @@ The inverter is the simplest cell with devices::
    strap li1 VPWR p0 vpwr
    strap li1 Y n2 p2
 
-   input  A 1 t3 t5
-   output Y 2 n2 p2
+   input  A 1 t3 g1
+   output Y n2 n2 p2
 
 The gate of column 1 is shared by MN and MP, so one poly line runs between
 the rows with its contact on track 4. The source contacts are strapped to
-the rails on li1, the drains are joined by a vertical li1 strap, and the
-pins A and Y lie on site columns 1 and 2.
+the rails on li1, and the drains are joined by a vertical li1 strap. The
+gate is 0.98 um long, which puts its contact between site columns 1 and 2,
+so the pin A runs from track 3 to the gate contact and is widened over it.
+The pin Y takes the site nearest the n drain. The cell is 4 sites wide.
 
 Schmitt inverter
 ~~~~~~~~~~~~~~~~
@@ -479,5 +485,6 @@ the drain of the right half.
 mid at the cell's edge, and the two fingers of the output inverter sharing
 the output node X to the right. mid reaches the gates of MN2 and MP2 on a met1
 strap along track 4, over the pin A. The pin X runs from track 6 up to its
-p contact, clear of the gate contacts on either side of it. The cell is 7
-sites wide.
+p contact, clear of the gate contacts on either side of it. The cell is 8
+sites wide, with L = 0.605 um on the input inverter and 0.845 um on the
+output inverter.

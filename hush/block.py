@@ -1,10 +1,19 @@
 import argparse
+import json
 import re
+import subprocess
 import sys
+import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 from fnmatch import fnmatchcase
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBERTY = ROOT / "lib" / "hush__tt_025C_3v30.lib"
+
+# Yosys has no time limit of its own, and a block's netlists take it seconds.
+TIMEOUT = 600
 
 # The cells that the platform keeps with set_dont_touch, as HUSH_KEEP_CELLS
 # in platform/hush/config.mk names them.
@@ -21,21 +30,8 @@ SCHMITT_PINS = {
     "hush__srlatch_n_1": ("S_N", "R_N"),
 }
 
-# An escaped identifier runs from its backslash to the next white space, so
-# it may hold a semicolon, a bracket or a comment marker.
-NAME = r"(?:[A-Za-z_][A-Za-z0-9_$]*|\\\S++)"
 SIMPLE = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
-LEXICAL = re.compile(r"(\\\S+)|/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", re.S)
-STATEMENT = re.compile(r"(?:\\\S++|[^;\\])*+;")
-SPACE = re.compile(r"\s*")
-ENDMODULE = re.compile(r"endmodule(?![A-Za-z0-9_$])")
-
-MODULE = re.compile(rf"module ({NAME}) ?(?:\( ?((?:{NAME}(?: ?, ?{NAME})*)?) ?\))?")
-DECLARATION = re.compile(rf"(input|output|inout|wire)(?: wire)? ?(?:\[ ?(\d+) ?: ?(\d+) ?\])? ?({NAME}(?: ?, ?{NAME})*)")
-ASSIGN = re.compile(r"assign (.+?) ?= ?(.+)")
-INSTANCE = re.compile(rf"({NAME}) ({NAME}) ?\((.*)\)")
-CONNECTION = re.compile(rf" ?\. ?({NAME}) ?\(((?:\\\S++ |[^()\\])*)\) ?(,|$)")
-PART = re.compile(rf" ?(?:({NAME}) ?(?:\[ ?(\d+) ?(?:: ?(\d+) ?)?\])?|(\d+)'([bdoh])([0-9a-fxz_]+)) ?(,|$)", re.I)
+DUMPED_CELL = re.compile(r"^ *AST_CELL <.*:(\d+)\.\d+-\d+\.\d+> str='\\(.*)'$", re.M)
 
 
 class BlockError(Exception):
@@ -49,6 +45,8 @@ class Instance:
     line: int
     # pin to net, None for a pin left open
     pins: dict = field(default_factory=dict)
+    # pin to input, output or inout, for the masters that the Liberty holds
+    directions: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -66,68 +64,43 @@ def kept(master):
     return any(fnmatchcase(master, pattern) for pattern in KEEP)
 
 
-def name(token):
-    # \abc and abc are one name; any other escaped name keeps its backslash
-    body = token[1:] if token.startswith("\\") else token
+def name(body):
+    # Yosys drops the backslash of an escaped name; any name that needs one gets it back
     return body if SIMPLE.fullmatch(body) else "\\" + body
 
 
-def shorten(statement):
-    return statement if len(statement) <= 60 else statement[:57] + "..."
+def yosys(path):
+    """Yosys's JSON of a netlist, with the cells as blackboxes, and the log of its reading."""
+    with tempfile.TemporaryDirectory(prefix="hush-block-") as folder:
+        log, output = Path(folder) / "yosys.log", Path(folder) / "netlist.json"
+        script = (f'read_liberty -lib "{LIBERTY}"; '
+                  f'read_verilog -noblackbox -dump_ast1 -no_dump_ptr "{path.resolve()}"; write_json "{output}"')
+        try:
+            result = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], cwd=folder, capture_output=True,
+                                    text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise BlockError(f"{path}: Yosys, which reads the netlist, is not on the PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BlockError(f"{path}: Yosys did not read the netlist in {TIMEOUT} s") from None
+        text = log.read_text() if log.is_file() else ""
+        if result.returncode:
+            # Yosys misplaces an unexpected end of file, so that error goes without its line.
+            found = re.search(rf"^{re.escape(str(path.resolve()))}:(\d+): ERROR: (.*)$", text, re.M)
+            if found and "end of file" not in found.group(2):
+                raise BlockError(f"{path}:{found.group(1)}: {found.group(2)}")
+            found = re.search(r"ERROR: (.*)", text + result.stderr)
+            raise BlockError(f"{path}: Yosys cannot read the netlist: "
+                             f"{found.group(1) if found else f'exit code {result.returncode}'}")
+        return json.loads(output.read_text()), text
 
 
-def statements(text):
-    """Each statement with the line it starts on, comments and attributes blanked out."""
-    text = LEXICAL.sub(lambda found: found.group(0) if found.group(1) else re.sub(r"[^\n]", " ", found.group(0)), text)
-    position, line = 0, 1
-    while True:
-        start = SPACE.match(text, position).end()
-        line += text.count("\n", position, start)
-        if start == len(text):
-            return
-        # endmodule is the one statement without a semicolon
-        found = ENDMODULE.match(text, start) or STATEMENT.match(text, start)
-        position = found.end() if found else len(text)
-        yield line, " ".join(text[start:position].split())
-        line += text.count("\n", start, position)
-
-
-def vector(net, widths, first=None, last=None):
-    """The bits of net, or of the part of it from first to last, most significant first."""
-    if first is None and net in widths:
-        first, last = widths[net]
-    if first is None:
-        return [net]
-    first, last = int(first), int(last if last is not None else first)
-    step = -1 if first > last else 1
-    return [f"{net}[{index}]" for index in range(first, last + step, step)]
-
-
-def bits(expression, widths, where):
-    """The bits of a net expression, most significant first."""
-    expression = expression.strip()
-    braced = expression.startswith("{") and expression.endswith("}")
-    if braced:
-        expression = expression[1:-1]
-    result, position = [], 0
-    while position < len(expression):
-        found = PART.match(expression, position)
-        if not found or (found.group(7) == "," and (not braced or found.end() == len(expression))):
-            raise BlockError(f"{where}: cannot read the net {expression!r}")
-        position = found.end()
-        net, first, last, size, base, digits = found.groups()[:6]
-        if net is not None:
-            result += vector(name(net), widths, first, last)
-            continue
-        size, digits = int(size), digits.lower().replace("_", "")
-        if base.lower() == "b":
-            digits = digits.rjust(size, "0")[-size:]
-        elif re.fullmatch(r"[0-9a-f]+", digits):
-            digits = format(int(digits, {"d": 10, "o": 8, "h": 16}[base.lower()]), f"0{size}b")[-size:]
-        else:
-            raise BlockError(f"{where}: cannot read the constant {found.group(0).strip(' ,')}")
-        result += [f"1'b{digit}" for digit in digits]
-    return result
+def labels(net, entry):
+    """Each bit of a port or net of Yosys's JSON with its name, as net[index] for a vector."""
+    bits, offset, upto = entry["bits"], entry.get("offset", 0), entry.get("upto", 0)
+    if len(bits) == 1 and not offset:
+        return [(bits[0], name(net))]
+    return [(bit, f"{name(net)}[{offset + (len(bits) - 1 - index if upto else index)}]")
+            for index, bit in enumerate(bits)]
 
 
 def read(path):
@@ -135,99 +108,45 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"{path}: no such netlist file")
-    netlist = Netlist(path=path)
-    widths, pairs, ended = {}, [], False
-    for line, statement in statements(path.read_text()):
-        where = f"{path}:{line}"
-        short = shorten(statement)
-        if ended:
-            raise BlockError(f"{where}: {short!r} after endmodule, and the reader takes one module")
-        if statement == "endmodule":
-            if not netlist.module:
-                raise BlockError(f"{where}: endmodule before any module")
-            ended = True
-            continue
-        if not statement.endswith(";"):
-            raise BlockError(f"{where}: {short!r} has no semicolon")
-        statement = statement[:-1].strip()
-        keyword = statement.split(" ", 1)[0]
-
-        if not netlist.module:
-            found = MODULE.fullmatch(statement)
-            if not found:
-                raise BlockError(f"{where}: cannot read {short!r} where a module should begin")
-            netlist.module = name(found.group(1))
-        elif keyword == "module":
-            raise BlockError(f"{where}: a module inside module {netlist.module}")
-        elif keyword in ("input", "output", "inout", "wire"):
-            found = DECLARATION.fullmatch(statement)
-            if not found:
-                raise BlockError(f"{where}: cannot read the declaration {short!r}")
-            direction, first, last, names = found.groups()
-            for net in map(name, re.findall(NAME, names)):
-                if first is not None:
-                    widths[net] = (first, last)
-                if direction == "input":
-                    netlist.inputs += vector(net, widths)
-        elif keyword == "assign":
-            found = ASSIGN.fullmatch(statement)
-            if not found:
-                raise BlockError(f"{where}: cannot read the assignment {short!r}")
-            left, right = (bits(side, widths, where) for side in found.groups())
-            if len(left) != len(right):
-                raise BlockError(f"{where}: {len(left)} bits are assigned {len(right)}")
-            pairs += zip(left, right)
-        else:
-            found = instance(statement, line, widths, where)
-            if found.name in netlist.instances:
-                raise BlockError(f"{where}: a second instance named {found.name}")
-            netlist.instances[found.name] = found
-    if not netlist.module:
+    design, log = yosys(path)
+    modules = {module: body for module, body in design["modules"].items() if "blackbox" not in body["attributes"]}
+    if not modules:
         raise BlockError(f"{path}: no module")
-    if not ended:
-        raise BlockError(f"{path}: module {netlist.module} has no endmodule")
+    if len(modules) > 1:
+        raise BlockError(f"{path}: {len(modules)} modules, {', '.join(map(name, modules))}, where the reader takes one")
+    (module, body), = modules.items()
 
-    # an assignment joins two nets into one, named after the input port bit if it has one
-    inputs, parent = set(netlist.inputs), {}
+    # an assignment joins two nets into one bit, named after an input port bit, else an output port bit, else a wire
+    ports = body["ports"].items()
+    named = ([item for item in ports if item[1]["direction"] == "input"]
+             + [item for item in ports if item[1]["direction"] != "input"]
+             + sorted(body["netnames"].items(), key=lambda item: item[1]["hide_name"]))
+    nets = {}
+    for net, entry in named:
+        for bit, label in labels(net, entry):
+            nets.setdefault(bit, label)
+    netlist = Netlist(path=path, module=name(module), inputs=[
+        label for net, entry in ports if entry["direction"] == "input" for _, label in reversed(labels(net, entry))])
 
-    def root(net):
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
+    hidden = [entry["type"] for entry in body["cells"].values() if entry["hide_name"]]
+    if hidden:
+        raise BlockError(f"{path}: Yosys reads an expression as a {hidden[0]} cell, where the reader takes only "
+                         "instances and assignments")
 
-    for left, right in pairs:
-        left, right = root(left), root(right)
-        if left == right:
-            continue
-        if right in inputs:
-            parent[left] = right
-        else:
-            parent[right] = left
-    for each in netlist.instances.values():
-        each.pins = {pin: None if net is None else root(net) for pin, net in each.pins.items()}
+    # A cell's src attribute, which synthesis sets to a line of the design, overrides
+    # the line in the netlist, so the line comes from the syntax tree dumped in the log.
+    lines = {name(cell): int(line) for line, cell in DUMPED_CELL.findall(log)}
+    for cell, entry in sorted(body["cells"].items(), key=lambda item: lines[name(item[0])]):
+        each = Instance(name=name(cell), master=name(entry["type"]), line=lines[name(cell)],
+                        directions={name(pin): way for pin, way in entry.get("port_directions", {}).items()})
+        for pin, bits in entry["connections"].items():
+            if pin.startswith("$"):
+                raise BlockError(f"{path}:{each.line}: {each.name} connects its pins by position")
+            if len(bits) > 1:
+                raise BlockError(f"{path}:{each.line}: pin {pin} of {each.name} is connected to {len(bits)} bits")
+            each.pins[name(pin)] = (nets[bits[0]] if isinstance(bits[0], int) else f"1'b{bits[0]}") if bits else None
+        netlist.instances[each.name] = each
     return netlist
-
-
-def instance(statement, line, widths, where):
-    found = INSTANCE.fullmatch(statement)
-    if not found:
-        raise BlockError(f"{where}: cannot read {shorten(statement)!r}")
-    master, instance_name, body = name(found.group(1)), name(found.group(2)), found.group(3)
-    result = Instance(name=instance_name, master=master, line=line)
-    position = 0
-    while body.strip() and position < len(body):
-        connection = CONNECTION.match(body, position)
-        if not connection or (connection.group(3) == "," and connection.end() == len(body)):
-            raise BlockError(f"{where}: cannot read the connections of {instance_name} ({master})")
-        position = connection.end()
-        pin = name(connection.group(1))
-        if pin in result.pins:
-            raise BlockError(f"{where}: pin {pin} of {instance_name} is connected twice")
-        nets = bits(connection.group(2), widths, where)
-        if len(nets) > 1:
-            raise BlockError(f"{where}: pin {pin} of {instance_name} is connected to {len(nets)} bits")
-        result.pins[pin] = nets[0] if nets else None
-    return result
 
 
 def compare_counts(synth, final):
@@ -238,6 +157,23 @@ def compare_counts(synth, final):
             if kept(master) and counts[0][master] != counts[1][master]]
 
 
+def drivers(netlist):
+    """The drivers of each net: an input port bit as (None, bit), a cell output as (instance, pin)."""
+    result = {}
+    for port in netlist.inputs:
+        result.setdefault(port, []).append((None, port))
+    for each in netlist.instances.values():
+        for pin, net in each.pins.items():
+            if net is not None and each.directions.get(pin) in ("output", "inout"):
+                result.setdefault(net, []).append((each.name, pin))
+    return result
+
+
+def describe(netlist, driver):
+    instance, pin = driver
+    return f"input {pin}" if instance is None else f"{instance} ({netlist.instances[instance].master}) {pin}"
+
+
 def port_pins(netlist):
     """Each Schmitt pin on an input port bit, as instance, pin and port bit."""
     inputs = set(netlist.inputs)
@@ -245,30 +181,48 @@ def port_pins(netlist):
             for pin in SCHMITT_PINS.get(each.master, ()) if each.pins.get(pin) in inputs]
 
 
+def cell_pins(netlist):
+    """Each Schmitt pin fed by a cell output alone, as instance, pin and the driving instance and pin."""
+    feeds = drivers(netlist)
+    found = [(each, pin, feeds.get(each.pins.get(pin), [])) for each in netlist.instances.values()
+             for pin in SCHMITT_PINS.get(each.master, ())]
+    return [(each, pin, driver[0]) for each, pin, driver in found if len(driver) == 1 and driver[0][0] is not None]
+
+
 def unbuffered_inputs(synth, final):
-    """Each Schmitt pin on an input port after synthesis that is not on the same port bit in the final netlist."""
+    """Each Schmitt pin on an input port or a cell output after synthesis that the final netlist feeds otherwise."""
     problems = [f"{each.name}: no Schmitt pins are known for {each.master}"
                 for each in synth.instances.values() if kept(each.master) and each.master not in SCHMITT_PINS]
-    for each, pin, port in port_pins(synth):
-        label = f"{each.name} ({each.master}) {pin} on input {port}"
+    expected = [(each, pin, (None, port)) for each, pin, port in port_pins(synth)] + cell_pins(synth)
+    feeds = drivers(final)
+    for each, pin, driver in expected:
+        label = f"{each.name} ({each.master}) {pin} on {describe(synth, driver)}"
         placed = final.instances.get(each.name)
+        net = placed and placed.pins.get(pin)
         if placed is None:
             problems.append(f"{label}: no such instance in the final netlist")
         elif placed.master != each.master:
             problems.append(f"{label}: the final netlist makes it a {placed.master}")
-        elif placed.pins.get(pin) is None:
+        elif net is None:
             problems.append(f"{label}: the pin is open in the final netlist")
-        elif placed.pins[pin] != port:
-            problems.append(f"{label}: the final netlist puts the pin on {placed.pins[pin]}, "
+        elif driver[0] is None and net != driver[1]:
+            problems.append(f"{label}: the final netlist puts the pin on {net}, "
                             "so a cell stands between the port and the pin")
+        elif driver[0] is not None and feeds.get(net) != [driver]:
+            found = " and ".join(describe(final, other) for other in feeds.get(net, [])) or "nothing"
+            problems.append(f"{label}: the final netlist puts the pin on {net}, driven by {found}")
     return problems
+
+
+def many(count, noun):
+    return f"{count} {noun}{'' if count == 1 else 's'}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m hush.block",
         description="Check that place and route kept every Schmitt and latch instance of a block "
-                    "and put no cell between an input port and a Schmitt pin.",
+                    "and put no cell between a Schmitt pin and the input port or cell output that fed it.",
     )
     parser.add_argument("synth", type=Path, metavar="SYNTH", help="the netlist after synthesis, 1_2_yosys.v")
     parser.add_argument("final", type=Path, metavar="FINAL", help="the final netlist, 6_final.v")
@@ -283,8 +237,8 @@ def main(argv=None):
     for master in sorted(set(counts[0]) | set(counts[1])):
         print(f"{master:24} {counts[0][master]:9} {counts[1][master]:9}{'  kept' if kept(master) else ''}")
     problems = compare_counts(synth, final) + unbuffered_inputs(synth, final)
-    plural = "" if len(problems) == 1 else "s"
-    print(f"{len(port_pins(synth))} Schmitt pins on input ports after synthesis, {len(problems)} problem{plural}")
+    cells, ports = many(len(cell_pins(synth)), "Schmitt pin"), many(len(port_pins(synth)), "Schmitt pin")
+    print(f"{cells} on cell outputs and {ports} on input ports after synthesis, {many(len(problems), 'problem')}")
     for problem in problems:
         print(f"  {problem}")
     return 1 if problems else 0

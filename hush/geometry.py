@@ -321,7 +321,10 @@ class Geometry:
             raise LayoutError(f"{self.stick.path}:{number}: gates of column {column} have different "
                              "nets, so give each row its own contact")
         left, right = self.edges[column]
-        x = (left + right) / 2
+        # A gate of an odd number of grid steps has its centre between two
+        # grid points, where each edge of the contact would snap its own way.
+        # The contact takes the grid point to the left.
+        x = snap(math.floor(round((left + right) / (2 * self.grid), 6)) * self.grid, self.grid)
         y = self.track(level, number)
         half = rules["licon_size"] / 2
         self.rect("pc", x - half, y - half, x + half, y + half)
@@ -442,12 +445,16 @@ class Geometry:
         y2 = max(self.span(low, number) + self.span(high, number))
         self.labels.append((net, "locali", x - half, y1, x + half, y2))
 
-        # widen the strip over a node contact that it names, so the two merge
+        # widen the strip over a node or gate contact that it names, so the two merge
         x1, x2 = x - half, x + half
         for level in (low, high):
             if level[0] in "np":
                 contact_x = self.contact_at(level, number)[1]
-                x1, x2 = min(x1, contact_x - half), max(x2, contact_x + half)
+            elif level[0] == "g":
+                contact_x = self.gate_at(level, number)[0]
+            else:
+                continue
+            x1, x2 = min(x1, contact_x - half), max(x2, contact_x + half)
         self.rect("locali", x1, y1, x2, y2)
 
     def draw_name(self, net, point, number):

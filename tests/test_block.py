@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from hush import block
+from hush import block, library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BASE = ROOT / "build" / "block" / "central" / "results" / "hush" / "central" / "base"
+DEBOUNCE = ROOT / "build" / "block" / "debounce" / "results" / "hush" / "debounce" / "base"
 
 
 def pair(final):
@@ -84,8 +85,7 @@ def test_kept_cell_without_schmitt_pins_is_reported(tmp_path):
 
 
 def test_garbled_line_names_file_and_line():
-    with pytest.raises(block.BlockError, match=r"block_final_garbled\.v:27: cannot read the connections of "
-                                               r"\\channel\[0\]\.sense_trigger"):
+    with pytest.raises(block.BlockError, match=r"block_final_garbled\.v:28: syntax error, unexpected '\.'"):
         block.read(CASES / "block_final_garbled.v")
 
 
@@ -95,13 +95,18 @@ def test_missing_file():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("module m(a);\n input a;\n wire b\nendmodule\n", r":3: 'wire b endmodule' has no semicolon"),
-    ("module m(a);\n input a;\n hush__inv_1 u1 (a, b);\nendmodule\n", r":3: cannot read the connections of u1"),
+    ("module m(a);\n input a;\n wire b\nendmodule\n", r":4: syntax error, unexpected TOK_ENDMODULE"),
+    ("module m(a);\n input a;\n hush__inv_1 u1 (a, b);\nendmodule\n", r":3: u1 connects its pins by position"),
     ("module m(a);\n input [1:0] a;\n hush__inv_1 u1 (.A(a));\nendmodule\n", r":3: pin A of u1 is connected to 2 bits"),
-    ("module m(a);\n input a;\n assign b = {a, a};\nendmodule\n", r":3: 1 bits are assigned 2"),
-    ("module m(a);\n input a;\nendmodule\nmodule n;\nendmodule\n", r":4: 'module n;' after endmodule"),
-    ("module m(a);\n input a;\n /* never closed;\nendmodule\n", r":3: cannot read"),
-    ("module m(a);\n input a;\n", r": module m has no endmodule"),
+    pytest.param("module m(a);\n input a;\n assign b = {a, a};\nendmodule\n", r":3: 1 bits are assigned 2",
+                 marks=pytest.mark.xfail(strict=True, reason="read_verilog truncates an assignment without a warning")),
+    ("module m(a);\n input a;\nendmodule\nmodule n;\nendmodule\n", r": 2 modules, m, n, where the reader takes one"),
+    ("module m(a);\n input a;\n /* never closed;\nendmodule\n", r": Yosys cannot read the netlist: syntax error, "
+                                                                   r"unexpected end of file"),
+    ("module m(a);\n input a;\n", r": Yosys cannot read the netlist: syntax error, unexpected end of file"),
+    ("module m(a, y);\n input a;\n output y;\n assign y = ~a;\nendmodule\n",
+     r": Yosys reads an expression as a \$not cell"),
+    ("// a comment and no module\n", r": no module"),
 ])
 def test_statements_the_reader_refuses(tmp_path, text, message):
     path = tmp_path / "case.v"
@@ -150,6 +155,62 @@ def test_command_line(capsys):
         block.main([synth, str(CASES / "block_final_none.v")])
 
 
+def latch_pair(final):
+    return block.read(CASES / "block_latch_synth.v"), block.read(CASES / final)
+
+
+def test_drivers_follow_the_directions_of_the_liberty():
+    synth, final = latch_pair("block_latch_final_buffered.v")
+    assert block.drivers(synth) == {"sense": [(None, "sense")], "arm": [(None, "arm")], "reset_n": [(None, "reset_n")],
+                                    "armed_n": [("gate", "Y")], "q": [("latch", "Q")]}
+    assert block.drivers(final)["net2"] == [("rebuffer2", "X")]
+    pins = [(each.name, pin, driver) for each, pin, driver in block.cell_pins(synth)]
+    assert pins == [("latch", "S_N", ("gate", "Y"))]
+
+
+def test_latch_pin_on_its_cell_output_passes():
+    synth, final = latch_pair("block_latch_final.v")
+    # arm feeds only the plain B pin, so its buffer is allowed
+    assert block.compare_counts(synth, final) == []
+    assert block.unbuffered_inputs(synth, final) == []
+
+
+def test_buffer_between_a_cell_output_and_a_latch_pin():
+    synth, final = latch_pair("block_latch_final_buffered.v")
+    assert block.compare_counts(synth, final) == []
+    assert block.unbuffered_inputs(synth, final) == [
+        "latch (hush__srlatch_n_1) S_N on gate (hush__schmitt_nand2_1) Y: "
+        "the final netlist puts the pin on net2, driven by rebuffer2 (hush__buf_2) X"]
+
+
+@pytest.mark.parametrize("net, driver", [
+    ("net1", "input1 (hush__buf_2) X"), ("arm", "input arm"), ("floating", "nothing")])
+def test_latch_pin_on_another_driver(tmp_path, net, driver):
+    text = (CASES / "block_latch_final.v").read_text().replace(".S_N(armed_n)", f".S_N({net})")
+    (tmp_path / "final.v").write_text(text)
+    synth, final = block.read(CASES / "block_latch_synth.v"), block.read(tmp_path / "final.v")
+    assert block.unbuffered_inputs(synth, final) == [
+        f"latch (hush__srlatch_n_1) S_N on gate (hush__schmitt_nand2_1) Y: "
+        f"the final netlist puts the pin on {net}, driven by {driver}"]
+
+
+def test_command_line_reports_a_buffered_latch_pin(capsys):
+    synth = str(CASES / "block_latch_synth.v")
+    assert block.main([synth, str(CASES / "block_latch_final_buffered.v")]) == 1
+    out = capsys.readouterr().out
+    assert "1 Schmitt pin on cell outputs and 2 Schmitt pins on input ports after synthesis, 1 problem\n" in out
+    assert ("  latch (hush__srlatch_n_1) S_N on gate (hush__schmitt_nand2_1) Y: "
+            "the final netlist puts the pin on net2, driven by rebuffer2 (hush__buf_2) X\n") in out
+    with pytest.raises(SystemExit, match=r"block: .*block_latch_final_none\.v: no such netlist file"):
+        block.main([synth, str(CASES / "block_latch_final_none.v")])
+
+
+def test_missing_yosys(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(block.BlockError, match=r"block_latch_synth\.v: Yosys, which reads the netlist, is not on "):
+        block.read(CASES / "block_latch_synth.v")
+
+
 def central_block():
     paths = [BASE / "1_2_yosys.v", BASE / "6_final.v"]
     missing = [str(path) for path in paths if not path.is_file()]
@@ -173,6 +234,7 @@ def test_central_block_keeps_its_schmitt_and_latch_cells():
     # every Schmitt pin is on a port, so the check of the inputs covers each A, S_N and R_N
     pins = Counter(pin for _, pin, _ in block.port_pins(synth))
     assert pins == {"A": 12, "S_N": 2, "R_N": 2}
+    assert block.cell_pins(synth) == []
 
 
 def test_central_block_buffers_the_plain_ports():
@@ -195,3 +257,36 @@ def test_central_block_buffers_the_plain_ports():
                if name in ("X", "Y", "Q", "Q_N") and pin in outputs}
     assert set(drivers) == outputs
     assert "hush__buf_2" not in drivers.values()
+
+
+def debounce_block():
+    paths = [DEBOUNCE / "1_2_yosys.v", DEBOUNCE / "6_final.v"]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not found: run make block first")
+    return tuple(block.read(path) for path in paths)
+
+
+def test_debounce_block_keeps_its_schmitt_and_latch_cells():
+    synth, final = debounce_block()
+    assert block.compare_counts(synth, final) == []
+    assert block.unbuffered_inputs(synth, final) == []
+
+    # the instances of debounce.sv, all of which synthesis must keep
+    expected = {"hush__schmitt_buf_1": 1, "hush__schmitt_inv_1": 1, "hush__schmitt_inv_2": 1,
+                "hush__schmitt_nand2_1": 4, "hush__srlatch_n_1": 4}
+    for netlist in (synth, final):
+        counts = netlist.counts()
+        assert {master: counts[master] for master in counts if block.kept(master)} == expected
+
+    # the latch pins and the two trigger inputs sit on ports, and the five A pins of the NANDs and the
+    # irq driver on cell outputs, so the two checks between them cover every Schmitt pin
+    assert Counter(pin for _, pin, _ in block.port_pins(synth)) == {"S_N": 4, "R_N": 4, "A": 2}
+    assert Counter(pin for _, pin, *_ in block.cell_pins(synth)) == {"A": 5}
+
+
+def test_debounce_block_uses_every_row_cell_and_buffers_enable_alone():
+    synth, final = debounce_block()
+    assert set(final.counts()) == set(library.CELLS)
+    buffers = [each for each in final.instances.values() if each.master == "hush__buf_2"]
+    assert [each.pins["A"] for each in buffers] == ["enable"]

@@ -66,8 +66,8 @@ def test_template_missing_file(tmp_path):
 
 def test_widths_in_sites():
     sites = {cell: geometry(ROOT / "sticks" / f"{cell}.stick").sites for cell in CELLS}
-    assert sites == {"hush__tap_1": 2, "hush__fill_1": 1, "hush__conb_1": 5, "hush__inv_1": 3,
-                     "hush__schmitt_inv_1": 10, "hush__schmitt_buf_1": 11, "hush__buf_2": 7,
+    assert sites == {"hush__tap_1": 2, "hush__fill_1": 1, "hush__conb_1": 5, "hush__inv_1": 4,
+                     "hush__schmitt_inv_1": 10, "hush__schmitt_buf_1": 11, "hush__buf_2": 8,
                      "hush__schmitt_inv_2": 19, "hush__schmitt_nand2_1": 15, "hush__srlatch_n_1": 36}
 
 
@@ -302,7 +302,7 @@ def test_pin_counted_from_the_right_edge(tmp_path):
 
 
 def test_pin_left_of_the_cell():
-    with pytest.raises(geometries.LayoutError, match=r"stick_pin_outside\.stick:12: site column -4 is outside"):
+    with pytest.raises(geometries.LayoutError, match=r"stick_pin_outside\.stick:12: site column -5 is outside"):
         geometry(CASES / "stick_pin_outside.stick")
 
 
@@ -344,3 +344,15 @@ def test_pin_on_a_node_contact_takes_the_nearest_site(tmp_path):
 def test_pin_on_a_gate_is_refused():
     with pytest.raises(stick.StickError, match=r"stick_pin_on_gate\.stick:12: output takes a net, a site column or a node"):
         stick.parse(CASES / "stick_pin_on_gate.stick")
+
+
+def test_pin_strip_widens_over_the_gate_contact_that_it_names():
+    # inv_1's gate of 0.98 um puts its contact between two site columns, which the strip of A must reach
+    built = geometry(ROOT / "sticks" / "hush__inv_1.stick")
+    _, _, x1, y1, x2, y2 = next(label for label in built.labels if label[0] == "A")
+    middle = ((x1 + x2) / 2, (y1 + y2) / 2)
+    strip = next(shape for shape in built.shapes if shape[0] == "locali"
+                 and shape[1] <= middle[0] <= shape[3] and shape[2] <= middle[1] <= shape[4])
+    contact = next(shape for shape in built.shapes if shape[0] == "pc")
+    assert strip[1] <= contact[1] and contact[3] <= strip[3]
+    assert not x1 <= (contact[1] + contact[3]) / 2 <= x2, "the contact lies under the site column of the pin"

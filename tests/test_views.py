@@ -16,7 +16,7 @@ LATCH = "hush__srlatch_n_1"
 
 
 def test_area_is_the_lef_size():
-    assert liberty.area(ROOT / "lef" / "hush__inv_1.lef") == pytest.approx(1.44 * 4.07)
+    assert liberty.area(ROOT / "lef" / "hush__inv_1.lef") == pytest.approx(1.92 * 4.07)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -132,7 +132,7 @@ def test_comparison_figures_are_table_points():
     column = SETTINGS["loads_pf"].index(SETTINGS["verilog_load_pf"])
     rise = liberty.read_table(TYPICAL, "hush__inv_1", "Y", "A", "cell_rise")[row][column]
     assert figures[f"A to Y rise delay at {SETTINGS['verilog_load_pf']:g} pF (ps)"] == pytest.approx(rise * 1e3)
-    assert figures["area (um2)"] == pytest.approx(1.44 * 4.07)
+    assert figures["area (um2)"] == pytest.approx(1.92 * 4.07)
 
 
 def test_latch_liberty_carries_its_statetable_and_states():

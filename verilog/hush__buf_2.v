@@ -17,7 +17,7 @@ module hush__buf_2 (
 
   // typical table entries at input transition 0.2 ns and load 0.005 pF
   specify
-    (A => X) = (0.311, 0.364);
+    (A => X) = (0.394, 0.457);
   endspecify
 
 endmodule

@@ -17,7 +17,7 @@ module hush__inv_1 (
 
   // typical table entries at input transition 0.2 ns and load 0.005 pF
   specify
-    (A => Y) = (0.129, 0.103);
+    (A => Y) = (0.220, 0.177);
   endspecify
 
 endmodule

@@ -28,7 +28,7 @@ Pins
      - Thresholds or load
    * - A
      - input
-     - 3.606 / 3.605
+     - 3.625 / 3.624
      - plain input
    * - X
      - output
@@ -51,17 +51,17 @@ Figures at the five corners
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - Leakage (pA)
-     - 2.138
-     - 120.6
-     - 698.3
-     - 0.1458
-     - 0.01071
+     - 0.8217
+     - 53.31
+     - 278.4
+     - 0.09391
+     - 0.01041
    * - in the state
+     - A=0
      - A=1
-     - A=1
-     - A=1
-     - A=1
-     - A=1
+     - A=0
+     - A=0
+     - A=0
 
 Leakage is the supply current in the worst static state, at gmin 1e-15. From the DC run of python -m hush.datasheet on the netlist of signoff extract.
 
@@ -78,42 +78,42 @@ Timing and energy
      - A to X fall, tt_025C_3v30
      - A to X fall, ss_125C_3v00
    * - 0.02 ns, 5 fF
-     - 0.263/0.0868
-     - 0.386/0.132
-     - 0.306/0.0857
-     - 0.437/0.127
+     - 0.345/0.116
+     - 0.511/0.177
+     - 0.399/0.106
+     - 0.581/0.163
    * - 0.02 ns, 50 fF
-     - 0.499/0.369
-     - 0.725/0.535
-     - 0.525/0.298
-     - 0.755/0.445
+     - 0.679/0.515
+     - 0.992/0.748
+     - 0.679/0.379
+     - 1.01/0.599
    * - 10 us, 5 fF
-     - -708/33.4
-     - -409/40.5
-     - 725/35.3
-     - 430/42.5
+     - -704/26
+     - -403/31.6
+     - 725/28
+     - 431/33.9
    * - 10 us, 50 fF
-     - -706/34.6
-     - -405/42.3
-     - 727/36.9
-     - 433/44.7
+     - -700/28.5
+     - -398/35.3
+     - 729/30.9
+     - 435/37.8
    * - Energy (fJ), 0.02 ns, 5 fF
-     - 76.4
-     - 64.2
-     - 114
-     - 93.9
+     - 94.4
+     - 79.2
+     - 127
+     - 104
    * - Energy (fJ), 10 us, 5 fF
-     - 290976
-     - 163568
-     - 290760
-     - 163439
+     - 269524
+     - 149930
+     - 269333
+     - 149820
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 
 Size
 ----
 
-7 sites, 3.36 um by 4.07 um, 13.68 um2, 4 transistors of 6 fingers, from lef/hush__buf_2.lef and cdl/hush__buf_2.cdl.
+8 sites, 3.84 um by 4.07 um, 15.63 um2, 4 transistors of 6 fingers, from lef/hush__buf_2.lef and cdl/hush__buf_2.cdl.
 
 .. list-table::
    :header-rows: 1
@@ -127,12 +127,12 @@ Size
      - A to X fall, 5 fF (ps)
      - A to X energy, rise + fall (fJ)
    * - hush__buf_2
-     - 13.68
-     - 4.934
-     - 3.606
-     - 310.7
-     - 364.1
-     - 186.8
+     - 15.63
+     - 2.479
+     - 3.624
+     - 393.8
+     - 457.2
+     - 217.7
    * - sky130_fd_sc_hd__buf_2, 1.8 V
      - 5.005
      - 3.934
@@ -144,7 +144,7 @@ Size
 For context only, the kit's cell of the same function from sky130_fd_sc_hd__tt_025C_1v80.lib, as python -m hush.compare prints it at a 0.2 ns slew.
 
 .. list-table::
-   :widths: 58 42
+   :widths: 56 44
 
    * - .. image:: hush__buf_2_vtc.svg
           :height: 1.90in

@@ -28,7 +28,7 @@ Pins
      - Thresholds or load
    * - A
      - input
-     - 4.45 / 4.451
+     - 7.187 / 7.185
      - plain input
    * - Y
      - output
@@ -51,17 +51,17 @@ Figures at the five corners
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - Leakage (pA)
-     - 3.587
-     - 143.1
-     - 1051
-     - 0.358
-     - 0.004483
+     - 0.2411
+     - 23.24
+     - 70.4
+     - 0.01153
+     - 0.003487
    * - in the state
      - A=0
      - A=0
      - A=0
      - A=0
-     - A=0
+     - A=1
 
 Leakage is the supply current in the worst static state, at gmin 1e-15. From the DC run of python -m hush.datasheet on the netlist of signoff extract.
 
@@ -78,42 +78,42 @@ Timing and energy
      - A to Y fall, tt_025C_3v30
      - A to Y fall, ss_125C_3v00
    * - 0.02 ns, 5 fF
-     - 0.0729/0.0745
-     - 0.0991/0.105
-     - 0.066/0.0585
-     - 0.0934/0.0876
+     - 0.163/0.155
+     - 0.222/0.227
+     - 0.126/0.101
+     - 0.201/0.169
    * - 0.02 ns, 50 fF
-     - 0.41/0.556
-     - 0.561/0.777
-     - 0.36/0.441
-     - 0.512/0.654
+     - 0.846/1.11
+     - 1.2/1.61
+     - 0.611/0.744
+     - 0.981/1.24
    * - 10 us, 5 fF
-     - 688/772
-     - 397/814
-     - -686/772
-     - -395/814
+     - 698/399
+     - 389/446
+     - -692/399
+     - -381/447
    * - 10 us, 50 fF
-     - 692/771
-     - 403/814
-     - -682/772
-     - -389/815
+     - 716/397
+     - 415/445
+     - -675/403
+     - -356/453
    * - Energy (fJ), 0.02 ns, 5 fF
-     - 41.2
-     - 34.6
-     - -8.25
-     - -5.79
+     - 64
+     - 51.1
+     - -19.2
+     - -14.8
    * - Energy (fJ), 10 us, 5 fF
-     - 578854
-     - 318173
-     - 578803
-     - 318134
+     - 195430
+     - 110803
+     - 195338
+     - 110728
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 
 Size
 ----
 
-3 sites, 1.44 um by 4.07 um, 5.861 um2, 2 transistors, from lef/hush__inv_1.lef and cdl/hush__inv_1.cdl.
+4 sites, 1.92 um by 4.07 um, 7.814 um2, 2 transistors, from lef/hush__inv_1.lef and cdl/hush__inv_1.cdl.
 
 .. list-table::
    :header-rows: 1
@@ -127,12 +127,12 @@ Size
      - A to Y fall, 5 fF (ps)
      - A to Y energy, rise + fall (fJ)
    * - hush__inv_1
-     - 5.861
-     - 5.935
-     - 4.45
-     - 129.2
-     - 102.8
-     - 34.04
+     - 7.814
+     - 0.4037
+     - 7.186
+     - 219.8
+     - 176.5
+     - 34.21
    * - sky130_fd_sc_hd__inv_1, 1.8 V
      - 3.754
      - 5.327
