@@ -609,7 +609,7 @@ then gives Q = Q_N = 0, so its ``level`` reads low while ``any_pressed`` and
 Verification
 ~~~~~~~~~~~~
 
-The block is verified in three ways, each in CI.
+The block is tested in three ways, each in CI.
 
 .. list-table::
    :header-rows: 1
@@ -656,16 +656,16 @@ exchanged fails the gate-level comparison. A missing ``6_final.v``, an
 extracted netlist without the port VPWR (``tests/cases/debounce_no_vpwr.spice``)
 and an operating point that does not converge
 (``tests/cases/debounce_no_convergence.spice``) each fail with a message. The
-time at which the extracted level rises is checked by hand against the
-first closure of the make contact plus the time that the RC edge takes to
-fall to the falling threshold of S_N that the latch's datasheet gives.
+time at which the extracted level rises is compared with a hand calculation,
+the first closure of the make contact plus the time that the RC edge takes
+to fall to the falling threshold of S_N that the latch's datasheet gives.
 
 Results
 ~~~~~~~
 
 The figures are from the run of ``make block`` and then
 ``python -m hush.debounce --plot doc/debounce_bounce.svg`` on the work tree
-of part 12, on this machine with 8 cores, where the second took 43 s.
+that became commit ec1a843, on this machine with 8 cores, where the second took 43 s.
 
 .. list-table::
    :header-rows: 1

@@ -154,7 +154,7 @@ configuration that takes the views of ``signoff/hush.toml`` from one set.
 The first set is that of commit 099fa03. The second is the one that
 ``make views`` wrote with buf_2 on seven sites at L = 0.605 um, before the
 sites were added, and its inv_1 is the same as in the first. The third is
-that of this change. Each netlist ran in ``ngspice -b`` on one thread, in
+that of commit ec1a843. Each netlist ran in ``ngspice -b`` on one thread, in
 one deck for each corner. The deck loads the corner's section of the kit's
 model library as ``hush/characterise.py`` does, takes the supply and
 temperature of the corner from ``signoff/hush.limits.toml``, ties VPB to
@@ -1176,7 +1176,7 @@ the latch, for commit 91d9e6d in the case of schmitt_nand2_1, and for commit
 f2625c3 in the case of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2, whose
 Liberty entries were rebuilt with the chosen sizes of the loop
 (``doc/characterisation.rst``). The entries of inv_1 and buf_2 were written
-by ``make views`` for this change, with the gate lengths of their added
+by ``make views`` for commit ec1a843, with the gate lengths of their added
 site. Delays, transitions and energy are taken at an input transition of
 0.2 ns unless a row names another. Leakage is taken at gmin 1e-15 S, and a
 leakage of 1 pW is 0.30 pA at 3.3 V.
@@ -1436,7 +1436,7 @@ interpolated in each library's own typical tables at an input transition of
 with their sizes, and those of inv_1, buf_2, schmitt_nand2_1 and the kit's
 cells are the same as in the earlier runs on commits 1fb71da and 91d9e6d.
 The figures of inv_1 and buf_2 below are those of a later run of the same
-command on the views of this change, with the gate lengths of their added
+command on the views of commit ec1a843, with the gate lengths of their added
 site, in which the figures of every other cell stayed the same.
 The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
 25 C.

@@ -215,8 +215,8 @@ with a 10 ps step within 5% in its place.
 The three figures that the project checks by a second calculation are those
 of ``tests/test_inv_figures.py``, which extracts inv_1 from its committed
 layout and characterises it at tt_025C_3v30. A run of ``pytest -s`` on that
-file, on the work tree of part 12 with inv_1 at 4 sites and L = 0.98 um,
-printed the figures below.
+file, on the work tree that became commit ec1a843, with inv_1 at 4 sites
+and L = 0.98 um, printed the figures below.
 
 .. list-table::
    :header-rows: 1

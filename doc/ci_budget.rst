@@ -3,13 +3,15 @@ CI budget
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME, and must end within
 60 minutes on a 2-core machine. The table gives the time of each step of
-``.ci/run`` as measured after the sizing loop and its chosen sizes were
-added. Two fresh clones of commit 30026cb ran the whole of ``.ci/run`` at the
+``.ci/run`` as measured after the datasheets and the debounce block were
+added. Two fresh clones of commit ec1a843 ran the whole of ``.ci/run`` at the
 same time on this machine, which has 8 cores, one pinned to 2 cores with
 ``taskset`` and one pinned to the remaining 6, each with a read-only copy of
-the shared folder beside it. The times are read from time stamps put on each
-run's output as it was written. Both runs exited with 0, with 486 tests
-passed.
+the shared folder beside it. A run of the datasheet generator on six cells,
+with two ngspice processes, shared the machine during the first minutes of
+both. The times are read from time stamps put on each run's output as it
+was written. Both runs exited with 0, with 559 tests passed and one listed
+miss.
 
 .. list-table::
    :header-rows: 1
@@ -17,48 +19,66 @@ passed.
    * - Step
      - 6 cores (s)
      - 2 cores (s)
-   * - ``apt-get update``, ``apt-get install make time`` and the check of
-       the tools
-     - 3
-     - 4
-   * - ``make venvs`` (both venvs from PyPI)
-     - 70
-     - 63
-   * - ``make rebuilt`` (netlists, layouts, LEF, extraction, Liberty and
-       Verilog into ``build/views/``)
-     - 301
-     - 443
+   * - ``make venvs`` (both venvs from PyPI), after ``apt-get`` and the check
+       of the tools
+     - 73
+     - 75
+   * - ``make rebuilt`` (netlists, layouts, LEF, extraction, Liberty,
+       Verilog and the datasheets into ``build/views/``)
+     - 359
+     - 641
+   * - of which the datasheets (``python -m hush.datasheet``)
+     - 83
+     - 225
    * - ``make fallback`` (the gdstk GDS of every cell, and its round trip
        through Magic and XOR)
      - 2
-     - 2
+     - 1
    * - ``make block`` (cell GDS from Magic, then OpenROAD-flow-scripts from
-       RTL to the routed block)
-     - 41
-     - 45
+       RTL to the routed central and debounce blocks)
+     - 72
+     - 88
    * - ``make loop`` (the six CI points of the sizing loop at the five
        corners)
      - 42
-     - 120
+     - 112
    * - ``pytest`` (the project's tests)
-     - 329
-     - 376
+     - 447
+     - 510
    * - ``signoff run signoff/hush.toml``
-     - 155
-     - 351
+     - 137
+     - 365
    * - ``signoff run signoff/hush_gdstk.toml`` with the drawn checks
-     - 10
+     - 9
      - 14
    * - Total
-     - 953
-     - 1418
+     - 1144
+     - 1809
 
-The sizing loop adds about 4.5 minutes on 2 cores. ``make loop`` runs its six
-points two at a time. ``pytest`` rebuilds the chosen point of each cell and
+The datasheets add about 4 minutes on 2 cores, most of it in the latch's
+transient bench at five corners, whose pulse search runs ten transients of
+up to 17 us at each of two slews. The debounce block adds its flow to
+``make block`` and three test files to ``pytest``. Its logic bench runs in
+Icarus Verilog in under a second. Its extraction and transistor-level runs
+took 43 s on 8 cores in ``python -m hush.debounce``, and
+``tests/test_debounce_extracted.py`` runs them once for its tests. Run alone
+on commit ec1a843 and pinned to 2 cores with ``taskset``, the two debounce
+test files took 60 s together.
+``tests/test_datasheet.py`` took 99 s alone on 8 cores, about half of it
+in the two ``signoff sim`` runs of the benches at five corners.
+
+The measurement before the datasheets and the debounce block, on commit
+30026cb, gave 1418 s on 2 cores and 953 s on 6 cores, with 443 s for
+``make rebuilt``, 376 s for ``pytest`` and 351 s for ``signoff run`` on 2
+cores.
+
+In the measurement on commit 30026cb the sizing loop added about 4.5
+minutes on 2 cores. ``make loop`` runs its six points two at a time. ``pytest`` rebuilds the chosen point of each cell and
 runs the resume test on a small grid. The faults check of ``signoff run``
 runs a loop test in a clean and in a patched copy of the project for each of
 the three loop faults, and two of those tests rebuild both chosen points, so
-the check took 206 s on 2 cores against 100 s on 6.
+the check took 206 s on 2 cores against 100 s on 6, and 226 s and 87 s in
+the measurement on commit ec1a843.
 
 The measurement before the loop, on commit 0a30a47, gave 1155 s on 2 cores
 and 872 s on 6 cores, with 487 s for ``make rebuilt``, 307 s for ``pytest``

@@ -146,7 +146,7 @@ matplotlib's ``svg.hashsalt`` fixed, so a rebuild gives the same bytes.
      - For inv_1, schmitt_inv_1 and srlatch_n_1 each delay, transition and
        energy of the page is the Liberty entry at its slew and load, each pin
        capacitance the Liberty figure, and the size that of the LEF and CDL.
-       The 50 fF delay of inv_1 is checked against an interpolation by hand.
+       The 50 fF delay of inv_1 is compared with a hand interpolation.
    * - Leakage
      - The worst-state leakage at tt_025C_3v30 and ss_125C_3v00 lies within
        2% of the largest Liberty leakage state over VDD, a second simulation
@@ -171,7 +171,7 @@ srlatch_n_1 at 58% of its drawn size.
 Results
 -------
 
-``make datasheets`` took 77 s on this machine's 8 cores on the work tree of
-part 11. The largest difference between a page's threshold and the DC
+``make datasheets`` took 77 s on this machine's 8 cores on the work tree
+that became commit 099fa03. The largest difference between a page's threshold and the DC
 bench's was 0.22% of VDD, Vth- of S_N of srlatch_n_1 at ss_125C_3v00. The
 tests of ``tests/test_datasheet.py`` took 99 s.

@@ -804,7 +804,7 @@ The figures below come from the runs named in each item, on this machine.
 ``doc/datasheets.rst`` describes the pages.
 
 * Finding 16. Two runs of ``make datasheets`` on the work tree that became
-  the commit of part 11 wrote the same bytes for all 28 files, and
+  commit 099fa03 wrote the same bytes for all 28 files, and
   ``test_page_is_the_same_built_twice`` builds the page of inv_1 twice in
   CI. ``test_a_page_names_no_commit`` finds no commit in any page.
 * Finding 17. The latch page gives a least set pulse of 5853 ns at a 10 us
@@ -816,8 +816,8 @@ The figures below come from the runs named in each item, on this machine.
 Results of part 12
 ------------------
 
-The figures below come from ``python -m hush.debounce`` on the work tree of
-part 12, on this machine. ``doc/block.rst`` gives the debounce block.
+The figures below come from ``python -m hush.debounce`` on the work tree
+that became commit ec1a843, on this machine. ``doc/block.rst`` gives the debounce block.
 
 * Finding 19. The extracted debounce block drew 5.825 pA at tt_025C_3v30 and
   1885 pA at ff_125C_3v60 with every contact at rest, against 5.807 pA and

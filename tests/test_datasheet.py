@@ -145,14 +145,14 @@ def test_timing_figures_are_the_liberty_values(cell):
 
 
 def test_fifty_femtofarad_figure_is_interpolated_between_the_grid_loads():
-    # by hand: inv_1's rise delay at the smallest slew, between the grid's 40 fF and 100 fF
+    # hand calculation: inv_1's rise delay at the smallest slew, between the grid's 40 fF and 100 fF
     slews, loads, values = liberty.read_indexed(liberty_text("tt_025C_3v30"), "hush__inv_1", "Y", "A", "cell_rise")
     low, high = loads.index(0.04), loads.index(0.1)
-    by_hand = values[0][low] + (0.05 - 0.04) / (0.1 - 0.04) * (values[0][high] - values[0][low])
+    calculated = values[0][low] + (0.05 - 0.04) / (0.1 - 0.04) * (values[0][high] - values[0][low])
     rows = table_starting("hush__inv_1", "Input slew, load")
     column = rows[0].index("A to Y rise, tt_025C_3v30")
     shown = next(row[column] for row in rows if row[0] == "0.02 ns, 50 fF").split("/")[0]
-    assert rounded(shown, by_hand, 3)
+    assert rounded(shown, calculated, 3)
     assert not rounded(shown, values[0][low], 3) and not rounded(shown, values[0][high], 3)
 
 

@@ -54,7 +54,7 @@ def test_level_changes_once_per_press_and_the_outputs_follow(runs, corner):
 
 
 def test_level_rises_when_the_rc_edge_crosses_the_falling_threshold(runs, corners):
-    # by hand: the first closure of the make contact plus the time that the RC edge of 1 us takes to fall to
+    # hand calculation: the first closure of the make contact plus the time that the RC edge of 1 us takes to fall to
     # Vth- of S_N, read from the latch's datasheet at tt_025C_3v30
     page = (ROOT / "doc" / "datasheets" / "hush__srlatch_n_1.rst").read_text().splitlines()
     row = page.index("   * - S_N Vth-")
@@ -62,9 +62,9 @@ def test_level_rises_when_the_rc_edge_crosses_the_falling_threshold(runs, corner
     plan = runs["bounce"]["tt_025C_3v30"]["plan"]
     first_closure = next(time for time, level in plan["make_n"] if level == 0)
     tau_us = debounce.RC_OHMS * debounce.RC_FARADS * 1e6
-    by_hand = first_closure + tau_us * math.log(1 / share)
+    calculated = first_closure + tau_us * math.log(1 / share)
     rise = runs["bounce"]["tt_025C_3v30"]["edges"]["level[0]"][0][0] * 1e6
-    assert abs(rise - by_hand) < 0.1, f"level[0] rises at {rise:.3f} us, by hand at {by_hand:.3f} us"
+    assert abs(rise - calculated) < 0.1, f"level[0] rises at {rise:.3f} us, calculated {calculated:.3f} us"
 
 
 def test_the_press_bounces_at_least_ten_times_break_before_make():
