@@ -659,6 +659,10 @@ and an operating point that does not converge
 time at which the extracted level rises is compared with a hand calculation,
 the first closure of the make contact plus the time that the RC edge takes
 to fall to the falling threshold of S_N that the latch's datasheet gives.
+The core area and the utilisation that OpenROAD gives are compared with a
+hand calculation from the rows of ``6_final.def`` and the LEF sizes of the
+instances of ``6_final.v``. The worst path and the wire length are taken as
+the tools print them, with no second calculation.
 
 Results
 ~~~~~~~

@@ -161,3 +161,23 @@ def test_small_block_rests_with_its_latches_reset():
     states = debounce.rest_states(CASES / "debounce_small_final.v")
     assert states == {name: ("hush__srlatch_n_1", {"S_N": 1, "R_N": 0, "Q": 0, "Q_N": 1}) for name in ("first", "second")}
     assert library.cell("hush__srlatch_n_1").role == "latch"
+
+
+def test_core_and_utilisation_agree_with_a_hand_calculation(tmp_path):
+    # the rows of the routed DEF and the LEF sizes of the instances of 6_final.v, against OpenROAD's figures
+    figures = debounce.flow_figures(debounce.RESULTS, tmp_path)
+    rows = re.findall(r"^ROW \S+ hushsite \d+ \d+ \S+ DO (\d+) BY 1 STEP (\d+) 0 ;$",
+                      (debounce.RESULTS / "6_final.def").read_text(), re.MULTILINE)
+    site_width, site_height = (float(value) for value in
+                               re.search(r"SIZE ([\d.]+) BY ([\d.]+)", (ROOT / "lef" / "hushsite.lef").read_text()).groups())
+    assert rows and all(int(step) == round(site_width * 1000) for _, step in rows)
+    core = sum(int(sites) for sites, _ in rows) * site_width * site_height
+    counts = debounce.block.read(VERILOG).counts()
+    assert dict(counts) == figures["counts"]
+    placed = 0.0
+    for master, count in counts.items():
+        if master != "hush__fill_1":
+            width, height = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", (ROOT / "lef" / f"{master}.lef").read_text()).groups()
+            placed += count * float(width) * float(height)
+    assert figures["core_um2"] == pytest.approx(core, rel=1e-3)
+    assert figures["utilisation"] == pytest.approx(placed / core, rel=1e-3)
