@@ -58,11 +58,12 @@ def needed():
     return names | set(HINTS.values()) | {BOUNDARY, "npc.drawing"}
 
 
-def kit_layers(path=None):
+def layer_properties(path=None):
+    """The entries of the kit's KLayout layer properties, each a properties element."""
     if path is None:
         root = os.environ.get("PDK_ROOT")
         if not root:
-            raise LayoutError("PDK_ROOT is not set, so the kit's layer table cannot be read")
+            raise LayoutError("PDK_ROOT is not set, so the kit's layer properties cannot be read")
         path = Path(root) / LAYER_PROPERTIES
     path = Path(path)
     if not path.is_file():
@@ -71,9 +72,13 @@ def kit_layers(path=None):
         tree = ElementTree.parse(path)
     except ElementTree.ParseError as error:
         raise LayoutError(f"{path}: {error}") from error
+    return path, list(tree.getroot().iter("properties"))
 
+
+def kit_layers(path=None):
+    path, entries = layer_properties(path)
     layers = {}
-    for entry in tree.getroot().iter("properties"):
+    for entry in entries:
         name, source = entry.findtext("name"), entry.findtext("source")
         if name is None or source is None or " - " not in name:
             continue

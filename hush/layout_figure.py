@@ -1,4 +1,3 @@
-import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import matplotlib.colors
 import matplotlib.path
 import matplotlib.patches
 
-from hush import gds
+from hush import gds, xor
 from hush.geometry import LayoutError
 
 DRAWN = ["nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "licon1.drawing", "li1.drawing",
@@ -40,21 +39,12 @@ class LayoutFigureError(Exception):
 
 
 def kit_colours(names, path=None):
-    if path is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise LayoutFigureError("PDK_ROOT is not set, so the kit's layer colours cannot be read")
-        path = Path(root) / gds.LAYER_PROPERTIES
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutFigureError(f"{path}: no such layer properties file")
     try:
-        tree = ElementTree.parse(path)
-    except ElementTree.ParseError as error:
-        raise LayoutFigureError(f"{path}: {error}") from error
-
+        path, entries = gds.layer_properties(path)
+    except LayoutError as error:
+        raise LayoutFigureError(str(error)) from error
     colours = {}
-    for entry in tree.getroot().iter("properties"):
+    for entry in entries:
         name, fill, frame = entry.findtext("name"), entry.findtext("fill-color"), entry.findtext("frame-color")
         if name is None or fill is None or frame is None:
             continue
@@ -70,18 +60,10 @@ def kit_colours(names, path=None):
 
 
 def read(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutFigureError(f"{path}: no such GDS")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutFigureError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})") from error
-    tops = [top.name for top in layout.top_cells()]
-    if tops != [cell]:
-        raise LayoutFigureError(f"{path}: top cells {tops}, expected {cell} alone")
-    return layout
+        return xor.read(path, cell)
+    except xor.XorError as error:
+        raise LayoutFigureError(str(error)) from error
 
 
 def region(layout, key):
