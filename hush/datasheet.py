@@ -163,9 +163,12 @@ def dc_deck(cell: str, corner, settings: dict, netlist: Path, cdl_dir: Path, swe
         step = vdd / SWEEP_STEPS
         probes = " ".join(f"v({output.lower()})" for output in sweep.outputs)
         files = {}
+        # Each sweep is told to stop half a step past its end, because ngspice
+        # adds up the steps and at 5.5 V the sum passed the end and dropped the last point.
         for direction, start, stop, signed in (("up", 0, vdd, step), ("down", vdd, 0, -step)):
             files[direction] = folder / f"{sweep.tag}_{direction}.txt"
-            lines += [f"dc v{sweep.source.lower()} {start:g} {stop:g} {signed:.6g}", f"wrdata {files[direction]} {probes}"]
+            lines += [f"dc v{sweep.source.lower()} {start:g} {stop + signed / 2:.8g} {signed:.6g}",
+                      f"wrdata {files[direction]} {probes}"]
         if sweep.source == SUPPLY_SWEEP:
             lines.append(f"alter @vvpwr[dc] = {vdd:g}")
         plan["sweeps"].append({"sweep": sweep, "files": files})
