@@ -172,9 +172,10 @@ statements are the following.
    * - ``input NET SITE LEVEL LEVEL`` and ``output ...``
      - a pin strip on li1, centred on site column SITE and running between
        the two levels; a negative SITE counts from the right edge, so ``-1``
-       is the last site, and a node contact such as ``n4l`` takes the site
-       nearest that contact; pins become ports in the order written, after
-       VPWR, VGND, VPB and VNB
+       is the last site, a node contact such as ``n4l`` takes the site
+       nearest that contact, and two node or gate contacts such as
+       ``n4..g7`` take the site nearest the middle of the two; pins become
+       ports in the order written, after VPWR, VGND, VPB and VNB
    * - ``ptap NET`` and ``ntap NET``
      - the tap cell's substrate and well ties, placed by the template
    * - ``label NET POINT``
@@ -294,6 +295,53 @@ label of a port, of a track or of a contact on another net is an error.
 Magic writes the area of a label as a shape of the label layer, so the label
 is a point and both writers give a text alone.
 
+Diffusion breaks
+----------------
+
+A break between two strips costs two contact ends and the diffusion spacing,
+0.87 um, where a contacted node shared by two devices takes 0.28 um. The
+Schmitt cells are therefore drawn with the fewest breaks that their straps
+allow. The least count follows from the circuit: a row can run as one strip
+only when at most two of its nets join an odd number of device ends.
+
+.. list-table:: Widths at the sizes of ``cells/sizes.toml`` before the redraw
+   :header-rows: 1
+
+   * - Cell
+     - Breaks in each row, before and after
+     - Devices and spaces before (um)
+     - After (um)
+     - Width before (sites)
+     - After (sites)
+   * - schmitt_inv_1
+     - 1 and 1
+     - 4.425
+     - 4.425
+     - 10
+     - 10
+   * - schmitt_buf_1
+     - 2 and 1 in the n row, 1 and 1 in the p row
+     - 4.91
+     - 4.41
+     - 11
+     - 10
+   * - schmitt_inv_2
+     - 2 and 0
+     - 8.56
+     - 7.38
+     - 19
+     - 17
+
+The widths were taken from the geometry of ``hush/geometry.py`` on the old
+and new stick files. schmitt_buf_1 was measured with M3 at 0.65 um, the
+length of M6, because the two now share one gate column. In the single
+finger cells, four nets (sz, the output and both rails in schmitt_inv_1, and
+sz, sx, X and VPWR in the n row of schmitt_buf_1) join an odd number of
+device ends, so each row needs one break. schmitt_inv_1 already had one and
+is unchanged. schmitt_buf_1 had a second break in its n row, between the
+drain of M6 and the output inverter. With two fingers every net of
+schmitt_inv_2 joins an even number of ends, and its rows have no break.
+
 Examples
 --------
 
@@ -383,22 +431,68 @@ VGND on p diffusion, and ``strap li1 VGND p0 n0 vgnd`` takes it down to the
 VGND rail. The columns are ordered so that each of these contacts lies
 straight above or below a contact of the same rail.
 
-The Schmitt buffer ``sticks/hush__schmitt_buf_1.stick`` adds an output
-inverter on the right. Its n row has a break in slot 6 between the drain of
-M6 on VPWR and the source of MN7 on VGND, so M6's drain reaches VPWR on met1
-with ``strap met1 VPWR n6l vpwr``. The li1 strap of sx crosses under it on
-track 4 to the gate of the output inverter.
+Schmitt buffer
+~~~~~~~~~~~~~~
 
-The sizing loop draws this stick at many sizes (``doc/loop.rst``), so three
-lines of it keep the layout clean when the sizes change. ``align left``
-keeps the input pin on site column 1 over the strap of A and clear of
-VGND's contact, since a centred block moves right by up to half a site as
-the gates shorten. The output pin is on site ``-1``, the last site, so it
-follows the cell's width. ``column 5 0.55`` keeps gate column 5 at least
-0.55 um wide. A's met1 lands on M1's gate in that column, beside VPWR's met1
-on M6's drain, and at L = 0.5 um the two come 0.13 um apart. With the sizes
-of ``cells/sizes.toml`` the column is 0.65 um wide and the layout is the same
-with or without these lines.
+The Schmitt buffer is the Schmitt core followed by an output inverter, drawn
+with one diffusion break in each row::
+
+   cell hush__schmitt_buf_1
+   align left
+
+   n  sz    M6:sx  VPWR|sx  M4:A  sz  M5:A  VGND  MN7:sx  X
+   p  VGND  M3:sx  sy|sx    M2:A  sy  M1:A  VPWR  MP7:sx  X
+
+   gate 1 t4
+   gate 3 t4
+   gate 5 t4
+   gate 7 t4
+
+   strap met1 VGND p0 vgnd
+   strap met1 VPWR n2l vpwr
+   strap li1 VGND n6 vgnd
+   strap li1 VPWR p6 vpwr
+   strap li1 sz n0 t6 n4
+   strap li1 sy p2l t7 p4
+   strap li1 sx n2r t4 g1
+   strap met1 sx n2r t2 g7
+   strap met1 sx p2r t6 g7
+   strap met1 A g3 g5
+   strap li1 X n8 p8
+
+   input  A n4..g7 g5 t5
+   output X -1 n8 p8
+
+The feedback pair M6 and M3 stands alone left of the break, and every other
+device lies on one strip from the drains of M4 and M2 to the output X. All
+four gate columns are shared, so the two devices of a column have one poly
+line and must have the same length (M6 and M3, M4 and M2, M5 and M1, MN7 and
+MP7). The generator refuses a size table that gives them different lengths.
+
+Two contacts of the feedback pair lie across a contact of another net. The
+drain of M3 on VGND lies over the source of M6 on sz, and the drain of M6 on
+VPWR lies under the source of M3 on sy. Each drain reaches its rail on met1
+over the other row's contact, and sz and sy leave those contacts on li1
+into the space between the rows, sz on track 6 to the node between M4 and
+M5 and sy on track 7 to the node between M2 and M1. The Schmitt output sx
+joins the drains of M4 and M2 to the output inverter's gate on two met1
+straps, on tracks 2 and 6, and to the feedback gate on li1 along track 4.
+A's two gate contacts are joined on met1 along track 4, over the li1 drops
+of sz and sy.
+
+The pin of A is written ``n4..g7``. It takes the site nearest the middle of
+the sz contact between M4 and M5 and the output inverter's gate contact,
+which keeps the strip at least the li1 spacing from the sz strap on one side
+and from that gate contact on the other at every size of the loop's grid.
+The strip covers tracks 4 and 5 and is widened over A's gate contact in
+column 5. The output pin is on site ``-1``, the last site, so it follows the
+cell's width, and ``align left`` keeps the left devices in place when the
+sizes change.
+
+sx reaches the output inverter on two met1 straps, on track 2 from the n
+contact and on track 6 from the p contact, rather than one met1 strap
+between the two contacts. A single strap would run past A's met1 landing on
+the gate of M4, 0.13 um away when M4 is 0.5 um long.
 
 A met1 strap that lands on the contact of a device as narrow as 0.42 um
 would put its met1 within 0.14 um of the rail, because the contact sits at
@@ -470,16 +564,29 @@ Double drive
 ~~~~~~~~~~~~
 
 ``sticks/hush__schmitt_inv_2.stick`` gives each device of the Schmitt
-inverter two fingers. It is schmitt_inv_1 beside its mirror image, 19 sites
-wide, with the sources of M5 and the drains of M3 shared in the middle
-column, where one li1 strap takes both to VGND. The output of each half is
-joined on li1 as in schmitt_inv_1, and a met1 strap on track 7 joins the two
-halves through the gate contacts of M3. The gates of A are joined on li1
-within each half and on met1 along track 4 across the middle. The nodes sz
-and sy of both halves are joined on tracks 1 and 9, as in schmitt_inv_1. The
-pin A covers only track 4, because a taller strip would leave a notch under
-0.17 um beside a gate contact (li.3), and the pin Y runs from track 6 up to
-the drain of the right half.
+inverter two fingers and draws each row as one unbroken strip::
+
+   n  sz  M5:A  VGND  M5:A  sz  M4:A  Y  M4:A  sz  M6:Y  VPWR  M6:Y  sz
+   p  sy  M3:Y  VGND  M3:Y  sy  M2:A  Y  M2:A  sy  M1:A  VPWR  M1:A  sy
+
+With two fingers every node of the circuit joins an even number of device
+ends, so one strip can pass through every device. The fingers of M5 and M3
+share their rail contacts in column 2 and those of M6 and M1 in column 10,
+where li1 straps run from one row through the other to the rail, and the
+output Y lies in the middle between the two fingers of M4 and M2. Columns 1,
+3, 9 and 11 are split gates, with the n contact on track 4 and the p contact
+on track 6, and the split columns on each side of the middle carry their
+nets the same way round, so no two straps have to cross between them.
+
+The nodes sz and sy are joined on met1 along tracks 1 and 9, through the four
+contacts of each. Y runs on li1 from the middle to the gates of M3 on track 6
+and of M6 on track 4, and crosses the rail straps of columns 2 and 10 on
+met1. A runs on li1 and met1 through every gate of A, with met1 wherever it
+crosses a rail strap or the middle. The pin A takes the site nearest the
+middle of the output's contact and the n gate of M6 in column 9, covers track
+5 and is widened over the gate contact of column 7, which it touches. A strip
+beside that contact would leave a notch under 0.17 um below A's li1 on track
+6 (li.3). The pin Y runs from track 8 up to the output's p contact.
 
 ``sticks/hush__buf_2.stick`` has the input inverter on the left, its drain
 mid at the cell's edge, and the two fingers of the output inverter sharing

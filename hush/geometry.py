@@ -351,6 +351,11 @@ class Geometry:
                 contact = self.gate_points.get((column, row)) or self.gate_points.get((column, "np"))
                 other = self.stick.rows["p" if row == "n" else "n"][column]
                 if (column, "np") in self.gate_points and other.kind == "gate":
+                    # one poly line serves both devices, so it would give the shorter one the longer gate
+                    if self.size[other.device]["l"] != length:
+                        raise LayoutError(f"{self.stick.path}: devices {slot.device} and {other.device} share the "
+                                          f"gate of column {column} but have lengths {length:g} and "
+                                          f"{self.size[other.device]['l']:g} um")
                     if row == "n":
                         y2 = self.band("p", self.size[other.device]["w"])[1] + endcap
                     else:
@@ -431,10 +436,13 @@ class Geometry:
 
     def draw_pin(self, net, column, low, high, number):
         half = self.template["pins"]["width"] / 2
-        # A pin on a node contact takes the site nearest to it, and a negative
-        # column counts from the right edge, so either follows the sizes.
+        # A pin on a node contact takes the site nearest to it, one between two
+        # contacts the site nearest their middle, and a negative column counts
+        # from the right edge, so each follows the sizes.
         if isinstance(column, str):
-            x = self.contact_at(column, number)[1]
+            ends = column.split("..")
+            x = sum(self.gate_at(end, number)[0] if end.startswith("g") else self.contact_at(end, number)[1]
+                    for end in ends) / len(ends)
             site = self.template["site"]["width"]
             column = min(self.sites - 1, max(0, round((x - site / 2) / site)))
         if not -self.sites <= column < self.sites:

@@ -43,6 +43,7 @@ class Stick:
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 POINT = re.compile(r"(n|p)(\d+)(l|r)?$|g(\d+)(n|p)?$|(vgnd|vpwr)$|t(\d+)$")
 LEVEL = re.compile(r"t(\d+)$|(n|p)(\d+)(l|r)?$|g(\d+)(n|p)?$")
+BETWEEN = re.compile(r"((n|p)\d+(l|r)?|g\d+(n|p)?)\.\.((n|p)\d+(l|r)?|g\d+(n|p)?)$")
 
 
 def parse(path):
@@ -108,8 +109,9 @@ def parse(path):
             stick.straps.append((layer, net, points, number))
         elif keyword in ("input", "output"):
             if len(arguments) != 4 or not NAME.match(arguments[0]) \
-                    or not (re.fullmatch(r"-?\d+", arguments[1]) or re.fullmatch(r"(n|p)\d+(l|r)?", arguments[1])):
-                fail(number, f"{keyword} takes a net, a site column or a node contact, and two levels")
+                    or not (re.fullmatch(r"-?\d+", arguments[1]) or re.fullmatch(r"(n|p)\d+(l|r)?", arguments[1])
+                            or BETWEEN.match(arguments[1])):
+                fail(number, f"{keyword} takes a net, a site column, a node contact or two contacts, and two levels")
             net, column, low, high = arguments
             for level in (low, high):
                 if not LEVEL.match(level):

@@ -257,13 +257,17 @@ def test_label_on_a_track():
         stick.parse(CASES / "stick_label_track.stick")
 
 
+# schmitt_buf_1 at fixed sizes, so that these tests do not follow the sizes that the loop adopts
+BUFFER_SIZES = {"M1": (1.07, 0.7), "M2": (0.64, 0.55), "M3": (0.64, 0.65), "M4": (0.55, 0.55),
+                "M5": (0.55, 0.7), "M6": (0.63, 0.65), "MN7": (0.6, 0.75), "MP7": (1.07, 0.75)}
+
+
 def buf_sizes(tmp_path, changes):
     # schmitt_buf_1's sizes with some devices changed, as a sizes file
-    table = sizing.load()["hush__schmitt_buf_1"]
     lines = []
-    for device, entry in table.items():
-        w, l = changes.get(device, (entry["w"], entry["l"]))
-        lines += [f"[hush__schmitt_buf_1.{device}]", f"w = {w}", f"l = {l}", f"fingers = {entry['fingers']}", ""]
+    for device, size in {**BUFFER_SIZES, **changes}.items():
+        w, l = size
+        lines += [f"[hush__schmitt_buf_1.{device}]", f"w = {w}", f"l = {l}", "fingers = 1", ""]
     path = tmp_path / "sizes.toml"
     path.write_text("\n".join(lines))
     return path
@@ -272,19 +276,30 @@ def buf_sizes(tmp_path, changes):
 def test_left_aligned_cell_keeps_its_left_devices(tmp_path):
     buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
     narrow = geometry(buf, buf_sizes(tmp_path, {"MN7": (0.6, 0.5), "MP7": (1.07, 0.5)}))
-    wide = geometry(buf, buf_sizes(tmp_path, {"MN7": (0.6, 0.9), "MP7": (1.07, 0.9)}))
+    wide = geometry(buf, buf_sizes(tmp_path, {"MN7": (0.6, 1.0), "MP7": (1.07, 1.0)}))
     assert wide.sites > narrow.sites
     assert narrow.edges[:7] == wide.edges[:7]
     assert narrow.edges[0][0] == templates.load()["diffusion"]["side_margin"]
 
 
 def test_least_column_width_holds_a_short_gate(tmp_path):
-    buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
-    short = geometry(buf, buf_sizes(tmp_path, {"M1": (1.07, 0.5), "M6": (0.78, 0.5)}))
-    left, right = short.edges[5]
+    buf = tmp_path / "hush__schmitt_buf_1.stick"
+    buf.write_text((ROOT / "sticks" / "hush__schmitt_buf_1.stick").read_text() + "column 3 0.55\n")
+    short = geometry(buf, buf_sizes(tmp_path, {"M2": (0.64, 0.5), "M4": (0.55, 0.5)}))
+    left, right = short.edges[3]
     assert right - left == pytest.approx(0.55)
-    longer = geometry(buf, buf_sizes(tmp_path, {"M1": (1.07, 0.6), "M6": (0.78, 0.6)}))
-    assert longer.edges[5][1] - longer.edges[5][0] == pytest.approx(0.6)
+    longer = geometry(buf, buf_sizes(tmp_path, {"M2": (0.64, 0.6), "M4": (0.55, 0.6)}))
+    assert longer.edges[3][1] - longer.edges[3][0] == pytest.approx(0.6)
+
+
+def test_shared_gate_of_unequal_lengths_is_refused(tmp_path):
+    # M5 and M1 share the poly line of column 5, which would give M5 the longer gate of the two
+    buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
+    with pytest.raises(geometries.LayoutError, match=r"devices M5 and M1 share the gate of column 5 but have "
+                                                     r"lengths 0\.65 and 0\.7 um"):
+        geometry(buf, buf_sizes(tmp_path, {"M5": (0.55, 0.65)}))
+    with pytest.raises(geometries.LayoutError, match=r"devices M5 and M1 share the gate of column 5"):
+        geometry(buf, buf_sizes(tmp_path, {"M1": (1.07, 0.65)}))
 
 
 def test_column_of_a_diffusion_slot():
@@ -294,7 +309,7 @@ def test_column_of_a_diffusion_slot():
 
 def test_pin_counted_from_the_right_edge(tmp_path):
     buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
-    for sites, changes in ((11, {}), (12, {"MN7": (0.6, 0.9), "MP7": (1.07, 0.9)})):
+    for sites, changes in ((11, {}), (12, {"MN7": (0.6, 1.0), "MP7": (1.07, 1.0)})):
         built = geometry(buf, buf_sizes(tmp_path, changes))
         assert built.sites == sites
         name, layer, x1, y1, x2, y2 = next(label for label in built.labels if label[0] == "X")
@@ -312,7 +327,7 @@ def test_met1_landing_on_a_narrow_pfet_keeps_off_the_rail(tmp_path):
     end = rules["mcon_size"] / 2 + rules["mcon_met1_end"]
     highest = template["site"]["height"] - template["rails"]["met1_width"] / 2 - rules["met1_spacing"] - end
     buf = ROOT / "sticks" / "hush__schmitt_buf_1.stick"
-    narrow = geometry(buf, buf_sizes(tmp_path, {"M1": (0.42, 0.65), "M2": (0.42, 0.5), "M3": (0.42, 0.55)}))
+    narrow = geometry(buf, buf_sizes(tmp_path, {"M1": (0.42, 0.7), "M2": (0.42, 0.55), "M3": (0.42, 0.65)}))
     wide = geometry(buf, buf_sizes(tmp_path, {}))
     for built in (narrow, wide):
         cuts = [shape for shape in built.shapes if shape[0] == "viali" and 0.3 < shape[2] < 3.7]
@@ -342,8 +357,34 @@ def test_pin_on_a_node_contact_takes_the_nearest_site(tmp_path):
 
 
 def test_pin_on_a_gate_is_refused():
-    with pytest.raises(stick.StickError, match=r"stick_pin_on_gate\.stick:12: output takes a net, a site column or a node"):
+    with pytest.raises(stick.StickError, match=r"stick_pin_on_gate\.stick:12: output takes a net, a site column, a node contact or two contacts"):
         stick.parse(CASES / "stick_pin_on_gate.stick")
+
+
+@pytest.mark.parametrize("changes", [{}, {"MN7": (0.5, 0.5), "MP7": (0.89, 0.5)},
+                                     {"M1": (1.07, 0.5), "M5": (0.55, 0.5), "MN7": (0.84, 0.5), "MP7": (1.66, 0.5)},
+                                     {"M1": (1.07, 0.9), "M5": (0.55, 0.9), "MN7": (0.84, 0.95), "MP7": (1.66, 0.95)}])
+def test_pin_between_two_contacts_takes_the_site_nearest_their_middle(tmp_path, changes):
+    # A of schmitt_buf_1 lies between the sz strap that drops to n4 and the gate contact of the output inverter
+    built = geometry(ROOT / "sticks" / "hush__schmitt_buf_1.stick", buf_sizes(tmp_path, changes))
+    site = built.template["site"]["width"]
+    spacing = built.rules["li_spacing"]
+    left = built.contacts[("n", 4, "both")][1]
+    right = built.gate_points[(7, "np")][0]
+    _, _, x1, y1, x2, y2 = next(label for label in built.labels if label[0] == "A")
+    centre = (x1 + x2) / 2
+    assert abs(centre - (left + right) / 2) <= site / 2 + 1e-9
+    assert centre == pytest.approx(templates.site_centre(built.template, round((centre - site / 2) / site)))
+    half = built.rules["li_width"] / 2
+    assert x1 - (left + half) >= spacing - 1e-9
+    assert (right - half) - x2 >= spacing - 1e-9
+
+
+def test_pin_between_a_contact_and_a_track_is_refused(tmp_path):
+    case = tmp_path / "between.stick"
+    case.write_text((CASES / "stick_pin_on_gate.stick").read_text().replace("output Y g1 n2 p2", "output Y n2..t3 n2 p2"))
+    with pytest.raises(stick.StickError, match=r"between\.stick:12: output takes a net, a site column"):
+        stick.parse(case)
 
 
 def test_pin_strip_widens_over_the_gate_contact_that_it_names():
