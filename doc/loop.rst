@@ -3,12 +3,67 @@ Sizing loop
 
 The sizing loop looks for the device sizes of schmitt_buf_1 and
 schmitt_inv_1 that draw the least supply current in sleep while the cell
-still meets every row of the specification at the five corners.
-schmitt_buf_1 is schmitt_inv_1's circuit followed by an output inverter, so
-one loop serves both cells. This page describes one point of the loop, how a
-point is judged and ranked, the grids that ``make sweep`` runs, the chosen
+still meets every row of the specification at every corner of its limits
+file. schmitt_buf_1 is schmitt_inv_1's circuit followed by an output
+inverter, so one loop serves both cells. This page describes the loop's
+settings, one point of the loop, how a point is judged and ranked, how a
+sweep screens its points, the grids that ``make sweep`` runs, the chosen
 points that the library now carries, the six points that CI runs and the
 tests of the loop.
+
+Settings
+--------
+
+``cells/loop.toml`` holds the loop's settings beside its fixed points and
+grids. ``[settings]`` gives the two gmins of every cell, ranked_gmin (1e-18)
+and bench_gmin (1e-15). ``[cells]`` names the limits file of each cell of
+the loop, and a ``[limits."FILE"]`` table gives the settings of each limits
+file. Both cells of the loop are signed at the ten corners of
+``signoff/hush.limits.toml``. The near-threshold cells are not in the loop
+yet, and their table is checked against ``signoff/hush_lv.limits.toml`` on
+every run, so that it is ready for them.
+
+.. list-table:: Settings of each limits file
+   :header-rows: 1
+
+   * - Setting
+     - Meaning
+     - ``signoff/hush.limits.toml``
+     - ``signoff/hush_lv.limits.toml``
+   * - ``objective_corner``
+     - The corner whose leakage is ranked, which every point runs first
+     - tt_025C_3v30
+     - tt_025C_1v80
+   * - ``delay_corner``
+     - The corner whose ``tpd_50f_ns`` breaks a tie of the chosen point
+     - ss_125C_3v00
+     - ss_n40C_1v60
+   * - ``threshold_ramp_s``
+     - The length of each ramp of the thresholds, that of the cells' DC
+       benches
+     - 20e-6 (20 us)
+     - 0.2 (200 ms)
+   * - ``screening_corners``
+     - The corners that every point of a sweep runs after the objective
+       corner, in this order
+     - ff_125C_5v50 (least hysteresis), sf_n40C_3v30 (lowest Vth-),
+       ss_125C_3v00 (slowest delay)
+     - sf_n40C_1v80 (lowest Vth-), ss_n40C_1v60 (slowest delay)
+   * - ``report_corners``
+     - Corners of the loop's own, each given with its process, supply and
+       temperature, which the front runs and which judge nothing
+     - tt, ff and ss at 125 C, at 3.3 V and at 5.0 V
+     - tt, ff and ss at 125 C and 1.8 V
+
+Every corner that a table names, other than its report corners, is defined
+only in its limits file, so no corner is written twice. The loop stops on a
+setting that names a corner which its limits file does not hold, with a
+message that names the setting, the corner and the file. It also stops on a
+corner named twice among the objective and screening corners, on a report
+corner that the limits file holds, and on a missing or unknown setting. No
+near-threshold cell has been swept, so their screening corners are the two
+that bound Vth- and delay at 1.8 V in the plan, and no sweep has yet shown
+which corner binds their hysteresis.
 
 A point
 -------
@@ -45,8 +100,8 @@ process for each folder.
 
 1. The stick generator places the point from the cell's stick file and gives
    its width in sites. A point wider than the cell's width cap is written as
-   infeasible at this step and goes no further. The stick is never widened
-   to make a point fit.
+   infeasible with the reason ``width`` at this step, with its sites and um,
+   and goes no further. The stick is never widened to make a point fit.
 2. ``hush.netlist`` writes the point's CDL and SPICE netlist from the Hdl21
    module, with the point's sizes.
 3. Magic writes the point's .mag and LEF, and ``signoff run
@@ -54,14 +109,23 @@ process for each folder.
    point's own CDL, beside tap_1.
 4. ``signoff extract`` extracts the layout with its parasitics into the
    point's folder.
-5. At each corner of the ``[[corner]]`` list of ``signoff/hush.limits.toml``
-   one ngspice process, running one thread, loads the corner's models once
-   and measures every figure of the table below on the extracted netlist.
+5. At each corner that the point runs, from the ``[[corner]]`` list of its
+   limits file, one ngspice process, running one thread, loads the corner's
+   models once and measures every figure of the table below on the
+   extracted netlist. A fixed point runs every corner. A point of a sweep
+   runs the corners that the screening and the front rounds below give it.
 
 A point whose netlist, stick, DRC, LVS or extraction fails is written as
-infeasible with the reason, and so is a point whose ngspice log fails the
-strict reader of ``hush/spice.py``, which refuses a failed measure, an error
-line, a missing or repeated name and a log without its closing line.
+infeasible with the reason and ``build`` in the ``failed`` column. So is a
+point whose ``signoff`` run exits with a code other than 0 or 1, whose
+report is missing or cannot be read, or whose build raises an error in its
+worker. A point whose ngspice run fails at a corner is written as
+infeasible with ``measure``, and so is one whose log fails the strict
+reader of ``hush/spice.py``, which refuses a failed measure, an error line,
+a missing or repeated name and a log without its closing line. The reason
+names the first such corner in the order in which the point runs them.
+None of these stops the run. Only a worker process that dies outright stops
+it, and the journal keeps what finished.
 
 .. list-table:: Figures measured at each corner
    :header-rows: 1
@@ -70,8 +134,8 @@ line, a missing or repeated name and a log without its closing line.
      - Measurement
    * - ``vth_rise_pct``, ``vth_fall_pct``, ``hysteresis_pct``
      - The input level at which the output crosses half the supply, on the
-       20 us rising and falling ramps of the DC bench, with no load, in % of
-       VDD
+       rising and falling ramps of the DC bench (``threshold_ramp_s``), with
+       no load, in % of VDD
    * - ``tpd_5f_ns``, ``tpd_50f_ns``
      - The larger of the rise and fall delays into 5 fF and 50 fF, with the
        1 ns input edges of the transient bench
@@ -93,6 +157,10 @@ figures to four digits.
 The thresholds are taken from ramps because a DC sweep reads Vth- higher at
 sf_n40C_3v30 and Vth+ lower at fs_n40C_3v30 than the ramps of the DC bench
 that sign-off runs, which is the unsafe side (design-review finding 21).
+Each ramp is followed by a tenth of its length at the top, and the
+transient takes 10,000 steps to a ramp. The 20 us ramps thus keep the step
+of 2 ns and the deck text that the loop ran before, and the 200 ms ramps of
+the near-threshold cells take a step of 20 us.
 
 The deck's ``.option`` line sets gmin 1e-15, the benches' gmin, for the
 transients and the first two operating points. The ranked figures at 1e-18
@@ -108,11 +176,11 @@ rebuild test holds each chosen point's row within 2% with the present deck.
 Judgement
 ---------
 
-A point is feasible when it meets, at every one of the five corners, every
-specification row of its cell in ``signoff/hush.limits.toml``. The loop reads
-the rows and their bounds from that file and maps each to one of its own
-figures. A row of the cell whose figure the loop does not measure stops the
-loop with an error, so no row is left out without notice.
+A point is feasible when it has run every corner of its limits file and
+meets, at each, every specification row of its cell in that file. The loop
+reads the rows and their bounds from the file and maps each to one of its
+own figures. A row of the cell whose figure the loop does not measure stops
+the loop with an error, so no row is left out without notice.
 
 .. list-table::
    :header-rows: 1
@@ -133,19 +201,22 @@ loop with an error, so no row is left out without notice.
      - the width of the point's layout
 
 The reason of an infeasible point names each failed row with its corner, its
-figure and its bound.
+figure and its bound. A point that passed every corner it ran but did not
+run them all is ``screened``. That verdict is neither feasible nor a
+failure, and such a point is never on the front nor chosen.
 
 Ranking, the front and the chosen point
 ---------------------------------------
 
 The objective is sleep leakage: the larger supply current of the two static
-input states at the objective corner of ``cells/loop.toml``
-(tt_025C_3v30), at gmin 1e-18. The table gives beside it the same figure at
-gmin 1e-15 and gmin's share, the difference of the two.
+input states at the objective corner (tt_025C_3v30), at gmin 1e-18. The
+table gives beside it the figure of the same state at gmin 1e-15 and gmin's
+share, the difference of the two. All three come from that one state, even
+where the other state draws more at gmin 1e-15.
 
 The Pareto front is marked among the feasible points over three figures, all
-to be made small: the leakage, the largest ``tpd_50f_ns`` of the five
-corners, and the width. A point is on the front when no other feasible
+to be made small: the leakage, the largest ``tpd_50f_ns`` of the corners
+run, and the width. A point is on the front when no other feasible
 point is at least as good in all three and better in one. Two leakage
 figures that differ by less than the larger share of the two points count as
 equal there. The front does not depend on the order of the points.
@@ -160,28 +231,112 @@ chosen, then the narrower, then the one of lower grid index. A pairwise rule
 would not be transitive: at 1.000, 1.010 and 1.020 pA with a share of 1.3%
 it would take the last or the first point depending on the order.
 
+Screening and the front rounds
+------------------------------
+
+The fixed points run every corner. A sweep runs each point first at the
+objective corner and then at the screening corners, one after another in
+their order, and the point stops at its first failure there. Which corners
+a point runs depends only on its own figures, never on the order in which
+workers finish. These runs give every figure that the front and the tie
+set are judged on: the leakage, the width and the delay at the delay
+corner.
+
+Once every point has finished its screening, the front rounds begin. Each
+round takes the front and the tie set among the points that have failed no
+corner, with the slowest ``tpd_50f_ns`` of the corners run as a lower bound
+for a point that has not run them all. Each member that has not run every
+corner runs the rest. A member that fails one of them leaves, and the next
+round takes the front and the tie set again, so that new members run in
+turn. The rounds end when every member of the front and of the tie set has
+passed every corner. Domination by a point that has run every corner is
+exact, because the other point's delay can only rise above its bound. A
+point that is kept off the front only by points that have not run every
+corner makes those points run, because the tie within gmin's share makes
+domination intransitive.
+
+The front and the chosen point are therefore those of a sweep that runs
+every point at every corner, and ``--every-corner`` runs such a sweep for
+comparison. Of the first sweep's 796 points within the caps, 584 were
+feasible (design-review finding 25), so stopping at a failure alone would
+save little. A point that no front reaches costs its build and at most four
+corners.
+
+The decision is the function ``next_corners`` of ``hush/loop.py``. It takes
+what is known of every point, the corners run, whether one failed, and the
+figures of the front, and returns the corners that each point runs next,
+so the tests drive it with made-up figures and no ngspice.
+
 The table
 ---------
 
 ``python -m hush.loop`` writes one row for every point, feasible or not, to
 the table that ``--csv`` names, by default ``table.csv`` in the run folder.
 The first line names the command and the commit that wrote the table, with
-``with local changes`` when tracked files differed from the commit. The
-columns are the point's index and name, ``feasible``, ``front``, ``chosen``,
-``failed`` (each failed row as ``corner:row``, or ``build`` or
-``measure``), ``reason``, the width in sites and um, the ranked leakage with
-its figure at 1e-15 and gmin's share, the slowest ``tpd_50f_ns``, the sizes
-of every device, and each figure of the table above at each corner, named
-``corner.figure``. Rows are written in grid order.
+``with local changes`` when tracked files differed from the commit. Rows
+are written in grid order.
 
-While a run goes on, each finished point is appended to ``points.csv`` in
-the run folder as one whole line and flushed. Points are built only as the
-pool of workers drains, so that points finish one by one. A run started again
-in the same folder skips the points that the file holds, runs again a last
-line that was cut short, and stops on a line that is garbled or a point whose
-sizes changed. Progress is printed for each point with the count done, the
-count left and the feasible count so far, and for each corner run with its
-count.
+.. list-table:: Columns of the table
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - ``index``, ``name``
+     - The point's place in its grid and its name
+   * - ``feasible``
+     - ``yes``, ``no``, or ``screened`` for a point that passed the corners
+       it ran but did not run them all
+   * - ``front``, ``chosen``
+     - ``yes`` or ``no``, and ``yes`` only on a feasible point
+   * - ``failed``
+     - Each failed row as ``corner:row``, or ``width``, ``build`` or
+       ``measure``
+   * - ``reason``
+     - Each failed row with its figure and bound, or the reason of the failed
+       step
+   * - ``corners``
+     - The corners that the point ran, in the order in which it runs them.
+       A front table adds the report corners.
+   * - ``sites``, ``width_um``
+     - The width of the point's layout
+   * - ``leakage_pa``, ``leakage_bench_pa``, ``gmin_share_pa``
+     - The ranked leakage, the same state's figure at gmin 1e-15, and
+       gmin's share
+   * - ``tpd_50f_worst_ns``
+     - The slowest ``tpd_50f_ns`` of the corners run
+   * - ``DEVICE_w``, ``DEVICE_l``, ``DEVICE_fingers``
+     - The sizes of every device
+   * - ``corner.figure``
+     - Each figure of the table above at each corner of the limits file,
+       empty at a corner that the point did not run
+
+The strict reader of the table refuses a row whose figures and ``corners``
+column disagree, a ``yes`` row that did not run every corner and a
+``screened`` row that did.
+
+While a run goes on, the journal ``points.csv`` in the run folder takes one
+whole line, flushed, for each point that finishes its screening (its build
+and every corner, for the fixed points and ``--every-corner``), and another
+each time a front round ends for it. A point's last line counts. Points are
+built only as the pool of workers drains, so that points finish one by one.
+Figures are kept to the six digits of the table as they arrive, so that a
+resumed run judges the same numbers as a run straight through.
+
+The first line of the journal names the identity of its deck, a SHA-256
+hash of the corner deck of every corner that the loop may run, judged and
+reported, written for a fixed placeholder netlist path, and of the text of
+the limits file. A run started again in the same folder refuses a journal
+of another identity, because rows of two decks would otherwise mix unseen.
+It skips the points that the journal holds and goes on with the front
+rounds from their figures, runs again a last line that was cut short, and
+stops on a line that is garbled, a point whose sizes changed, or a point of
+the front whose extracted netlist is gone from the folder.
+
+Progress is printed by count: for each point that finishes its screening,
+the count done, the count left and the count that passed so far; for each
+corner run, the count done and the count to do, which during the screening
+is a bound, since a point may stop early; and for each front round, its
+members and its corner runs.
 
 The grids
 ---------
@@ -268,8 +423,9 @@ The sweep
 ---------
 
 The points of the feasible front and the chosen point are also measured at
-tt, ff and ss at 125 C and 3.3 V. Those corners are reported in the front's
-table and judge nothing. Running them on every point would add three corners
+the report corners of their limits file, tt, ff and ss at 125 C, at 3.3 V
+and at 5.0 V. Those corners are reported in the front's table and judge
+nothing. Running them on every point would add three corners
 of 5.6 to 5.8 s each to every point, the time of one corner's deck on one
 core in the same measurement (design-review finding 20).
 
@@ -496,8 +652,35 @@ Running
    * - ``.venv/bin/python -m hush.loop [POINT ...]``
      - Runs the named fixed points, or with ``--sweep CELL`` the named grid
        points, in ``--work``, with ``-j`` processes, by default one for each
-       core that the process may use; ``--stop-after N`` stops after N new
-       points
+       core that the process may use
+
+.. list-table:: Options of ``python -m hush.loop``
+   :header-rows: 1
+
+   * - Option
+     - Action
+   * - ``--sweep CELL``
+     - Runs the grid of CELL, with the screening and the front rounds, in
+       place of the fixed points
+   * - ``--every-corner``
+     - With ``--sweep``, runs every point at every corner, for comparison
+       with the screening
+   * - ``--front FILE``
+     - With ``--sweep`` over the whole grid, writes the front's table with
+       the report corners, and its plot beside it. It is refused with named
+       points, whose front is marked only in the table of their own run
+       folder.
+   * - ``--points-file FILE``
+     - Settings, fixed points and grids, ``cells/loop.toml`` by default
+   * - ``--work DIR``, ``--csv FILE``
+     - The run folder, and the table, ``DIR/table.csv`` by default
+   * - ``--stop-after N``
+     - Screens only N new points, then stops before the front rounds
+   * - ``-j N``
+     - Worker processes, by default one for each core that the process may
+       use
+   * - ``--context``
+     - Prints the context below
 
 The layout of a point
 ---------------------
@@ -603,8 +786,37 @@ Tests
    * - ``test_figure_just_past_its_limit_fails_at_that_corner_only``,
        ``test_figure_just_inside_its_limit_passes``,
        ``test_width_just_past_the_cap_fails_at_every_corner``
-     - Each bound, just past it and just inside it, on a feasible case
-       changed at one corner
+     - Each bound, just past it and just inside it, at 3.3 V and at 5.0 V,
+       on a feasible case changed at one corner
+   * - ``test_gmin_share_comes_from_the_worst_state_in_either_order``
+     - Leakage, its figure at 1e-15 and gmin's share come from one state,
+       with the other state larger at 1e-15, in both orders
+   * - ``test_failed_corner_run_names_the_first_in_the_running_order``
+     - A point whose runs fail at two corners names the one that it runs
+       first, whichever finished first
+   * - ``test_settings_name_each_corner_once``,
+       ``test_setting_naming_a_corner_missing_from_its_limits_file_is_refused``,
+       ``test_missing_or_garbled_settings_name_the_file``,
+       ``test_cell_without_a_limits_file_is_refused``
+     - The settings of each limits file as committed, a corner that its
+       limits file does not hold (tt_025C_1v80 named for
+       ``signoff/hush.limits.toml``, among others), and each missing or
+       garbled setting, refused with a message that names the file
+   * - ``test_threshold_step_scales_with_the_ramp``
+     - The 20 us deck keeps its ramp, step and text, and the 200 ms deck
+       scales them
+   * - ``test_screening_runs_one_corner_at_a_time_in_its_order``,
+       ``test_screening_stops_at_the_first_failure_and_the_front_waits_for_it``,
+       ``test_point_kept_off_the_front_only_by_unfinished_points_runs_them``
+     - ``next_corners`` on made-up figures
+   * - ``test_screened_sweep_chooses_the_point_of_a_sweep_at_every_corner``,
+       ``test_row_that_skipped_a_corner_is_never_feasible``,
+       ``test_point_failing_only_outside_the_screening_is_never_chosen``
+     - The made-up points of ``tests/cases/loop_lazy_grid.toml``, driven
+       through ``next_corners`` with the screening and with every corner,
+       give the same front and chosen point, with fewer corner runs; the
+       point of least leakage fails only at fs_n40C_5v00 and is never
+       chosen
    * - ``test_front_is_the_same_in_both_orders`` and the other front tests
      - The front of unequal points given in both orders, a point worse in
        every figure, an infeasible point and the tie within gmin's share
@@ -630,6 +842,20 @@ Tests
    * - ``test_thresholds_equal_the_dc_bench``
      - The rebuilt point's thresholds lie within 0.01% of VDD of those that
        ``signoff sim`` prints for the DC bench at each corner (finding 21)
+   * - ``test_point_one_site_over_its_cap_reads_width``
+     - A point built under a cap one site narrower than its layout reads
+       ``width``, with its sites and um
+   * - ``test_signoff_exit_code_2_marks_one_point_and_the_run_goes_on``,
+       ``test_unreadable_signoff_report_is_a_reason_and_not_a_stop``
+     - A stand-in ``signoff`` first on the PATH exits 2 on one point's
+       folder, which is written infeasible while the other point goes on;
+       a missing or garbled report is a reason
+   * - ``test_resume_after_the_deck_or_the_limits_changed_is_refused``,
+       ``test_journal_without_a_deck_identity_is_refused``
+     - A journal of another gmin or of a changed limits file, and one
+       without an identity, are refused
+   * - ``test_front_with_named_points_is_refused``
+     - ``--front`` with named points stops before any run
    * - ``test_stopped_sweep_resumes_to_the_same_table``
      - A grid of four points in ``tests/cases/loop_grid_small.toml``, run
        through once, and run again stopped after two points, then after
@@ -639,7 +865,9 @@ Tests
      - A missing limits or grid file, a corner without ``vdd``, a point
        without a device, an empty grid, a grid length under the
        thick-oxide minimum, a garbled row of a table or of the journal, and
-       an ngspice log cut short each fail with a message that names the file
+       an ngspice log cut short each fail with a message that names the file.
+       The tests of the comparison and of a garbled row read case tables in
+       ``tests/cases/loop_table_*.csv``.
 
 Faults
 ------

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import hashlib
 import io
 import itertools
 import json
@@ -10,6 +11,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
@@ -22,7 +24,10 @@ ROOT = Path(__file__).resolve().parent.parent
 POINTS = ROOT / "cells" / "loop.toml"
 LIMITS = ROOT / "signoff" / "hush.limits.toml"
 HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
-SETTING_KEYS = {"objective_corner": str, "delay_corner": str, "ranked_gmin": float, "bench_gmin": float}
+SETTING_KEYS = {"ranked_gmin": float, "bench_gmin": float}
+# the settings of each limits file, in its [limits."FILE"] table
+PLAN_KEYS = ("objective_corner", "delay_corner", "threshold_ramp_s", "screening_corners", "report_corners")
+CORNER_KEYS = ("name", "process", "vdd", "temp")
 TOOLS = ("ngspice", "magic", "netgen", "signoff")
 
 # The loop's figures at one corner, in the order of the CSV. Leakage is the
@@ -31,9 +36,15 @@ TOOLS = ("ngspice", "magic", "netgen", "signoff")
 FIGURES = ("vth_rise_pct", "vth_fall_pct", "hysteresis_pct", "tpd_5f_ns", "tpd_50f_ns", "energy_fj",
            "idd_low_pa", "idd_high_pa", "idd_low_bench_pa", "idd_high_bench_pa")
 
-SUMMARY = ("index", "name", "feasible", "front", "chosen", "failed", "reason", "sites", "width_um",
+SUMMARY = ("index", "name", "feasible", "front", "chosen", "failed", "reason", "corners", "sites", "width_um",
            "leakage_pa", "leakage_bench_pa", "gmin_share_pa", "tpd_50f_worst_ns")
 FIGURE_SUMMARY = ("width_um", "leakage_pa", "leakage_bench_pa", "gmin_share_pa", "tpd_50f_worst_ns")
+# A point that passed the corners it ran but did not run them all is
+# screened, which is neither feasible nor a failure.
+VERDICTS = ("yes", "no", "screened")
+# The journal's deck is written for this netlist, so that its identity does
+# not depend on the run folder.
+PLACEHOLDER = Path("/loop/point/extracted/netlist.spice")
 
 
 @dataclass(frozen=True)
@@ -104,6 +115,18 @@ class Setup:
     command: str = ""
     commit: str = ""
 
+    @property
+    def report(self) -> list:
+        return list(self.settings["report_corners"])
+
+    @property
+    def sequence(self) -> list:
+        return sequence(self.corners, self.settings)
+
+    @property
+    def screening(self) -> list:
+        return self.sequence[:1 + len(self.settings["screening_corners"])]
+
 
 @dataclass
 class Built:
@@ -114,6 +137,7 @@ class Built:
     reason: str = ""
     stage: str = "build"
     corners: dict = field(default_factory=dict)
+    errors: dict = field(default_factory=dict)
 
 
 def read_toml(path: Path, what: str) -> dict:
@@ -131,7 +155,85 @@ def known_cell(name, where) -> Cell:
     return CELLS[name]
 
 
+def limits_path(name: str) -> Path:
+    path = Path(name)
+    return path if path.is_absolute() else ROOT / path
+
+
+def corner_names(path: Path) -> list:
+    names = [entry.get("name") for entry in read_toml(path, "limits file").get("corner", [])]
+    if not names:
+        raise LoopError(f"{path}: no [[corner]]")
+    return names
+
+
+def report_corner(entry, where: str) -> characterise.Corner:
+    if not isinstance(entry, dict):
+        raise LoopError(f"{where}: a report corner is not a table of {', '.join(CORNER_KEYS)}")
+    missing = [key for key in CORNER_KEYS if key not in entry]
+    unknown = sorted(set(entry) - set(CORNER_KEYS))
+    if missing or unknown:
+        raise LoopError(f"{where}: report corner {entry.get('name', '?')} needs {', '.join(CORNER_KEYS)} "
+                        f"and nothing else")
+    if not isinstance(entry["name"], str) or not isinstance(entry["process"], str) or \
+            any(isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)) for key in ("vdd", "temp")):
+        raise LoopError(f"{where}: report corner {entry['name']} needs a name, a process and numbers for vdd and temp")
+    return characterise.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+
+
+def load_plan(path: Path, name: str, entry) -> dict:
+    # the settings of one limits file, each corner checked against that file and named once
+    where = f'{path}: [limits."{name}"]'
+    if not isinstance(entry, dict):
+        raise LoopError(f"{where} is not a table")
+    missing = [key for key in PLAN_KEYS if key not in entry]
+    if missing:
+        raise LoopError(f"{where} has no {', '.join(missing)}")
+    unknown = sorted(set(entry) - set(PLAN_KEYS))
+    if unknown:
+        raise LoopError(f"{where} has unknown setting {', '.join(unknown)}")
+    for key in ("objective_corner", "delay_corner"):
+        if not isinstance(entry[key], str):
+            raise LoopError(f"{where}: {key} is not a corner name")
+    ramp = entry["threshold_ramp_s"]
+    if isinstance(ramp, bool) or not isinstance(ramp, (int, float)) or not ramp > 0:
+        raise LoopError(f"{where}: threshold_ramp_s is not a time in seconds above zero")
+    screening = entry["screening_corners"]
+    if not isinstance(screening, list) or not all(isinstance(corner, str) for corner in screening):
+        raise LoopError(f"{where}: screening_corners is not a list of corner names")
+    if not isinstance(entry["report_corners"], list):
+        raise LoopError(f"{where}: report_corners is not a list of corners")
+
+    # every corner named for the file must be one of its corners
+    try:
+        held = corner_names(limits_path(name))
+    except LoopError as error:
+        raise LoopError(f"{where}: {error}") from None
+    named = [("objective_corner", entry["objective_corner"]), ("delay_corner", entry["delay_corner"])]
+    for key, corner in named + [("screening_corners", corner) for corner in screening]:
+        if corner not in held:
+            raise LoopError(f"{path}: {key} of {name} names {corner}, which {name} does not hold")
+    first = [entry["objective_corner"], *screening]
+    twice = sorted({corner for corner in first if first.count(corner) > 1})
+    if twice:
+        raise LoopError(f"{where}: {', '.join(twice)} is named twice among the objective and screening corners")
+
+    # the report corners are the loop's own and judge nothing
+    report = [report_corner(corner, where) for corner in entry["report_corners"]]
+    for corner in report:
+        if corner.name in held:
+            raise LoopError(f"{path}: report_corners of {name} names {corner.name}, which {name} holds and judges")
+    names = [corner.name for corner in report]
+    twice = sorted({corner for corner in names if names.count(corner) > 1})
+    if twice:
+        raise LoopError(f"{where}: report corner {', '.join(twice)} is given twice")
+    return {"objective_corner": entry["objective_corner"], "delay_corner": entry["delay_corner"],
+            "threshold_ramp_s": Decimal(str(ramp)), "screening_corners": tuple(screening),
+            "report_corners": tuple(report)}
+
+
 def load_settings(path=POINTS) -> dict:
+    # the gmins, the limits file of each cell and the settings of each limits file
     table = read_toml(path, "points file")
     settings = table.get("settings")
     if not isinstance(settings, dict):
@@ -142,7 +244,44 @@ def load_settings(path=POINTS) -> dict:
     unknown = sorted(set(settings) - set(SETTING_KEYS))
     if unknown:
         raise LoopError(f"{path}: unknown setting {', '.join(unknown)}")
-    return settings
+
+    plans = table.get("limits")
+    if not isinstance(plans, dict) or not plans:
+        raise LoopError(f'{path}: no [limits."FILE"] table of the settings of a limits file')
+    checked = {name: load_plan(path, name, entry) for name, entry in plans.items()}
+
+    cells = table.get("cells")
+    if not isinstance(cells, dict) or not cells:
+        raise LoopError(f"{path}: no [cells] table naming the limits file of each cell")
+    for cell, name in cells.items():
+        known_cell(cell, f"{path} [cells]")
+        if not isinstance(name, str):
+            raise LoopError(f"{path}: cells.{cell} is not the path of a limits file")
+        if name not in checked:
+            raise LoopError(f'{path}: cells.{cell} names {name}, which has no [limits."{name}"] table')
+    return {**settings, "cells": dict(cells), "limits": checked}
+
+
+def cell_settings(settings: dict, cell: str, path=POINTS) -> dict:
+    # the gmins and the settings of the cell's limits file, in one table
+    if cell not in settings["cells"]:
+        raise LoopError(f"{path}: [cells] names no limits file for {cell}")
+    name = settings["cells"][cell]
+    return {"ranked_gmin": settings["ranked_gmin"], "bench_gmin": settings["bench_gmin"], **settings["limits"][name],
+            "limits_file": name, "limits_path": limits_path(name)}
+
+
+def cell_setup(cell_name: str, path=POINTS, command: str = "", commit: str = "") -> Setup:
+    cell = known_cell(cell_name, path)
+    settings = cell_settings(load_settings(path), cell.name, path)
+    corners, limits = load_limits(cell, settings["limits_path"])
+    return Setup(cell, corners, limits, settings, command, commit)
+
+
+def sequence(corners: list, settings: dict) -> list:
+    # the objective corner, the screening corners, then the rest in the order of the limits file
+    first = [settings["objective_corner"], *settings["screening_corners"]]
+    return first + [corner.name for corner in corners if corner.name not in first]
 
 
 def size_of(values, cell: str, device: str, where: str) -> sizing.Size:
@@ -190,42 +329,50 @@ def load_grid(cell_name: str, path=POINTS) -> list:
         raise LoopError(f"{path}: grid of {cell.name} sizes {', '.join(sorted(grid))}, "
                         f"where the cell has {', '.join(cell.devices)}")
 
-    axes, ratios = [], {}
+    axes, ratios, followers = [], {}, {}
+    where = f"{path} grid of {cell.name}"
     for device in cell.devices:
         entry = grid[device]
-        where = f"{path} grid of {cell.name}"
         if sorted(entry) == ["like", "ratio"]:
-            if entry["like"] not in cell.devices or "ratio" in grid[entry["like"]]:
+            if entry["like"] not in cell.devices or sorted(grid[entry["like"]]) != ["l", "w"]:
                 raise LoopError(f"{where}: {device} follows {entry['like']!r}, which is no swept device")
             ratios[device] = (entry["like"], Decimal(str(entry["ratio"])))
             continue
+        if sorted(entry) == ["length_of", "w"]:
+            # two devices on one gate column share its poly line, so they take one length
+            followed = entry["length_of"]
+            if followed not in cell.devices or sorted(grid[followed]) != ["l", "w"]:
+                raise LoopError(f"{where}: {device} takes the length of {followed!r}, "
+                                "which is no device with lengths of its own")
+            if not isinstance(entry["w"], list) or not entry["w"]:
+                raise LoopError(f"{where}: {device}.w is empty")
+            followers[device] = followed
+            continue
         if sorted(entry) != ["l", "w"]:
-            raise LoopError(f"{where}: {device} needs lists w and l, or like and ratio")
+            raise LoopError(f"{where}: {device} needs lists w and l, like and ratio, or w and length_of")
         for key in ("w", "l"):
             if not isinstance(entry[key], list) or not entry[key]:
                 raise LoopError(f"{where}: {device}.{key} is empty")
         pairs = [size_of({"w": w, "l": l, "fingers": 1}, cell.name, device, where)
                  for w in entry["w"] for l in entry["l"]]
         axes.append((device, [(size.w, size.l) for size in pairs]))
+    for device, followed in followers.items():
+        pairs = [size_of({"w": w, "l": l, "fingers": 1}, cell.name, device, where)
+                 for w in grid[device]["w"] for l in grid[followed]["l"]]
+        axes.append((device, list(dict.fromkeys(size.w for size in pairs))))
+    axes.sort(key=lambda axis: cell.devices.index(axis[0]))
 
     points = []
     for index, choice in enumerate(itertools.product(*(values for device, values in axes))):
-        sizes = {device: sizing.Size(w, l, 1) for (device, _), (w, l) in zip(axes, choice)}
+        sizes = {device: sizing.Size(*value, 1) for (device, _), value in zip(axes, choice) if device not in followers}
+        for device, followed in followers.items():
+            width = choice[[axis[0] for axis in axes].index(device)]
+            sizes[device] = sizing.Size(width, sizes[followed].l, 1)
         for device, (like, ratio) in ratios.items():
             width = (sizes[like].w * ratio).quantize(Decimal("0.01"))
             sizes[device] = sizing.Size(width, sizes[like].l, 1)
         points.append(Point(index, f"g{index:05d}", cell.name, {device: sizes[device] for device in cell.devices}))
     return points
-
-
-def load_report_corners(path=POINTS) -> list:
-    corners = []
-    for entry in read_toml(path, "points file").get("report_corner", []):
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
-        if missing:
-            raise LoopError(f"{path}: a report corner has no {', '.join(missing)}")
-        corners.append(characterise.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-    return corners
 
 
 def load_limits(cell: Cell, path=LIMITS) -> tuple:
@@ -277,20 +424,19 @@ def sizes_text(point: Point) -> str:
 
 
 def checked_reason(report_path: Path) -> str:
-    # the failed items of a signoff run, or an empty string when all passed
+    # the failed items of a signoff run, or an empty string when all passed; a report that cannot be read fails
     try:
-        report = json.loads(report_path.read_text())
-        checks = report["checks"]
-    except (OSError, ValueError, KeyError) as error:
-        raise LoopError(f"{report_path}: no readable signoff report ({error})") from None
-    failed = []
-    for check in ("drc", "lvs"):
-        if check not in checks:
-            raise LoopError(f"{report_path}: the report holds no {check} check")
-        if checks[check].get("status") != "pass":
-            items = [item for item in checks[check].get("items", []) if item.get("status") != "pass"]
-            text = "; ".join(f"{item.get('name')}: {item.get('text')}" for item in items[:2]) or "no item text"
-            failed.append(f"{check} failed ({text})")
+        checks = json.loads(report_path.read_text())["checks"]
+        failed = []
+        for check in ("drc", "lvs"):
+            if check not in checks:
+                return f"{report_path}: the report holds no {check} check"
+            if checks[check]["status"] != "pass":
+                items = [item for item in checks[check].get("items", []) if item.get("status") != "pass"]
+                text = "; ".join(f"{item.get('name')}: {item.get('text')}" for item in items[:2]) or "no item text"
+                failed.append(f"{check} failed ({text})")
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        return f"{report_path}: no readable signoff report ({type(error).__name__}: {error})"
     return "; ".join(failed)
 
 
@@ -310,9 +456,10 @@ def build(point: Point, folder: Path, width_cap: float) -> Built:
     except (stick.StickError, LayoutError, sizing.SizesError) as error:
         built.reason = f"stick failed: {error}"
         return built
-    built.sites, built.width_um = geometry.sites, geometry.width
+    built.sites, built.width_um = geometry.sites, round(geometry.width, 2)
     if geometry.width > width_cap + 1e-9:
         built.reason = f"{geometry.sites} sites are {geometry.width:.2f} um, over the width cap of {width_cap:.2f} um"
+        built.stage = "width"
         return built
 
     # netlist
@@ -334,7 +481,8 @@ def build(point: Point, folder: Path, width_cap: float) -> Built:
     result = run_tool(["signoff", "run", cell.config, "-D", variable, "--only", "drc,lvs",
                        "--out", str(folder / "signoff")], folder, "signoff")
     if result.returncode not in (0, 1):
-        raise LoopError(f"signoff could not run on {folder}, see {folder / 'signoff.log'}")
+        built.reason = f"signoff exited with {result.returncode}, see {folder / 'signoff.log'}"
+        return built
     built.reason = checked_reason(folder / "signoff" / "report.json")
     if built.reason:
         return built
@@ -347,10 +495,28 @@ def build(point: Point, folder: Path, width_cap: float) -> Built:
     return built
 
 
+def spice_time(seconds: Decimal) -> str:
+    # a time with the largest suffix that leaves a whole part, as 2n, 22u or 420m
+    for suffix, scale in (("", 0), ("m", 3), ("u", 6), ("n", 9), ("p", 12)):
+        value = Decimal(seconds).scaleb(scale)
+        if value >= 1 or suffix == "p":
+            return f"{value.normalize():f}{suffix}"
+
+
+def spoken_time(seconds: Decimal) -> str:
+    text = spice_time(seconds)
+    number = text.rstrip("mnpu")
+    return f"{number} {dict(m='ms', u='us', n='ns', p='ps').get(text[len(number):], 's')}"
+
+
 def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", inverting: bool | None = None) -> list:
     # One cell serves every figure, its input and load altered between the
     # analyses, since each further cell in the deck adds to every transient.
     vdd = f"{corner.vdd:g}"
+    # Each ramp of the thresholds is followed by a tenth of its length at the
+    # top and runs in 10,000 steps, so 20 us ramps take the step of 2 ns.
+    ramp = Decimal(settings["threshold_ramp_s"])
+    top, end, step = (spice_time(ramp * Decimal(factor)) for factor in ("1.1", "2.1", "0.0001"))
     instance = instance or f"Xdut vpwr 0 vpwr 0 a x {cell}"
     inverting = CELLS[cell].inverting if inverting is None else inverting
     # the output edge that follows a rising and a falling input
@@ -364,7 +530,7 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
         # the thresholds up to 0.013% of VDD away from the DC bench's.
         f".option gmin={settings['bench_gmin']:g}",
         f"Vdd vpwr 0 {vdd}",
-        f"Vin a 0 dc 0 pwl(0 0 20u {vdd} 22u {vdd} 42u 0)",
+        f"Vin a 0 dc 0 pwl(0 0 {spice_time(ramp)} {vdd} {top} {vdd} {end} 0)",
         instance,
         "Cload x 0 5f",
         "Bpct pct 0 v=100*v(a)/v(vpwr)",
@@ -372,9 +538,9 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
         ".control",
         "set num_threads=1",
         "",
-        "* thresholds on the unloaded cell, from the 20 us ramps of the DC bench",
+        f"* thresholds on the unloaded cell, from the {spoken_time(ramp)} ramps of the DC bench",
         "alter Cload=0",
-        "tran 2n 42u",
+        f"tran {step} {end}",
         f"meas tran vth_rise_pct find v(pct) when v(half)=0.5 {after_rise}=1",
         f"meas tran vth_fall_pct find v(pct) when v(half)=0.5 {after_fall}=1",
         "let hysteresis_pct = vth_rise_pct - vth_fall_pct",
@@ -455,25 +621,102 @@ def summary(built: Built, corners: list, limits: list, settings: dict) -> dict:
     row.update(built.point.size_columns())
     if built.sites:
         row.update(sites=str(built.sites), width_um=f"{built.width_um:.2f}")
-    if built.reason:
+    ran = [name for name in sequence(corners, settings) if name in built.corners or name in built.errors]
+    row["corners"] = " ".join(ran)
+    if built.reason and built.stage != "measure":
         row.update(feasible="no", failed=built.stage, reason=built.reason)
         return row
 
-    for corner in corners:
+    # figures of the corners run
+    measured = [corner for corner in corners if corner.name in built.corners]
+    for corner in measured:
         for figure in FIGURES:
             row[f"{corner.name}.{figure}"] = f"{built.corners[corner.name][figure]:.6g}"
-    typical = built.corners[settings["objective_corner"]]
-    leakage = max(typical["idd_low_pa"], typical["idd_high_pa"])
-    bench = max(typical["idd_low_bench_pa"], typical["idd_high_bench_pa"])
-    worst = max(built.corners[corner.name]["tpd_50f_ns"] for corner in corners)
-    row.update(leakage_pa=f"{leakage:.6g}", leakage_bench_pa=f"{bench:.6g}", gmin_share_pa=f"{bench - leakage:.6g}",
-               tpd_50f_worst_ns=f"{worst:.6g}")
+    typical = built.corners.get(settings["objective_corner"])
+    if typical:
+        # the bench figure and gmin's share are taken in the state that leaks most at the ranked gmin
+        state = max(("low", "high"), key=lambda state: (typical[f"idd_{state}_pa"], typical[f"idd_{state}_bench_pa"]))
+        leakage, bench = typical[f"idd_{state}_pa"], typical[f"idd_{state}_bench_pa"]
+        worst = max(built.corners[corner.name]["tpd_50f_ns"] for corner in measured)
+        row.update(leakage_pa=f"{leakage:.6g}", leakage_bench_pa=f"{bench:.6g}",
+                   gmin_share_pa=f"{bench - leakage:.6g}", tpd_50f_worst_ns=f"{worst:.6g}")
 
-    failed = judge(built.corners, built.width_um, corners, limits)
-    row["feasible"] = "no" if failed else "yes"
+    # verdict
+    errors = [name for name in ran if name in built.errors]
+    if built.reason or errors:
+        reason = built.reason or f"{errors[0]}: {built.errors[errors[0]]}"
+        row.update(feasible="no", failed="measure", reason=reason)
+        return row
+    failed = judge(built.corners, built.width_um, measured, limits)
+    if failed:
+        row["feasible"] = "no"
+    else:
+        row["feasible"] = "yes" if len(ran) == len(corners) else "screened"
     row["failed"] = " ".join(f"{corner}:{name}" for corner, name, text in failed)
     row["reason"] = "; ".join(f"{corner} {name} {text}" for corner, name, text in failed)
     return row
+
+
+def known(row: dict) -> dict:
+    # what the scheduler reads of a row
+    point = {"name": row["name"], "index": int(row["index"]), "ran": tuple(row["corners"].split()),
+             "failed": row["feasible"] == "no", "usable": row["failed"] not in ("build", "width")}
+    if not point["failed"] and row["leakage_pa"]:
+        figures = numbers(row)
+        point.update({key: figures[key] for key in FIGURE_SUMMARY if key != "leakage_bench_pa"})
+    return point
+
+
+def screening_step(point: dict, screening: list) -> list:
+    # the next screening corner of a point, none once it has failed or run them all
+    if point["failed"]:
+        return []
+    return [corner for corner in screening if corner not in point["ran"]][:1]
+
+
+def remaining(points: list, names: set, corners: list) -> dict:
+    steps = {}
+    for point in sorted(points, key=lambda point: point["index"]):
+        rest = [corner for corner in corners if corner not in point["ran"]]
+        if point["name"] in names and rest:
+            steps[point["name"]] = rest
+    return steps
+
+
+def front_round(points: list, corners: list) -> dict:
+    # The front and the tie set are taken among the points that have failed no
+    # corner, with the slowest delay of the corners run as a lower bound, and
+    # each member that has not run every corner runs the rest.
+    candidates = [dict(point, feasible=True) for point in points if not point["failed"]]
+    members = front(candidates) | {point["name"] for point in tie_set(candidates)}
+    steps = remaining(candidates, members, corners)
+    if steps:
+        return steps
+
+    # Domination by a point that has run every corner is exact, since the
+    # other point's delay can only rise above its bound. A point kept off the
+    # front only by points that have not makes those points run, because the
+    # leakage tie makes domination intransitive, and a chain of them that ends
+    # at a member of the front does not show that the member dominates it.
+    unsettled = set()
+    for point in candidates:
+        if point["name"] in members:
+            continue
+        above = [other for other in candidates if other is not point and dominates(other, point)]
+        if not any(set(corners) <= set(other["ran"]) for other in above):
+            unsettled |= {other["name"] for other in above}
+    return remaining(candidates, unsettled, corners)
+
+
+def next_corners(points: list, screening: list, corners: list, every: bool = False) -> dict:
+    # The corners that each point runs next, by name, from what is known so
+    # far. A point runs the screening corners one at a time and stops at its
+    # first failure; the rest wait for the front rounds, which start once no
+    # point is left in the screening.
+    if every:
+        return remaining([point for point in points if point["usable"]], {point["name"] for point in points}, corners)
+    steps = {point["name"]: step for point in points if (step := screening_step(point, screening))}
+    return steps or front_round(points, corners)
 
 
 def dominates(first: dict, second: dict) -> bool:
@@ -504,15 +747,22 @@ def numbers(row: dict, delay_corner: str = "") -> dict:
     return point
 
 
-def choose(points: list) -> str:
+def tie_set(points: list) -> list:
     # The tie set is measured from the least point and never pairwise, since a
     # pairwise tie is not transitive and the choice would follow the order of
-    # the rows. The grid index settles any remaining tie for the same reason.
+    # the rows.
     feasible = [point for point in points if point["feasible"]]
     if not feasible:
-        return ""
+        return []
     least = min(feasible, key=lambda point: (point["leakage_pa"], point["index"]))
-    tied = [point for point in feasible if point["leakage_pa"] - least["leakage_pa"] <= abs(least["gmin_share_pa"])]
+    return [point for point in feasible if point["leakage_pa"] - least["leakage_pa"] <= abs(least["gmin_share_pa"])]
+
+
+def choose(points: list) -> str:
+    # the grid index settles any remaining tie, for the same reason
+    tied = tie_set(points)
+    if not tied:
+        return ""
     return min(tied, key=lambda point: (point["delay_ns"], point["width_um"], point["index"]))["name"]
 
 
@@ -543,12 +793,15 @@ def csv_fields(line: str, where: str) -> list:
 
 
 class Journal:
-    # Each finished point is appended as one whole line and flushed, so a run
-    # that is stopped loses only the points under way.
+    # Each finished step of a point is appended as one whole line and flushed,
+    # so a run that is stopped loses only the steps under way, and a point's
+    # last line is the one that counts. The first line names the identity of
+    # the deck, so that a resumed run never mixes the rows of two decks.
 
-    def __init__(self, path: Path, names: list):
+    def __init__(self, path: Path, names: list, identity: str):
         self.path = Path(path)
         self.names = names
+        self.identity = identity
 
     def read(self) -> dict:
         rows = {}
@@ -565,21 +818,38 @@ class Journal:
         lines = lines[:-1]
         if not lines:
             return rows
-        if lines[0] != ",".join(self.names):
-            raise LoopError(f"{self.path}:1: the columns differ from this loop's, so the journal is from another version")
-        for number, line in enumerate(lines[1:], 2):
+        if not lines[0].startswith("# deck "):
+            raise LoopError(f"{self.path}:1: no deck identity, so the journal is from another version of the loop")
+        if lines[0] != f"# deck {self.identity}":
+            raise LoopError(f"{self.path}:1: the journal was written with deck {lines[0][7:19]} and this run's deck is "
+                            f"{self.identity[:12]}, so the corner deck or the limits file changed; its rows would "
+                            "mix with this run's, so run in a fresh folder")
+        if len(lines) == 1:
+            self.path.write_text("")
+            return rows
+        if lines[1] != ",".join(self.names):
+            raise LoopError(f"{self.path}:2: the columns differ from this loop's, so the journal is from another version")
+        for number, line in enumerate(lines[2:], 3):
             row = parse_row(line, self.names, f"{self.path}:{number}")
             rows[row["name"]] = row
         return rows
 
+    def start(self) -> None:
+        if not self.path.exists() or self.path.stat().st_size == 0:
+            self.write(f"# deck {self.identity}\n" + ",".join(self.names) + "\n")
+
     def append(self, row: dict) -> None:
-        fresh = not self.path.exists() or self.path.stat().st_size == 0
+        self.write(csv_line([row[name] for name in self.names]) + "\n")
+
+    def write(self, text: str) -> None:
         with self.path.open("a") as stream:
-            if fresh:
-                stream.write(",".join(self.names) + "\n")
-            stream.write(csv_line([row[name] for name in self.names]) + "\n")
+            stream.write(text)
             stream.flush()
             os.fsync(stream.fileno())
+
+
+def table_corners(names: list) -> list:
+    return list(dict.fromkeys(name.partition(".")[0] for name in names if "." in name))
 
 
 def parse_row(line: str, names: list, where: str) -> dict:
@@ -587,15 +857,35 @@ def parse_row(line: str, names: list, where: str) -> dict:
     if len(values) != len(names):
         raise LoopError(f"{where}: {len(values)} fields where {len(names)} columns are named")
     row = dict(zip(names, values))
-    if any(row[key] not in ("yes", "no") for key in ("feasible", "front", "chosen")):
-        raise LoopError(f"{where}: feasible, front and chosen must be yes or no")
+    if row["feasible"] not in VERDICTS:
+        raise LoopError(f"{where}: feasible must be {', '.join(VERDICTS)}")
+    if any(row[key] not in ("yes", "no") for key in ("front", "chosen")):
+        raise LoopError(f"{where}: front and chosen must be yes or no")
+    if row["feasible"] != "yes" and "yes" in (row["front"], row["chosen"]):
+        raise LoopError(f"{where}: a point that is not feasible is on the front or chosen")
     if not row["index"].isdigit() or not row["name"]:
         raise LoopError(f"{where}: no index or name")
     for name in names[len(SUMMARY):] + list(FIGURE_SUMMARY) + ["sites"]:
         if row[name] and not spice.NUMBER.fullmatch(row[name]):
             raise LoopError(f"{where}: {name} = {row[name]!r} is not a number")
-    if row["feasible"] == "yes" and any(not row[name] for name in names[len(SUMMARY):]):
-        raise LoopError(f"{where}: a feasible point lacks figures")
+
+    # the corners named as run, and their figures
+    corners = table_corners(names)
+    ran = row["corners"].split()
+    if len(set(ran)) != len(ran) or not set(ran) <= set(corners):
+        raise LoopError(f"{where}: corners {row['corners']!r} are not corners of the table, each named once")
+    for corner in corners:
+        present = [bool(row[f"{corner}.{figure}"]) for figure in FIGURES]
+        if any(present) and corner not in ran:
+            raise LoopError(f"{where}: figures at {corner}, which the row does not name as run")
+        if any(present) and not all(present):
+            raise LoopError(f"{where}: some figures at {corner} are missing")
+        if corner in ran and not any(present) and row["failed"] != "measure":
+            raise LoopError(f"{where}: no figures at {corner}, which the row names as run")
+    if row["feasible"] == "yes" and len(ran) != len(corners):
+        raise LoopError(f"{where}: a feasible point did not run every corner")
+    if row["feasible"] == "screened" and len(ran) == len(corners):
+        raise LoopError(f"{where}: a point that ran every corner is marked screened")
     return row
 
 
@@ -625,7 +915,7 @@ def compare_tables(committed: list, fresh: list, share: float) -> list:
         new = found.get(old["name"])
         if new is None:
             continue
-        for key in ("feasible", "front", "chosen", "failed", "sites"):
+        for key in ("feasible", "front", "chosen", "failed", "corners", "sites"):
             if old[key] != new[key]:
                 problems.append(f"{old['name']}: {key} is {new[key]!r} where {old[key]!r} was committed")
         numeric = [key for key in old if key in FIGURE_SUMMARY or key not in SUMMARY]
@@ -671,93 +961,185 @@ def width_cap(cell: Cell, limits: list) -> float:
     return caps[0]
 
 
-def run(points: list, setup: Setup, work: Path, jobs: int, stop_after: int | None = None) -> list:
-    # the rows of the points, in their order; with stop_after only that many new points are run
+def identity(setup: Setup) -> str:
+    # every corner deck that the run may write, at a placeholder netlist, and the limits file
+    digest = hashlib.sha256()
+    for corner in setup.corners + setup.report:
+        lines = deck(setup.cell.name, corner, PLACEHOLDER, setup.settings)
+        digest.update(("\n".join(lines) + "\n").encode())
+    try:
+        digest.update(Path(setup.settings["limits_path"]).read_bytes())
+    except OSError as error:
+        raise LoopError(f"{setup.settings['limits_path']}: {error.strerror}") from None
+    return digest.hexdigest()
+
+
+def rounded(figures: dict) -> dict:
+    # Figures are kept to the six digits of the table, so that a resumed run
+    # judges the same numbers as a run straight through.
+    return {name: float(f"{value:.6g}") for name, value in figures.items()}
+
+
+def restored(point: Point, row: dict, folder: Path) -> Built:
+    # a point as its last row in the journal left it
+    built = Built(point, folder, int(row["sites"] or 0), float(row["width_um"] or 0))
+    for corner in row["corners"].split():
+        if row[f"{corner}.{FIGURES[0]}"]:
+            built.corners[corner] = {figure: float(row[f"{corner}.{figure}"]) for figure in FIGURES}
+        else:
+            built.errors[corner] = ""
+    if row["failed"] in ("build", "width", "measure"):
+        built.reason, built.stage = row["reason"], row["failed"]
+    return built
+
+
+def run(points: list, setup: Setup, work: Path, jobs: int, stop_after: int | None = None,
+        every: bool = False) -> list:
+    # The rows of the points, in their order. With every, each point runs
+    # every corner; otherwise it runs the screening and the front rounds. With
+    # stop_after only that many new points are screened.
     for tool in TOOLS:
         if shutil.which(tool) is None:
             raise LoopError(f"{tool} is not on the PATH")
-    corner_names = [corner.name for corner in setup.corners]
-    for key in ("objective_corner", "delay_corner"):
-        if setup.settings[key] not in corner_names:
-            raise LoopError(f"{key} {setup.settings[key]} is not a corner of the limits file")
     if any(point.cell != setup.cell.name for point in points):
         raise LoopError(f"a run holds points of {setup.cell.name} only")
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    names = columns(setup.cell, setup.corners)
-    journal = Journal(work / "points.csv", names)
-    done = journal.read()
-    for name, row in done.items():
-        point = next((point for point in points if point.name == name), None)
+    journal = Journal(work / "points.csv", columns(setup.cell, setup.corners), identity(setup))
+    rows = journal.read()
+    by_name = {point.name: point for point in points}
+    for name, row in rows.items():
+        point = by_name.get(name)
         if point is None or any(row[key] != value for key, value in point.size_columns().items()):
             raise LoopError(f"{journal.path}: point {name} is not a point of this run with these sizes")
-    todo = [point for point in points if point.name not in done]
+    journal.start()
+    builds = {name: restored(by_name[name], row, work / name) for name, row in rows.items()}
+    todo = [point for point in points if point.name not in rows]
     if stop_after is not None:
         todo = todo[:stop_after]
     total = len(points)
-    print(f"{len(done)} of {total} points already in {journal.path}, {len(todo)} to run on {jobs} processes",
+    word = "run" if every else "screened"
+    print(f"{len(rows)} of {total} points already in {journal.path}, {len(todo)} to be {word} on {jobs} processes",
           flush=True)
 
     cap = width_cap(setup.cell, setup.limits)
-    runs = len(todo) * len(setup.corners)
-    finished = {"points": len(done), "runs": 0}
+    by_corner = {corner.name: corner for corner in setup.corners}
+    first = setup.sequence if every else setup.screening
+    counts = {"runs": 0, "round": 0}
 
-    def finish(built):
-        row = summary(built, setup.corners, setup.limits, setup.settings)
+    def row_of(name: str) -> dict:
+        return summary(builds[name], setup.corners, setup.limits, setup.settings)
+
+    def record(name: str) -> dict:
+        row = row_of(name)
         journal.append(row)
-        done[built.point.name] = row
-        finished["points"] += 1
-        feasible = sum(row["feasible"] == "yes" for row in done.values())
-        verdict = "feasible" if row["feasible"] == "yes" else f"infeasible: {row['reason']}"
-        print(f"point {finished['points']} of {total} ({built.point.name}) {verdict}; "
-              f"{total - finished['points']} left, {feasible} feasible so far", flush=True)
+        rows[name] = row
+        return row
+
+    def finish(name: str) -> None:
+        row = record(name)
+        passed = sum(other["feasible"] != "no" for other in rows.values())
+        verdict = {"yes": "feasible", "screened": "passed the screening"}.get(row["feasible"],
+                                                                              f"infeasible: {row['reason']}")
+        print(f"point {len(rows)} of {total} {word} ({name}), {verdict}; {total - len(rows)} left, "
+              f"{passed} passed so far", flush=True)
 
     # Builds are fed in as the pool drains, so the corners of a built point
     # run before further points are built and points finish one by one.
     waiting = iter(todo)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         pending = {}
-        builds = {}
 
-        def feed():
+        def feed() -> None:
             while len(pending) < jobs:
                 point = next(waiting, None)
                 if point is None:
                     return
-                pending[pool.submit(build, point, work / point.name, cap)] = (point, None)
+                pending[pool.submit(build, point, work / point.name, cap)] = (point.name, None)
+
+        def submit(name: str, corners: list) -> None:
+            for corner in corners:
+                pending[pool.submit(measure, builds[name], by_corner[corner], setup.settings)] = (name, corner)
+
+        def to_do() -> str:
+            if counts["round"]:
+                return f"{len(pending)} to do in front round {counts['round']}"
+            left = 0
+            for point in todo:
+                if point.name not in rows:
+                    built = builds.get(point.name)
+                    left += len(first) - (len(built.corners) + len(built.errors) if built else 0)
+            # a point of the screening may stop at a failure, so the count is a bound
+            return f"{left} to do" if every else f"at most {left} to do"
+
+        def advance(name: str) -> None:
+            # the next step of a point that has not finished its first corners, or its row
+            point = known(row_of(name))
+            if every:
+                step = [corner for corner in first if corner not in point["ran"]] if point["usable"] else []
+            else:
+                step = screening_step(point, first)
+            if step:
+                submit(name, step)
+            else:
+                finish(name)
 
         feed()
-        while pending:
+        while True:
+            if not pending:
+                if len(rows) < total:
+                    break
+                steps = next_corners([known(row) for row in rows.values()], setup.screening, setup.sequence, every)
+                if not steps:
+                    break
+                counts["round"] += 1
+                print(f"front round {counts['round']}: {len(steps)} points of the front and the tie set run "
+                      f"{sum(map(len, steps.values()))} further corners", flush=True)
+                for name, corners in steps.items():
+                    netlist = work / name / "extracted" / f"{setup.cell.name}.spice"
+                    if not netlist.is_file():
+                        raise LoopError(f"{netlist}: the extracted netlist of a point in the journal is gone, "
+                                        "so its further corners cannot run; run in a fresh folder")
+                    submit(name, corners)
+                continue
+
             completed, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in completed:
-                point, corner = pending.pop(future)
+                name, corner = pending.pop(future)
+                try:
+                    result = future.result()
+                except BrokenProcessPool:
+                    raise LoopError(f"a worker process died while {name} ran; the journal keeps what finished, "
+                                    "so run again to resume") from None
+                except Exception as error:
+                    # a point whose tool or deck fails in any way is infeasible, and the run goes on
+                    result = error
+
                 if corner is None:
-                    built = future.result()
-                    builds[point.name] = built
-                    if built.reason:
-                        runs -= len(setup.corners)
-                        finish(built)
-                        continue
-                    for each in setup.corners:
-                        pending[pool.submit(measure, built, each, setup.settings)] = (point, each)
+                    if isinstance(result, Exception):
+                        result = Built(by_name[name], work / name,
+                                       reason=f"build failed: {type(result).__name__}: {result}")
+                    builds[name] = result
+                    advance(name)
                     continue
 
-                built = builds[point.name]
-                finished["runs"] += 1
-                try:
-                    built.corners[corner.name] = future.result()
-                    note = "measured"
-                except spice.SpiceError as error:
-                    if not built.reason:
-                        built.reason, built.stage = f"{corner.name}: {error}", "measure"
-                    built.corners[corner.name] = None
-                    note = "failed"
-                print(f"point {point.name} at {corner.name} {note}, corner run {finished['runs']} of {runs}",
-                      flush=True)
-                if len(built.corners) == len(setup.corners):
-                    finish(built)
+                counts["runs"] += 1
+                if isinstance(result, spice.SpiceError):
+                    builds[name].errors[corner] = str(result)
+                elif isinstance(result, Exception):
+                    builds[name].errors[corner] = f"{type(result).__name__}: {result}"
+                else:
+                    builds[name].corners[corner] = rounded(result)
+                note = "failed" if corner in builds[name].errors else "measured"
+                print(f"point {name} at {corner} {note}, {counts['runs']} corner runs done, {to_do()}", flush=True)
+                if any(other == name for other, _ in pending.values()):
+                    continue
+                if name in rows:
+                    record(name)
+                else:
+                    advance(name)
             feed()
-    return [done[point.name] for point in points if point.name in done]
+    return [rows[point.name] for point in points if point.name in rows]
 
 
 def report(rows: list, points: list, setup: Setup, work: Path, corners: list, jobs: int) -> dict:
@@ -792,6 +1174,7 @@ def write_front(path: Path, rows: list, names: list, figures: dict, corners: lis
         if "yes" not in (row["front"], row["chosen"]):
             continue
         row = dict(row)
+        row["corners"] = " ".join([*row["corners"].split(), *(corner.name for corner in corners)])
         for corner in corners:
             for figure in FIGURES:
                 row[f"{corner.name}.{figure}"] = f"{figures[row['name']][corner.name][figure]:.6g}"
@@ -799,7 +1182,7 @@ def write_front(path: Path, rows: list, names: list, figures: dict, corners: lis
     write_table(path, front_rows, names + extra, setup)
 
 
-def plot(path: Path, rows: list, cell: Cell) -> None:
+def plot(path: Path, rows: list, cell: Cell, settings: dict) -> None:
     # leakage against the slowest tpd at 50 fF, with fixed metadata and id salt so a rebuild gives the same bytes
     import matplotlib
     matplotlib.use("svg")
@@ -811,9 +1194,11 @@ def plot(path: Path, rows: list, cell: Cell) -> None:
     for row in drawn:
         if row["feasible"] == "yes":
             key = "feasible"
+        elif row["feasible"] == "screened":
+            key = "passed the screening only"
         else:
             first = row["failed"].split()[0]
-            key = "fails " + first.partition(":")[2].removeprefix(f"{cell.bench}_")
+            key = "fails " + (first.partition(":")[2].removeprefix(f"{cell.bench}_") if ":" in first else first)
         groups.setdefault(key, []).append(row)
     figure, axes = pyplot.subplots(figsize=(7, 4.5))
     markers = iter("oxsd^v<>p*h")
@@ -830,8 +1215,8 @@ def plot(path: Path, rows: list, cell: Cell) -> None:
             axes.scatter([float(row["tpd_50f_worst_ns"])], [float(row["leakage_pa"])], s=120, marker="*",
                          color="red", zorder=3, label=f"chosen ({row['name']})")
     undrawn = len(rows) - len(drawn)
-    axes.set_xlabel("slowest tpd into 50 fF of the five corners (ns)")
-    axes.set_ylabel("leakage at tt_025C_3v30, gmin 1e-18 (pA)")
+    axes.set_xlabel("slowest tpd into 50 fF of the corners run (ns)")
+    axes.set_ylabel(f"leakage at {settings['objective_corner']}, gmin {settings['ranked_gmin']:g} (pA)")
     axes.set_yscale("log")
     axes.set_title(f"{cell.name}: {len(rows)} points, {undrawn} without figures (over the cap or failed layout)",
                    fontsize=9)
@@ -851,8 +1236,9 @@ def describe(rows: list, settings: dict) -> None:
         print(f"{row['name']}: {row['leakage_pa']} pA at gmin {settings['ranked_gmin']:g}, "
               f"{row['leakage_bench_pa']} pA at {settings['bench_gmin']:g} (gmin's share {share:.1f}%), "
               f"tpd {row['tpd_50f_worst_ns']} ns, {row['sites']} sites{marks}")
-    infeasible = [row for row in rows if row["feasible"] != "yes"]
-    print(f"{len(rows) - len(infeasible)} feasible and {len(infeasible)} infeasible points")
+    counts = {verdict: sum(row["feasible"] == verdict for row in rows) for verdict in VERDICTS}
+    print(f"{counts['yes']} feasible points, {counts['screened']} that passed the screening and ran no further, "
+          f"and {counts['no']} infeasible points")
 
 
 KIT_SPICE = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -863,17 +1249,16 @@ KIT_INSTANCE = f"Xdut a 0 0 vpwr vpwr x {KIT_BUFFER}"
 KIT_AREA_UM2 = 1.38 * 2.72
 
 
-def context(settings: dict, work: Path) -> list:
+def context(setup: Setup, work: Path) -> list:
     # schmitt_buf_1 as committed beside the kit's buf_1 at 1.8 V, both through the loop's deck at tt
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    cell = CELLS["hush__schmitt_buf_1"]
+    cell, settings = setup.cell, setup.settings
     result = run_tool(["signoff", "extract", "signoff/hush.toml", cell.name, "-D", "views=.",
                        "--to", str(work / "extracted"), "--out", str(work / "extract")], work, "extract")
     if result.returncode != 0:
         raise LoopError(f"signoff extract failed, see {work / 'extract.log'}")
-    corners, limits = load_limits(cell)
-    typical = next(corner for corner in corners if corner.name == settings["objective_corner"])
+    typical = next(corner for corner in setup.corners if corner.name == settings["objective_corner"])
     ours = spice.run_lines(work / cell.name, "measure",
                            deck(cell.name, typical, work / "extracted" / f"{cell.name}.spice", settings), FIGURES)
     kit = spice.run_lines(work / KIT_BUFFER, "measure",
@@ -887,17 +1272,19 @@ def context(settings: dict, work: Path) -> list:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m hush.loop",
-        description="Build, extract and measure loop points at the corners of the limits file.",
+        description="Build, extract and measure loop points at the corners of their limits file.",
     )
     parser.add_argument("points", nargs="*", metavar="POINT", help="points to run, every one by default")
     parser.add_argument("--sweep", metavar="CELL", help="run the grid of CELL in place of the fixed points")
+    parser.add_argument("--every-corner", action="store_true",
+                        help="with --sweep, run every point at every corner in place of the screening, for comparison")
     parser.add_argument("--points-file", type=Path, default=POINTS,
                         help="settings, fixed points and grids, cells/loop.toml by default")
-    parser.add_argument("--limits", type=Path, default=LIMITS, help="corners and rows, signoff/hush.limits.toml by default")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "loop" / "ci", help="run folder")
     parser.add_argument("--csv", type=Path, help="table to write, WORK/table.csv by default")
-    parser.add_argument("--front", type=Path, help="with --sweep, the front's table to write; its plot goes beside it")
-    parser.add_argument("--stop-after", type=int, metavar="COUNT", help="run only this many new points, then stop")
+    parser.add_argument("--front", type=Path,
+                        help="with --sweep over the whole grid, the front's table to write; its plot goes beside it")
+    parser.add_argument("--stop-after", type=int, metavar="COUNT", help="screen or run only this many new points, then stop")
     parser.add_argument("--context", action="store_true",
                         help=f"print the committed schmitt_buf_1 beside {KIT_BUFFER} at 1.8 V, as context only")
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
@@ -905,9 +1292,17 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        settings = load_settings(args.points_file)
+        # a front of named points is no front of the grid, so it never takes the committed file's place
+        if args.front and args.points:
+            raise LoopError("--front is refused with named points, whose front is marked in the table of --work")
+        if args.front and not args.sweep:
+            raise LoopError("--front writes the front of a sweep and needs --sweep")
+        if args.every_corner and not args.sweep:
+            raise LoopError("--every-corner needs --sweep, since the fixed points run every corner")
         if args.context:
-            for name, corner, figures, area in context(settings, args.work / "context"):
+            setup = cell_setup("hush__schmitt_buf_1", args.points_file)
+            settings = setup.settings
+            for name, corner, figures, area in context(setup, args.work / "context"):
                 print(f"{name} at {corner}: leakage {figures['idd_low_pa']:.4g} pA with A low and "
                       f"{figures['idd_high_pa']:.4g} pA with A high at gmin {settings['ranked_gmin']:g}, "
                       f"{figures['idd_low_bench_pa']:.4g} and {figures['idd_high_bench_pa']:.4g} pA at "
@@ -922,23 +1317,22 @@ def main(argv=None) -> int:
         if unknown:
             raise LoopError(f"{args.points_file}: no point {', '.join(unknown)}")
         points = [point for point in points if not args.points or point.name in args.points]
-        cell = CELLS[points[0].cell]
-        corners, limits = load_limits(cell, args.limits)
         command = "python -m hush.loop " + " ".join(argv if argv is not None else sys.argv[1:])
-        setup = Setup(cell, corners, limits, settings, command.strip(), commit())
-        rows = run(points, setup, args.work, max(1, args.jobs), args.stop_after)
+        setup = cell_setup(points[0].cell, args.points_file, command.strip(), commit())
+        settings = setup.settings
+        every = not args.sweep or args.every_corner
+        rows = run(points, setup, args.work, max(1, args.jobs), args.stop_after, every)
         if len(rows) < len(points):
             print(f"stopped after {args.stop_after} new points, {len(points) - len(rows)} left", flush=True)
             return 0
         mark_front(rows, settings["delay_corner"])
         table = args.csv or args.work / "table.csv"
-        names = columns(cell, corners)
+        names = columns(setup.cell, setup.corners)
         write_table(table, rows, names, setup)
-        if args.sweep and args.front:
-            extra = load_report_corners(args.points_file)
-            figures = report(rows, points, setup, args.work, extra, max(1, args.jobs))
-            write_front(args.front, rows, names, figures, extra, setup)
-            plot(args.front.with_suffix(".svg"), rows, cell)
+        if args.front:
+            figures = report(rows, points, setup, args.work, setup.report, max(1, args.jobs))
+            write_front(args.front, rows, names, figures, setup.report, setup)
+            plot(args.front.with_suffix(".svg"), rows, setup.cell, settings)
     except (LoopError, spice.SpiceError) as error:
         sys.exit(f"loop: {error}")
 

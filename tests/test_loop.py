@@ -1,8 +1,10 @@
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import tomllib
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -38,6 +40,10 @@ def limits_and_corners():
     return corners, limits
 
 
+def buffer_setup(path=loop.POINTS) -> loop.Setup:
+    return loop.cell_setup(BUFFER.name, path, "pytest", "test")
+
+
 def failed_rows(figures, width):
     corners, limits = limits_and_corners()
     return [(corner, row) for corner, row, text in loop.judge(figures, width, corners, limits)]
@@ -63,7 +69,7 @@ def test_long_output_point_fails_on_delay_at_ss():
     assert "ss_125C_3v00:schmitt_buf_1_delay" in row["failed"].split()
 
 
-# judgement at the five corners
+# judgement at the ten corners
 
 def test_case_figures_pass():
     figures, width = case_figures()
@@ -76,6 +82,11 @@ def test_case_figures_pass():
     ("sf_n40C_3v30", "vth_fall_pct", 29.99, "schmitt_buf_1_vth_fall"),
     ("ss_125C_3v00", "tpd_50f_ns", 2.001, "schmitt_buf_1_delay"),
     ("ff_125C_3v60", "idd_high_bench_pa", 10000.1, "schmitt_buf_1_leakage"),
+    ("ff_125C_5v50", "hysteresis_pct", 19.99, "schmitt_buf_1_hysteresis"),
+    ("fs_n40C_5v00", "vth_rise_pct", 70.01, "schmitt_buf_1_vth_rise"),
+    ("sf_n40C_5v00", "vth_fall_pct", 29.99, "schmitt_buf_1_vth_fall"),
+    ("ss_125C_4v50", "tpd_50f_ns", 2.001, "schmitt_buf_1_delay"),
+    ("ff_125C_5v50", "idd_low_bench_pa", 10000.1, "schmitt_buf_1_leakage"),
 ])
 def test_figure_just_past_its_limit_fails_at_that_corner_only(corner, figure, value, row):
     figures, width = case_figures()
@@ -89,6 +100,11 @@ def test_figure_just_past_its_limit_fails_at_that_corner_only(corner, figure, va
     ("sf_n40C_3v30", "vth_fall_pct", 30.01),
     ("ss_125C_3v00", "tpd_50f_ns", 1.999),
     ("ff_125C_3v60", "idd_high_bench_pa", 9999.9),
+    ("ff_125C_5v50", "hysteresis_pct", 20.01),
+    ("fs_n40C_5v00", "vth_rise_pct", 69.99),
+    ("sf_n40C_5v00", "vth_fall_pct", 30.01),
+    ("ss_125C_4v50", "tpd_50f_ns", 1.999),
+    ("ff_125C_5v50", "idd_low_bench_pa", 9999.9),
 ])
 def test_figure_just_inside_its_limit_passes(corner, figure, value):
     figures, width = case_figures()
@@ -117,10 +133,10 @@ def test_limits_come_from_the_limits_file():
 # the figures of a row
 
 def case_summary(figures, width):
-    corners, limits = limits_and_corners()
-    points, settings = loop.load_points()
+    setup = buffer_setup()
+    points, _ = loop.load_points()
     built = loop.Built(points[0], Path("."), 11, width, corners=figures)
-    return loop.summary(built, corners, limits, settings)
+    return loop.summary(built, setup.corners, setup.limits, setup.settings)
 
 
 def test_leakage_takes_the_larger_state_in_either_order():
@@ -132,6 +148,17 @@ def test_leakage_takes_the_larger_state_in_either_order():
     assert leakage == [3.0, 3.0]
 
 
+@pytest.mark.parametrize("low, high", [("low", "high"), ("high", "low")])
+def test_gmin_share_comes_from_the_worst_state_in_either_order(low, high):
+    # the worse state at 1e-18 leaks less at 1e-15 than the other state does
+    figures, width = case_figures()
+    figures["tt_025C_3v30"].update({f"idd_{low}_pa": 1.0, f"idd_{low}_bench_pa": 5.0,
+                                    f"idd_{high}_pa": 3.0, f"idd_{high}_bench_pa": 3.1})
+    row = case_summary(figures, width)
+    assert (float(row["leakage_pa"]), float(row["leakage_bench_pa"])) == (3.0, 3.1)
+    assert float(row["gmin_share_pa"]) == pytest.approx(0.1)
+
+
 def test_delay_takes_the_slowest_corner():
     figures, width = case_figures()
     for name, value in (("tt_025C_3v30", 1.95), ("fs_n40C_3v30", 1.97)):
@@ -140,11 +167,23 @@ def test_delay_takes_the_slowest_corner():
 
 
 def test_failed_measure_is_written_infeasible_with_its_reason():
-    corners, limits = limits_and_corners()
-    points, settings = loop.load_points()
+    setup = buffer_setup()
+    points, _ = loop.load_points()
     built = loop.Built(points[0], Path("."), 11, 5.28, reason="ss_125C_3v00: the log is cut short", stage="measure")
-    row = loop.summary(built, corners, limits, settings)
+    row = loop.summary(built, setup.corners, setup.limits, setup.settings)
     assert (row["feasible"], row["failed"], row["reason"]) == ("no", "measure", "ss_125C_3v00: the log is cut short")
+
+
+def test_failed_corner_run_names_the_first_in_the_running_order():
+    # ss_125C_3v00 fails before ff_125C_5v50 finishes, but ff_125C_5v50 runs first
+    figures, width = case_figures()
+    setup = buffer_setup()
+    points, _ = loop.load_points()
+    built = loop.Built(points[0], Path("."), 11, width, corners={"tt_025C_3v30": figures["tt_025C_3v30"]})
+    built.errors = {"ss_125C_3v00": "the log is cut short", "ff_125C_5v50": "ngspice exited with 1"}
+    row = loop.summary(built, setup.corners, setup.limits, setup.settings)
+    assert (row["feasible"], row["failed"], row["reason"]) == ("no", "measure", "ff_125C_5v50: ngspice exited with 1")
+    assert row["corners"] == "tt_025C_3v30 ff_125C_5v50 ss_125C_3v00"
 
 
 # Pareto front
@@ -199,14 +238,12 @@ def point_of(row: dict, cell: str) -> loop.Point:
 @pytest.fixture(scope="module", params=list(loop.CELLS))
 def rebuilt(request, tmp_path_factory):
     cell = loop.CELLS[request.param]
-    settings = loop.load_settings()
-    corners, limits = loop.load_limits(cell)
+    setup = loop.cell_setup(cell.name, command="pytest", commit="test")
     committed = chosen_row(cell.name)
-    setup = loop.Setup(cell, corners, limits, settings, "pytest", "test")
     folder = tmp_path_factory.mktemp("loop")
     point = point_of(committed, cell.name)
-    rows = loop.run([point], setup, folder, len(os.sched_getaffinity(0)))
-    return cell, folder / point.name, rows[0], committed, corners, settings
+    rows = loop.run([point], setup, folder, len(os.sched_getaffinity(0)), every=True)
+    return cell, folder / point.name, rows[0], committed, setup.corners, setup.settings
 
 
 def test_rebuild_matches_its_committed_row(rebuilt):
@@ -299,8 +336,8 @@ def test_garbled_table_row():
 def test_journal_cut_short_drops_its_last_row(tmp_path):
     journal_path = tmp_path / "points.csv"
     shutil.copy(CASES / "loop_journal_cut.csv", journal_path)
-    names = journal_path.read_text().splitlines()[0].split(",")
-    rows = loop.Journal(journal_path, names).read()
+    head, columns = journal_path.read_text().splitlines()[:2]
+    rows = loop.Journal(journal_path, columns.split(","), head.removeprefix("# deck ")).read()
     assert list(rows) == ["library"]
     assert journal_path.read_text().endswith("\n")
 
@@ -308,9 +345,9 @@ def test_journal_cut_short_drops_its_last_row(tmp_path):
 def test_journal_with_a_garbled_row_fails(tmp_path):
     lines = (CASES / "loop_table_garbled.csv").read_text().splitlines()[1:]
     journal_path = tmp_path / "points.csv"
-    journal_path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(loop.LoopError, match=r"points\.csv:3: ss_125C_3v00\.tpd_50f_ns"):
-        loop.Journal(journal_path, lines[0].split(",")).read()
+    journal_path.write_text("# deck case\n" + "\n".join(lines) + "\n")
+    with pytest.raises(loop.LoopError, match=r"points\.csv:4: ss_125C_3v00\.tpd_50f_ns"):
+        loop.Journal(journal_path, lines[0].split(","), "case").read()
 
 
 def test_ngspice_log_cut_short():
@@ -328,8 +365,13 @@ def test_point_file_without_a_device(tmp_path):
 
 # compared within 2%
 
+def case_rows() -> list:
+    # the feasible case point and a point over the cap, as rows of a table
+    return loop.read_table(CASES / "loop_table_case.csv")[2]
+
+
 def test_comparison_catches_a_figure_just_past_two_percent():
-    rows = loop.read_table(COMMITTED)[2]
+    rows = case_rows()
     key = "ss_125C_3v00.tpd_50f_ns"
     for factor, expected in ((1.021, 1), (0.979, 1), (1.019, 0), (0.981, 0)):
         moved = [dict(row) for row in rows]
@@ -339,7 +381,7 @@ def test_comparison_catches_a_figure_just_past_two_percent():
 
 
 def test_comparison_catches_a_missing_point_and_a_changed_verdict():
-    rows = loop.read_table(COMMITTED)[2]
+    rows = case_rows()
     assert loop.compare_tables(rows, rows[1:], SHARE)
     changed = [dict(row) for row in rows]
     changed[0]["feasible"] = "yes" if changed[0]["feasible"] == "no" else "no"
@@ -390,9 +432,26 @@ def test_exchanged_rule_picks_another_point(tmp_path):
 def test_grid_in_product_order():
     points = loop.load_grid(BUFFER.name, CASES / "loop_grid_small.toml")
     assert [point.name for point in points] == ["g00000", "g00001", "g00002", "g00003"]
-    assert [(str(point.sizes["M1"].l), str(point.sizes["M5"].l)) for point in points] == \
-        [("0.65", "0.55"), ("0.65", "1.2"), ("1.2", "0.55"), ("1.2", "1.2")]
+    assert [(str(point.sizes["M1"].l), str(point.sizes["M5"].l), str(point.sizes["MN7"].w)) for point in points] == \
+        [("0.65", "0.65", "0.6"), ("0.65", "0.65", "0.72"), ("1.2", "1.2", "0.6"), ("1.2", "1.2", "0.72")]
+    assert all(point.sizes["M3"].l == point.sizes["M6"].l and point.sizes["M2"].l == point.sizes["M4"].l
+               for point in points)
     assert str(points[0].sizes["MP7"].w) == "1.07" and points[0].sizes["MP7"].l == points[0].sizes["MN7"].l
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('M5 = { w = [0.55], length_of = "MP7" }', r"M5 takes the length of 'MP7', which is no device with lengths"),
+    ('M5 = { w = [0.55], length_of = "M3" }', r"M5 takes the length of 'M3', which is no device with lengths"),
+    ('M5 = { w = [0.55], length_of = "M9" }', r"M5 takes the length of 'M9', which is no device with lengths"),
+    ('M5 = { w = [], length_of = "M1" }', r"M5\.w is empty"),
+    ('M5 = { w = [0.3], length_of = "M1" }', r"hush__schmitt_buf_1"),
+    ('M5 = { w = [0.55], l = [0.65], length_of = "M1" }', r"M5 needs lists w and l, like and ratio, or w and length_of"),
+])
+def test_grid_length_of_a_device_that_has_none_is_refused(tmp_path, entry, message):
+    case = tmp_path / "grid.toml"
+    case.write_text(re.sub(r"^M5 = .*$", entry, (CASES / "loop_grid_small.toml").read_text(), flags=re.M))
+    with pytest.raises(loop.LoopError, match=message):
+        loop.load_grid(BUFFER.name, case)
 
 
 def test_missing_grid_file():
@@ -411,18 +470,15 @@ def test_grid_under_the_length_floor():
 
 
 def small_run(folder: Path, stop_after=None):
-    settings = loop.load_settings(CASES / "loop_grid_small.toml")
-    corners, limits = loop.load_limits(BUFFER)
+    setup = buffer_setup(CASES / "loop_grid_small.toml")
     points = loop.load_grid(BUFFER.name, CASES / "loop_grid_small.toml")
-    setup = loop.Setup(BUFFER, corners, limits, settings, "pytest", "test")
     return loop.run(points, setup, folder, len(os.sched_getaffinity(0)), stop_after)
 
 
 def table_text(rows, folder: Path) -> list:
     loop.mark_front(rows, "ss_125C_3v00")
-    corners, _ = loop.load_limits(BUFFER)
-    setup = loop.Setup(BUFFER, corners, [], {}, "pytest", "test")
-    loop.write_table(folder / "table.csv", rows, loop.columns(BUFFER, corners), setup)
+    setup = buffer_setup(CASES / "loop_grid_small.toml")
+    loop.write_table(folder / "table.csv", rows, loop.columns(BUFFER, setup.corners), setup)
     return (folder / "table.csv").read_text().splitlines()
 
 
@@ -438,3 +494,289 @@ def test_stopped_sweep_resumes_to_the_same_table(tmp_path):
     parts = table_text(small_run(tmp_path / "parts"), tmp_path / "parts")
     assert parts == whole
     assert [line.split(",")[1] for line in whole[2:]] == ["g00000", "g00001", "g00002", "g00003"]
+
+
+# the settings of each limits file
+
+def test_settings_name_each_corner_once():
+    settings = loop.load_settings()
+    plan = settings["limits"]["signoff/hush.limits.toml"]
+    held = loop.corner_names(loop.LIMITS)
+    assert plan["objective_corner"] == "tt_025C_3v30" and plan["delay_corner"] == "ss_125C_3v00"
+    assert plan["screening_corners"] == ("ff_125C_5v50", "sf_n40C_3v30", "ss_125C_3v00")
+    assert len(held) == 10 and not {corner.name for corner in plan["report_corners"]} & set(held)
+    assert len(plan["report_corners"]) == 6
+    assert settings["limits"]["signoff/hush_lv.limits.toml"]["threshold_ramp_s"] == Decimal("0.2")
+    assert set(settings["cells"].values()) == {"signoff/hush.limits.toml"}
+
+
+def edited_points(tmp_path: Path, old: str, new: str) -> Path:
+    text = loop.POINTS.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "loop.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, setting, corner", [
+    ('objective_corner = "tt_025C_3v30"', 'objective_corner = "tt_025C_1v80"', "objective_corner", "tt_025C_1v80"),
+    ('delay_corner = "ss_125C_3v00"', 'delay_corner = "ss_n40C_1v60"', "delay_corner", "ss_n40C_1v60"),
+    ('"sf_n40C_3v30", "ss_125C_3v00"]', '"sf_n40C_3v30", "sf_n40C_1v80"]', "screening_corners", "sf_n40C_1v80"),
+    ('delay_corner = "ss_n40C_1v60"', 'delay_corner = "ss_125C_3v00"', "delay_corner", "ss_125C_3v00"),
+])
+def test_setting_naming_a_corner_missing_from_its_limits_file_is_refused(tmp_path, old, new, setting, corner):
+    path = edited_points(tmp_path, old, new)
+    with pytest.raises(loop.LoopError) as error:
+        loop.load_settings(path)
+    message = str(error.value)
+    assert str(path) in message and setting in message and corner in message and "limits.toml" in message
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('[cells]\nhush__schmitt_buf_1 = "signoff/hush.limits.toml"\nhush__schmitt_inv_1 = "signoff/hush.limits.toml"\n',
+     "", r"no \[cells\] table"),
+    ('hush__schmitt_inv_1 = "signoff/hush.limits.toml"', 'hush__schmitt_inv_1 = "signoff/hush_5v.limits.toml"',
+     r'names signoff/hush_5v\.limits\.toml, which has no \[limits\."signoff/hush_5v\.limits\.toml"\] table'),
+    ('[limits."signoff/hush_lv.limits.toml"]', '[limits."signoff/hush_missing.limits.toml"]',
+     r"hush_missing\.limits\.toml: no such limits file"),
+    ("threshold_ramp_s = 20e-6", 'threshold_ramp_s = "20u"', "threshold_ramp_s is not a time in seconds"),
+    ("threshold_ramp_s = 20e-6", "threshold_ramp_s = 0.0", "threshold_ramp_s is not a time in seconds above zero"),
+    ('delay_corner = "ss_125C_3v00"\n', "", "has no delay_corner"),
+    ('screening_corners = ["ff_125C_5v50", "sf_n40C_3v30", "ss_125C_3v00"]', 'screening_corners = "ff_125C_5v50"',
+     "screening_corners is not a list of corner names"),
+    ('"ff_125C_5v50", "sf_n40C_3v30", "ss_125C_3v00"]', '"ff_125C_5v50", "tt_025C_3v30", "ss_125C_3v00"]',
+     "tt_025C_3v30 is named twice among the objective and screening corners"),
+    ('{ name = "tt_125C_3v30", process = "tt", vdd = 3.3, temp = 125 }', '{ name = "tt_125C_3v30", process = "tt", temp = 125 }',
+     "report corner tt_125C_3v30 needs name, process, vdd, temp"),
+    ('{ name = "ss_125C_5v00", process = "ss", vdd = 5.0, temp = 125 }',
+     '{ name = "ss_125C_4v50", process = "ss", vdd = 4.5, temp = 125 }', "names ss_125C_4v50, which .* holds and judges"),
+    ('{ name = "ss_125C_5v00", process = "ss", vdd = 5.0, temp = 125 }',
+     '{ name = "tt_125C_5v00", process = "tt", vdd = 5.0, temp = 125 }', "report corner tt_125C_5v00 is given twice"),
+    ("ranked_gmin = 1e-18", "ranked_gmin = 1e-18\nobjective_corner = 1", "unknown setting objective_corner"),
+    ("threshold_ramp_s = 20e-6", "threshold_ramp_s = 20e-6\nramp = 1", "unknown setting ramp"),
+    ("threshold_ramp_s = 0.2", "threshold_ramp_s = 0.2.1", "Expected|Invalid|invalid"),
+])
+def test_missing_or_garbled_settings_name_the_file(tmp_path, old, new, says):
+    path = edited_points(tmp_path, old, new)
+    with pytest.raises(loop.LoopError, match=says) as error:
+        loop.load_settings(path)
+    assert str(path) in str(error.value)
+
+
+def test_cell_without_a_limits_file_is_refused(tmp_path):
+    path = edited_points(tmp_path, 'hush__schmitt_inv_1 = "signoff/hush.limits.toml"\n', "")
+    with pytest.raises(loop.LoopError, match=r"\[cells\] names no limits file for hush__schmitt_inv_1"):
+        loop.cell_setup("hush__schmitt_inv_1", path)
+
+
+@pytest.mark.parametrize("ramp, lines", [
+    ("20e-6", ["Vin a 0 dc 0 pwl(0 0 20u 3.3 22u 3.3 42u 0)", "tran 2n 42u",
+               "* thresholds on the unloaded cell, from the 20 us ramps of the DC bench"]),
+    ("0.2", ["Vin a 0 dc 0 pwl(0 0 200m 3.3 220m 3.3 420m 0)", "tran 20u 420m",
+             "* thresholds on the unloaded cell, from the 200 ms ramps of the DC bench"]),
+])
+def test_threshold_step_scales_with_the_ramp(ramp, lines):
+    setup = buffer_setup()
+    settings = dict(setup.settings, threshold_ramp_s=Decimal(ramp))
+    text = loop.deck(BUFFER.name, setup.corners[0], loop.PLACEHOLDER, settings)
+    assert all(line in text for line in lines)
+
+
+# the screening and the front rounds
+
+SCREENING = ["tt_025C_3v30", "ff_125C_5v50", "sf_n40C_3v30", "ss_125C_3v00"]
+
+
+def screened(name, index, leakage, delay, ran=tuple(SCREENING), failed=False, width=5.28, share=0.01):
+    return {"name": name, "index": index, "ran": tuple(ran), "failed": failed, "usable": True,
+            "leakage_pa": leakage, "gmin_share_pa": share, "tpd_50f_worst_ns": delay, "width_um": width}
+
+
+def test_screening_runs_one_corner_at_a_time_in_its_order():
+    sequence = buffer_setup().sequence
+    for done in range(len(SCREENING)):
+        point = screened("p", 0, 1.0, 1.5, ran=SCREENING[:done])
+        assert loop.next_corners([point], SCREENING, sequence) == {"p": [SCREENING[done]]}
+
+
+def test_screening_stops_at_the_first_failure_and_the_front_waits_for_it():
+    sequence = buffer_setup().sequence
+    failed = screened("failed", 0, 1.0, 1.5, ran=SCREENING[:2], failed=True)
+    waiting = screened("waiting", 1, 2.0, 1.5, ran=SCREENING[:3])
+    passed = screened("passed", 2, 3.0, 1.5)
+    assert loop.next_corners([failed, waiting, passed], SCREENING, sequence) == {"waiting": ["ss_125C_3v00"]}
+    assert loop.next_corners([failed, passed], SCREENING, sequence) == {"passed": sequence[len(SCREENING):]}
+
+
+def test_point_kept_off_the_front_only_by_unfinished_points_runs_them():
+    # Q keeps P off the front and R keeps Q off it, but R leaks past the tie
+    # from P, so only Q's further corners can settle whether P is on the front
+    sequence = buffer_setup().sequence
+    least = screened("least", 0, 0.50, 3.0, ran=sequence)
+    r = screened("r", 1, 1.045, 1.0, ran=sequence)
+    q = screened("q", 2, 1.02, 1.2, share=0.03)
+    p = screened("p", 3, 1.00, 1.3)
+    assert loop.dominates(q, p) and loop.dominates(r, q) and not loop.dominates(r, p)
+    rest = sequence[len(SCREENING):]
+    assert loop.next_corners([least, r, q, p], SCREENING, sequence) == {"q": rest}
+    q.update(ran=tuple(sequence), tpd_50f_worst_ns=1.4)
+    assert loop.next_corners([least, r, q, p], SCREENING, sequence) == {"p": rest}
+
+
+def lazy_case() -> list:
+    # the made-up points of loop_lazy_grid.toml as points, sites and figures at every corner
+    base, width = case_figures()
+    table = tomllib.loads((CASES / "loop_lazy_grid.toml").read_text())
+    library = next(point for point in loop.load_points()[0] if point.name == "library")
+    points = []
+    for index, entry in enumerate(table["point"]):
+        figures = {corner: dict(values) for corner, values in base.items()}
+        for key, value in entry["set"].items():
+            corner, figure = key.split(".")
+            figures[corner][figure] = value
+        points.append((loop.Point(index, entry["name"], BUFFER.name, library.sizes), entry.get("sites", 11), figures))
+    return points
+
+
+def drive(every: bool) -> tuple:
+    # the scheduler on made-up figures, every point taking its next step at once, as the rounds of loop.run do
+    setup = buffer_setup()
+    cap = loop.width_cap(BUFFER, setup.limits)
+    builts, figures = {}, {}
+    for point, sites, point_figures in lazy_case():
+        built = loop.Built(point, Path("."), sites, round(sites * 0.48, 2))
+        if built.width_um > cap:
+            built.reason, built.stage = f"{sites} sites are {built.width_um:.2f} um", "width"
+        builts[point.name], figures[point.name] = built, point_figures
+    runs = 0
+    while True:
+        rows = [loop.summary(built, setup.corners, setup.limits, setup.settings) for built in builts.values()]
+        steps = loop.next_corners([loop.known(row) for row in rows], setup.screening, setup.sequence, every)
+        if not steps:
+            break
+        for name, corners in steps.items():
+            builts[name].corners.update({corner: figures[name][corner] for corner in corners})
+            runs += len(corners)
+    loop.mark_front(rows, setup.settings["delay_corner"])
+    return {row["name"]: row for row in rows}, runs
+
+
+def test_screened_sweep_chooses_the_point_of_a_sweep_at_every_corner():
+    lazy, lazy_runs = drive(every=False)
+    every, every_runs = drive(every=True)
+    chosen = [name for name, row in lazy.items() if row["chosen"] == "yes"]
+    assert chosen == [name for name, row in every.items() if row["chosen"] == "yes"] == ["second_tie"]
+    assert {name for name, row in lazy.items() if row["front"] == "yes"} == \
+        {name for name, row in every.items() if row["front"] == "yes"} == {"second_tie", "hidden"}
+    assert lazy_runs < every_runs
+    assert lazy["dominated"]["feasible"] == "screened" and lazy["fails_screening"]["corners"] == \
+        "tt_025C_3v30 ff_125C_5v50"
+    assert lazy["over_cap"]["failed"] == every["over_cap"]["failed"] == "width"
+
+
+def test_row_that_skipped_a_corner_is_never_feasible():
+    rows, _ = drive(every=False)
+    corners = len(buffer_setup().corners)
+    skipped = [row for row in rows.values() if len(row["corners"].split()) < corners]
+    assert skipped and all(row["feasible"] != "yes" and row["front"] == row["chosen"] == "no" for row in skipped)
+    names = loop.columns(BUFFER, buffer_setup().corners)
+    library = next(row for row in case_rows() if row["name"] == "library")
+    cut = dict(library, corners=" ".join(library["corners"].split()[:4]))
+    for name in names:
+        if "." in name and name.partition(".")[0] not in cut["corners"].split():
+            cut[name] = ""
+    with pytest.raises(loop.LoopError, match="a feasible point did not run every corner"):
+        loop.parse_row(loop.csv_line([cut[name] for name in names]), names, "case")
+
+
+def test_point_failing_only_outside_the_screening_is_never_chosen():
+    for every in (False, True):
+        rows, _ = drive(every)
+        row = rows["least_fails_late"]
+        assert (row["feasible"], row["front"], row["chosen"]) == ("no", "no", "no")
+        assert row["failed"] == "fs_n40C_5v00:schmitt_buf_1_vth_rise"
+
+
+# width, failed tools, resume and named points
+
+def test_point_one_site_over_its_cap_reads_width(tmp_path):
+    # the first build, under a cap of nothing, only gives the point's width
+    setup = buffer_setup()
+    minimum = next(point for point in loop.load_points()[0] if point.name == "minimum")
+    first = loop.build(minimum, tmp_path / "minimum", 0.0)
+    assert first.stage == "width", first.reason
+    sites, width = first.sites, first.width_um
+    cap = width - width / sites
+    built = loop.build(minimum, tmp_path / "minimum", cap)
+    row = loop.summary(built, setup.corners, setup.limits, setup.settings)
+    assert (row["feasible"], row["failed"], row["sites"]) == ("no", "width", str(sites))
+    assert row["reason"] == f"{sites} sites are {width:.2f} um, over the width cap of {cap:.2f} um"
+
+
+def test_unreadable_signoff_report_is_a_reason_and_not_a_stop(tmp_path):
+    assert "no readable signoff report" in loop.checked_reason(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text('{"checks": {"drc": {"status": "pass"}')
+    assert "no readable signoff report" in loop.checked_reason(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text('{"checks": {"drc": {"status": "pass"}}}')
+    assert "the report holds no lvs check" in loop.checked_reason(tmp_path / "report.json")
+
+
+FAKE_SIGNOFF = """#!/bin/sh
+# stands in for signoff: exits 2 on the folder of the point minimum, passes
+# drc and lvs on any other point and extracts nothing
+case "$*" in
+    */minimum\\ *) echo "fake signoff cannot run" >&2; exit 2 ;;
+esac
+if [ "$1" = run ]; then
+    out=$(echo "$*" | sed 's/.*--out //')
+    mkdir -p "$out"
+    echo '{"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}}}' > "$out/report.json"
+    exit 0
+fi
+exit 1
+"""
+
+
+def test_signoff_exit_code_2_marks_one_point_and_the_run_goes_on(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "signoff").write_text(FAKE_SIGNOFF)
+    (tools / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    points = [point for point in loop.load_points()[0] if point.name in ("minimum", "long_input")]
+    rows = {row["name"]: row for row in loop.run(points, buffer_setup(), tmp_path / "work", 2, every=True)}
+    assert (rows["minimum"]["feasible"], rows["minimum"]["failed"]) == ("no", "build")
+    assert rows["minimum"]["reason"].startswith("signoff exited with 2")
+    assert (rows["long_input"]["feasible"], rows["long_input"]["failed"]) == ("no", "build")
+    assert rows["long_input"]["reason"].startswith("extraction failed")
+
+
+def test_resume_after_the_deck_or_the_limits_changed_is_refused(tmp_path):
+    points = loop.load_grid(BUFFER.name, CASES / "loop_grid_small.toml")
+    setup = buffer_setup(CASES / "loop_grid_small.toml")
+    assert loop.run(points, setup, tmp_path, 1, stop_after=0) == []
+    assert (tmp_path / "points.csv").read_text().startswith(f"# deck {loop.identity(setup)}\n")
+
+    changed = loop.Setup(setup.cell, setup.corners, setup.limits, dict(setup.settings, bench_gmin=1e-14))
+    with pytest.raises(loop.LoopError, match=r"points\.csv:1: the journal was written with deck .* changed"):
+        loop.run(points, changed, tmp_path, 1)
+
+    limits = tmp_path / "hush.limits.toml"
+    limits.write_text(loop.LIMITS.read_text() + "\n")
+    changed = loop.Setup(setup.cell, setup.corners, setup.limits, dict(setup.settings, limits_path=limits))
+    with pytest.raises(loop.LoopError, match=r"points\.csv:1: the journal was written with deck .* changed"):
+        loop.run(points, changed, tmp_path, 1)
+
+
+def test_journal_without_a_deck_identity_is_refused(tmp_path):
+    lines = (CASES / "loop_journal_cut.csv").read_text().splitlines()
+    journal_path = tmp_path / "points.csv"
+    journal_path.write_text("\n".join(lines[1:3]) + "\n")
+    with pytest.raises(loop.LoopError, match=r"points\.csv:1: no deck identity"):
+        loop.Journal(journal_path, lines[1].split(","), "case").read()
+
+
+def test_front_with_named_points_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="--front is refused with named points"):
+        loop.main(["--sweep", BUFFER.name, "g00000", "--front", str(tmp_path / "front.csv"), "--work", str(tmp_path)])
+    assert not (tmp_path / "front.csv").exists()

@@ -1,10 +1,18 @@
 # A grid whose M1 has no width.
 
 [settings]
-objective_corner = "tt_025C_3v30"
-delay_corner = "ss_125C_3v00"
 ranked_gmin = 1e-18
 bench_gmin = 1e-15
+
+[cells]
+hush__schmitt_buf_1 = "signoff/hush.limits.toml"
+
+[limits."signoff/hush.limits.toml"]
+objective_corner = "tt_025C_3v30"
+delay_corner = "ss_125C_3v00"
+threshold_ramp_s = 20e-6
+screening_corners = ["ff_125C_5v50", "sf_n40C_3v30", "ss_125C_3v00"]
+report_corners = []
 
 [grid.hush__schmitt_buf_1]
 M1 = { w = [], l = [0.65] }

@@ -11,7 +11,7 @@ hush is a SKY130 standard-cell library of 3.3 V thick-oxide cells for the Schmit
 | `make datasheets` | writes the one-page datasheet of each cell and its two figures into `doc/datasheets/` from the committed views, a DC run of its own and the latch's transient bench |
 | `make debounce` | extracts the routed debounce block with Magic and simulates it in ngspice with one channel bouncing at tt_025C_3v30 and ss_125C_3v00 and asleep at tt_025C_3v30 and ff_125C_3v60, prints its figures and writes the plot `doc/debounce_bounce.svg` |
 | `make fallback` | writes each cell's GDS with the gdstk fallback writer into `build/views/gds/` and XORs it with Magic's GDS of the committed .mag |
-| `make loop` | runs the sizing loop's six fixed points of `cells/loop.toml` for hush__schmitt_buf_1 at all five corners into `build/loop/ci/` |
+| `make loop` | runs the sizing loop's six fixed points of `cells/loop.toml` for hush__schmitt_buf_1 at every corner of its limits file into `build/loop/ci/` |
 | `make pareto` | runs the same six points and writes the committed table `runs/pareto/ci.csv` |
 | `make sweep` | runs the loop's grids of hush__schmitt_buf_1 and hush__schmitt_inv_1 into `build/loop/sweep/`, resuming a stopped sweep, and writes each cell's front and plot to `runs/pareto/` |
 | `make test` | rebuilds the views and datasheets into `build/views/`, runs the fallback and its XOR, builds the block, runs the loop's six points, runs the tests, then `signoff run signoff/hush.toml` and the drawn checks of `signoff/hush_gdstk.toml` |
@@ -40,4 +40,4 @@ The library so far holds hush__tap_1 (well and substrate ties), hush__fill_1 (fi
 
 The characteriser, its grid and thresholds are described in `doc/characterisation.rst`, and the datasheets, their sources and checks in `doc/datasheets.rst`. The gdstk fallback writer (`hush/gds.py`) writes GDS from the same placement when it is named with `--writer gdstk`. Its GDS is not committed. It is compared with Magic's by `python -m hush.xor` and judged by `signoff` through `signoff/hush_gdstk.toml`, as `doc/stick.rst` describes.
 
-The OpenROAD platform in `platform/hush/`, the central block in `block/central/` and the four-channel debounce block in `block/debounce/`, with its logic bench, its extracted simulation and its sleep current, are described in `doc/block.rst`. The reference solver, which repeats the chapter's level-1 analysis of the Schmitt trigger and fits level-1 parameters to the kit's devices, is described in `doc/solver.rst`. The sizing loop, which builds, extracts and judges points of hush__schmitt_buf_1 and hush__schmitt_inv_1 at the five corners of the specification, marks their Pareto front and chooses the sizes that the library carries, is described in `doc/loop.rst`. The row template is described in `doc/template.rst`, the stick format in `doc/stick.rst`, and the findings of the design review of the plan in `doc/design_review.rst`.
+The OpenROAD platform in `platform/hush/`, the central block in `block/central/` and the four-channel debounce block in `block/debounce/`, with its logic bench, its extracted simulation and its sleep current, are described in `doc/block.rst`. The reference solver, which repeats the chapter's level-1 analysis of the Schmitt trigger and fits level-1 parameters to the kit's devices, is described in `doc/solver.rst`. The sizing loop, which builds, extracts and judges points of hush__schmitt_buf_1 and hush__schmitt_inv_1 at the ten corners of the specification, screening the points of a sweep at four of them first, marks their Pareto front and chooses the sizes that the library carries, is described in `doc/loop.rst`. The row template is described in `doc/template.rst`, the stick format in `doc/stick.rst`, and the findings of the design review of the plan in `doc/design_review.rst`.
