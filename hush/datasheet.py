@@ -127,6 +127,18 @@ def sweeps_of(cell: str, pins: list, schmitt: list, typical: bool) -> list:
     return result
 
 
+def sweep_commands(source: str, vdd: float, files: dict, outputs: tuple) -> list:
+    """The DC sweeps of one source up and down across the supply, each written to its file."""
+    step = vdd / SWEEP_STEPS
+    probes = " ".join(f"v({output.lower()})" for output in outputs)
+    lines = []
+    # Each sweep is told to stop half a step past its end, because ngspice
+    # adds up the steps and at 5.5 V the sum passed the end and dropped the last point.
+    for direction, start, stop, signed in (("up", 0, vdd, step), ("down", vdd, 0, -step)):
+        lines += [f"dc {source} {start:g} {stop + signed / 2:.8g} {signed:.6g}", f"wrdata {files[direction]} {probes}"]
+    return lines
+
+
 def dc_deck(cell: str, corner, settings: dict, netlist: Path, cdl_dir: Path, sweeps: list, folder: Path) -> tuple:
     described = library.cell(cell)
     latch = described.role == "latch"
@@ -160,15 +172,8 @@ def dc_deck(cell: str, corner, settings: dict, netlist: Path, cdl_dir: Path, swe
     for sweep in sweeps:
         for pin, level in sweep.side:
             lines.append(f"alter @v{pin.lower()}[dc] = {level * vdd:g}")
-        step = vdd / SWEEP_STEPS
-        probes = " ".join(f"v({output.lower()})" for output in sweep.outputs)
-        files = {}
-        # Each sweep is told to stop half a step past its end, because ngspice
-        # adds up the steps and at 5.5 V the sum passed the end and dropped the last point.
-        for direction, start, stop, signed in (("up", 0, vdd, step), ("down", vdd, 0, -step)):
-            files[direction] = folder / f"{sweep.tag}_{direction}.txt"
-            lines += [f"dc v{sweep.source.lower()} {start:g} {stop + signed / 2:.8g} {signed:.6g}",
-                      f"wrdata {files[direction]} {probes}"]
+        files = {direction: folder / f"{sweep.tag}_{direction}.txt" for direction in ("up", "down")}
+        lines += sweep_commands(f"v{sweep.source.lower()}", vdd, files, sweep.outputs)
         if sweep.source == SUPPLY_SWEEP:
             lines.append(f"alter @vvpwr[dc] = {vdd:g}")
         plan["sweeps"].append({"sweep": sweep, "files": files})

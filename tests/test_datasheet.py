@@ -294,6 +294,21 @@ def test_a_garbled_sweep_is_refused(tmp_path, monkeypatch):
         datasheet.read_sweep(tmp_path / "missing.txt", ("Y",), 0.0, 3.3)
 
 
+@pytest.mark.parametrize("vdd", [3.3, 5.5])
+def test_sweeps_keep_their_last_point_at_every_supply(tmp_path, vdd):
+    # at 5.5 V ngspice's summed steps once passed the end and dropped the last point
+    files = {direction: tmp_path / f"{direction}.txt" for direction in ("up", "down")}
+    deck = ["divider swept across the supply", "va a 0 dc 0", "rtop a y 1k", "rbottom y 0 1k", ".control",
+            "set wr_singlescale", "set wr_vecnames",
+            *datasheet.sweep_commands("va", vdd, files, ("Y",)), ".endc", ".end"]
+    (tmp_path / "sweep.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for direction, start, stop in (("up", 0.0, vdd), ("down", vdd, 0.0)):
+        swept, levels = datasheet.read_sweep(files[direction], ("Y",), start, stop)
+        assert levels["Y"][-1] == pytest.approx(stop / 2, abs=1e-6)
+
+
 def test_a_bench_figure_missing_from_signoff_sim_is_refused():
     pins = datasheet.schmitt_pins()["hush__schmitt_inv_1"]
     corner = datasheet.limits_corners()[0]
