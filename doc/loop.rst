@@ -687,22 +687,30 @@ The layout of a point
 
 The stick files of schmitt_buf_1 and schmitt_inv_1 were made to draw the
 sizes of the loop (``doc/stick.rst``). Both cells are aligned left, so the
-input pin on its fixed site column stays on the left devices when the width
-changes. The output pin of schmitt_buf_1 is on the last site, counted from
-the right edge, and that of schmitt_inv_1 on the site nearest the drain
-contact of M4 and M2. The gate column of M6 and M1 in schmitt_buf_1 is at
-least 0.55 um wide, so that the met1 landing of A on M1's gate keeps the
-met1 spacing from the met1 of VPWR on M6's drain at L = 0.5 um. A met1
-landing on the contact of a narrow device moves away from the rail to keep
-the met1 spacing.
+left devices stay in place when the width changes. The output pin of
+schmitt_buf_1 is on the last site, counted from the right edge, and its
+input pin on the site nearest the middle of two contacts that bound it, so
+both follow the sizes. The output pin of schmitt_inv_1 is on the site
+nearest the drain contact of M4 and M2. A met1 landing on the contact of a
+narrow device moves away from the rail to keep the met1 spacing.
 
-Before these changes the minimum point and two other points failed DRC in
+The four gate columns of schmitt_buf_1 are shared, so the two devices of a
+column take one length: M6 and M3, M4 and M2, M5 and M1, and MN7 and MP7.
+The grid of schmitt_buf_1 gives M3, M2 and M5 the length of their partner
+(``length_of``), and the generator refuses any size table that does not.
+
+Before the redraw the minimum point and two other points failed DRC in
 trial runs (not committed): li1 spacing between the input pin and VGND's
 contact, met1 spacing between the landings of sy and the VPWR rail, and met1
 spacing between A and VPWR at column 5. With the first column of
 schmitt_inv_1 at 0.8 um, nine trial points failed li1 spacing between the
 output pin and the strap of A, which set the lower bound of M5's length in
-its grid.
+its grid. The redrawn schmitt_buf_1 was drawn clean through the loop's build
+step at six sets of sizes before the sweep ran: every device at 0.42 by
+0.5 um, every length at 0.5 um, the sizes of ``cells/sizes.toml`` before the
+redraw with M3 at the length of M6, and three sets with gate columns from 0.5
+to 0.95 um and output inverters from 0.5 and 0.89 um to 0.84 and 1.66 um
+wide.
 
 The six CI points
 -----------------
