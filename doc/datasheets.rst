@@ -21,7 +21,7 @@ A page holds, in this order:
    output;
 3. Vth+, Vth- and the hysteresis of each Schmitt pin in volts and in percent
    of VDD, and the worst-state leakage with the state that gives it, at the
-   five corners of the specification;
+   five corners of the 3.3 V supply;
 4. delay and output transition at the grid's smallest input slew and at
    10 us, into 5 fF and 50 fF, and the internal energy of each output edge,
    at tt_025C_3v30 and ss_125C_3v00, and for srlatch_n_1 the least set pulse
@@ -36,6 +36,12 @@ A page holds, in this order:
    layer colours, with the pin names and the site grid;
 8. the usage: a Schmitt pin is driven straight from a port or a cell output,
    and the files to read.
+
+The corners of a page are those of the limits file whose supply lies within
+10% of the supply of the typical Liberty corner, tt_025C_3v30, which are the
+five corners of the 3.3 V supply. The five corners of the 5.0 V option are
+not on the pages yet. They join them with the 5.0 V Liberty files, which
+``brief:release:5v0_option`` in ``signoff/pending`` stands for.
 
 A page names the file and the command of each figure and never a commit,
 since it cannot hold its own commit and ``[[rebuilt]]`` would then differ on

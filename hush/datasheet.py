@@ -27,6 +27,7 @@ LOADS_PF = (0.005, 0.05)
 SWEEP_STEPS = 5000
 AGREEMENT_PCT = 0.5
 SUPPLY_SWEEP = "VPWR"
+COUNTS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine", 10: "ten"}
 # the text width of the print style less the padding of a table of two columns, in points
 SIDE_BY_SIDE_PT = 480
 
@@ -88,6 +89,15 @@ def schmitt_pins(limits=LIMITS) -> dict:
                          float(partners["vth_fall"]["min"]), float(partners["hysteresis"]["min"]))
         found.setdefault(pin.cell, []).append(pin)
     return found
+
+
+def supply_corners(corners: list, typical: str) -> list:
+    """The corners whose supply lies within 10% of the typical corner's, the corners of one supply."""
+    named = {corner.name: corner for corner in corners}
+    if typical not in named:
+        raise DatasheetError(f"the limits file has no [[corner]] named {typical}, the typical corner")
+    nominal = named[typical].vdd
+    return [corner for corner in corners if abs(corner.vdd - nominal) <= 0.1 * nominal + 1e-9]
 
 
 def limits_corners(limits=LIMITS) -> list:
@@ -691,7 +701,9 @@ def threshold_cell(volts: float, vdd: float) -> str:
 
 
 def corners_lines(sheet: Sheet) -> list:
-    lines = heading("Figures at the five corners", "-")
+    count = COUNTS.get(len(sheet.corners), str(len(sheet.corners)))
+    supply = next(corner.vdd for corner in sheet.corners if corner.name == sheet.typical)
+    lines = heading(f"Figures at the {count} corners of the {supply:g} V supply", "-")
     if not any(sheet.dc.values()):
         return lines + ["The cell has no transistors, so it has no thresholds and draws no current.", ""]
     header = ["Figure", *(corner.name for corner in sheet.corners)]
@@ -795,7 +807,8 @@ def figure_lines(sheet: Sheet, folder: Path) -> list:
         height = svg_size(folder / layout)[1]
         return [f".. figure:: {layout}", f"   :height: {height / 72:.2f}in", "", f"   {sentence(layout_text)}.", ""]
     if sheet.schmitt:
-        vtc_text = (f"output against input at five corners, up solid and down dashed, with the bounds of "
+        vtc_text = (f"output against input at {COUNTS.get(len(sheet.corners), len(sheet.corners))} corners, "
+                    f"up solid and down dashed, with the bounds of "
                     f"{number(sheet.schmitt[0].fall_min)}% and {number(sheet.schmitt[0].rise_max)}%")
     elif sheet.pins:
         vtc_text = f"the transfer curve at {sheet.typical}, up and down"
@@ -936,7 +949,9 @@ def main(argv=None) -> int:
         for cell in cells:
             library.cell(cell)
         settings = characterise.load_settings()
-        corners = limits_corners(args.limits)
+        # The pages give the corners of the typical corner's supply. The 5.0 V
+        # corners join them with the Liberty files of the 5.0 V option.
+        corners = supply_corners(limits_corners(args.limits), settings["typical"])
         kit = args.kit or Path(os.environ.get("PDK_ROOT", "")) / compare.KIT_LIBERTY
         sheets = build(cells, settings, corners, schmitt_pins(args.limits), args.work, args.lib_dir, args.lef_dir,
                        args.mag_dir, args.cdl_dir, kit, args.jobs)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from hush import datasheet, liberty, library, spice
+from hush import characterise, datasheet, liberty, library, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PAGES = ROOT / "doc" / "datasheets"
@@ -307,6 +307,23 @@ def test_sweeps_keep_their_last_point_at_every_supply(tmp_path, vdd):
     for direction, start, stop in (("up", 0.0, vdd), ("down", vdd, 0.0)):
         swept, levels = datasheet.read_sweep(files[direction], ("Y",), start, stop)
         assert levels["Y"][-1] == pytest.approx(stop / 2, abs=1e-6)
+
+
+def test_pages_take_the_corners_of_the_typical_supply():
+    corners = datasheet.limits_corners()
+    assert [corner.name for corner in corners][:len(CORNERS)] == CORNERS and len(corners) == 10
+    kept = datasheet.supply_corners(corners, "tt_025C_3v30")
+    assert [corner.name for corner in kept] == CORNERS
+    assert [corner.name for corner in datasheet.supply_corners(corners[::-1], "tt_025C_3v30")] == CORNERS[::-1]
+    five = [corner.name for corner in datasheet.supply_corners(corners, "tt_025C_5v00")]
+    assert five == ["tt_025C_5v00", "ss_125C_4v50", "ff_125C_5v50", "sf_n40C_5v00", "fs_n40C_5v00"]
+    with pytest.raises(datasheet.DatasheetError, match="no \\[\\[corner\\]\\] named tt_025C_1v80"):
+        datasheet.supply_corners(corners, "tt_025C_1v80")
+
+    # 10% of the typical supply is the bound, kept just inside and dropped just past
+    edge = [corners[0], characterise.Corner("ff_125C_3v63", "ff", 3.63, 125.0),
+            characterise.Corner("ff_125C_3v64", "ff", 3.64, 125.0)]
+    assert [corner.name for corner in datasheet.supply_corners(edge, "tt_025C_3v30")] == ["tt_025C_3v30", "ff_125C_3v63"]
 
 
 def test_a_bench_figure_missing_from_signoff_sim_is_refused():
