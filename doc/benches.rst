@@ -202,7 +202,8 @@ The locked specification bounds the thresholds and leakage of both cells.
      - ``hush__schmitt_inv_2.width_um``
      - at most 9.60 um
      - 20 sites, twice the cap of schmitt_inv_1 for twice its devices. The
-       cell is drawn 19 sites wide, since its two halves share a column.
+       cell is drawn narrower, since each row is one strip with no
+       diffusion break (``doc/stick.rst``).
    * - ``schmitt_nand2_1_delay``
      - ``schmitt_nand2_1_tran.tpd_50f_ns``
      - at most 5.0 ns

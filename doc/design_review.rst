@@ -11,7 +11,7 @@ have been run close the page.
 Parts
 -----
 
-The project is built in parts, one issue each. Parts 1 to 12 are built.
+The project is built in parts, one issue each. Parts 1 to 13 are built.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +71,13 @@ The project is built in parts, one issue each. Parts 1 to 12 are built.
        after extraction and its sleep current, with inv_1 and buf_2 sized
        for sleep and the flow's netlists read through Yosys
      - 3 for the debounce block, 19
+   * - 13
+     - The 5.0 V option, first part: the lock of ten corners, the Schmitt
+       cores of schmitt_buf_1 and schmitt_inv_2 redrawn with fewer diffusion
+       breaks, the sizing loop at ten corners with screening corners, new
+       grids and the chosen points of schmitt_buf_1 and schmitt_inv_1
+       adopted, with schmitt_inv_2 following schmitt_inv_1
+     - 23 for the loop, 25
 
 Findings
 --------
@@ -335,6 +342,37 @@ Findings
      - On the chosen point of each cell the loop's thresholds equal those
        that ``signoff sim`` prints for the DC bench.
      - Part 10, runs in CI (``test_thresholds_equal_the_dc_bench``).
+   * - 23
+     - The 1.8 V corners carry roles chosen for 3.3 V: the slow Liberty file
+       is not written at the slowest corner, and the loop's ramp and delay
+       corner do not fit the near-threshold cells.
+     - High
+     - ``cells/loop.toml`` gives each limits file its own objective corner,
+       delay corner, threshold ramp, screening corners and report corners,
+       and names the limits file of each cell. A setting that names a corner
+       its limits file does not hold is refused. The slow 1.8 V Liberty file
+       at ss_n40C_1v60 belongs to the near-threshold cells, which are not
+       built yet.
+     - A loop setting that names a corner missing from its limits file is
+       refused with a clear message. A near-threshold point's thresholds
+       equal its 200 ms bench within 0.01% of VDD.
+     - Part 13 for the loop, runs in CI (``tests/test_loop.py``). The
+       near-threshold cells, their bench and the slow 1.8 V Liberty file
+       are not built (``brief:release:near_threshold_1v8``).
+   * - 25
+     - The sweep at ten corners overruns 2 hours on 8 cores, because most
+       points are feasible.
+     - Medium
+     - Every point of a sweep runs its objective corner and the screening
+       corners, and stops at its first failure there. The other corners run
+       only on the front and the tie set, repeated until every member has
+       passed every corner. A row names the corners it ran, and a row that
+       skipped one is never called feasible.
+     - On a case grid the lazy sweep and a sweep of every point at every
+       corner choose the same point, and no row that skipped a corner is
+       called feasible.
+     - Part 13, runs in CI (``tests/test_loop.py``). ``make sweep`` ran once
+       outside CI (``doc/loop.rst``).
 
 Failing cases
 -------------
@@ -454,6 +492,26 @@ and from its source. The arcs check simulates each state at the configured
 gmin and at 1e-15 and passes a Liberty figure near either. The specification
 benches carry their own ``.option`` line, so they run at gmin 1e-15
 themselves.
+
+23. Roles of the 1.8 V corners
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Into 50 fF with 1 ns edges, inv_1 takes 5.17 ns at ss_n40C_1v60 against
+3.86 ns at ss_125C_1v60, and schmitt_inv_1 9.32 against 7.36 ns, so a slow
+Liberty file at ss_125C_1v60 is 14 to 34% optimistic. The loop's 20 us ramp
+reads Vth- of schmitt_inv_1 as 24.2% of VDD at ss_n40C_1v60, where a 200 ms
+ramp reads 30.9%, so every near-threshold point would fail. The loop of the
+first release stopped when its delay corner, ss_125C_3v00, was missing from
+the limits file. These are the review's schematic probes.
+
+25. Sweep budget at ten corners
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A point cost about 10.5 s of build and 5.7 s a corner in the review's
+timing, so a feasible point costs about 67 s at ten corners. 584 of the first
+sweep's 796 points were feasible, so stopping at the first failure saves
+little, and the two grids alone would take about 90 minutes on 8 cores
+before the grids of the NAND and the near-threshold cells.
 
 Checked and found sound
 -----------------------

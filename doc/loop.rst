@@ -342,11 +342,12 @@ The grids
 ---------
 
 ``make sweep`` runs the grid of each cell in ``cells/loop.toml``. A grid
-gives each device lists of widths and lengths and takes every combination,
-and MP7 follows MN7 at a width ratio of 1.78 and the same length. A point's
-index is its place in that product, in the order of the devices. Every value
-must be a size that the thick-oxide devices allow, so a length under 0.5 um
-stops the loop.
+gives each device lists of widths and lengths and takes every combination.
+MP7 follows MN7 at a width ratio of 1.98 and the same length, and a device
+written with ``length_of`` takes each of its widths at the length of the
+device named, the partner on its gate column. A point's index is its place
+in that product, in the order of the devices. Every value must be a size
+that the thick-oxide devices allow, so a length under 0.5 um stops the loop.
 
 .. list-table::
    :header-rows: 1
@@ -357,67 +358,77 @@ stops the loop.
      - schmitt_inv_1 W (um)
      - schmitt_inv_1 L (um)
    * - M1
+     - 0.84, 1.07
+     - 0.6, 0.65, 0.7, 0.75, 0.8
      - 1.07
-     - 0.55, 0.6, 0.65, 0.7, 0.75
-     - 1.07
-     - 0.8, 1.13, 1.3
+     - 0.8, 0.9, 1.0, 1.13
    * - M2
      - 0.64
-     - 0.5
-     - 0.64, 1.07
+     - that of M4
+     - 1.07
      - 0.5
    * - M3
      - 0.64
-     - 0.5, 0.55, 0.6
-     - 0.64, 0.95
+     - that of M6
+     - 0.95
      - 0.8, 1.03
    * - M4
      - 0.55
      - 0.5
-     - 0.55, 0.84
+     - 0.55
      - 0.5
    * - M5
      - 0.55
-     - 0.5, 0.55, 0.6, 0.65
-     - 0.42, 0.55
+     - that of M1
+     - 0.55
      - 1.03, 1.2
    * - M6
-     - 0.63, 0.78
-     - 0.55, 0.65, 0.75
-     - 0.42, 0.63
-     - 0.8, 1.13
+     - 0.74, 0.84
+     - 0.6, 0.65, 0.7, 0.75
+     - 0.63, 0.74, 0.84
+     - 0.8, 0.9, 1.0, 1.13
    * - MN7
-     - 0.5, 0.6
-     - 0.55, 0.62, 0.7
+     - 0.72, 0.84
+     - 0.7, 0.75, 0.8, 0.85
      -
      -
    * - Points
-     - 2,160
-     - 476 within 11 sites
-     - 768
-     - 320 within 10 sites
+     - 640
+     - 608 within 11 sites
+     - 192
+     - 120 within 10 sites
 
-The grids hold 796 points within the width caps, a third of the plan's
-2,400. One point of schmitt_buf_1 at the five corners took 39.0 s on one
-core (g00043, pinned with ``taskset`` on commit b32ca2f, with the rest of the
-machine busy), against the plan's goal of 30 s. At that rate 2,400
-points would take about 3.3 hours on 8 cores, past the 2 hours that the plan
-allows, so the grids were cut to the groups where the caps leave room. schmitt_buf_1's 11
-sites hold the least gate lengths with about 0.27 um of gate length to spare
-over its three gate columns of M5 and M3, M6 and M1, and MN7 and MP7, and
-unequal widths across a shared node cost a step of spacing, so its grid keeps
-M2 as wide as M3 and M4 as wide as M5 and spends the spare length between the
-columns. In schmitt_inv_1, M5's length stays at 1.03 um or more, because
-with a first column of 0.8 um the output pin came within li1 spacing of the
-strap of A in trial runs (see below).
+The redrawn schmitt_buf_1 has one diffusion break in each row where it had
+two in its n row (``doc/stick.rst``), which leaves about 0.5 um more of its
+11 sites to its gate columns. Each column of schmitt_buf_1 holds one device
+that is off with A low and one that is off with A high: M6 and M3, M5 and
+M1, and the output inverter. The grid spends the spare length on those three
+columns and keeps M4 and M2, which are in series with an off device in both
+states, at 0.5 um. The output inverter's widths reach the bands of the
+template, 0.84 um for MN7 and 1.66 um for MP7.
 
-A first grid of schmitt_buf_1, run at commit 1190cd7 with its table left
-uncommitted, also tried widths of 0.42 um for M3, M5 and MN7, and held M5 to
-lengths of 0.5, 0.6 and 0.7 um and M3 to 0.5 and 0.6 um. Of its 2,592
-points, 496 fit 11 sites and 282 were feasible, and its least leakage was
-2.484 pA, above the 1.596 pA of the sizes then committed, because the width
-steps and the coarse lengths left no point with the committed sizes' balance
-of the three columns. The grid above replaced it.
+Ten corners cost a point more than five, so both grids were sized from one
+point's time. g00562 of schmitt_buf_1 took 48 s on one core, pinned with
+``taskset`` while the rest of the machine was idle, for its build and the
+four corners of its screening: 21 s to build, of which 13 s in DRC and LVS,
+and 6 to 7 s for each corner. A point that fails a screening corner stops
+there, and a point over its cap stops before its netlist is written. At about
+45 s a point, 2 hours on 8 cores hold some 1,250 points, and the two grids
+hold 728 within their caps.
+
+schmitt_inv_1 keeps its stick, which already has the one break in each row
+that its circuit needs. Its sizes of the first release miss the hysteresis
+row at ff_125C_5v50, so its grid widens M6 to 0.74 and 0.84 um and shortens
+it to 0.8 and 0.9 um, the direction of a schematic probe of the plan (M6 at
+0.84 by 0.9 um), and spans M1 from 0.8 to 1.13 um. M3 stays at 0.95 um, the
+width of the first release's chosen point. With M5 at 0.8 um the output pin
+came within li1 spacing of the strap of A in trial runs of the first grid,
+so M5 stays at 1.03 um or more.
+
+Earlier grids ran on the first stick of schmitt_buf_1 at five corners. The
+last of them held 2,160 points, 476 within the cap, and chose g00043 at
+1.477 pA (commit f2625c3, the front of commit db0b8b0). Their tables were
+replaced by those of the present grids.
 
 The sweep
 ---------
