@@ -3,7 +3,7 @@
 .subckt hush__schmitt_inv_2 VPWR VGND VPB VNB A Y
 XM5 sz A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=1.03 nf=2 m=1
 XM4 Y A sz VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=0.5 nf=2 m=1
-XM6 VPWR Y sz VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1.13 nf=2 m=1
+XM6 VPWR Y sz VNB sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=1.13 nf=2 m=1
 XM1 sy A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=2.14 l=0.8 nf=2 m=1
 XM2 Y A sy VPB sky130_fd_pr__pfet_g5v0d10v5 w=2.14 l=0.5 nf=2 m=1
 XM3 VGND Y sy VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.9 l=0.8 nf=2 m=1

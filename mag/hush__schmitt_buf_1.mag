@@ -7,161 +7,164 @@ rect 0 361 1056 852
 << pwell >>
 rect 0 0 1056 17
 << mvnmos >>
-rect 94 107 204 217
-rect 260 107 360 217
-rect 534 107 664 233
-rect 838 107 962 207
+rect 94 107 244 275
+rect 418 107 518 217
+rect 583 107 703 217
+rect 768 107 928 275
 << mvpmos >>
-rect 99 631 199 759
-rect 260 631 360 759
-rect 544 545 654 759
-rect 838 581 962 759
+rect 94 631 244 759
+rect 418 631 518 759
+rect 583 545 703 759
+rect 768 427 928 759
 << mvndiff >>
-rect 477 221 534 233
-rect 37 179 94 217
-rect 37 145 49 179
-rect 83 145 94 179
-rect 37 107 94 145
-rect 204 179 260 217
-rect 204 145 215 179
-rect 249 145 260 179
-rect 204 107 260 145
-rect 360 179 417 217
-rect 360 145 371 179
-rect 405 145 417 179
-rect 360 107 417 145
-rect 477 187 489 221
-rect 523 187 534 221
-rect 477 153 534 187
-rect 477 119 489 153
-rect 523 119 534 153
-rect 477 107 534 119
-rect 664 221 721 233
-rect 664 187 675 221
-rect 709 187 721 221
-rect 664 153 721 187
-rect 664 119 675 153
-rect 709 119 721 153
-rect 664 107 721 119
-rect 781 174 838 207
-rect 781 140 793 174
-rect 827 140 838 174
-rect 781 107 838 140
-rect 962 174 1019 207
-rect 962 140 973 174
-rect 1007 140 1019 174
-rect 962 107 1019 140
+rect 37 242 94 275
+rect 37 208 49 242
+rect 83 208 94 242
+rect 37 174 94 208
+rect 37 140 49 174
+rect 83 140 94 174
+rect 37 107 94 140
+rect 244 242 301 275
+rect 244 208 255 242
+rect 289 208 301 242
+rect 718 217 768 275
+rect 244 174 301 208
+rect 244 140 255 174
+rect 289 140 301 174
+rect 244 107 301 140
+rect 361 179 418 217
+rect 361 145 373 179
+rect 407 145 418 179
+rect 361 107 418 145
+rect 518 179 583 217
+rect 518 145 534 179
+rect 568 145 583 179
+rect 518 107 583 145
+rect 703 179 768 217
+rect 703 145 718 179
+rect 752 145 768 179
+rect 703 107 768 145
+rect 928 242 985 275
+rect 928 208 939 242
+rect 973 208 985 242
+rect 928 174 985 208
+rect 928 140 939 174
+rect 973 140 985 174
+rect 928 107 985 140
 << mvpdiff >>
-rect 37 746 99 759
+rect 37 746 94 759
 rect 37 712 49 746
-rect 83 712 99 746
-rect 37 678 99 712
+rect 83 712 94 746
+rect 37 678 94 712
 rect 37 644 49 678
-rect 83 644 99 678
-rect 37 631 99 644
-rect 199 746 260 759
-rect 199 712 215 746
-rect 249 712 260 746
-rect 199 678 260 712
-rect 199 644 215 678
-rect 249 644 260 678
-rect 199 631 260 644
-rect 360 746 417 759
-rect 360 712 371 746
-rect 405 712 417 746
-rect 360 678 417 712
-rect 360 644 371 678
-rect 405 644 417 678
-rect 360 631 417 644
-rect 477 737 544 759
-rect 477 703 489 737
-rect 523 703 544 737
-rect 477 669 544 703
-rect 477 635 489 669
-rect 523 635 544 669
-rect 477 601 544 635
-rect 477 567 489 601
-rect 523 567 544 601
-rect 477 545 544 567
-rect 654 721 838 759
-rect 654 687 734 721
-rect 768 687 838 721
-rect 654 653 838 687
-rect 654 619 734 653
-rect 768 619 838 653
-rect 654 581 838 619
-rect 962 721 1019 759
-rect 962 687 973 721
-rect 1007 687 1019 721
-rect 962 653 1019 687
-rect 962 619 973 653
-rect 1007 619 1019 653
-rect 962 581 1019 619
-rect 654 545 823 581
+rect 83 644 94 678
+rect 37 631 94 644
+rect 244 746 301 759
+rect 244 712 255 746
+rect 289 712 301 746
+rect 244 678 301 712
+rect 244 644 255 678
+rect 289 644 301 678
+rect 244 631 301 644
+rect 361 746 418 759
+rect 361 712 373 746
+rect 407 712 418 746
+rect 361 678 418 712
+rect 361 644 373 678
+rect 407 644 418 678
+rect 361 631 418 644
+rect 518 746 583 759
+rect 518 712 534 746
+rect 568 712 583 746
+rect 518 678 583 712
+rect 518 644 534 678
+rect 568 644 583 678
+rect 518 631 583 644
+rect 533 545 583 631
+rect 703 737 768 759
+rect 703 703 718 737
+rect 752 703 768 737
+rect 703 669 768 703
+rect 703 635 718 669
+rect 752 635 768 669
+rect 703 601 768 635
+rect 703 567 718 601
+rect 752 567 768 601
+rect 703 545 768 567
+rect 718 427 768 545
+rect 928 746 985 759
+rect 928 712 939 746
+rect 973 712 985 746
+rect 928 678 985 712
+rect 928 644 939 678
+rect 973 644 985 678
+rect 928 610 985 644
+rect 928 576 939 610
+rect 973 576 985 610
+rect 928 542 985 576
+rect 928 508 939 542
+rect 973 508 985 542
+rect 928 474 985 508
+rect 928 440 939 474
+rect 973 440 985 474
+rect 928 427 985 440
 << mvndiffc >>
-rect 49 145 83 179
-rect 215 145 249 179
-rect 371 145 405 179
-rect 489 187 523 221
-rect 489 119 523 153
-rect 675 187 709 221
-rect 675 119 709 153
-rect 793 140 827 174
-rect 973 140 1007 174
+rect 49 208 83 242
+rect 49 140 83 174
+rect 255 208 289 242
+rect 255 140 289 174
+rect 373 145 407 179
+rect 534 145 568 179
+rect 718 145 752 179
+rect 939 208 973 242
+rect 939 140 973 174
 << mvpdiffc >>
 rect 49 712 83 746
 rect 49 644 83 678
-rect 215 712 249 746
-rect 215 644 249 678
-rect 371 712 405 746
-rect 371 644 405 678
-rect 489 703 523 737
-rect 489 635 523 669
-rect 489 567 523 601
-rect 734 687 768 721
-rect 734 619 768 653
-rect 973 687 1007 721
-rect 973 619 1007 653
+rect 255 712 289 746
+rect 255 644 289 678
+rect 373 712 407 746
+rect 373 644 407 678
+rect 534 712 568 746
+rect 534 644 568 678
+rect 718 703 752 737
+rect 718 635 752 669
+rect 718 567 752 601
+rect 939 712 973 746
+rect 939 644 973 678
+rect 939 576 973 610
+rect 939 508 973 542
+rect 939 440 973 474
 << poly >>
-rect 99 759 199 785
-rect 260 759 360 785
-rect 544 759 654 785
-rect 838 759 962 785
-rect 99 498 199 631
-rect 99 464 132 498
-rect 166 464 199 498
-rect 99 448 199 464
-rect 94 350 204 366
-rect 94 316 132 350
-rect 166 316 204 350
-rect 94 217 204 316
-rect 260 350 360 631
-rect 544 498 654 545
-rect 544 464 582 498
-rect 616 464 654 498
-rect 544 448 654 464
-rect 260 316 293 350
-rect 327 316 360 350
-rect 260 217 360 316
-rect 534 350 664 366
-rect 534 316 582 350
-rect 616 316 664 350
-rect 534 233 664 316
-rect 838 350 962 581
-rect 838 316 883 350
-rect 917 316 962 350
-rect 838 207 962 316
-rect 94 81 204 107
-rect 260 81 360 107
-rect 534 81 664 107
-rect 838 81 962 107
+rect 94 759 244 785
+rect 418 759 518 785
+rect 583 759 703 785
+rect 768 759 928 785
+rect 94 350 244 631
+rect 94 316 152 350
+rect 186 316 244 350
+rect 94 275 244 316
+rect 418 350 518 631
+rect 418 316 451 350
+rect 485 316 518 350
+rect 418 217 518 316
+rect 583 350 703 545
+rect 583 316 626 350
+rect 660 316 703 350
+rect 583 217 703 316
+rect 768 350 928 427
+rect 768 316 831 350
+rect 865 316 928 350
+rect 768 275 928 316
+rect 94 81 244 107
+rect 418 81 518 107
+rect 583 81 703 107
+rect 768 81 928 107
 << polycont >>
-rect 132 464 166 498
-rect 132 316 166 350
-rect 582 464 616 498
-rect 293 316 327 350
-rect 582 316 616 350
-rect 883 316 917 350
+rect 152 316 186 350
+rect 451 316 485 350
+rect 626 316 660 350
+rect 831 316 865 350
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -176,57 +179,57 @@ rect 833 797 895 831
 rect 929 797 991 831
 rect 1025 797 1056 831
 rect 49 746 83 762
-rect 49 678 83 712
-rect 49 179 83 644
-rect 215 746 249 762
-rect 215 628 249 644
-rect 371 746 405 762
-rect 371 678 405 712
-rect 132 498 166 514
-rect 371 498 405 644
-rect 489 737 523 753
-rect 489 669 523 703
-rect 489 601 523 635
-rect 734 721 768 797
-rect 734 653 768 687
-rect 734 603 768 619
-rect 973 721 1025 737
-rect 1007 687 1025 721
-rect 973 653 1025 687
-rect 1007 619 1025 653
-rect 489 551 523 567
-rect 166 464 405 498
-rect 132 448 166 464
-rect 132 350 166 366
-rect 293 350 327 366
-rect 127 316 132 350
-rect 166 316 293 350
-rect 127 300 166 316
-rect 293 300 327 316
-rect 371 350 405 464
-rect 582 498 616 514
-rect 582 448 616 464
-rect 582 350 616 366
-rect 883 350 917 366
-rect 371 316 582 350
-rect 616 316 883 350
-rect 127 242 161 300
-rect 49 17 83 145
-rect 215 179 249 195
-rect 215 129 249 145
-rect 371 179 405 316
-rect 582 300 616 316
-rect 883 300 917 316
-rect 371 129 405 145
-rect 489 221 523 237
-rect 489 103 523 119
-rect 675 221 709 237
-rect 675 103 709 119
-rect 793 174 827 190
-rect 793 17 827 140
-rect 973 174 1025 619
-rect 1007 140 1025 174
-rect 973 124 1025 140
+rect 49 628 83 644
+rect 255 746 289 762
+rect 255 678 289 712
+rect 255 572 289 644
+rect 373 746 407 762
+rect 373 628 407 644
+rect 534 746 568 762
+rect 534 678 568 712
+rect 534 572 568 644
+rect 255 538 568 572
+rect 718 737 752 797
+rect 718 669 752 703
+rect 718 601 752 635
+rect 718 551 752 567
+rect 939 746 1025 762
+rect 973 712 1025 746
+rect 939 678 1025 712
+rect 973 644 1025 678
+rect 939 610 1025 644
+rect 973 576 1025 610
+rect 939 542 1025 576
+rect 973 508 1025 542
+rect 49 464 568 498
+rect 49 242 83 464
+rect 152 350 186 366
+rect 451 350 485 366
+rect 186 316 407 350
+rect 152 300 186 316
+rect 49 174 83 208
+rect 49 124 83 140
+rect 255 242 289 258
+rect 255 124 289 140
+rect 373 179 407 316
+rect 451 300 485 316
+rect 373 129 407 145
+rect 534 179 568 464
+rect 939 474 1025 508
+rect 973 440 1025 474
+rect 626 350 737 424
+rect 660 316 737 350
+rect 626 300 737 316
+rect 831 350 865 366
+rect 831 300 865 316
+rect 939 242 1025 440
+rect 973 208 1025 242
+rect 534 129 568 145
+rect 718 179 752 195
+rect 718 17 752 145
+rect 939 174 1025 208
+rect 973 140 1025 174
+rect 939 124 1025 140
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -251,13 +254,13 @@ rect 703 797 737 831
 rect 799 797 833 831
 rect 895 797 929 831
 rect 991 797 1025 831
-rect 215 678 249 712
-rect 489 635 523 669
-rect 293 316 327 350
-rect 582 464 616 498
-rect 215 145 249 179
-rect 489 153 523 187
-rect 675 153 709 187
+rect 49 678 83 712
+rect 373 678 407 712
+rect 255 174 289 208
+rect 451 316 485 350
+rect 373 145 407 179
+rect 626 316 660 350
+rect 831 316 865 350
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -284,42 +287,38 @@ rect 833 797 895 831
 rect 929 797 991 831
 rect 1025 797 1056 831
 rect 0 766 1056 797
-rect 209 726 255 732
-rect 483 726 529 732
-rect 203 712 535 726
-rect 203 680 215 712
-rect 209 678 215 680
-rect 249 680 535 712
-rect 249 678 255 680
-rect 209 666 255 678
-rect 483 669 529 680
-rect 483 635 489 669
-rect 523 635 529 669
-rect 483 623 529 635
-rect 287 504 333 510
-rect 281 498 628 504
-rect 281 464 582 498
-rect 616 464 628 498
-rect 281 458 628 464
-rect 287 350 333 458
-rect 287 316 293 350
-rect 327 316 333 350
-rect 287 304 333 316
-rect 209 179 255 191
-rect 209 145 215 179
-rect 249 145 255 179
-rect 209 134 255 145
-rect 483 187 529 199
-rect 483 153 489 187
-rect 523 153 529 187
-rect 483 134 529 153
-rect 669 187 715 766
-rect 669 153 675 187
-rect 709 153 715 187
-rect 669 141 715 153
-rect 203 88 535 134
-rect 209 82 255 88
-rect 483 82 529 88
+rect 43 712 89 724
+rect 43 678 49 712
+rect 83 678 89 712
+rect 43 48 89 678
+rect 249 208 295 766
+rect 367 712 413 724
+rect 367 678 373 712
+rect 407 678 413 712
+rect 367 504 413 678
+rect 825 504 871 510
+rect 361 458 877 504
+rect 367 452 413 458
+rect 439 350 672 356
+rect 439 316 451 350
+rect 485 316 626 350
+rect 660 316 672 350
+rect 439 310 672 316
+rect 825 350 871 458
+rect 825 316 831 350
+rect 865 316 871 350
+rect 367 208 413 214
+rect 825 208 871 316
+rect 249 174 255 208
+rect 289 174 295 208
+rect 249 162 295 174
+rect 361 179 877 208
+rect 361 162 373 179
+rect 367 145 373 162
+rect 407 162 877 179
+rect 407 145 413 162
+rect 825 156 871 162
+rect 367 133 413 145
 rect 0 17 1056 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -335,9 +334,9 @@ rect 929 -17 991 17
 rect 1025 -17 1056 17
 rect 0 -48 1056 -17
 << labels >>
-flabel locali 127 242 161 350 0 FreeSans 160 0 0 0 A
+flabel locali 703 300 737 424 0 FreeSans 160 0 0 0 A
 port 5 nsew signal input
-flabel locali 991 124 1025 737 0 FreeSans 160 0 0 0 X
+flabel locali 991 124 1025 762 0 FreeSans 160 0 0 0 X
 port 6 nsew signal output
 flabel metal1 0 -48 1056 48 0 FreeSans 160 0 0 0 VGND
 port 2 nsew ground bidirectional

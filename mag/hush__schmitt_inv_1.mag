@@ -9,13 +9,13 @@ rect 0 0 960 17
 << mvnmos >>
 rect 94 107 300 217
 rect 365 107 465 217
-rect 639 107 865 233
+rect 639 107 865 275
 << mvpmos >>
 rect 117 569 277 759
 rect 365 545 465 759
 rect 672 545 832 759
 << mvndiff >>
-rect 582 221 639 233
+rect 582 242 639 275
 rect 37 179 94 217
 rect 37 145 49 179
 rect 83 145 94 179
@@ -28,19 +28,19 @@ rect 465 179 522 217
 rect 465 145 476 179
 rect 510 145 522 179
 rect 465 107 522 145
-rect 582 187 594 221
-rect 628 187 639 221
-rect 582 153 639 187
-rect 582 119 594 153
-rect 628 119 639 153
-rect 582 107 639 119
-rect 865 221 922 233
-rect 865 187 876 221
-rect 910 187 922 221
-rect 865 153 922 187
-rect 865 119 876 153
-rect 910 119 922 153
-rect 865 107 922 119
+rect 582 208 594 242
+rect 628 208 639 242
+rect 582 174 639 208
+rect 582 140 594 174
+rect 628 140 639 174
+rect 582 107 639 140
+rect 865 242 922 275
+rect 865 208 876 242
+rect 910 208 922 242
+rect 865 174 922 208
+rect 865 140 876 174
+rect 910 140 922 174
+rect 865 107 922 140
 << mvpdiff >>
 rect 37 715 117 759
 rect 37 681 49 715
@@ -91,10 +91,10 @@ rect 832 545 922 567
 rect 49 145 83 179
 rect 316 145 350 179
 rect 476 145 510 179
-rect 594 187 628 221
-rect 594 119 628 153
-rect 876 187 910 221
-rect 876 119 910 153
+rect 594 208 628 242
+rect 594 140 628 174
+rect 876 208 910 242
+rect 876 140 910 174
 << mvpdiffc >>
 rect 49 681 83 715
 rect 49 613 83 647
@@ -132,7 +132,7 @@ rect 365 217 465 316
 rect 639 350 865 366
 rect 639 316 735 350
 rect 769 316 865 350
-rect 639 233 865 316
+rect 639 275 865 316
 rect 94 81 300 107
 rect 365 81 465 107
 rect 639 81 865 107
@@ -195,11 +195,11 @@ rect 476 179 545 316
 rect 735 300 769 316
 rect 510 145 545 179
 rect 476 129 545 145
-rect 594 221 628 237
-rect 594 103 628 119
-rect 876 221 910 567
-rect 876 153 910 187
-rect 876 103 910 119
+rect 594 242 628 258
+rect 594 124 628 140
+rect 876 242 910 567
+rect 876 174 910 208
+rect 876 124 910 140
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -227,7 +227,7 @@ rect 594 635 628 669
 rect 398 316 432 350
 rect 735 464 769 498
 rect 316 145 350 179
-rect 594 153 628 187
+rect 594 174 628 208
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -273,14 +273,14 @@ rect 392 350 438 458
 rect 392 316 398 350
 rect 432 316 438 350
 rect 392 304 438 316
+rect 588 208 634 220
 rect 310 179 356 191
 rect 310 145 316 179
 rect 350 145 356 179
 rect 310 134 356 145
-rect 588 187 634 199
-rect 588 153 594 187
-rect 628 153 634 187
-rect 588 134 634 153
+rect 588 174 594 208
+rect 628 174 634 208
+rect 588 134 634 174
 rect 304 88 640 134
 rect 310 82 356 88
 rect 588 82 634 88

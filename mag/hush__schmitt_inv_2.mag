@@ -3,259 +3,215 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect 0 361 1824 852
+rect 0 361 1632 852
 << pwell >>
-rect 0 0 1824 17
+rect 0 0 1632 17
 << mvnmos >>
-rect 113 107 339 233
-rect 513 107 613 217
-rect 678 107 884 217
-rect 940 107 1146 217
-rect 1211 107 1311 217
-rect 1485 107 1711 233
+rect 135 107 341 217
+rect 397 107 603 217
+rect 668 107 768 217
+rect 824 107 924 217
+rect 989 107 1215 275
+rect 1271 107 1497 275
 << mvpmos >>
-rect 146 545 306 759
-rect 513 545 613 759
-rect 701 569 861 759
-rect 963 569 1123 759
-rect 1211 545 1311 759
-rect 1518 545 1678 759
+rect 158 569 318 759
+rect 420 569 580 759
+rect 668 545 768 759
+rect 824 545 924 759
+rect 1022 545 1182 759
+rect 1304 545 1464 759
 << mvndiff >>
-rect 56 221 113 233
-rect 56 187 68 221
-rect 102 187 113 221
-rect 56 153 113 187
-rect 56 119 68 153
-rect 102 119 113 153
-rect 56 107 113 119
-rect 339 221 396 233
-rect 339 187 350 221
-rect 384 187 396 221
-rect 1428 221 1485 233
-rect 339 153 396 187
-rect 339 119 350 153
-rect 384 119 396 153
-rect 339 107 396 119
-rect 456 179 513 217
-rect 456 145 468 179
-rect 502 145 513 179
-rect 456 107 513 145
-rect 613 179 678 217
-rect 613 145 628 179
-rect 662 145 678 179
-rect 613 107 678 145
-rect 884 179 940 217
-rect 884 145 895 179
-rect 929 145 940 179
-rect 884 107 940 145
-rect 1146 179 1211 217
-rect 1146 145 1162 179
-rect 1196 145 1211 179
-rect 1146 107 1211 145
-rect 1311 179 1368 217
-rect 1311 145 1322 179
-rect 1356 145 1368 179
-rect 1311 107 1368 145
-rect 1428 187 1440 221
-rect 1474 187 1485 221
-rect 1428 153 1485 187
-rect 1428 119 1440 153
-rect 1474 119 1485 153
-rect 1428 107 1485 119
-rect 1711 221 1768 233
-rect 1711 187 1722 221
-rect 1756 187 1768 221
-rect 1711 153 1768 187
-rect 1711 119 1722 153
-rect 1756 119 1768 153
-rect 1711 107 1768 119
+rect 939 217 989 275
+rect 78 179 135 217
+rect 78 145 90 179
+rect 124 145 135 179
+rect 78 107 135 145
+rect 341 179 397 217
+rect 341 145 352 179
+rect 386 145 397 179
+rect 341 107 397 145
+rect 603 179 668 217
+rect 603 145 618 179
+rect 652 145 668 179
+rect 603 107 668 145
+rect 768 179 824 217
+rect 768 145 779 179
+rect 813 145 824 179
+rect 768 107 824 145
+rect 924 179 989 217
+rect 924 145 940 179
+rect 974 145 989 179
+rect 924 107 989 145
+rect 1215 242 1271 275
+rect 1215 208 1226 242
+rect 1260 208 1271 242
+rect 1215 174 1271 208
+rect 1215 140 1226 174
+rect 1260 140 1271 174
+rect 1215 107 1271 140
+rect 1497 242 1554 275
+rect 1497 208 1508 242
+rect 1542 208 1554 242
+rect 1497 174 1554 208
+rect 1497 140 1508 174
+rect 1542 140 1554 174
+rect 1497 107 1554 140
 << mvpdiff >>
-rect 56 737 146 759
-rect 56 703 68 737
-rect 102 703 146 737
-rect 56 669 146 703
-rect 56 635 68 669
-rect 102 635 146 669
-rect 56 601 146 635
-rect 56 567 68 601
-rect 102 567 146 601
-rect 56 545 146 567
-rect 306 737 396 759
-rect 306 703 350 737
-rect 384 703 396 737
-rect 306 669 396 703
-rect 306 635 350 669
-rect 384 635 396 669
-rect 306 601 396 635
-rect 306 567 350 601
-rect 384 567 396 601
-rect 306 545 396 567
-rect 456 737 513 759
-rect 456 703 468 737
-rect 502 703 513 737
-rect 456 669 513 703
-rect 456 635 468 669
-rect 502 635 513 669
-rect 456 601 513 635
-rect 456 567 468 601
-rect 502 567 513 601
-rect 456 545 513 567
-rect 613 715 701 759
-rect 613 681 628 715
-rect 662 681 701 715
-rect 613 647 701 681
-rect 613 613 628 647
-rect 662 613 701 647
-rect 613 569 701 613
-rect 861 715 963 759
-rect 861 681 895 715
-rect 929 681 963 715
-rect 861 647 963 681
-rect 861 613 895 647
-rect 929 613 963 647
-rect 861 569 963 613
-rect 1123 715 1211 759
-rect 1123 681 1162 715
-rect 1196 681 1211 715
-rect 1123 647 1211 681
-rect 1123 613 1162 647
-rect 1196 613 1211 647
-rect 1123 569 1211 613
-rect 613 545 663 569
-rect 1161 545 1211 569
-rect 1311 737 1368 759
-rect 1311 703 1322 737
-rect 1356 703 1368 737
-rect 1311 669 1368 703
-rect 1311 635 1322 669
-rect 1356 635 1368 669
-rect 1311 601 1368 635
-rect 1311 567 1322 601
-rect 1356 567 1368 601
-rect 1311 545 1368 567
-rect 1428 737 1518 759
-rect 1428 703 1440 737
-rect 1474 703 1518 737
-rect 1428 669 1518 703
-rect 1428 635 1440 669
-rect 1474 635 1518 669
-rect 1428 601 1518 635
-rect 1428 567 1440 601
-rect 1474 567 1518 601
-rect 1428 545 1518 567
-rect 1678 737 1768 759
-rect 1678 703 1722 737
-rect 1756 703 1768 737
-rect 1678 669 1768 703
-rect 1678 635 1722 669
-rect 1756 635 1768 669
-rect 1678 601 1768 635
-rect 1678 567 1722 601
-rect 1756 567 1768 601
-rect 1678 545 1768 567
+rect 78 715 158 759
+rect 78 681 90 715
+rect 124 681 158 715
+rect 78 647 158 681
+rect 78 613 90 647
+rect 124 613 158 647
+rect 78 569 158 613
+rect 318 715 420 759
+rect 318 681 352 715
+rect 386 681 420 715
+rect 318 647 420 681
+rect 318 613 352 647
+rect 386 613 420 647
+rect 318 569 420 613
+rect 580 715 668 759
+rect 580 681 618 715
+rect 652 681 668 715
+rect 580 647 668 681
+rect 580 613 618 647
+rect 652 613 668 647
+rect 580 569 668 613
+rect 618 545 668 569
+rect 768 737 824 759
+rect 768 703 779 737
+rect 813 703 824 737
+rect 768 669 824 703
+rect 768 635 779 669
+rect 813 635 824 669
+rect 768 601 824 635
+rect 768 567 779 601
+rect 813 567 824 601
+rect 768 545 824 567
+rect 924 737 1022 759
+rect 924 703 940 737
+rect 974 703 1022 737
+rect 924 669 1022 703
+rect 924 635 940 669
+rect 974 635 1022 669
+rect 924 601 1022 635
+rect 924 567 940 601
+rect 974 567 1022 601
+rect 924 545 1022 567
+rect 1182 737 1304 759
+rect 1182 703 1226 737
+rect 1260 703 1304 737
+rect 1182 669 1304 703
+rect 1182 635 1226 669
+rect 1260 635 1304 669
+rect 1182 601 1304 635
+rect 1182 567 1226 601
+rect 1260 567 1304 601
+rect 1182 545 1304 567
+rect 1464 737 1554 759
+rect 1464 703 1508 737
+rect 1542 703 1554 737
+rect 1464 669 1554 703
+rect 1464 635 1508 669
+rect 1542 635 1554 669
+rect 1464 601 1554 635
+rect 1464 567 1508 601
+rect 1542 567 1554 601
+rect 1464 545 1554 567
 << mvndiffc >>
-rect 68 187 102 221
-rect 68 119 102 153
-rect 350 187 384 221
-rect 350 119 384 153
-rect 468 145 502 179
-rect 628 145 662 179
-rect 895 145 929 179
-rect 1162 145 1196 179
-rect 1322 145 1356 179
-rect 1440 187 1474 221
-rect 1440 119 1474 153
-rect 1722 187 1756 221
-rect 1722 119 1756 153
+rect 90 145 124 179
+rect 352 145 386 179
+rect 618 145 652 179
+rect 779 145 813 179
+rect 940 145 974 179
+rect 1226 208 1260 242
+rect 1226 140 1260 174
+rect 1508 208 1542 242
+rect 1508 140 1542 174
 << mvpdiffc >>
-rect 68 703 102 737
-rect 68 635 102 669
-rect 68 567 102 601
-rect 350 703 384 737
-rect 350 635 384 669
-rect 350 567 384 601
-rect 468 703 502 737
-rect 468 635 502 669
-rect 468 567 502 601
-rect 628 681 662 715
-rect 628 613 662 647
-rect 895 681 929 715
-rect 895 613 929 647
-rect 1162 681 1196 715
-rect 1162 613 1196 647
-rect 1322 703 1356 737
-rect 1322 635 1356 669
-rect 1322 567 1356 601
-rect 1440 703 1474 737
-rect 1440 635 1474 669
-rect 1440 567 1474 601
-rect 1722 703 1756 737
-rect 1722 635 1756 669
-rect 1722 567 1756 601
+rect 90 681 124 715
+rect 90 613 124 647
+rect 352 681 386 715
+rect 352 613 386 647
+rect 618 681 652 715
+rect 618 613 652 647
+rect 779 703 813 737
+rect 779 635 813 669
+rect 779 567 813 601
+rect 940 703 974 737
+rect 940 635 974 669
+rect 940 567 974 601
+rect 1226 703 1260 737
+rect 1226 635 1260 669
+rect 1226 567 1260 601
+rect 1508 703 1542 737
+rect 1508 635 1542 669
+rect 1508 567 1542 601
 << poly >>
-rect 146 759 306 785
-rect 513 759 613 785
-rect 701 759 861 785
-rect 963 759 1123 785
-rect 1211 759 1311 785
-rect 1518 759 1678 785
-rect 146 498 306 545
-rect 146 464 209 498
-rect 243 464 306 498
-rect 146 448 306 464
-rect 113 350 339 366
-rect 113 316 209 350
-rect 243 316 339 350
-rect 113 233 339 316
-rect 513 350 613 545
-rect 701 498 861 569
-rect 701 464 764 498
-rect 798 464 861 498
-rect 701 448 861 464
-rect 963 498 1123 569
-rect 963 464 1026 498
-rect 1060 464 1123 498
-rect 963 448 1123 464
-rect 513 316 546 350
-rect 580 316 613 350
-rect 513 217 613 316
-rect 678 350 884 366
-rect 678 316 764 350
-rect 798 316 884 350
-rect 678 217 884 316
-rect 940 350 1146 366
-rect 940 316 1026 350
-rect 1060 316 1146 350
-rect 940 217 1146 316
-rect 1211 350 1311 545
-rect 1518 498 1678 545
-rect 1518 464 1581 498
-rect 1615 464 1678 498
-rect 1518 448 1678 464
-rect 1211 316 1244 350
-rect 1278 316 1311 350
-rect 1211 217 1311 316
-rect 1485 350 1711 366
-rect 1485 316 1581 350
-rect 1615 316 1711 350
-rect 1485 233 1711 316
-rect 113 81 339 107
-rect 513 81 613 107
-rect 678 81 884 107
-rect 940 81 1146 107
-rect 1211 81 1311 107
-rect 1485 81 1711 107
+rect 158 759 318 785
+rect 420 759 580 785
+rect 668 759 768 785
+rect 824 759 924 785
+rect 1022 759 1182 785
+rect 1304 759 1464 785
+rect 158 498 318 569
+rect 158 464 221 498
+rect 255 464 318 498
+rect 158 448 318 464
+rect 420 498 580 569
+rect 420 464 483 498
+rect 517 464 580 498
+rect 420 448 580 464
+rect 135 350 341 366
+rect 135 316 221 350
+rect 255 316 341 350
+rect 135 217 341 316
+rect 397 350 603 366
+rect 397 316 483 350
+rect 517 316 603 350
+rect 397 217 603 316
+rect 668 350 768 545
+rect 668 316 701 350
+rect 735 316 768 350
+rect 668 217 768 316
+rect 824 498 924 545
+rect 824 464 857 498
+rect 891 464 924 498
+rect 824 217 924 464
+rect 1022 498 1182 545
+rect 1022 464 1085 498
+rect 1119 464 1182 498
+rect 1022 448 1182 464
+rect 1304 498 1464 545
+rect 1304 464 1367 498
+rect 1401 464 1464 498
+rect 1304 448 1464 464
+rect 989 350 1215 366
+rect 989 316 1085 350
+rect 1119 316 1215 350
+rect 989 275 1215 316
+rect 1271 350 1497 366
+rect 1271 316 1367 350
+rect 1401 316 1497 350
+rect 1271 275 1497 316
+rect 135 81 341 107
+rect 397 81 603 107
+rect 668 81 768 107
+rect 824 81 924 107
+rect 989 81 1215 107
+rect 1271 81 1497 107
 << polycont >>
-rect 209 464 243 498
-rect 209 316 243 350
-rect 764 464 798 498
-rect 1026 464 1060 498
-rect 546 316 580 350
-rect 764 316 798 350
-rect 1026 316 1060 350
-rect 1581 464 1615 498
-rect 1244 316 1278 350
-rect 1581 316 1615 350
+rect 221 464 255 498
+rect 483 464 517 498
+rect 221 316 255 350
+rect 483 316 517 350
+rect 701 316 735 350
+rect 857 464 891 498
+rect 1085 464 1119 498
+rect 1367 464 1401 498
+rect 1085 316 1119 350
+rect 1367 316 1401 350
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -274,88 +230,72 @@ rect 1217 797 1279 831
 rect 1313 797 1375 831
 rect 1409 797 1471 831
 rect 1505 797 1567 831
-rect 1601 797 1663 831
-rect 1697 797 1759 831
-rect 1793 797 1824 831
-rect 68 737 102 797
-rect 68 669 102 703
-rect 68 601 102 635
-rect 68 221 102 567
-rect 350 737 384 753
-rect 350 669 384 703
-rect 350 601 384 635
-rect 350 551 384 567
-rect 468 737 502 753
-rect 1279 737 1356 753
-rect 468 669 502 703
-rect 468 601 502 635
-rect 628 715 662 731
-rect 628 597 662 613
-rect 895 715 929 731
-rect 895 647 929 681
-rect 209 498 243 514
-rect 209 448 243 464
-rect 468 498 502 567
-rect 764 498 798 514
-rect 468 464 764 498
-rect 209 350 243 366
-rect 468 350 502 464
-rect 764 448 798 464
-rect 243 316 502 350
-rect 209 300 243 316
-rect 68 153 102 187
-rect 68 103 102 119
-rect 350 221 384 237
-rect 468 179 502 316
-rect 546 350 580 366
-rect 764 350 798 366
-rect 580 316 764 350
-rect 546 300 580 316
-rect 764 300 798 316
-rect 468 129 502 145
-rect 628 179 662 195
-rect 628 129 662 145
-rect 895 179 929 613
-rect 1162 715 1196 731
-rect 1162 597 1196 613
-rect 1279 703 1322 737
-rect 1279 669 1356 703
-rect 1279 635 1322 669
-rect 1279 601 1356 635
-rect 1279 567 1322 601
-rect 1026 498 1060 514
-rect 1279 498 1356 567
-rect 1440 737 1474 753
-rect 1440 669 1474 703
-rect 1440 601 1474 635
-rect 1440 551 1474 567
-rect 1722 737 1756 797
-rect 1722 669 1756 703
-rect 1722 601 1756 635
-rect 1060 464 1356 498
-rect 1026 448 1060 464
-rect 1026 350 1060 366
-rect 1244 350 1278 366
-rect 1060 316 1244 350
-rect 1026 300 1060 316
-rect 1244 300 1278 316
-rect 1322 350 1356 464
-rect 1581 498 1615 514
-rect 1581 448 1615 464
-rect 1581 350 1615 366
-rect 1322 316 1581 350
-rect 350 103 384 119
-rect 895 17 929 145
-rect 1162 179 1196 195
-rect 1162 129 1196 145
-rect 1322 179 1356 316
-rect 1581 300 1615 316
-rect 1322 129 1356 145
-rect 1440 221 1474 237
-rect 1440 103 1474 119
-rect 1722 221 1756 567
-rect 1722 153 1756 187
-rect 1722 103 1756 119
+rect 1601 797 1632 831
+rect 779 737 833 753
+rect 90 715 124 731
+rect 90 597 124 613
+rect 352 715 386 731
+rect 352 647 386 681
+rect 221 498 255 514
+rect 221 448 255 464
+rect 221 350 255 366
+rect 221 300 255 316
+rect 90 179 124 195
+rect 90 129 124 145
+rect 352 179 386 613
+rect 618 715 652 731
+rect 618 597 652 613
+rect 813 703 833 737
+rect 779 669 833 703
+rect 813 635 833 669
+rect 779 601 833 635
+rect 813 567 833 601
+rect 779 551 833 567
+rect 940 737 974 753
+rect 940 669 974 703
+rect 940 601 974 635
+rect 940 551 974 567
+rect 1226 737 1260 797
+rect 1226 669 1260 703
+rect 1226 601 1260 635
+rect 483 498 517 514
+rect 779 498 813 551
+rect 517 464 813 498
+rect 483 448 517 464
+rect 483 350 517 366
+rect 701 350 735 366
+rect 517 316 701 350
+rect 483 300 517 316
+rect 701 300 735 316
+rect 779 350 813 464
+rect 857 498 929 514
+rect 1085 498 1119 514
+rect 891 464 1085 498
+rect 857 390 929 464
+rect 1085 448 1119 464
+rect 1085 350 1119 366
+rect 779 316 1085 350
+rect 352 17 386 145
+rect 618 179 652 195
+rect 618 129 652 145
+rect 779 179 813 316
+rect 1085 300 1119 316
+rect 1226 242 1260 567
+rect 1508 737 1542 753
+rect 1508 669 1542 703
+rect 1508 601 1542 635
+rect 1508 551 1542 567
+rect 1367 498 1401 514
+rect 1367 448 1401 464
+rect 1367 350 1401 366
+rect 1367 300 1401 316
+rect 779 129 813 145
+rect 940 179 974 195
+rect 940 129 974 145
+rect 1226 174 1260 208
+rect 1226 124 1260 140
+rect 1508 242 1542 258
+rect 1508 124 1542 140
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -373,9 +313,7 @@ rect 1217 -17 1279 17
 rect 1313 -17 1375 17
 rect 1409 -17 1471 17
 rect 1505 -17 1567 17
-rect 1601 -17 1663 17
-rect 1697 -17 1759 17
-rect 1793 -17 1824 17
+rect 1601 -17 1632 17
 << viali >>
 rect 31 797 65 831
 rect 127 797 161 831
@@ -394,22 +332,24 @@ rect 1279 797 1313 831
 rect 1375 797 1409 831
 rect 1471 797 1505 831
 rect 1567 797 1601 831
-rect 1663 797 1697 831
-rect 1759 797 1793 831
-rect 350 635 384 669
-rect 628 647 662 681
-rect 209 464 243 498
-rect 764 464 798 498
-rect 350 153 384 187
-rect 546 316 580 350
-rect 628 145 662 179
-rect 1162 647 1196 681
-rect 1440 635 1474 669
-rect 1026 464 1060 498
-rect 1244 316 1278 350
-rect 1581 464 1615 498
-rect 1162 145 1196 179
-rect 1440 153 1474 187
+rect 90 647 124 681
+rect 221 464 255 498
+rect 221 316 255 350
+rect 90 145 124 179
+rect 618 647 652 681
+rect 940 635 974 669
+rect 483 464 517 498
+rect 483 316 517 350
+rect 701 316 735 350
+rect 857 464 891 498
+rect 1085 464 1119 498
+rect 1085 316 1119 350
+rect 618 145 652 179
+rect 1508 635 1542 669
+rect 1367 464 1401 498
+rect 1367 316 1401 350
+rect 940 145 974 179
+rect 1508 174 1542 208
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -427,10 +367,8 @@ rect 1279 -17 1313 17
 rect 1375 -17 1409 17
 rect 1471 -17 1505 17
 rect 1567 -17 1601 17
-rect 1663 -17 1697 17
-rect 1759 -17 1793 17
 << metal1 >>
-rect 0 831 1824 862
+rect 0 831 1632 862
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -448,84 +386,83 @@ rect 1217 797 1279 831
 rect 1313 797 1375 831
 rect 1409 797 1471 831
 rect 1505 797 1567 831
-rect 1601 797 1663 831
-rect 1697 797 1759 831
-rect 1793 797 1824 831
-rect 0 766 1824 797
-rect 344 726 390 732
-rect 622 726 668 732
-rect 1156 726 1202 732
-rect 1434 726 1480 732
-rect 338 681 1486 726
-rect 338 680 628 681
-rect 344 669 390 680
-rect 344 635 350 669
-rect 384 635 390 669
-rect 622 647 628 680
-rect 662 680 1162 681
-rect 662 647 668 680
-rect 622 635 668 647
-rect 1156 647 1162 680
-rect 1196 680 1486 681
-rect 1196 647 1202 680
-rect 1156 635 1202 647
-rect 1434 669 1480 680
-rect 1434 635 1440 669
-rect 1474 635 1480 669
-rect 344 623 390 635
-rect 1434 623 1480 635
-rect 758 578 804 584
-rect 1020 578 1066 584
-rect 752 532 1072 578
-rect 540 504 586 510
-rect 197 498 592 504
-rect 197 464 209 498
-rect 243 464 592 498
-rect 197 458 592 464
-rect 758 498 804 532
-rect 758 464 764 498
-rect 798 464 804 498
-rect 540 356 586 458
-rect 758 452 804 464
-rect 1020 498 1066 532
-rect 1238 504 1284 510
-rect 1020 464 1026 498
-rect 1060 464 1066 498
-rect 1020 452 1066 464
-rect 1232 498 1627 504
-rect 1232 464 1581 498
-rect 1615 464 1627 498
-rect 1232 458 1627 464
-rect 1238 356 1284 458
-rect 534 350 1290 356
-rect 534 316 546 350
-rect 580 316 1244 350
-rect 1278 316 1290 350
-rect 534 310 1290 316
-rect 540 304 586 310
-rect 1238 304 1284 310
-rect 344 187 390 199
-rect 344 153 350 187
-rect 384 153 390 187
-rect 344 134 390 153
-rect 622 179 668 191
-rect 622 145 628 179
-rect 662 145 668 179
-rect 622 134 668 145
-rect 1156 179 1202 191
-rect 1156 145 1162 179
-rect 1196 145 1202 179
-rect 1156 134 1202 145
-rect 1434 187 1480 199
-rect 1434 153 1440 187
-rect 1474 153 1480 187
-rect 1434 134 1480 153
-rect 338 88 1486 134
-rect 344 82 390 88
-rect 622 82 668 88
-rect 1156 82 1202 88
-rect 1434 82 1480 88
-rect 0 17 1824 48
+rect 1601 797 1632 831
+rect 0 766 1632 797
+rect 84 726 130 732
+rect 612 726 658 732
+rect 934 726 980 732
+rect 1502 726 1548 732
+rect 78 681 1554 726
+rect 78 680 90 681
+rect 84 647 90 680
+rect 124 680 618 681
+rect 124 647 130 680
+rect 84 635 130 647
+rect 612 647 618 680
+rect 652 680 1554 681
+rect 652 647 658 680
+rect 612 635 658 647
+rect 934 669 980 680
+rect 934 635 940 669
+rect 974 635 980 669
+rect 934 623 980 635
+rect 1502 669 1548 680
+rect 1502 635 1508 669
+rect 1542 635 1548 669
+rect 1502 623 1548 635
+rect 209 498 529 504
+rect 209 464 221 498
+rect 255 464 483 498
+rect 517 464 529 498
+rect 209 458 529 464
+rect 851 498 897 510
+rect 851 464 857 498
+rect 891 464 897 498
+rect 695 430 741 436
+rect 851 430 897 464
+rect 1073 498 1413 504
+rect 1073 464 1085 498
+rect 1119 464 1367 498
+rect 1401 464 1413 498
+rect 1073 458 1413 464
+rect 689 384 903 430
+rect 209 350 529 356
+rect 209 316 221 350
+rect 255 316 483 350
+rect 517 316 529 350
+rect 209 310 529 316
+rect 695 350 741 384
+rect 851 378 897 384
+rect 695 316 701 350
+rect 735 316 741 350
+rect 695 304 741 316
+rect 1073 350 1413 356
+rect 1073 316 1085 350
+rect 1119 316 1367 350
+rect 1401 316 1413 350
+rect 1073 310 1413 316
+rect 1502 208 1548 220
+rect 84 179 130 191
+rect 84 145 90 179
+rect 124 145 130 179
+rect 84 134 130 145
+rect 612 179 658 191
+rect 612 145 618 179
+rect 652 145 658 179
+rect 612 134 658 145
+rect 934 179 980 191
+rect 934 145 940 179
+rect 974 145 980 179
+rect 934 134 980 145
+rect 1502 174 1508 208
+rect 1542 174 1548 208
+rect 1502 134 1548 174
+rect 78 88 1554 134
+rect 84 82 130 88
+rect 612 82 658 88
+rect 934 82 980 88
+rect 1502 82 1548 88
+rect 0 17 1632 48
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -543,30 +480,28 @@ rect 1217 -17 1279 17
 rect 1313 -17 1375 17
 rect 1409 -17 1471 17
 rect 1505 -17 1567 17
-rect 1601 -17 1663 17
-rect 1697 -17 1759 17
-rect 1793 -17 1824 17
-rect 0 -48 1824 -17
+rect 1601 -17 1632 17
+rect 0 -48 1632 -17
 << labels >>
-flabel locali 703 316 737 350 0 FreeSans 160 0 0 0 A
+flabel locali 895 390 929 514 0 FreeSans 160 0 0 0 A
 port 5 nsew signal input
-flabel locali 1279 464 1313 753 0 FreeSans 160 0 0 0 Y
+flabel locali 799 551 833 753 0 FreeSans 160 0 0 0 Y
 port 6 nsew signal output
-flabel metal1 0 -48 1824 48 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -48 1632 48 0 FreeSans 160 0 0 0 VGND
 port 2 nsew ground bidirectional
-flabel metal1 0 766 1824 862 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 766 1632 862 0 FreeSans 160 0 0 0 VPWR
 port 1 nsew power bidirectional
-flabel nwell 0 361 1824 814 0 FreeSans 160 0 0 0 VPB
+flabel nwell 0 361 1632 814 0 FreeSans 160 0 0 0 VPB
 port 3 nsew power bidirectional
-flabel pwell 0 0 1824 17 0 FreeSans 160 0 0 0 VNB
+flabel pwell 0 0 1632 17 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1824 814
+string FIXED_BBOX 0 0 1632 814
 string LEFclass CORE
 string LEFsite hushsite
 string LEFsymmetry X Y
-string MASKHINTS_HVI 0 -62 1824 852
-string MASKHINTS_HVNTM 0 70 1824 312
-string MASKHINTS_NSDM 0 50 1824 361
-string MASKHINTS_PSDM 0 361 1824 814
+string MASKHINTS_HVI 0 -62 1632 852
+string MASKHINTS_HVNTM 0 70 1632 312
+string MASKHINTS_NSDM 0 50 1632 361
+string MASKHINTS_PSDM 0 361 1632 814
 << end >>

@@ -17,7 +17,7 @@ module hush__schmitt_buf_1 (
 
   // typical table entries at input transition 0.2 ns and load 0.005 pF
   specify
-    (A => X) = (0.440, 0.573);
+    (A => X) = (0.529, 0.734);
   endspecify
 
 endmodule

@@ -17,7 +17,7 @@ module hush__schmitt_inv_1 (
 
   // typical table entries at input transition 0.2 ns and load 0.005 pF
   specify
-    (A => Y) = (0.515, 0.403);
+    (A => Y) = (0.526, 0.414);
   endspecify
 
 endmodule

@@ -17,7 +17,7 @@ module hush__schmitt_inv_2 (
 
   // typical table entries at input transition 0.2 ns and load 0.005 pF
   specify
-    (A => Y) = (0.441, 0.353);
+    (A => Y) = (0.435, 0.348);
   endspecify
 
 endmodule
