@@ -455,41 +455,50 @@ core in the same measurement (design-review finding 20).
    * - ``build/loop/sweep/CELL/table.csv``
      - Every point of the grid, rebuilt by ``make sweep`` and not committed
 
-.. list-table:: Sweeps of ``make sweep``
+.. list-table:: Sweeps of ``make sweep`` at ten corners
    :header-rows: 1
 
    * - Cell
      - Points
      - Within the cap
      - Feasible
+     - Screened only
      - On the front
      - First failed row of the other points within the cap
    * - schmitt_buf_1
-     - 2,160
-     - 476
-     - 410
+     - 640
+     - 608
      - 5
-     - Vth- 32, Vth+ 18, delay 10, hysteresis 6
-   * - schmitt_inv_1
-     - 768
-     - 320
-     - 174
+     - 151
      - 3
-     - hysteresis 113, Vth- 17, Vth+ 16
+     - delay at ss_125C_3v00 424, hysteresis at ff_125C_5v50 28
+   * - schmitt_inv_1
+     - 192
+     - 120
+     - 13
+     - 76
+     - 5
+     - hysteresis at ff_125C_5v50 31
 
-The grid of schmitt_buf_1 ran at commit dfdb089 and took 40.7 minutes on
-this machine's 8 cores, the second run of ``make sweep`` in which
-schmitt_inv_1's points were all in its journal. The grid of schmitt_inv_1 ran
-at commit 1190cd7 and took about 22 minutes, after the first grid of
-schmitt_buf_1 had taken about 39 minutes in the same run of 61.5 minutes.
-The tables in ``runs/pareto/`` were then written again at commit db0b8b0 from
-the journals, with the report corners measured afresh.
+``make sweep`` ran both grids at commit f252317 on this machine's 8 cores
+and took 85 minutes, 71 for schmitt_buf_1 and 14 for schmitt_inv_1, within
+the 2 hours that the plan allows. The screening ran 2,406 corners for
+schmitt_buf_1 and 496 for schmitt_inv_1, where every point within a cap at
+every corner would have run 6,080 and 1,200. One front round settled each
+front: 30 further corners on the 5 points of schmitt_buf_1's front and tie
+set, and 78 on the 13 of schmitt_inv_1's. The fronts in ``runs/pareto/``
+were then written again at commit f29d524 from the journals, with the report
+corners measured afresh, so that their first line names a commit without
+local changes.
 
-Most points of schmitt_inv_1 that fail do so on hysteresis, at
-ff_125C_3v60, where it is least. Those of schmitt_buf_1 fail mostly on Vth-
-at sf_n40C_3v30 and Vth+ at fs_n40C_3v30. In both grids the least leakage
-belongs to points whose off nfets (M5 and M6, and MN7 in the buffer) carry
-the longest gates that the cap leaves them.
+Every point of schmitt_buf_1 that failed within its cap failed at a
+screening corner: most on the delay bound of 2.0 ns at ss_125C_3v00, the
+last of the screening corners, and the rest on hysteresis at ff_125C_5v50.
+The delay bound is what the output inverter's length trades against, since
+a longer output inverter leaks less and loads the 50 fF more slowly. Every
+point of schmitt_inv_1 that failed within its cap did so on hysteresis at
+ff_125C_5v50, the corner that the first release's sizes miss. No point
+within a cap failed DRC, LVS, extraction or the strict reader.
 
 The chosen points
 -----------------
@@ -498,55 +507,58 @@ The chosen points
    :header-rows: 1
 
    * - Device
-     - schmitt_buf_1, g00043 (um)
-     - Before (um)
-     - schmitt_inv_1, g00203 (um)
-     - Before (um)
+     - schmitt_buf_1, g00382 (um)
+     - Before, g00043 of f2625c3 (um)
+     - schmitt_inv_1, g00011 (um)
+     - Before, g00203 of f2625c3 (um)
    * - M1
+     - 1.07 / 0.6
      - 1.07 / 0.55
-     - 1.07 / 0.65
      - 1.07 / 0.8
-     - 1.07 / 1.13
+     - 1.07 / 0.8
    * - M2
      - 0.64 / 0.5
      - 0.64 / 0.5
      - 1.07 / 0.5
      - 1.07 / 0.5
    * - M3
+     - 0.64 / 0.75
      - 0.64 / 0.5
-     - 0.64 / 0.55
      - 0.95 / 0.8
-     - 0.95 / 1.03
+     - 0.95 / 0.8
    * - M4
      - 0.55 / 0.5
      - 0.55 / 0.5
      - 0.55 / 0.5
-     - 0.84 / 0.5
+     - 0.55 / 0.5
    * - M5
-     - 0.55 / 0.55
+     - 0.55 / 0.6
      - 0.55 / 0.55
      - 0.55 / 1.03
-     - 0.42 / 1.03
+     - 0.55 / 1.03
    * - M6
+     - 0.84 / 0.75
      - 0.63 / 0.65
-     - 0.78 / 0.65
-     - 0.63 / 1.13
+     - 0.84 / 1.13
      - 0.63 / 1.13
    * - MN7
+     - 0.84 / 0.8
      - 0.5 / 0.62
-     - 0.6 / 0.62
      -
      -
    * - MP7
+     - 1.66 / 0.8
      - 0.89 / 0.62
-     - 1.07 / 0.62
      -
      -
 
 The sizes are W / L of one finger. The table below gives the loop's figures
-of each chosen point beside those of the sizes before it, from the same
-sweep: the previous sizes of schmitt_inv_1 are the grid's point g00499, and
-those of schmitt_buf_1 the CI point ``library`` of ``runs/pareto/ci.csv``.
+of each chosen point, from the fronts of ``runs/pareto/``, beside those of
+the previous chosen points, adopted at commit f2625c3 from the sweeps of the
+first stick at five corners (``runs/pareto/`` at commit db0b8b0). The 5.0 V
+figures of the previous sizes come from the spec check of ``signoff run``
+on commit 4bf44cb with the ten-corner lock, the run that ``signoff/pending``
+named.
 
 .. list-table::
    :header-rows: 1
@@ -557,54 +569,59 @@ those of schmitt_buf_1 the CI point ``library`` of ``runs/pareto/ci.csv``.
      - schmitt_inv_1
      - Before
    * - Leakage at tt_025C_3v30, gmin 1e-18 (pA)
+     - 0.8456
      - 1.477
-     - 1.596
+     - 0.1917
      - 0.1786
-     - 0.1713
    * - Leakage at tt_025C_3v30, gmin 1e-15 (pA)
+     - 0.8658
      - 1.498
-     - 1.616
+     - 0.2088
      - 0.1962
-     - 0.1883
    * - Worse state at ff_125C_3v60, gmin 1e-15 (pA)
+     - 279.7
      - 494.8
-     - 515.0
+     - 71.08
      - 68.79
-     - 66.92
    * - tpd into 50 fF at ss_125C_3v00 (ns)
+     - 1.936
      - 1.837
-     - 1.786
+     - 2.850
      - 2.837
-     - 3.514
+   * - Hysteresis at ff_125C_5v50 (% of VDD)
+     - 20.06
+     - 20.32
+     - 20.38
+     - 17.73
    * - Width (sites)
      - 11
      - 11
      - 10
      - 10
 
-schmitt_buf_1's chosen point draws 7.4% less at tt_025C_3v30 and 3.9% less
-at ff_125C_3v60 than the sizes before it, for 2.9% more delay at
-ss_125C_3v00. Its gate columns keep their lengths. It narrows M6 and the
-output inverter, whose nfets hold the supply off with A high, the worse
-state, and gives M1 and M3, pfets that leak little, shorter gates. Its
-hysteresis at
-ff_125C_3v60 is 21.94% of VDD, closer to the 20% floor than the 24.69% of
-the sizes before.
+schmitt_buf_1's chosen point draws 43% less at tt_025C_3v30 than g00043
+(0.8456 pA against 1.477 pA at gmin 1e-18) and 43% less in its worse state at
+ff_125C_3v60 (279.7 pA against 494.8 pA), and it is 5.4% slower at
+ss_125C_3v00 (1.936 ns against 1.837 ns), within the 2.0 ns row. The redrawn
+stick gives the three columns that hold the off devices 0.75, 0.6 and
+0.8 um, where the first stick left them 0.55, 0.65 and 0.62 um within the
+same 11 sites, and the output inverter takes the full widths of the bands
+to keep the delay within its row. Its hysteresis at ff_125C_5v50 is 20.06%
+of VDD, on the floor, because the loop keeps no margin from the rows.
 
-schmitt_inv_1's least leakage, 0.1638 pA at g00449, lies within its gmin
-share of 0.0175 pA (10% of the figure) of many points, and among them the
-rule takes the fastest. The chosen point therefore draws 4.3% more at
-tt_025C_3v30 than the previous sizes, a difference within gmin's share and
-so a tie, and is 19% faster at ss_125C_3v00. It does not beat the previous
-sizes' leakage, and the page says so plainly: the loop cannot tell the two
-apart at gmin 1e-15.
+schmitt_inv_1's chosen point widens M6 from 0.63 to 0.84 um and keeps every
+other size of g00203. It draws 7.3% more at tt_025C_3v30 (0.1917 pA against
+0.1786 pA) and 3.3% more at ff_125C_3v60, for hysteresis of 20.38% of VDD at
+ff_125C_5v50, where g00203 has 17.73%. The least leakage of the grid,
+0.1861 pA at g00151, lies within its gmin share of 0.0171 pA (8.4% of the
+figure) of g00011, and the rule takes the fastest of the tie set.
 
 The chosen sizes are in ``cells/sizes.toml``, and every view of both cells
 was rebuilt from them. schmitt_inv_2 follows schmitt_inv_1, two fingers of
 each of its devices, because it is defined as schmitt_inv_1 at double drive
 and ``tests/test_nand_inv2_figures.py`` holds its output current at twice
 schmitt_inv_1's. schmitt_nand2_1 and the halves of srlatch_n_1 keep their own
-sizes, which the loop does not sweep.
+sizes, which the loop does not sweep yet.
 
 Context
 -------

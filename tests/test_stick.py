@@ -68,7 +68,7 @@ def test_widths_in_sites():
     sites = {cell: geometry(ROOT / "sticks" / f"{cell}.stick").sites for cell in CELLS}
     assert sites == {"hush__tap_1": 2, "hush__fill_1": 1, "hush__conb_1": 5, "hush__inv_1": 4,
                      "hush__schmitt_inv_1": 10, "hush__schmitt_buf_1": 11, "hush__buf_2": 8,
-                     "hush__schmitt_inv_2": 19, "hush__schmitt_nand2_1": 15, "hush__srlatch_n_1": 36}
+                     "hush__schmitt_inv_2": 17, "hush__schmitt_nand2_1": 15, "hush__srlatch_n_1": 36}
 
 
 def test_tap_clearances():

@@ -35,8 +35,8 @@ Pins
 
 Supply pins: VPWR (power), VGND (ground), VPB (n-well), VNB (p-well). Figures at tt_025C_3v30, from lib/hush__tt_025C_3v30.lib.
 
-Figures at the five corners
----------------------------
+Figures at the five corners of the 3.3 V supply
+-----------------------------------------------
 
 .. list-table::
    :header-rows: 1

@@ -28,8 +28,8 @@ Pins
      - Thresholds or load
    * - A
      - input
-     - 7.341 / 7.29
-     - Schmitt, Vth+ 2.024 V, Vth- 1.176 V
+     - 7.6 / 7.526
+     - Schmitt, Vth+ 2.085 V, Vth- 1.27 V
    * - X
      - output
      -
@@ -37,8 +37,8 @@ Pins
 
 Supply pins: VPWR (power), VGND (ground), VPB (n-well), VNB (p-well). Figures at tt_025C_3v30, from lib/hush__tt_025C_3v30.lib and the DC run of python -m hush.datasheet on the netlist of signoff extract.
 
-Figures at the five corners
----------------------------
+Figures at the five corners of the 3.3 V supply
+-----------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -51,35 +51,35 @@ Figures at the five corners
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - A Vth+
-     - 2.024 V, 61.33%
-     - 1.855 V, 61.85%
-     - 2.109 V, 58.57%
-     - 1.964 V, 59.53%
-     - 2.139 V, 64.81%
+     - 2.085 V, 63.17%
+     - 1.9 V, 63.33%
+     - 2.167 V, 60.19%
+     - 2.03 V, 61.51%
+     - 2.207 V, 66.87%
    * - A Vth-
-     - 1.176 V, 35.63%
-     - 1.109 V, 36.95%
-     - 1.323 V, 36.75%
-     - 1.052 V, 31.89%
-     - 1.241 V, 37.61%
+     - 1.27 V, 38.49%
+     - 1.198 V, 39.93%
+     - 1.427 V, 39.63%
+     - 1.134 V, 34.35%
+     - 1.342 V, 40.67%
    * - A hysteresis
-     - 0.8481 V, 25.70%
-     - 0.747 V, 24.90%
-     - 0.7855 V, 21.82%
-     - 0.9121 V, 27.64%
-     - 0.8976 V, 27.20%
+     - 0.8144 V, 24.68%
+     - 0.702 V, 23.40%
+     - 0.7402 V, 20.56%
+     - 0.8963 V, 27.16%
+     - 0.8646 V, 26.20%
    * - Leakage (pA)
-     - 1.498
-     - 89.52
-     - 494.8
-     - 0.1541
-     - 0.0213
+     - 0.866
+     - 75.73
+     - 279.7
+     - 0.08032
+     - 0.02071
    * - in the state
      - A=1
      - A=1
-     - A=1
      - A=0
-     - A=1
+     - A=0
+     - A=0
 
 Thresholds are where the output crosses VDD/2 in a DC sweep up and down. Leakage is the supply current in the worst static state, at gmin 1e-15. From the DC run of python -m hush.datasheet on the netlist of signoff extract.
 
@@ -96,35 +96,35 @@ Timing and energy
      - A to X fall, tt_025C_3v30
      - A to X fall, ss_125C_3v00
    * - 0.02 ns, 5 fF
-     - 0.363/0.164
-     - 0.549/0.245
-     - 0.526/0.146
-     - 0.769/0.226
+     - 0.455/0.156
+     - 0.692/0.237
+     - 0.683/0.16
+     - 1.01/0.248
    * - 0.02 ns, 50 fF
-     - 1.08/1.18
-     - 1.56/1.7
-     - 1.07/0.777
-     - 1.59/1.2
+     - 0.998/0.855
+     - 1.46/1.23
+     - 1.15/0.628
+     - 1.71/0.974
    * - 10 us, 5 fF
-     - 1901/0.204
-     - 1994/0.323
-     - 2409/0.246
-     - 2195/0.38
+     - 2213/0.213
+     - 2247/0.345
+     - 1939/0.331
+     - 1707/0.52
    * - 10 us, 50 fF
-     - 1902/1.19
-     - 1995/1.73
-     - 2409/0.836
-     - 2196/1.3
+     - 2214/0.886
+     - 2248/1.3
+     - 1940/0.795
+     - 1708/1.24
    * - Energy (fJ), 0.02 ns, 5 fF
-     - 51.2
-     - 41.9
-     - 140
-     - 113
+     - 87.7
+     - 71.7
+     - 163
+     - 133
    * - Energy (fJ), 10 us, 5 fF
-     - 564872
-     - 285873
-     - 393627
-     - 222246
+     - 555154
+     - 279596
+     - 293794
+     - 166557
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 
@@ -146,11 +146,11 @@ Size
      - A to X energy, rise + fall (fJ)
    * - hush__schmitt_buf_1
      - 21.49
-     - 4.71
-     - 7.316
-     - 439.5
-     - 572.7
-     - 195.5
+     - 2.703
+     - 7.563
+     - 529.2
+     - 733.5
+     - 251.7
    * - sky130_fd_sc_hd__buf_1, 1.8 V
      - 3.754
      - 1.181

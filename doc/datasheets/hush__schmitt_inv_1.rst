@@ -28,8 +28,8 @@ Pins
      - Thresholds or load
    * - A
      - input
-     - 9.566 / 9.508
-     - Schmitt, Vth+ 2.027 V, Vth- 1.192 V
+     - 9.565 / 9.498
+     - Schmitt, Vth+ 2.1 V, Vth- 1.192 V
    * - Y
      - output
      -
@@ -37,8 +37,8 @@ Pins
 
 Supply pins: VPWR (power), VGND (ground), VPB (n-well), VNB (p-well). Figures at tt_025C_3v30, from lib/hush__tt_025C_3v30.lib and the DC run of python -m hush.datasheet on the netlist of signoff extract.
 
-Figures at the five corners
----------------------------
+Figures at the five corners of the 3.3 V supply
+-----------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -51,11 +51,11 @@ Figures at the five corners
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - A Vth+
-     - 2.027 V, 61.41%
-     - 1.856 V, 61.87%
-     - 2.121 V, 58.91%
-     - 1.97 V, 59.69%
-     - 2.136 V, 64.73%
+     - 2.1 V, 63.65%
+     - 1.924 V, 64.13%
+     - 2.208 V, 61.33%
+     - 2.036 V, 61.71%
+     - 2.207 V, 66.89%
    * - A Vth-
      - 1.192 V, 36.11%
      - 1.116 V, 37.21%
@@ -63,19 +63,19 @@ Figures at the five corners
      - 1.075 V, 32.57%
      - 1.225 V, 37.11%
    * - A hysteresis
-     - 0.8349 V, 25.30%
-     - 0.7398 V, 24.66%
-     - 0.7257 V, 20.16%
-     - 0.8949 V, 27.12%
-     - 0.9114 V, 27.62%
+     - 0.9088 V, 27.54%
+     - 0.8076 V, 26.92%
+     - 0.8128 V, 22.58%
+     - 0.9616 V, 29.14%
+     - 0.9827 V, 29.78%
    * - Leakage (pA)
-     - 0.1962
-     - 30.12
-     - 68.79
-     - 0.02505
-     - 0.01729
+     - 0.2088
+     - 32.41
+     - 71.08
+     - 0.02477
+     - 0.01706
    * - in the state
-     - A=0
+     - A=1
      - A=0
      - A=0
      - A=0
@@ -96,35 +96,35 @@ Timing and energy
      - A to Y fall, tt_025C_3v30
      - A to Y fall, ss_125C_3v00
    * - 0.02 ns, 5 fF
-     - 0.461/0.385
-     - 0.652/0.578
-     - 0.334/0.261
-     - 0.553/0.455
+     - 0.47/0.393
+     - 0.665/0.591
+     - 0.344/0.268
+     - 0.571/0.468
    * - 0.02 ns, 50 fF
-     - 1.76/2.11
-     - 2.55/3.12
-     - 1.25/1.46
-     - 2.12/2.54
+     - 1.77/2.12
+     - 2.56/3.13
+     - 1.28/1.47
+     - 2.17/2.56
    * - 10 us, 5 fF
-     - 2335/1.46
-     - 2161/2.29
-     - 1923/0.976
-     - 2006/1.82
+     - 2335/1.49
+     - 2161/2.34
+     - 2296/0.886
+     - 2384/1.65
    * - 10 us, 50 fF
-     - 2374/7.81
+     - 2374/7.83
      - 2216/12
-     - 1959/5.33
-     - 2059/9.78
+     - 2334/4.72
+     - 2439/8.65
    * - Energy (fJ), 0.02 ns, 5 fF
-     - 116
-     - 92.9
-     - 13.3
-     - 8.89
+     - 118
+     - 94.7
+     - 16.4
+     - 11.6
    * - Energy (fJ), 10 us, 5 fF
-     - 231867
-     - 132774
-     - 271599
-     - 131954
+     - 231907
+     - 132806
+     - 313892
+     - 151650
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 
@@ -146,11 +146,11 @@ Size
      - A to Y energy, rise + fall (fJ)
    * - hush__schmitt_inv_1
      - 19.54
-     - 0.6348
-     - 9.537
-     - 515.4
-     - 403
-     - 125.4
+     - 0.668
+     - 9.532
+     - 525.7
+     - 413.7
+     - 130.7
    * - sky130_fd_sc_hd__inv_1, 1.8 V
      - 3.754
      - 5.327

@@ -28,8 +28,8 @@ Pins
      - Thresholds or load
    * - A
      - input
-     - 19.41 / 19.27
-     - Schmitt, Vth+ 2.027 V, Vth- 1.192 V
+     - 18.88 / 18.76
+     - Schmitt, Vth+ 2.1 V, Vth- 1.192 V
    * - Y
      - output
      -
@@ -37,8 +37,8 @@ Pins
 
 Supply pins: VPWR (power), VGND (ground), VPB (n-well), VNB (p-well). Figures at tt_025C_3v30, from lib/hush__tt_025C_3v30.lib and the DC run of python -m hush.datasheet on the netlist of signoff extract.
 
-Figures at the five corners
----------------------------
+Figures at the five corners of the 3.3 V supply
+-----------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -51,11 +51,11 @@ Figures at the five corners
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - A Vth+
-     - 2.027 V, 61.41%
-     - 1.856 V, 61.87%
-     - 2.121 V, 58.91%
-     - 1.97 V, 59.69%
-     - 2.136 V, 64.73%
+     - 2.1 V, 63.65%
+     - 1.924 V, 64.13%
+     - 2.208 V, 61.33%
+     - 2.036 V, 61.71%
+     - 2.207 V, 66.89%
    * - A Vth-
      - 1.192 V, 36.11%
      - 1.116 V, 37.21%
@@ -63,23 +63,23 @@ Figures at the five corners
      - 1.075 V, 32.57%
      - 1.225 V, 37.11%
    * - A hysteresis
-     - 0.8349 V, 25.30%
-     - 0.7398 V, 24.66%
-     - 0.7257 V, 20.16%
-     - 0.8949 V, 27.12%
-     - 0.9114 V, 27.62%
+     - 0.9088 V, 27.54%
+     - 0.8076 V, 26.92%
+     - 0.8128 V, 22.58%
+     - 0.9616 V, 29.14%
+     - 0.9827 V, 29.78%
    * - Leakage (pA)
-     - 0.392
-     - 59.87
-     - 137.2
-     - 0.04971
-     - 0.03439
+     - 0.4175
+     - 51.77
+     - 129.1
+     - 0.0494
+     - 0.03432
    * - in the state
+     - A=1
      - A=0
      - A=0
      - A=0
-     - A=0
-     - A=0
+     - A=1
 
 Thresholds are where the output crosses VDD/2 in a DC sweep up and down. Leakage is the supply current in the worst static state, at gmin 1e-15. From the DC run of python -m hush.datasheet on the netlist of signoff extract.
 
@@ -96,42 +96,42 @@ Timing and energy
      - A to Y fall, tt_025C_3v30
      - A to Y fall, ss_125C_3v00
    * - 0.02 ns, 5 fF
-     - 0.389/0.291
-     - 0.534/0.44
-     - 0.291/0.198
-     - 0.48/0.345
+     - 0.385/0.281
+     - 0.535/0.424
+     - 0.286/0.192
+     - 0.471/0.334
    * - 0.02 ns, 50 fF
-     - 1.04/1.15
-     - 1.5/1.71
-     - 0.747/0.796
-     - 1.26/1.38
+     - 1.04/1.14
+     - 1.49/1.69
+     - 0.749/0.791
+     - 1.26/1.37
    * - 10 us, 5 fF
-     - 2332/1.1
-     - 2156/1.73
-     - 1919/0.736
-     - 2002/1.38
+     - 2332/1.07
+     - 2156/1.67
+     - 2293/0.631
+     - 2379/1.17
    * - 10 us, 50 fF
-     - 2355/4.34
-     - 2189/6.71
-     - 1941/2.92
-     - 2033/5.44
+     - 2355/4.29
+     - 2189/6.62
+     - 2315/2.56
+     - 2411/4.71
    * - Energy (fJ), 0.02 ns, 5 fF
-     - 232
+     - 230
      - 182
-     - 25.1
-     - 17.2
+     - 26.2
+     - 18.1
    * - Energy (fJ), 10 us, 5 fF
-     - 463305
-     - 265212
-     - 542560
-     - 263560
+     - 463299
+     - 265190
+     - 626990
+     - 302781
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 
 Size
 ----
 
-19 sites, 9.12 um by 4.07 um, 37.12 um2, 6 transistors of 12 fingers, from lef/hush__schmitt_inv_2.lef and cdl/hush__schmitt_inv_2.cdl.
+17 sites, 8.16 um by 4.07 um, 33.21 um2, 6 transistors of 12 fingers, from lef/hush__schmitt_inv_2.lef and cdl/hush__schmitt_inv_2.cdl.
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +145,12 @@ Size
      - A to Y fall, 5 fF (ps)
      - A to Y energy, rise + fall (fJ)
    * - hush__schmitt_inv_2
-     - 37.12
-     - 1.269
-     - 19.34
-     - 441.2
-     - 353.4
-     - 244.5
+     - 33.21
+     - 1.335
+     - 18.82
+     - 435.4
+     - 347.8
+     - 241.7
    * - sky130_fd_sc_hd__inv_2, 1.8 V
      - 3.754
      - 4.248
@@ -162,13 +162,13 @@ Size
 For context only, the kit's cell of the same function from sky130_fd_sc_hd__tt_025C_1v80.lib, as python -m hush.compare prints it at a 0.2 ns slew.
 
 .. list-table::
-   :widths: 44 56
+   :widths: 46 54
 
    * - .. image:: hush__schmitt_inv_2_vtc.svg
-          :height: 1.84in
+          :height: 1.90in
 
      - .. image:: hush__schmitt_inv_2_layout.svg
-          :height: 1.72in
+          :height: 1.78in
 
 Left, output against input at five corners, up solid and down dashed, with the bounds of 30% and 70%, from the DC run of python -m hush.datasheet. Right, Magic's GDS of mag/hush__schmitt_inv_2.mag on the 0.48 um site grid.
 

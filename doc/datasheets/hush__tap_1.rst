@@ -10,8 +10,8 @@ Pins
 
 Supply pins: VPWR (power), VGND (ground).
 
-Figures at the five corners
----------------------------
+Figures at the five corners of the 3.3 V supply
+-----------------------------------------------
 
 The cell has no transistors, so it has no thresholds and draws no current.
 
