@@ -8,7 +8,7 @@ latch have a DC bench and a transient bench in ``benches/``, which
 figure such as ``schmitt_inv_1_dc.a_vth_rise_pct`` resolves. The latch has a
 third bench, ``srlatch_n_1_pulse``, described with it below. ``signoff`` runs every bench
 on the extracted netlist of the committed or rebuilt layout, at each of the
-five corners of the limits file, and supplies the models, the temperature and
+ten corners of the limits file, and supplies the models, the temperature and
 the parameter ``vdd``.
 
 Each bench is a plain ngspice deck with a title line. It instantiates the
@@ -116,7 +116,8 @@ simulates in another way.
 
 The two thresholds lie about 25 points of VDD apart, so an exchanged edge or
 sense fails the first check. A run of ``pytest -s`` on that file, on commit
-db518c8 with the sizes that the sizing loop chose, printed the figures below.
+db518c8 with the sizes that the first sizing loop chose at commit f2625c3,
+printed the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +139,7 @@ db518c8 with the sizes that the sizing loop chose, printed the figures below.
 The DC sweeps step by 1 mV. They step the sources, not gmin, where a point
 does not converge at once, because at one point of the falling sweep of
 schmitt_buf_1 with the loop's sizes dynamic gmin stepping failed before true
-gmin stepping converged, and the reader refuses that warning. The figures at all five corners are in ``doc/cells.rst``.
+gmin stepping converged, and the reader refuses that warning. The figures at all ten corners are in ``doc/cells.rst``.
 
 Double drive and Schmitt NAND
 -----------------------------

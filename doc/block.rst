@@ -472,9 +472,9 @@ leakage is that of OpenSTA's ``report_power`` on ``6_final`` with the flow's
 default input activity.
 
 The routed check of ``signoff run signoff/hush.toml`` on this block passed
-all thirteen of its items. Each of the ten row cells is used as now drawn,
-Magic's and KLayout's DRC of the merged GDS found no violation, and LVS
-matched 148 devices over the 596 routed instances. The same check on the
+all thirteen of its items. Each of the ten row cells was used as drawn at
+that commit, Magic's and KLayout's DRC of the merged GDS found no violation,
+and LVS matched 148 devices over the 596 routed instances. The same check on the
 block of the commit before, whose LEF files had no mcon under OBS, failed
 KLayout's ct.1 once: the router had dropped an mcon on the pin Y of a
 schmitt_nand2_1 partly over the cell's own mcon at the drain of MPB, which

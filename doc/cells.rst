@@ -293,10 +293,13 @@ read a node x as the pin X.
 
 In sleep the input rests at a rail. With A low, M5 and M3 hold off the full
 supply, and so does MP7 in the buffer. With A high, M1 and M6 do, and so does
-MN7. The off nfets M5 and M6, and MN7 in the buffer, carry the long gate
-lengths. The off pfets M3 and M1 have shorter gates than the nfets that
-share their gate columns, and the devices that conduct in both states (M4
-and M2) stay at 0.5 um.
+MN7. In schmitt_inv_1 the off nfets M5 and M6 carry the long gate lengths,
+and the off pfets M3 and M1, which share split gate columns with them, have
+shorter gates. In schmitt_buf_1 every gate column is one gate shared by an n
+and a p device, so M3 takes the length of M6, M1 that of M5 and MP7 that of
+MN7, and the longest gates are those of the feedback pair M6 and M3 and of
+the output inverter. M4 and M2, which lie in series with an off device in
+both states, stay at 0.5 um in both cells.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +319,7 @@ and M2) stay at 0.5 um.
      - sy
      - VPWR
      - 1.07 / 0.8
-     - 1.07 / 0.55
+     - 1.07 / 0.6
      - A high
    * - M2
      - pfet
@@ -332,7 +335,7 @@ and M2) stay at 0.5 um.
      - VGND
      - sy
      - 0.95 / 0.8
-     - 0.64 / 0.5
+     - 0.64 / 0.75
      - A low
    * - M4
      - nfet
@@ -348,15 +351,15 @@ and M2) stay at 0.5 um.
      - sz
      - VGND
      - 0.55 / 1.03
-     - 0.55 / 0.55
+     - 0.55 / 0.6
      - A low
    * - M6
      - nfet
      - output
      - VPWR
      - sz
-     - 0.63 / 1.13
-     - 0.63 / 0.65
+     - 0.84 / 1.13
+     - 0.84 / 0.75
      - A high
    * - MN7
      - nfet
@@ -364,7 +367,7 @@ and M2) stay at 0.5 um.
      - X
      - VGND
      -
-     - 0.50 / 0.62
+     - 0.84 / 0.8
      - A high
    * - MP7
      - pfet
@@ -372,28 +375,39 @@ and M2) stay at 0.5 um.
      - X
      - VPWR
      -
-     - 0.89 / 0.62
+     - 1.66 / 0.8
      - A low
 
 The output is Y in schmitt_inv_1 and sx in schmitt_buf_1. The sizes of both
-cells come from the sizing loop (``doc/loop.rst``). ``make sweep`` ran a
-grid of each cell, with each point within the cell's width cap placed,
-extracted and simulated at the five corners of the specification, and the
-loop took the feasible point of least sleep current at tt_025C_3v30, with
-ties within gmin's share broken by the shorter delay into 50 fF at
-ss_125C_3v00. Its choices,
-g00043 of the grid of schmitt_buf_1 and g00203 of that of schmitt_inv_1,
-were adopted at commit f2625c3, where every view of both cells and of
-schmitt_inv_2 was rebuilt. The loop keeps no margin from the rows, so the
-chosen points lie near the edges of the specification (see Specification
-figures below).
+cells come from the sizing loop (``doc/loop.rst``), run at the ten corners of
+``signoff/hush.limits.toml``, five at 3.3 V and five at 5.0 V. ``make sweep``
+ran a grid of each cell, and every point within the cell's width cap was
+placed, extracted and simulated at tt_025C_3v30 and then at the screening
+corners ff_125C_5v50, sf_n40C_3v30 and ss_125C_3v00, where it stopped at its
+first failure. The points of the front and of the tie set then ran the other
+corners. The loop took the feasible point of least sleep current at
+tt_025C_3v30, with ties within gmin's share broken by the shorter delay into
+50 fF at ss_125C_3v00. Its choices, g00382 of the grid of schmitt_buf_1 and
+g00011 of that of schmitt_inv_1, were adopted at commit 6127b60, where the
+views of both cells and of schmitt_inv_2 in ``cdl/``, ``mag/``, ``lef/``,
+``lib/`` and ``verilog/`` were rebuilt. Their datasheets were rebuilt at
+commit 292a2bb. The loop keeps no margin from the rows, so the chosen points
+lie near the edges of the specification, most closely in hysteresis at
+ff_125C_5v50 (see Specification figures below).
 
-The sizes before the loop are in the table below. In schmitt_inv_1 the loop
-shortened M1 and M3, narrowed M4 and widened M5. In schmitt_buf_1 it
-shortened M1 and M3 and narrowed M6 and the output inverter. M2 and M6 of
-schmitt_inv_1 and M2, M4 and M5 of schmitt_buf_1 kept their sizes.
+The sizes before this sweep are those of commit f2625c3, in the table below.
+They were the loop's choices, g00043 and g00203, from its first sweeps, which
+ran at the five corners of 3.3 V on the first stick of schmitt_buf_1. At
+ff_125C_5v50 they gave schmitt_inv_1 a hysteresis of 17.73% of VDD and
+schmitt_inv_2 one of 17.74%, under the floor of 20%, in the spec check of
+``signoff run`` on commit 4bf44cb with the ten-corner lock. In schmitt_inv_1
+the sweep widened M6 from 0.63 um to 0.84 um and kept every other size. In
+schmitt_buf_1 it lengthened M5 and M1 to 0.6 um and M6 and M3 to 0.75 um,
+widened M6 to 0.84 um, and gave the output inverter the full widths of the
+template's bands, 0.84 um and 1.66 um, at L = 0.8 um. M2 and M4 kept their
+sizes in both cells.
 
-.. list-table:: Sizes before the sizing loop
+.. list-table:: Sizes of commit f2625c3, before the sweep at ten corners
    :header-rows: 1
    :widths: 20 40 40
 
@@ -401,58 +415,69 @@ schmitt_inv_1 and M2, M4 and M5 of schmitt_buf_1 kept their sizes.
      - schmitt_inv_1 W / L (um)
      - schmitt_buf_1 W / L (um)
    * - M1
-     - 1.07 / 1.13
-     - 1.07 / 0.65
+     - 1.07 / 0.8
+     - 1.07 / 0.55
    * - M2
      - 1.07 / 0.5
      - 0.64 / 0.5
    * - M3
-     - 0.95 / 1.03
-     - 0.64 / 0.55
+     - 0.95 / 0.8
+     - 0.64 / 0.5
    * - M4
-     - 0.84 / 0.5
+     - 0.55 / 0.5
      - 0.55 / 0.5
    * - M5
-     - 0.42 / 1.03
+     - 0.55 / 1.03
      - 0.55 / 0.55
    * - M6
      - 0.63 / 1.13
-     - 0.78 / 0.65
+     - 0.63 / 0.65
    * - MN7
      -
-     - 0.60 / 0.62
+     - 0.50 / 0.62
    * - MP7
      -
-     - 1.07 / 0.62
+     - 0.89 / 0.62
 
-The earlier sizes were chosen ahead of layout from ngspice runs of candidate
-points at the five corners of the specification, with the same figures as
-the benches (``doc/benches.rst``). The candidates and their decks were
+The sizes before the first sweep were chosen ahead of layout from ngspice
+runs of candidate points at the five corners of 3.3 V, with the same figures
+as the benches (``doc/benches.rst``). The candidates and their decks were
 written for those runs and are not committed. The runs reproduced
 design-review finding 1, since with every device at 0.42 um and 0.5 um the
 falling threshold was 28.39% of VDD at sf_n40C_3v30. They showed that the
 off current of the nfets sets the leakage, and that it falls steeply with
 gate length (3.58 pA for a 0.42 um nfet at L = 0.5 um and 0.18 pA at
 L = 1.0 um, at tt and 25 C), while the pfets draw a few fA at L = 0.6 um and
-more. The rising threshold is highest at fs_n40C_3v30, the falling one
-lowest at sf_n40C_3v30 and the hysteresis least at ff_125C_3v60. The earlier
-sizes were centred in the window of about 3.5 points of VDD that these three
-corners left. Widening M6 and M3 restores the hysteresis that the long
-lengths take away. In those runs the rising edge of X through MP7 limited
-the output inverter of schmitt_buf_1 to a length of about 0.62 um under the
-2.0 ns row, and the loop's choice keeps that length.
+more. Among the 3.3 V corners the rising threshold is highest at
+fs_n40C_3v30, the falling one lowest at sf_n40C_3v30 and the hysteresis
+least at ff_125C_3v60, and the spec run below still finds them there. Of all
+ten corners the hysteresis is least at ff_125C_5v50. Widening M6 and M3
+restores the hysteresis that the long lengths take away. In those runs the
+rising edge of X through MP7 held the output inverter of schmitt_buf_1, then
+0.60 um and 1.07 um wide, to a length of about 0.62 um under the 2.0 ns row.
+At the full widths of the bands the sweep found 0.8 um within that row.
 
-Each gate column holds one n and one p device, M5 with M3, M6 with M1, M4
-with M2, and MN7 with MP7, and a column is as wide as the longer of its two
-gates. The cell widths bound the sum of the columns (``doc/stick.rst`` gives
-the columns). In the committed layout of schmitt_inv_1 the columns take
-4.425 um, with the column of M5 and M3 at 1.03 um and that of M6 and M1 at
-1.13 um, both set by the nfet, and with the side margins the cell fills
-10 sites. In schmitt_buf_1 M2 is as wide as M3 and M4 as M5, so that the
-node between them needs no step (0.28 um against 0.325 um), and the columns
-take 4.91 um, which fills the 11 sites of its cap exactly. Its star nodes sz
-and sy and its output inverter each need a diffusion break, so it would take
-11 sites even at L = 0.5 um throughout.
+Each gate column holds one n and one p device, and a column is as wide as
+the longer of its two gates. The cell widths bound the sum of the columns
+(``doc/stick.rst`` gives the columns). In schmitt_inv_1 the columns pair M5
+with M3, M4 with M2 and M6 with M1, and the two outer columns carry split
+gates, one on A and one on Y. In the committed layout the devices and the
+spaces between them take 4.425 um, with the column of M5 and M3 at 1.03 um
+and that of M6 and M1 at 1.13 um, both set by the nfet, and with the side
+margins of 0.185 um the cell fills 10 sites.
+
+schmitt_buf_1 was redrawn with one diffusion break in each row, where the
+first stick had two in its n row. Its columns pair M6 with M3, M4 with M2,
+M5 with M1 and MN7 with MP7, and each is one shared gate, so the two devices
+of a column take one length, 0.75 um, 0.5 um, 0.6 um and 0.8 um in that
+order. The feedback pair stands alone left of the break, and the rest of
+each row is one strip from the drains of M4 and M2 to X. At the sizes of
+``cells/sizes.toml`` the geometry of ``hush/geometry.py`` gives 4.74 um for
+the devices and spaces, of which the break takes 0.87 um, so with the side
+margins the cell needs 5.11 um and takes 11 sites (5.28 um), the cap of its
+width row. Its circuit needs one break in each row, since four nets of each
+row join an odd number of device ends. With L = 0.5 um on every device the
+same geometry gives 4.09 um, and the cell would fit 10 sites.
 
 Double drive
 ~~~~~~~~~~~~
@@ -462,17 +487,32 @@ finger of the width and length that schmitt_inv_1 gives the device, so the
 ratios of M5 to M6 and of M1 to M3 that set the thresholds are those of
 schmitt_inv_1 and the output current doubles. The devices of schmitt_inv_1
 could not simply be made twice as wide, since M4 and M5 would then need
-1.10 um, past the 0.84 um of the widest nfet that the template's n band
-holds. The stick file draws the cell as schmitt_inv_1 beside its mirror
-image (``doc/stick.rst``), 19 sites wide.
+1.10 um and M6 1.68 um, past the 0.84 um of the widest nfet that the
+template's n band holds. With two fingers every net of the circuit joins an
+even number of device ends, so the stick file draws each row as one unbroken
+strip (``doc/stick.rst``). The fingers of M5 and M3 share their rail
+contacts, as do those of M6 and M1, and the output lies in the middle
+between the fingers of M4 and M2. The geometry of ``hush/geometry.py``
+gives 7.38 um for the devices and spaces, and the cell is 17 sites wide,
+where the earlier drawing, schmitt_inv_1 beside its mirror image with two
+breaks in each row, took 19.
 
-The cost is leakage. The off devices are twice as wide, so the cell draws
-twice the current of schmitt_inv_1 in each state, 0.3771 pA against
-0.1885 pA with A high at tt_025C_3v30 and 137.2 pA against 68.8 pA with A
-low at ff_125C_3v60, in the run of ``signoff sim`` on commit 6d69c44 whose
-tables are given under Specification figures below. A Schmitt input that
-drives one gate needs schmitt_inv_1, and schmitt_inv_2 is for an input that
-fans out or drives a long wire.
+The cost is leakage. The off devices are twice as wide, so their channels
+leak twice as much. At 25 C and -40 C the cell draws 2.0 times the current
+of schmitt_inv_1 in each state, 0.4175 pA against 0.2087 pA with A high at
+tt_025C_3v30, in the spec run of ``signoff sim`` on commit 379be18 whose
+tables are given under Specification figures below. At the 125 C corners it
+draws 1.6 to 1.9 times as much, 129.1 pA against 71.09 pA with A low at
+ff_125C_3v60. At 125 C the junctions of the drain and source diffusions
+carry part of the current, and the strip shares its rail contacts and its
+output between fingers. In the extracted netlists of that run the drain and
+source areas of schmitt_inv_2 are 1.41 times those of schmitt_inv_1 in the n
+row and 1.56 times in the p row. In a probe of those netlists at
+ff_125C_3v60 and ss_125C_3v00, with the areas and perimeters of every drain
+and source set to zero, schmitt_inv_2 drew 2.000 times the current of
+schmitt_inv_1 in both states at both corners. The probe's decks were written
+for that figure and are not committed. A Schmitt input that drives one gate needs schmitt_inv_1, and
+schmitt_inv_2 is for an input that fans out or drives a long wire.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +536,7 @@ fans out or drives a long wire.
      - 0.55 / 1.03
      - 2
    * - M6
-     - 0.63 / 1.13
+     - 0.84 / 1.13
      - 2
 
 Schmitt NAND
@@ -653,8 +693,9 @@ figures are in the tables below.
 Size
 ----
 
-The areas below are the ``area_um2`` figures of ``signoff run`` on this
-commit. The kit's figures are the sizes in the LEF of sky130_fd_sc_hd, the
+The widths below are the ``SIZE`` of each cell's LEF file in ``lef/`` on
+commit 379be18, and each area is the width times the row height of 4.07 um.
+The kit's figures are the sizes in the LEF of sky130_fd_sc_hd, the
 1.8 V library of the kit, given only for scale: its cells are thin-oxide
 devices on a 2.72 um row.
 
@@ -710,9 +751,9 @@ devices on a 2.72 um row.
      - sky130_fd_sc_hd__buf_2
      - 5.005
    * - hush__schmitt_inv_2
-     - 19
-     - 9.12
-     - 37.118
+     - 17
+     - 8.16
+     - 33.211
      - sky130_fd_sc_hd__inv_2
      - 3.754
    * - hush__schmitt_nand2_1
@@ -737,22 +778,24 @@ Specification figures
 ----------------------
 
 The tables below give every figure that the benches of ``doc/benches.rst``
-print, at the five corners of the specification. Those of schmitt_inv_1,
-schmitt_buf_1 and schmitt_inv_2 come from the command below, with CELL
-standing for each of the three cells, run on commit 6d69c44 on the netlists
-extracted from the committed layouts, whose views were rebuilt at commit
-f2625c3::
+print. Those of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2 come from the
+command below, run on commit 379be18 on the netlists extracted from the
+committed layouts, whose views were rebuilt at commit 6127b60. The command
+runs every corner of ``signoff/hush.limits.toml``, and each cell has one
+table for the five corners of 3.3 V and one for the five of 5.0 V::
 
-   signoff sim signoff/hush.toml CELL_dc CELL_tran \
-       --corner tt_025C_3v30,ss_125C_3v00,ff_125C_3v60,sf_n40C_3v30,fs_n40C_3v30 \
-       -D views=.
+   signoff sim signoff/hush.toml schmitt_inv_1_dc schmitt_inv_1_tran \
+       schmitt_buf_1_dc schmitt_buf_1_tran schmitt_inv_2_dc schmitt_inv_2_tran \
+       -D views=. --out /tmp/cells-doc/sim
 
 The bounded figures are the thresholds, the hysteresis, the larger supply
-current, the larger delay into 50 fF and the width. Every bounded figure of
-these tables lies within its row of ``signoff/hush.limits.toml`` at every
-corner.
+current, the larger delay into 50 fF and the width. In that run every
+bounded figure of these tables lies within its row of
+``signoff/hush.limits.toml`` at every corner. The run does not measure the
+width, and the widths of the LEF files (see Size above) meet the caps of
+10 sites for schmitt_inv_1 and 11 sites for schmitt_buf_1.
 
-.. list-table:: hush__schmitt_inv_1
+.. list-table:: hush__schmitt_inv_1 at 3.3 V
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
@@ -763,49 +806,102 @@ corner.
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - Rising threshold of A (% of VDD)
-     - 61.49
-     - 61.97
-     - 58.99
-     - 59.75
-     - 64.79
+     - 63.72
+     - 64.23
+     - 61.39
+     - 61.79
+     - 66.96
    * - Falling threshold of A (% of VDD)
      - 36.05
-     - 37.12
+     - 37.10
      - 38.68
-     - 32.52
-     - 37.05
+     - 32.51
+     - 37.06
    * - Hysteresis (% of VDD)
-     - 25.44
-     - 24.85
-     - 20.31
-     - 27.23
-     - 27.73
+     - 27.68
+     - 27.12
+     - 22.71
+     - 29.28
+     - 29.91
    * - Delay into 5 fF, Y rising and falling (ns)
-     - 0.698, 0.590
-     - 0.893, 0.804
-     - 0.676, 0.606
-     - 0.683, 0.508
-     - 0.612, 0.569
+     - 0.708, 0.609
+     - 0.908, 0.828
+     - 0.685, 0.628
+     - 0.693, 0.525
+     - 0.620, 0.588
    * - Delay into 50 fF, Y rising and falling (ns)
-     - 2.035, 1.539
-     - 2.837, 2.416
-     - 1.972, 1.645
-     - 1.947, 1.224
-     - 1.667, 1.421
+     - 2.044, 1.575
+     - 2.850, 2.471
+     - 1.980, 1.684
+     - 1.956, 1.253
+     - 1.674, 1.457
    * - Energy of an input cycle into 5 fF (fJ)
-     - 204.9
-     - 156.7
-     - 253.6
-     - 213.5
      - 213.2
+     - 162.2
+     - 263.9
+     - 222.6
+     - 222.5
    * - Supply current, A low and A high (pA)
-     - 0.1962, 0.1885
-     - 30.12, 19.45
-     - 68.8, 54.15
-     - 0.02504, 0.02232
-     - 0.01731, 0.01714
+     - 0.1961, 0.2087
+     - 32.41, 23.92
+     - 71.09, 61.73
+     - 0.02476, 0.02161
+     - 0.01707, 0.01692
 
-.. list-table:: hush__schmitt_buf_1
+.. list-table:: hush__schmitt_inv_1 at 5.0 V
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt_025C_5v00
+     - ss_125C_4v50
+     - ff_125C_5v50
+     - sf_n40C_5v00
+     - fs_n40C_5v00
+   * - Rising threshold of A (% of VDD)
+     - 61.79
+     - 62.60
+     - 59.95
+     - 60.78
+     - 64.13
+   * - Falling threshold of A (% of VDD)
+     - 37.69
+     - 38.87
+     - 39.56
+     - 34.97
+     - 38.45
+   * - Hysteresis (% of VDD)
+     - 24.10
+     - 23.73
+     - 20.39
+     - 25.81
+     - 25.68
+   * - Delay into 5 fF, Y rising and falling (ns)
+     - 0.549, 0.511
+     - 0.665, 0.646
+     - 0.546, 0.528
+     - 0.531, 0.457
+     - 0.495, 0.495
+   * - Delay into 50 fF, Y rising and falling (ns)
+     - 1.427, 1.217
+     - 1.912, 1.752
+     - 1.436, 1.307
+     - 1.322, 1.035
+     - 1.212, 1.130
+   * - Energy of an input cycle into 5 fF (fJ)
+     - 640.9
+     - 439.4
+     - 776.6
+     - 693.9
+     - 694.0
+   * - Supply current, A low and A high (pA)
+     - 0.8059, 0.4648
+     - 33.49, 25.73
+     - 79.72, 81.07
+     - 0.6187, 0.2375
+     - 0.6100, 0.2332
+
+.. list-table:: hush__schmitt_buf_1 at 3.3 V
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
@@ -816,65 +912,133 @@ corner.
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - Rising threshold of A (% of VDD)
-     - 61.39
-     - 61.95
-     - 58.62
-     - 59.60
-     - 64.87
+     - 63.26
+     - 63.46
+     - 60.28
+     - 61.62
+     - 66.95
    * - Falling threshold of A (% of VDD)
-     - 35.57
-     - 36.85
-     - 36.68
-     - 31.83
-     - 37.55
+     - 38.38
+     - 39.80
+     - 39.49
+     - 34.28
+     - 40.59
    * - Hysteresis (% of VDD)
-     - 25.82
-     - 25.10
-     - 21.95
-     - 27.77
-     - 27.32
+     - 24.88
+     - 23.66
+     - 20.79
+     - 27.34
+     - 26.36
    * - Delay into 5 fF, X rising and falling (ns)
-     - 0.629, 0.771
-     - 0.822, 1.004
-     - 0.616, 0.741
-     - 0.566, 0.730
-     - 0.600, 0.702
+     - 0.731, 0.913
+     - 0.966, 1.228
+     - 0.729, 0.888
+     - 0.656, 0.857
+     - 0.695, 0.810
    * - Delay into 50 fF, X rising and falling (ns)
-     - 1.349, 1.320
-     - 1.837, 1.821
-     - 1.301, 1.292
-     - 1.264, 1.191
-     - 1.196, 1.221
+     - 1.273, 1.381
+     - 1.736, 1.935
+     - 1.271, 1.378
+     - 1.162, 1.246
+     - 1.138, 1.225
    * - Energy of an input cycle into 5 fF (fJ)
-     - 313.2
-     - 233.0
-     - 408.5
-     - 322.4
-     - 316.5
+     - 360.6
+     - 275.0
+     - 468.4
+     - 372.3
+     - 361.3
    * - Supply current, A low and A high (pA)
-     - 1.356, 1.498
-     - 77.42, 89.52
-     - 488.3, 494.8
-     - 0.1542, 0.1302
-     - 0.02112, 0.02129
+     - 0.7721, 0.8660
+     - 59.70, 75.60
+     - 275.2, 270.4
+     - 0.08032, 0.05412
+     - 0.02070, 0.02058
 
-The supply current grows by more than three orders of magnitude from the
-cold corners to ff_125C_3v60, where schmitt_buf_1 draws 494.8 pA in its
-worse state, about 5% of the 10 nA row. At tt_025C_3v30 the output inverter
-of schmitt_buf_1 sets most of its current, and the buffer draws 1.498 pA
-with A high against 0.1885 pA for the Schmitt inverter, whose long feedback
-and input devices hold the supply off. The slowest delay into 50 fF is that
-of the rising output at ss_125C_3v00, 2.837 ns for schmitt_inv_1 against
-the 5.0 ns row and 1.837 ns for schmitt_buf_1 against the 2.0 ns row.
+.. list-table:: hush__schmitt_buf_1 at 5.0 V
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt_025C_5v00
+     - ss_125C_4v50
+     - ff_125C_5v50
+     - sf_n40C_5v00
+     - fs_n40C_5v00
+   * - Rising threshold of A (% of VDD)
+     - 61.28
+     - 61.51
+     - 58.71
+     - 60.69
+     - 64.04
+   * - Falling threshold of A (% of VDD)
+     - 37.99
+     - 39.41
+     - 38.61
+     - 35.01
+     - 39.87
+   * - Hysteresis (% of VDD)
+     - 23.29
+     - 22.10
+     - 20.10
+     - 25.68
+     - 24.16
+   * - Delay into 5 fF, X rising and falling (ns)
+     - 0.593, 0.689
+     - 0.741, 0.882
+     - 0.604, 0.696
+     - 0.542, 0.646
+     - 0.568, 0.619
+   * - Delay into 50 fF, X rising and falling (ns)
+     - 0.952, 1.022
+     - 1.237, 1.362
+     - 0.974, 1.052
+     - 0.867, 0.929
+     - 0.872, 0.914
+   * - Energy of an input cycle into 5 fF (fJ)
+     - 1101
+     - 779.5
+     - 1406
+     - 1163
+     - 1143
+   * - Supply current, A low and A high (pA)
+     - 7.446, 1.313
+     - 73.88, 89.30
+     - 439.1, 414.8
+     - 6.460, 0.1954
+     - 6.372, 0.1482
+
+The supply current grows by more than three orders of magnitude from
+fs_n40C_3v30 to ff_125C_5v50, where it is largest, and there schmitt_buf_1
+draws 439.1 pA in its worse state, 4.4% of the 10 nA row. At 125 C the
+corners of 5.0 V draw 1.03 to 1.6 times what the 3.3 V corner of the same
+process draws. At 25 C and -40 C they draw 1.5 to 310 times as much, most of
+all with A low, where schmitt_buf_1 draws 6.372 pA at fs_n40C_5v00 against
+0.02070 pA at fs_n40C_3v30.
+
+At tt_025C_3v30 schmitt_buf_1 draws 0.8660 pA with A high against 0.2087 pA
+for the Schmitt inverter. The off devices of its Schmitt stage have gates of
+0.6 um and 0.75 um, where the off nfets of schmitt_inv_1 have 1.03 um and
+1.13 um. In a probe of its extracted
+netlist from the run above, with the source of MP7 fed from a supply of its
+own, the output inverter carried 0.3858 pA of that current with A high and
+the Schmitt stage the rest. The probe's deck is not committed.
+
+The slowest delay into 50 fF of each cell is at ss_125C_3v00, 2.850 ns for
+the rising Y of schmitt_inv_1 against the 5.0 ns row and 1.935 ns for the
+falling X of schmitt_buf_1 against the 2.0 ns row. The hysteresis is least
+at ff_125C_5v50, 20.39% of VDD for schmitt_inv_1 and 20.10% for
+schmitt_buf_1, just over the floor of 20%.
 
 The table below sets the figures of the chosen sizes beside those of the
-sizes before the loop. The figures before are those of the earlier tables of
-this page, from the spec check of ``signoff run signoff/hush.toml`` in
-``make test`` on commit 1fb71da, run on the layouts of the earlier sizes.
-The supply current is that of the worse static input state, and the delay
-the slower of rise and fall.
+sizes of commit f2625c3. The figures before are those of the run of
+``signoff sim`` on commit 6d69c44 on the views of f2625c3, which gave this
+page's tables at the five corners of 3.3 V until the sweep at ten corners,
+and the hysteresis at ff_125C_5v50 before is that of the spec check of
+``signoff run`` on commit 4bf44cb. The figures after are those of the run
+above on commit 379be18. The supply current is that of the worse static
+input state, and the delay the slower of rise and fall.
 
-.. list-table:: Before and after the sizing loop
+.. list-table:: Before and after the sweep at ten corners
    :header-rows: 1
    :widths: 36 16 16 16 16
 
@@ -884,73 +1048,80 @@ the slower of rise and fall.
      - schmitt_buf_1, before
      - schmitt_buf_1, after
    * - Rising threshold at tt_025C_3v30 (% of VDD)
-     - 63.32
      - 61.49
-     - 63.28
+     - 63.72
      - 61.39
+     - 63.26
    * - Falling threshold at tt_025C_3v30 (% of VDD)
-     - 35.50
      - 36.05
-     - 35.05
+     - 36.05
      - 35.57
+     - 38.38
    * - Hysteresis at tt_025C_3v30 (% of VDD)
-     - 27.81
      - 25.44
-     - 28.23
+     - 27.68
      - 25.82
+     - 24.88
    * - Rising threshold at ff_125C_3v60 (% of VDD)
-     - 60.31
      - 58.99
-     - 60.57
+     - 61.39
      - 58.62
+     - 60.28
    * - Falling threshold at ff_125C_3v60 (% of VDD)
-     - 37.89
      - 38.68
-     - 35.88
+     - 38.68
      - 36.68
+     - 39.49
    * - Hysteresis at ff_125C_3v60 (% of VDD)
-     - 22.42
      - 20.31
-     - 24.69
+     - 22.71
      - 21.95
+     - 20.79
+   * - Hysteresis at ff_125C_5v50 (% of VDD)
+     - 17.73
+     - 20.39
+     - 20.32
+     - 20.10
    * - Supply current, worse state, at tt_025C_3v30 (pA)
-     - 0.1882
      - 0.1962
-     - 1.616
+     - 0.2087
      - 1.498
+     - 0.8660
    * - Supply current, worse state, at ff_125C_3v60 (pA)
-     - 66.92
      - 68.8
-     - 515.0
+     - 71.09
      - 494.8
+     - 275.2
    * - Slower delay into 50 fF at ss_125C_3v00 (ns)
-     - 3.514
      - 2.837
-     - 1.786
+     - 2.850
      - 1.837
+     - 1.935
 
-schmitt_inv_1's hysteresis at ff_125C_3v60 is now 20.31% of VDD, close to
-the 20% floor, and schmitt_buf_1's is 21.95%, because the loop minimises the
-leakage up to the edges of the specification. In its worse state
-schmitt_buf_1 draws 7.3% less at tt_025C_3v30 and 3.9% less at ff_125C_3v60
-than the sizes before, for 2.9% more delay at ss_125C_3v00. schmitt_inv_1
-draws 4.3% more at tt_025C_3v30 and is 19% faster at ss_125C_3v00. The loop
-counts leakages within gmin's share of its least point as a tie and takes
-the fastest of them (``doc/loop.rst``), and the earlier sizes of
-schmitt_inv_1 fall within that tie.
+The wider M6 of schmitt_inv_1 lifts its hysteresis at ff_125C_5v50 over the
+floor, from 17.73% to 20.39% of VDD. It raises the rising threshold by 2.0
+to 2.4 points of VDD at the corners of 3.3 V and moves the falling one by no
+more than 0.02 points, since M6 takes part only in the rising threshold. It
+costs 6.4% more current in the worse state at tt_025C_3v30, 3.3% more at
+ff_125C_3v60 and 0.5% more delay at ss_125C_3v00. schmitt_buf_1 draws 42%
+less in its worse state at tt_025C_3v30 and 44% less at ff_125C_3v60 than
+the sizes of f2625c3, for 5.3% more delay at ss_125C_3v00. The redrawn stick
+left about 0.5 um more of its 11 sites to the gate columns, and the sweep
+spent it on the columns of the off devices. Its hysteresis at ff_125C_5v50
+is 20.10% of VDD, on the floor, because the loop minimises the leakage up to
+the edges of the specification.
 
-The figures of schmitt_inv_2 below come from the run of ``signoff sim`` on
-commit 6d69c44 named above, and every bounded figure lies within its row,
-the project's own delay row of 2.5 ns included. Those of schmitt_nand2_1
-come from ``signoff sim signoff/hush.toml schmitt_inv_2_dc
-schmitt_nand2_1_dc schmitt_inv_2_tran schmitt_nand2_1_tran -D views=.`` at
-the five corners on commit 91d9e6d, on the netlists extracted from the
-committed layouts. Every row of schmitt_nand2_1 was met at every corner in
-that run, the project's own delay row included. The delays of
-schmitt_nand2_1 are those from A with B high, and those from B with A high
-are given on a row of their own.
+The figures of schmitt_inv_2 below come from the same run on commit 379be18,
+and every bounded figure lies within its row, the project's own delay row of
+2.5 ns included. Those of schmitt_nand2_1 come from ``signoff sim
+signoff/hush.toml schmitt_inv_2_dc schmitt_nand2_1_dc schmitt_inv_2_tran
+schmitt_nand2_1_tran -D views=.`` at the five corners of 3.3 V on commit
+91d9e6d, on the netlists extracted from the committed layouts. Every row of
+schmitt_nand2_1 was met at every corner in that run, the project's own delay
+row included. The delays of schmitt_nand2_1 are those from A with B high,
+and those from B with A high are given on a row of their own.
 
-.. list-table:: hush__schmitt_inv_2
+.. list-table:: hush__schmitt_inv_2 at 3.3 V
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
@@ -961,47 +1132,100 @@ are given on a row of their own.
      - sf_n40C_3v30
      - fs_n40C_3v30
    * - Rising threshold of A (% of VDD)
-     - 61.48
-     - 61.97
-     - 58.99
-     - 59.74
-     - 64.80
+     - 63.72
+     - 64.22
+     - 61.38
+     - 61.79
+     - 66.96
    * - Falling threshold of A (% of VDD)
-     - 36.05
+     - 36.04
      - 37.11
      - 38.68
      - 32.52
      - 37.06
    * - Hysteresis (% of VDD)
-     - 25.43
-     - 24.86
-     - 20.31
-     - 27.23
-     - 27.74
+     - 27.67
+     - 27.11
+     - 22.70
+     - 29.27
+     - 29.90
    * - Delay into 5 fF, Y rising and falling (ns)
-     - 0.623, 0.535
-     - 0.784, 0.715
-     - 0.604, 0.547
-     - 0.613, 0.462
-     - 0.552, 0.520
+     - 0.617, 0.537
+     - 0.773, 0.709
+     - 0.598, 0.553
+     - 0.607, 0.466
+     - 0.547, 0.523
    * - Delay into 50 fF, Y rising and falling (ns)
-     - 1.305, 1.024
-     - 1.776, 1.539
-     - 1.264, 1.080
-     - 1.256, 0.837
-     - 1.091, 0.959
+     - 1.298, 1.036
+     - 1.764, 1.551
+     - 1.258, 1.094
+     - 1.250, 0.848
+     - 1.086, 0.973
    * - Energy of an input cycle into 5 fF (fJ)
-     - 344.1
-     - 261.4
-     - 430.1
-     - 359.9
-     - 358.4
+     - 346.1
+     - 260.1
+     - 435.5
+     - 363.2
+     - 361.7
    * - Supply current, A low and A high (pA)
-     - 0.392, 0.3771
-     - 59.87, 38.52
-     - 137.2, 107.9
-     - 0.04977, 0.04463
-     - 0.03425, 0.0342
+     - 0.3915, 0.4175
+     - 51.77, 39.66
+     - 129.1, 115.3
+     - 0.04942, 0.04360
+     - 0.03401, 0.03432
+
+.. list-table:: hush__schmitt_inv_2 at 5.0 V
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt_025C_5v00
+     - ss_125C_4v50
+     - ff_125C_5v50
+     - sf_n40C_5v00
+     - fs_n40C_5v00
+   * - Rising threshold of A (% of VDD)
+     - 61.79
+     - 62.60
+     - 59.95
+     - 60.77
+     - 64.12
+   * - Falling threshold of A (% of VDD)
+     - 37.69
+     - 38.87
+     - 39.56
+     - 34.97
+     - 38.45
+   * - Hysteresis (% of VDD)
+     - 24.10
+     - 23.73
+     - 20.39
+     - 25.80
+     - 25.66
+   * - Delay into 5 fF, Y rising and falling (ns)
+     - 0.488, 0.456
+     - 0.581, 0.567
+     - 0.485, 0.470
+     - 0.475, 0.406
+     - 0.438, 0.443
+   * - Delay into 50 fF, Y rising and falling (ns)
+     - 0.935, 0.824
+     - 1.214, 1.133
+     - 0.938, 0.873
+     - 0.878, 0.717
+     - 0.811, 0.777
+   * - Energy of an input cycle into 5 fF (fJ)
+     - 1088
+     - 727.5
+     - 1327
+     - 1188
+     - 1186
+   * - Supply current, A low and A high (pA)
+     - 1.611, 0.9299
+     - 53.93, 43.29
+     - 146.4, 154.0
+     - 1.237, 0.4755
+     - 1.220, 0.4667
 
 .. list-table:: hush__schmitt_nand2_1
    :header-rows: 1
@@ -1068,12 +1292,12 @@ are given on a row of their own.
      - 0.03052, 0.02598
      - 0.02297, 0.02043
 
-The thresholds of schmitt_inv_2 equal those of schmitt_inv_1 to within 0.01
-points of VDD, since every ratio is the same, and its delay into 50 fF at
-ss_125C_3v00 is 1.776 ns against 2.837 ns. The NAND's thresholds lie within
-0.5 points of the latch's, whose halves have the same sizes. Its largest
-delay is the rise of Y from A into 50 fF at ss_125C_3v00, 3.58 ns, under the
-5.0 ns of the project's row.
+The thresholds of schmitt_inv_2 equal those of schmitt_inv_1 to within 0.02
+points of VDD at every corner, since every ratio is the same, and its delay
+into 50 fF at ss_125C_3v00 is 1.764 ns against 2.850 ns. The NAND's
+thresholds lie within 0.5 points of the latch's, whose halves have the same
+sizes. Its largest delay is the rise of Y from A into 50 fF at ss_125C_3v00,
+3.58 ns, under the 5.0 ns of the project's row.
 
 The latch's figures below come from ``signoff sim signoff/hush.toml
 srlatch_n_1_dc srlatch_n_1_tran -D views=.`` at each corner on commit
@@ -1173,13 +1397,18 @@ Timing and leakage
 The figures below are entries of the committed Liberty files, which the
 characteriser wrote for commit 1fb71da, for commit 8f12e8b in the case of
 the latch, for commit 91d9e6d in the case of schmitt_nand2_1, and for commit
-f2625c3 in the case of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2, whose
-Liberty entries were rebuilt with the chosen sizes of the loop
-(``doc/characterisation.rst``). The entries of inv_1 and buf_2 were written
-by ``make views`` for commit ec1a843, with the gate lengths of their added
-site. Delays, transitions and energy are taken at an input transition of
-0.2 ns unless a row names another. Leakage is taken at gmin 1e-15 S, and a
-leakage of 1 pW is 0.30 pA at 3.3 V.
+6127b60 in the case of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2, whose
+Liberty entries were rebuilt with the sizes that the loop chose at ten
+corners (``doc/characterisation.rst``). The entries of inv_1 and buf_2 were
+written by ``make views`` for commit ec1a843, with the gate lengths of their
+added site. Those of the three Schmitt cells were read from
+``lib/hush__tt_025C_3v30.lib`` and ``lib/hush__ss_125C_3v00.lib`` on commit
+379be18. No Liberty file of the 5.0 V corners is written yet. Delays,
+transitions and energy are taken at an input transition of 0.2 ns unless a
+row names another. The input transitions of 0.2 ns and 150 ns and the loads
+of 5 fF and 40 fF are points of every table's indexes, so these figures are
+entries as written, with no interpolation. Leakage is taken at gmin
+1e-15 S, and a leakage of 1 pW is 0.30 pA at 3.3 V.
 
 .. list-table:: hush__inv_1
    :header-rows: 1
@@ -1220,26 +1449,26 @@ at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A (fF)
-     - 9.54
+     - 9.53
      - 9.45
    * - Rise and fall delay into 5 fF (ps)
-     - 515.4, 403.0
-     - 725.8, 629.5
+     - 525.7, 413.7
+     - 740.0, 648.5
    * - Rise and fall delay into 40 fF (ps)
-     - 1548, 1130
-     - 2226, 1869
+     - 1557, 1153
+     - 2238, 1911
    * - Rise and fall transition into 40 fF (ps)
-     - 1728, 1198
-     - 2554, 2078
+     - 1736, 1207
+     - 2565, 2094
    * - Rise and fall delay into 5 fF at a 150 ns input (ns)
-     - 39.61, 33.09
-     - 38.73, 36.21
+     - 39.69, 38.84
+     - 38.84, 42.10
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 125.4
-     - 103.9
+     - 130.7
+     - 108.6
    * - Leakage with A low and A high (pW)
-     - 0.647, 0.622
-     - 90.37, 58.33
+     - 0.6472, 0.6889
+     - 97.23, 71.75
 
 .. list-table:: hush__schmitt_buf_1
    :header-rows: 1
@@ -1249,26 +1478,26 @@ at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A (fF)
-     - 7.32
-     - 7.23
+     - 7.56
+     - 7.48
    * - Rise and fall delay into 5 fF (ps)
-     - 439.5, 572.7
-     - 622.9, 821.3
+     - 529.2, 733.5
+     - 763.9, 1066
    * - Rise and fall delay into 40 fF (ps)
-     - 1002, 1008
-     - 1416, 1470
+     - 956.8, 1113
+     - 1374, 1639
    * - Rise and fall transition into 40 fF (ps)
-     - 950.3, 631.3
-     - 1371, 972.3
+     - 694.4, 522.8
+     - 1001, 811.0
    * - Rise and fall delay into 5 fF at a 150 ns input (ns)
-     - 31.60, 39.70
-     - 34.35, 37.93
+     - 37.25, 34.00
+     - 39.50, 32.39
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 195.5
-     - 156.9
+     - 251.7
+     - 205.3
    * - Leakage with A low and A high (pW)
-     - 4.476, 4.943
-     - 232.2, 268.6
+     - 2.548, 2.858
+     - 176.6, 227.2
 
 A rise or fall names the edge of the output. At a 150 ns input transition a
 Schmitt cell's delay is almost all the input's travel from 50% of the supply
@@ -1317,23 +1546,23 @@ input the rising output leads the input's 50% crossing by 7.1 ns.
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A (fF)
-     - 19.4
-     - 19.2
+     - 18.8
+     - 18.6
    * - Rise and fall delay into 5 fF (ps)
-     - 441.2, 353.4
-     - 616.8, 546.7
+     - 435.4, 347.8
+     - 607.0, 536.0
    * - Rise and fall delay into 40 fF (ps)
-     - 969.6, 723.6
-     - 1384, 1176
+     - 963.1, 725.5
+     - 1373, 1179
    * - Rise and fall transition into 40 fF (ps)
-     - 962.5, 664.6
-     - 1426, 1153
+     - 952.1, 659.5
+     - 1408, 1142
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 244.5
-     - 203.5
+     - 241.7
+     - 201.3
    * - Leakage with A low and A high (pW)
-     - 1.294, 1.245
-     - 179.6, 115.5
+     - 1.292, 1.378
+     - 155.3, 119.0
 
 .. list-table:: hush__schmitt_nand2_1
    :header-rows: 1
@@ -1430,14 +1659,12 @@ The kit under PDK_ROOT holds no 3.3 V library, so the nearest cells are
 those of sky130_fd_sc_hd, thin-oxide cells at 1.8 V, and the comparison is
 given for scale only. That library has no Schmitt cell either, so each
 Schmitt cell stands beside the plain cell of the same function.
-``python -m hush.compare`` on commit 6d69c44 printed the figures below,
-interpolated in each library's own typical tables at an input transition of
-0.2 ns. In that run the figures of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2 changed
-with their sizes, and those of inv_1, buf_2, schmitt_nand2_1 and the kit's
-cells are the same as in the earlier runs on commits 1fb71da and 91d9e6d.
-The figures of inv_1 and buf_2 below are those of a later run of the same
-command on the views of commit ec1a843, with the gate lengths of their added
-site, in which the figures of every other cell stayed the same.
+``.venv/bin/python -m hush.compare`` on commit 379be18 printed the figures
+below, interpolated in each library's own typical tables at an input
+transition of 0.2 ns. In that run the figures of schmitt_inv_1,
+schmitt_buf_1 and schmitt_inv_2 are those of the sizes adopted at commit
+6127b60, and those of inv_1, buf_2, schmitt_nand2_1 and the kit's cells are
+the same as in the earlier runs that this page gave.
 The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
 25 C.
 
@@ -1455,23 +1682,23 @@ The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
      - 3.754
    * - Capacitance of A (fF)
      - 7.186
-     - 9.537
+     - 9.532
      - 2.302
    * - Rise and fall delay into 5 fF (ps)
      - 219.8, 176.5
-     - 515.4, 403.0
+     - 525.7, 413.7
      - 117.1, 77.71
    * - Rise and fall delay into 40 fF (ps)
      - 758.4, 561.4
-     - 1548, 1130
+     - 1557, 1153
      - 326.7, 219.8
    * - Energy of a rise and a fall into 5 fF (fJ)
      - 34.21
-     - 125.4
+     - 130.7
      - 5.269
    * - Leakage, mean of the two states (pW)
      - 0.4037
-     - 0.6348
+     - 0.668
      - 5.327
 
 .. list-table::
@@ -1485,19 +1712,19 @@ The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
      - 21.49
      - 3.754
    * - Capacitance of A (fF)
-     - 7.316
+     - 7.563
      - 2.103
    * - Rise and fall delay into 5 fF (ps)
-     - 439.5, 572.7
+     - 529.2, 733.5
      - 130.6, 158.0
    * - Rise and fall delay into 40 fF (ps)
-     - 1002, 1008
+     - 956.8, 1113
      - 408.1, 307.0
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 195.5
+     - 251.7
      - 15.62
    * - Leakage, mean of the two states (pW)
-     - 4.710
+     - 2.703
      - 1.181
 
 The thick-oxide inverter is 2.1 times the area of the kit's, with 1.9 to
@@ -1508,9 +1735,9 @@ at 3.3 V is 0.076 times that of the thin-oxide inverter at 1.8 V.
 The Schmitt inverter buys its hysteresis with area, speed and energy. It
 takes 2.5 times the area of the thick-oxide inverter and twice its delay
 into 40 fF, since its output is driven through two long devices in series.
-The plain inverter, with its gate of 0.98 um, leaks 0.64 times as much as
-the Schmitt inverter. The Schmitt buffer leaks 4.7 pW, most of it in the
-output inverter, against 1.2 pW for the kit's thin-oxide buffer at 1.8 V.
+The plain inverter, with its gate of 0.98 um, leaks 0.60 times as much as
+the Schmitt inverter. The Schmitt buffer leaks 2.7 pW, 2.3 times the 1.2 pW
+of the kit's thin-oxide buffer at 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -1546,22 +1773,22 @@ output inverter, against 1.2 pW for the kit's thin-oxide buffer at 1.8 V.
      - hush__schmitt_inv_2
      - sky130_fd_sc_hd__inv_2
    * - Area (um2)
-     - 37.12
+     - 33.21
      - 3.754
    * - Capacitance of A (fF)
-     - 19.34
+     - 18.82
      - 4.459
    * - Rise and fall delay into 5 fF (ps)
-     - 441.2, 353.4
+     - 435.4, 347.8
      - 97.39, 52.19
    * - Rise and fall delay into 40 fF (ps)
-     - 969.6, 723.6
+     - 963.1, 725.5
      - 227.3, 144.0
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 244.5
+     - 241.7
      - 7.769
    * - Leakage, mean of the two states (pW)
-     - 1.269
+     - 1.335
      - 4.248
 
 .. list-table::
@@ -1597,6 +1824,6 @@ The thick-oxide buffer takes 3.1 times the area of the kit's buf_2 and 2.4
 to 2.6 times its delay, and it leaks 0.63 times as much, although its
 supply is 1.8 times higher. The Schmitt cells of double drive and the
 Schmitt NAND stand beside plain kit cells, as the Schmitt inverter does.
-schmitt_inv_2 leaks 0.30 times as much as the kit's inv_2 and
-schmitt_nand2_1 0.29 times as much as the kit's nand2_1, for about 10 and 8
+schmitt_inv_2 leaks 0.31 times as much as the kit's inv_2 and
+schmitt_nand2_1 0.29 times as much as the kit's nand2_1, for about 9 and 8
 times the area.

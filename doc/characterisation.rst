@@ -125,7 +125,7 @@ edge of an RC filter with a time constant of about 7 us. The delay of a
 Schmitt cell is taken from 50% of the input, so it includes the input's
 travel from 50% of the supply to the threshold, and at slow input
 transitions it grows in proportion to the transition. At 10 us the typical
-rise delay of schmitt_buf_1 into 5 fF is 2.20 us, which is 13.3% of the
+rise delay of schmitt_buf_1 into 5 fF is 2.21 us, which is 13.3% of the
 supply, the distance from 50% to its rising threshold, crossed at the ramp's
 rate. The output transition stays near that of a fast input, about 0.1 ns
 into 0.5 fF, since the cell switches by its own feedback once the input

@@ -98,7 +98,8 @@ Findings
      - High
      - The loop reads its corners from the ``[[corner]]`` list of
        ``signoff/hush.limits.toml`` and accepts a point only if it passes at
-       all five. CI runs its six points at all five corners.
+       all of them, five in the first release and ten since part 13. CI
+       runs its six points at every corner.
      - A loop test marks the minimum-size point infeasible and names
        sf_n40C_3v30, and marks a long-L point infeasible at ss_125C_3v00.
        ``signoff run`` passes the specification rows on the chosen point.
@@ -108,7 +109,8 @@ Findings
        infeasible at sf_n40C_3v30 (Vth- 28.33%) and the ``long_output``
        point infeasible on delay at ss_125C_3v00. Part 10 adopted the chosen
        points of both cells, and the specification rows pass on them in
-       ``signoff run``.
+       ``signoff run``. Part 13 runs the loop at the ten corners, and the
+       chosen points of its sweep pass the rows at all ten.
    * - 2
      - hvi and hvntm are grown per cell, so a merged block fails DRC.
      - High
@@ -888,3 +890,33 @@ that became commit ec1a843, on this machine. ``doc/block.rst`` gives the debounc
   ``6_final``, each of the ten Schmitt pins on input ports on its port, and
   each of the five fed by a cell output on that same output. The one port
   buffer sits on ``enable``, which feeds only a plain B pin.
+
+Results of part 13
+------------------
+
+The figures below come from the runs named in each item, on this machine.
+``doc/loop.rst`` gives the sweep and the chosen points, and
+``doc/stick.rst`` the redrawn cells.
+
+* Finding 23, the loop's part. ``tests/test_loop.py`` refuses a setting of
+  ``cells/loop.toml`` that names a corner its limits file does not hold,
+  such as tt_025C_1v80 for ``signoff/hush.limits.toml``, with a message that
+  names the setting, the corner and the file, and it holds the step of the
+  200 ms ramp at its scaled value. The near-threshold cells, their 200 ms
+  benches and the slow 1.8 V Liberty file are not built, so the other half
+  of the finding's test has not run.
+* Finding 25. ``make sweep`` ran both grids at commit f252317 in 85 minutes
+  on 8 cores. The screening ran 2,406 corners on schmitt_buf_1 and 496 on
+  schmitt_inv_1, where every point within a width cap at every corner would
+  have run 6,080 and 1,200, and one front round of 30 and of 78 corners
+  settled each front. ``tests/test_loop.py`` drives the made-up points of a
+  case grid through the loop's scheduling both ways and gets the same front
+  and chosen point, and a point that fails only at fs_n40C_5v00, outside the
+  screening, is never chosen. No row that skipped a corner is marked
+  feasible in either table of the sweep.
+* The plan's finding that schmitt_buf_1 needed 11 sites even at L = 0.5 um
+  throughout (results of part 3) held for the first stick. The redrawn stick
+  has one break in each row and draws schmitt_buf_1 in 10 sites at
+  L = 0.5 um throughout, and in 10 sites at the sizes of f2625c3 with M3
+  lengthened to M6's column.
+

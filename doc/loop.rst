@@ -632,23 +632,23 @@ sky130_fd_sc_hd__buf_1 at 1.8 V and 25 C, the kit's typical corner. The kit
 cell is thin-oxide and runs at another supply, so the comparison is context
 only and gates nothing.
 
-.. list-table:: Context at the typical corner, from ``--context`` at commit f2625c3
+.. list-table:: Context at the typical corner, from ``--context`` at commit 379be18
    :header-rows: 1
 
    * - Figure
      - hush__schmitt_buf_1 at 3.3 V
      - sky130_fd_sc_hd__buf_1 at 1.8 V
    * - Supply current, A low and A high, gmin 1e-18 (pA)
-     - 1.336, 1.477
+     - 0.7516, 0.8456
      - 1.547, 1.547
    * - The same at gmin 1e-15 (pA)
-     - 1.356, 1.498
+     - 0.7722, 0.8658
      - 1.550, 1.550
    * - tpd into 5 fF and 50 fF (ns)
-     - 0.771, 1.349
+     - 0.913, 1.381
      - 0.241, 0.552
    * - Energy of an input cycle into 5 fF (fJ)
-     - 313.2
+     - 360.6
      - 26.67
    * - Area (um2)
      - 21.49
@@ -656,9 +656,10 @@ only and gates nothing.
 
 The kit's cell uses the netlist of its own SPICE library, which carries no
 extracted wiring, and its devices are thin-oxide at L = 0.15 um. At the
-typical corner the two cells leak about the same, while schmitt_buf_1
-switches 12 times the energy at 3.3 V and takes 5.7 times the area, the cost
-of thick oxide and of the Schmitt stage.
+typical corner schmitt_buf_1 now leaks a little over half as much as the
+kit's buffer, while it switches 13.5 times the energy at 3.3 V and takes
+5.7 times the area, the cost of thick oxide, of the Schmitt stage and of an
+output inverter sized for 2.0 ns at ss_125C_3v00.
 
 Running
 -------
@@ -743,13 +744,15 @@ wide.
 The six CI points
 -----------------
 
-``make test`` runs six fixed points of schmitt_buf_1 at all five corners.
+``make test`` runs six fixed points of schmitt_buf_1 at all ten corners.
 They span the sizes from every device at its least size to the longest gates
-that 11 sites hold, and include the sizes of ``cells/sizes.toml`` when the
-loop was written (``library``). The table gives their figures from the
-committed ``runs/pareto/ci.csv``, written by ``make pareto`` at the commit
-that its first line names. Leakage is at tt_025C_3v30, and the delay is the
-slowest of the five corners.
+that 11 sites hold, and include the sizes of ``cells/sizes.toml``
+(``library``, the chosen point g00382). The points were drawn anew for the
+redrawn stick, whose shared gate columns give both devices of a column one
+length. The table gives their figures from the committed
+``runs/pareto/ci.csv``, written by ``make pareto`` at the commit that its
+first line names. Leakage is at tt_025C_3v30, and the delay is the slowest of
+the ten corners.
 
 .. list-table::
    :header-rows: 1
@@ -764,43 +767,49 @@ slowest of the five corners.
      - W = 0.42 um and L = 0.5 um throughout
      - 7.162
      - 7.183
-     - 2.590
-     - Infeasible: delay at ss_125C_3v00 and Vth- of 28.33% at sf_n40C_3v30
+     - 2.629
+     - Infeasible: delay at ss_125C_3v00, and Vth- of 28.33% at
+       sf_n40C_3v30 and 28.29% at sf_n40C_5v00
    * - ``long_output``
-     - Output inverter 0.42 and 0.75 um at L = 0.77 um, with M1 and M6 at
-       L = 0.55 um and M5 and M3 at 0.5 um to make room
-     - 2.706
-     - 2.727
-     - 2.463
+     - Output inverter 0.42 and 0.83 um at L = 0.95 um, with the three
+       other columns at L = 0.6, 0.5 and 0.6 um
+     - 1.257
+     - 1.278
+     - 2.822
      - Infeasible: delay at ss_125C_3v00
    * - ``library``
-     - ``cells/sizes.toml`` when the loop was written
-     - 1.596
-     - 1.616
-     - 1.786
+     - ``cells/sizes.toml``
+     - 0.8456
+     - 0.8658
+     - 1.936
      - Feasible, on the front and chosen
    * - ``long_input``
-     - M1 and M5 at L = 0.65 um, M3 and M6 at 0.5 um
-     - 7.043
-     - 7.064
-     - 1.595
-     - Infeasible: Vth+ of 71.74% at fs_n40C_3v30
-   * - ``long_pull_down``
-     - M5 and M3 at L = 0.6 um, M1 and M6 at 0.55 um
-     - 2.673
-     - 2.694
-     - 1.758
-     - Feasible, on the front
+     - M1 and M5 at L = 0.85 um, M6 and M3 at 0.6 um
+     - 1.635
+     - 1.656
+     - 2.011
+     - Infeasible: delay at ss_125C_3v00
+   * - ``long_feedback``
+     - M6 and M3 at L = 0.8 um, M1 and M5 at 0.6 um
+     - 0.9669
+     - 0.9871
+     - 1.787
+     - Infeasible: hysteresis at ff_125C_3v60, ss_125C_4v50 and
+       ff_125C_5v50, with 17.29% at ff_125C_5v50
    * - ``wide_output``
-     - Output inverter 0.84 and 1.5 um at L = 0.5 um
-     - 4.446
-     - 4.467
-     - 1.483
+     - The library's Schmitt stage and an output inverter of 0.84 and
+       1.66 um at L = 0.5 um
+     - 4.142
+     - 4.162
+     - 1.501
      - Feasible, on the front
 
-All six take 11 sites. The minimum point fails at sf_n40C_3v30, where Vth-
-is lowest, as the design review's finding 1 foresaw, and the point with a
-narrow output inverter at long L fails on delay only at ss_125C_3v00.
+The minimum point takes 10 sites and the others 11. It fails at sf_n40C_3v30
+and sf_n40C_5v00, where Vth- is lowest, as the design review's finding 1
+foresaw, and the point with a narrow output inverter at long L fails on
+delay only at ss_125C_3v00. A long feedback pair weakens the feedback, and
+its hysteresis falls under the floor at the three hot corners of least
+hysteresis.
 
 Tests
 -----
@@ -892,6 +901,12 @@ Tests
        without an identity, are refused
    * - ``test_front_with_named_points_is_refused``
      - ``--front`` with named points stops before any run
+   * - ``test_grid_in_product_order``,
+       ``test_grid_length_of_a_device_that_has_none_is_refused``
+     - The grid's points in product order, with M5, M3 and M2 at the
+       lengths of their partners, and a ``length_of`` that names a device
+       without lengths of its own, an empty width list or a width under the
+       minimum refused
    * - ``test_stopped_sweep_resumes_to_the_same_table``
      - A grid of four points in ``tests/cases/loop_grid_small.toml``, run
        through once, and run again stopped after two points, then after

@@ -26,7 +26,7 @@ The project needs `signoff`, the sign-off command of this machine, besides Magic
 
 ## Cells
 
-The library so far holds hush__tap_1 (well and substrate ties), hush__fill_1 (filler), hush__conb_1 (constant tie), hush__inv_1 (inverter), hush__buf_2 (buffer of double drive, the resizer's buffer), the Schmitt cells hush__schmitt_inv_1 (Schmitt inverter), hush__schmitt_inv_2 (Schmitt inverter of double drive), hush__schmitt_buf_1 (Schmitt buffer) and hush__schmitt_nand2_1 (NAND with a Schmitt input A and a plain input B), and hush__srlatch_n_1, an SR latch of two Schmitt NAND gates with active-low set and reset inputs and buffered outputs. Their ports, circuits, sizes, timing and leakage, and the figures of the specification at all five corners, are given in `doc/cells.rst`. The benches in `benches/` print the figures that the specification rows bound, and `doc/benches.rst` describes them.
+The library so far holds hush__tap_1 (well and substrate ties), hush__fill_1 (filler), hush__conb_1 (constant tie), hush__inv_1 (inverter), hush__buf_2 (buffer of double drive, the resizer's buffer), the Schmitt cells hush__schmitt_inv_1 (Schmitt inverter), hush__schmitt_inv_2 (Schmitt inverter of double drive), hush__schmitt_buf_1 (Schmitt buffer) and hush__schmitt_nand2_1 (NAND with a Schmitt input A and a plain input B), and hush__srlatch_n_1, an SR latch of two Schmitt NAND gates with active-low set and reset inputs and buffered outputs. Their ports, circuits, sizes, timing and leakage, and the figures of the specification at all ten corners, are given in `doc/cells.rst`. The benches in `benches/` print the figures that the specification rows bound, and `doc/benches.rst` describes them.
 
 ## Views
 
