@@ -169,9 +169,15 @@ because one process measures both gmins. No ``reset`` follows that line, and
 the test of the lone operating point below checks the figures at both gmins.
 The transients ran at 1e-18 before commit cb3701d, and on the chosen
 points that put the thresholds up to 0.013% of VDD away from the DC bench's,
-so they now run at the benches' gmin. The sweeps and the fronts in
-``runs/pareto/`` were made before that change and were not run again. The
-rebuild test holds each chosen point's row within 2% with the present deck.
+so they now run at the benches' gmin.
+
+Each ngspice run of the loop has ``set ngbehavior=hsa`` in its
+``.spiceinit``, the compatibility mode in which ``signoff`` runs the
+benches. Before this was set, the chosen point g00382 of schmitt_buf_1 read
+its falling threshold at ss_125C_3v00 as 39.7803% of VDD where its DC bench
+read 39.8000%, a difference of 0.0197%, twice the tolerance of
+``test_thresholds_equal_the_dc_bench``. The same deck run in that mode gave
+39.7999%. The sweeps whose fronts are committed ran in that mode.
 
 Judgement
 ---------

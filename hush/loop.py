@@ -29,6 +29,10 @@ SETTING_KEYS = {"ranked_gmin": float, "bench_gmin": float}
 PLAN_KEYS = ("objective_corner", "delay_corner", "threshold_ramp_s", "screening_corners", "report_corners")
 CORNER_KEYS = ("name", "process", "vdd", "temp")
 TOOLS = ("ngspice", "magic", "netgen", "signoff")
+# ngspice runs every deck in the compatibility mode in which signoff runs the
+# benches. In ngspice's own mode the falling threshold of schmitt_buf_1 at
+# ss_125C_3v00 read 0.02% of VDD below its bench's.
+BEHAVIOUR = "hsa"
 
 # The loop's figures at one corner, in the order of the CSV. Leakage is the
 # supply current with A held low and high, at the ranked gmin and at the
@@ -596,7 +600,7 @@ def measure(built: Built, corner, settings: dict) -> dict:
     # one ngspice process at one corner, in a folder of its own
     folder = built.folder / corner.name
     netlist = built.folder / "extracted" / f"{built.point.cell}.spice"
-    return spice.run_lines(folder, "measure", deck(built.point.cell, corner, netlist, settings), FIGURES)
+    return spice.run_lines(folder, "measure", deck(built.point.cell, corner, netlist, settings), FIGURES, BEHAVIOUR)
 
 
 def judge(figures: dict, width_um: float, corners: list, limits: list) -> list:
@@ -963,7 +967,7 @@ def width_cap(cell: Cell, limits: list) -> float:
 
 def identity(setup: Setup) -> str:
     # every corner deck that the run may write, at a placeholder netlist, and the limits file
-    digest = hashlib.sha256()
+    digest = hashlib.sha256(f"ngbehavior={BEHAVIOUR}\n".encode())
     for corner in setup.corners + setup.report:
         lines = deck(setup.cell.name, corner, PLACEHOLDER, setup.settings)
         digest.update(("\n".join(lines) + "\n").encode())
@@ -1260,10 +1264,11 @@ def context(setup: Setup, work: Path) -> list:
         raise LoopError(f"signoff extract failed, see {work / 'extract.log'}")
     typical = next(corner for corner in setup.corners if corner.name == settings["objective_corner"])
     ours = spice.run_lines(work / cell.name, "measure",
-                           deck(cell.name, typical, work / "extracted" / f"{cell.name}.spice", settings), FIGURES)
+                           deck(cell.name, typical, work / "extracted" / f"{cell.name}.spice", settings), FIGURES,
+                           BEHAVIOUR)
     kit = spice.run_lines(work / KIT_BUFFER, "measure",
                           deck(KIT_BUFFER, KIT_CORNER, Path(magic.pdk_root()) / KIT_SPICE, settings,
-                               KIT_INSTANCE, False), FIGURES)
+                               KIT_INSTANCE, False), FIGURES, BEHAVIOUR)
     layout = stick.layout(cell.name)
     return [(cell.name, typical.name, ours, layout.width * layout.height),
             (KIT_BUFFER, KIT_CORNER.name, kit, KIT_AREA_UM2)]

@@ -60,9 +60,10 @@ def corner_lines(process: str, library=None) -> list:
     return lines
 
 
-def run(deck: Path, folder: Path) -> str:
+def run(deck: Path, folder: Path, behaviour: str = "") -> str:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    settings = ["set num_threads=1"] + ([f"set ngbehavior={behaviour}"] if behaviour else [])
+    (folder / ".spiceinit").write_text("\n".join(settings) + "\n")
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], capture_output=True, text=True,
@@ -76,13 +77,13 @@ def run(deck: Path, folder: Path) -> str:
     return log
 
 
-def run_lines(folder: Path, name: str, lines: list, names) -> dict:
+def run_lines(folder: Path, name: str, lines: list, names, behaviour: str = "") -> dict:
     # one deck written from its lines, run, and read by name
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    return read_values(run(deck, folder / name), names, str(deck))
+    return read_values(run(deck, folder / name, behaviour), names, str(deck))
 
 
 def read_values(log: str, names, where="ngspice log") -> dict:

@@ -175,15 +175,15 @@ def test_failed_measure_is_written_infeasible_with_its_reason():
 
 
 def test_failed_corner_run_names_the_first_in_the_running_order():
-    # ss_125C_3v00 fails before ff_125C_5v50 finishes, but ff_125C_5v50 runs first
+    # ff_125C_5v50 fails before ss_125C_3v00 finishes, but ss_125C_3v00 runs first
     figures, width = case_figures()
     setup = buffer_setup()
     points, _ = loop.load_points()
     built = loop.Built(points[0], Path("."), 11, width, corners={"tt_025C_3v30": figures["tt_025C_3v30"]})
-    built.errors = {"ss_125C_3v00": "the log is cut short", "ff_125C_5v50": "ngspice exited with 1"}
+    built.errors = {"ff_125C_5v50": "the log is cut short", "ss_125C_3v00": "ngspice exited with 1"}
     row = loop.summary(built, setup.corners, setup.limits, setup.settings)
-    assert (row["feasible"], row["failed"], row["reason"]) == ("no", "measure", "ff_125C_5v50: ngspice exited with 1")
-    assert row["corners"] == "tt_025C_3v30 ff_125C_5v50 ss_125C_3v00"
+    assert (row["feasible"], row["failed"], row["reason"]) == ("no", "measure", "ss_125C_3v00: ngspice exited with 1")
+    assert row["corners"] == "tt_025C_3v30 ss_125C_3v00 ff_125C_5v50"
 
 
 # Pareto front
@@ -250,7 +250,11 @@ def test_rebuild_matches_its_committed_row(rebuilt):
     cell, folder, row, committed, corners, settings = rebuilt
     names = loop.columns(cell, corners)
     row["front"], row["chosen"] = committed["front"], committed["chosen"]
-    problems = loop.compare_tables([{name: committed[name] for name in names}], [row], SHARE)
+    # the front's row also names the report corners, which the rebuild does not run
+    judged = {corner.name for corner in corners}
+    expected = {name: committed[name] for name in names}
+    expected["corners"] = " ".join(corner for corner in committed["corners"].split() if corner in judged)
+    problems = loop.compare_tables([expected], [row], SHARE)
     assert not problems, "the rebuilt point differs from the committed row:\n" + "\n".join(problems)
 
 
@@ -503,7 +507,7 @@ def test_settings_name_each_corner_once():
     plan = settings["limits"]["signoff/hush.limits.toml"]
     held = loop.corner_names(loop.LIMITS)
     assert plan["objective_corner"] == "tt_025C_3v30" and plan["delay_corner"] == "ss_125C_3v00"
-    assert plan["screening_corners"] == ("ff_125C_5v50", "sf_n40C_3v30", "ss_125C_3v00")
+    assert plan["screening_corners"] == ("ss_125C_3v00", "ff_125C_5v50", "sf_n40C_3v30")
     assert len(held) == 10 and not {corner.name for corner in plan["report_corners"]} & set(held)
     assert len(plan["report_corners"]) == 6
     assert settings["limits"]["signoff/hush_lv.limits.toml"]["threshold_ramp_s"] == Decimal("0.2")
@@ -521,7 +525,7 @@ def edited_points(tmp_path: Path, old: str, new: str) -> Path:
 @pytest.mark.parametrize("old, new, setting, corner", [
     ('objective_corner = "tt_025C_3v30"', 'objective_corner = "tt_025C_1v80"', "objective_corner", "tt_025C_1v80"),
     ('delay_corner = "ss_125C_3v00"', 'delay_corner = "ss_n40C_1v60"', "delay_corner", "ss_n40C_1v60"),
-    ('"sf_n40C_3v30", "ss_125C_3v00"]', '"sf_n40C_3v30", "sf_n40C_1v80"]', "screening_corners", "sf_n40C_1v80"),
+    ('"ff_125C_5v50", "sf_n40C_3v30"]', '"ff_125C_5v50", "sf_n40C_1v80"]', "screening_corners", "sf_n40C_1v80"),
     ('delay_corner = "ss_n40C_1v60"', 'delay_corner = "ss_125C_3v00"', "delay_corner", "ss_125C_3v00"),
 ])
 def test_setting_naming_a_corner_missing_from_its_limits_file_is_refused(tmp_path, old, new, setting, corner):
@@ -542,9 +546,9 @@ def test_setting_naming_a_corner_missing_from_its_limits_file_is_refused(tmp_pat
     ("threshold_ramp_s = 20e-6", 'threshold_ramp_s = "20u"', "threshold_ramp_s is not a time in seconds"),
     ("threshold_ramp_s = 20e-6", "threshold_ramp_s = 0.0", "threshold_ramp_s is not a time in seconds above zero"),
     ('delay_corner = "ss_125C_3v00"\n', "", "has no delay_corner"),
-    ('screening_corners = ["ff_125C_5v50", "sf_n40C_3v30", "ss_125C_3v00"]', 'screening_corners = "ff_125C_5v50"',
+    ('screening_corners = ["ss_125C_3v00", "ff_125C_5v50", "sf_n40C_3v30"]', 'screening_corners = "ff_125C_5v50"',
      "screening_corners is not a list of corner names"),
-    ('"ff_125C_5v50", "sf_n40C_3v30", "ss_125C_3v00"]', '"ff_125C_5v50", "tt_025C_3v30", "ss_125C_3v00"]',
+    ('"ss_125C_3v00", "ff_125C_5v50", "sf_n40C_3v30"]', '"ss_125C_3v00", "tt_025C_3v30", "sf_n40C_3v30"]',
      "tt_025C_3v30 is named twice among the objective and screening corners"),
     ('{ name = "tt_125C_3v30", process = "tt", vdd = 3.3, temp = 125 }', '{ name = "tt_125C_3v30", process = "tt", temp = 125 }',
      "report corner tt_125C_3v30 needs name, process, vdd, temp"),
@@ -670,7 +674,7 @@ def test_screened_sweep_chooses_the_point_of_a_sweep_at_every_corner():
         {name for name, row in every.items() if row["front"] == "yes"} == {"second_tie", "hidden"}
     assert lazy_runs < every_runs
     assert lazy["dominated"]["feasible"] == "screened" and lazy["fails_screening"]["corners"] == \
-        "tt_025C_3v30 ff_125C_5v50"
+        "tt_025C_3v30 ss_125C_3v00 ff_125C_5v50"
     assert lazy["over_cap"]["failed"] == every["over_cap"]["failed"] == "width"
 
 

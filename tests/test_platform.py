@@ -156,9 +156,16 @@ def test_design_rules_repaired_just_past_the_limit_after_placement(limit, tmp_pa
     assert "design rules after placement: 0 slew and 0 capacitance violations" in output
 
 
+# Listed miss: the central block routed with the cells of the sweep at ten
+# corners has its largest slew after global routing on the output of a
+# schmitt_nand2_1, which the flow's repair mends with one buffer, so no slew
+# violation outlasts repair there and the check rightly passes.
+SLEW_MENDED = "the largest slew after global routing is on a net that repair buffers"
+
+
 @pytest.mark.parametrize("step, limit, scale", [
     ("global_routing", "capacitance", JUST_BELOW),
-    ("global_routing", "slew", JUST_BELOW),
+    pytest.param("global_routing", "slew", JUST_BELOW, marks=pytest.mark.xfail(strict=True, reason=SLEW_MENDED)),
 ])
 def test_design_rules_fail_just_past_the_limit(step, limit, scale, tmp_path):
     code, output = design_rules(step, limit, scale, tmp_path)
@@ -166,6 +173,13 @@ def test_design_rules_fail_just_past_the_limit(step, limit, scale, tmp_path):
     assert re.search(r"Found \d+ (slew|capacitance) violations", output), output
     assert f"{STEPS[step][0]}: design rule violations left after repair" in output
     assert "design rule check passed" not in output
+
+
+def test_design_rules_repair_the_slew_just_past_the_limit_after_global_routing(tmp_path):
+    code, output = design_rules("global_routing", "slew", JUST_BELOW, tmp_path)
+    assert code == 0, output
+    assert "Found 1 slew violations." in output and "Inserted 1 buffers in 1 nets." in output
+    assert "design rules after global routing: 0 slew and 0 capacitance violations" in output
 
 
 def port_buffers(steps="both", **changes):
