@@ -905,8 +905,8 @@ The figures below come from the runs named in each item, on this machine.
   200 ms ramp at its scaled value. The near-threshold cells, their 200 ms
   benches and the slow 1.8 V Liberty file are not built, so the other half
   of the finding's test has not run.
-* Finding 25. ``make sweep`` ran both grids at commit f252317 in 85 minutes
-  on 8 cores. The screening ran 2,406 corners on schmitt_buf_1 and 496 on
+* Finding 25. ``make sweep`` ran both grids at commit a2efe29 in 68 minutes
+  on 8 cores. The screening ran 1,578 corners on schmitt_buf_1 and 527 on
   schmitt_inv_1, where every point within a width cap at every corner would
   have run 6,080 and 1,200, and one front round of 30 and of 78 corners
   settled each front. ``tests/test_loop.py`` drives the made-up points of a

@@ -475,9 +475,9 @@ core in the same measurement (design-review finding 20).
      - 640
      - 608
      - 5
-     - 151
+     - 152
      - 3
-     - delay at ss_125C_3v00 424, hysteresis at ff_125C_5v50 28
+     - delay at ss_125C_3v00 433, hysteresis at ff_125C_5v50 18
    * - schmitt_inv_1
      - 192
      - 120
@@ -486,20 +486,23 @@ core in the same measurement (design-review finding 20).
      - 5
      - hysteresis at ff_125C_5v50 31
 
-``make sweep`` ran both grids at commit f252317 on this machine's 8 cores
-and took 85 minutes, 71 for schmitt_buf_1 and 14 for schmitt_inv_1, within
-the 2 hours that the plan allows. The screening ran 2,406 corners for
-schmitt_buf_1 and 496 for schmitt_inv_1, where every point within a cap at
+``make sweep`` ran both grids at commit a2efe29 on this machine's 8 cores
+and took 68 minutes, 56 for schmitt_buf_1 and 12 for schmitt_inv_1, within
+the 2 hours that the plan allows. The screening ran 1,578 corners for
+schmitt_buf_1 and 527 for schmitt_inv_1, where every point within a cap at
 every corner would have run 6,080 and 1,200. One front round settled each
 front: 30 further corners on the 5 points of schmitt_buf_1's front and tie
-set, and 78 on the 13 of schmitt_inv_1's. The fronts in ``runs/pareto/``
-were then written again at commit f29d524 from the journals, with the report
-corners measured afresh, so that their first line names a commit without
-local changes.
+set, and 78 on the 13 of schmitt_inv_1's.
+
+An earlier run of the same grids at commit f252317, with ngspice in its own
+mode and ff_125C_5v50 screened before ss_125C_3v00, took 85 minutes and
+chose the same two points. Most points of schmitt_buf_1 that fail do so on
+delay, so ss_125C_3v00 is now screened first, and a point that fails there
+runs two corners where it ran four.
 
 Every point of schmitt_buf_1 that failed within its cap failed at a
-screening corner: most on the delay bound of 2.0 ns at ss_125C_3v00, the
-last of the screening corners, and the rest on hysteresis at ff_125C_5v50.
+screening corner: most on the delay bound of 2.0 ns at ss_125C_3v00 and the
+rest on hysteresis at ff_125C_5v50.
 The delay bound is what the output inverter's length trades against, since
 a longer output inverter leaks less and loads the 50 fF more slowly. Every
 point of schmitt_inv_1 that failed within its cap did so on hysteresis at
@@ -585,19 +588,19 @@ named.
      - 0.2088
      - 0.1962
    * - Worse state at ff_125C_3v60, gmin 1e-15 (pA)
-     - 279.7
+     - 275.2
      - 494.8
-     - 71.08
+     - 71.09
      - 68.79
    * - tpd into 50 fF at ss_125C_3v00 (ns)
-     - 1.936
+     - 1.935
      - 1.837
      - 2.850
      - 2.837
    * - Hysteresis at ff_125C_5v50 (% of VDD)
-     - 20.06
+     - 20.09
      - 20.32
-     - 20.38
+     - 20.39
      - 17.73
    * - Width (sites)
      - 11
@@ -606,18 +609,18 @@ named.
      - 10
 
 schmitt_buf_1's chosen point draws 43% less at tt_025C_3v30 than g00043
-(0.8456 pA against 1.477 pA at gmin 1e-18) and 43% less in its worse state at
-ff_125C_3v60 (279.7 pA against 494.8 pA), and it is 5.4% slower at
-ss_125C_3v00 (1.936 ns against 1.837 ns), within the 2.0 ns row. The redrawn
+(0.8456 pA against 1.477 pA at gmin 1e-18) and 44% less in its worse state at
+ff_125C_3v60 (275.2 pA against 494.8 pA), and it is 5.3% slower at
+ss_125C_3v00 (1.935 ns against 1.837 ns), within the 2.0 ns row. The redrawn
 stick gives the three columns that hold the off devices 0.75, 0.6 and
 0.8 um, where the first stick left them 0.55, 0.65 and 0.62 um within the
 same 11 sites, and the output inverter takes the full widths of the bands
-to keep the delay within its row. Its hysteresis at ff_125C_5v50 is 20.06%
+to keep the delay within its row. Its hysteresis at ff_125C_5v50 is 20.09%
 of VDD, on the floor, because the loop keeps no margin from the rows.
 
 schmitt_inv_1's chosen point widens M6 from 0.63 to 0.84 um and keeps every
 other size of g00203. It draws 7.3% more at tt_025C_3v30 (0.1917 pA against
-0.1786 pA) and 3.3% more at ff_125C_3v60, for hysteresis of 20.38% of VDD at
+0.1786 pA) and 3.3% more at ff_125C_3v60, for hysteresis of 20.39% of VDD at
 ff_125C_5v50, where g00203 has 17.73%. The least leakage of the grid,
 0.1861 pA at g00151, lies within its gmin share of 0.0171 pA (8.4% of the
 figure) of g00011, and the rule takes the fastest of the tie set.
