@@ -784,13 +784,13 @@ the ten corners.
        other columns at L = 0.6, 0.5 and 0.6 um
      - 1.257
      - 1.278
-     - 2.822
+     - 2.823
      - Infeasible: delay at ss_125C_3v00
    * - ``library``
      - ``cells/sizes.toml``
      - 0.8456
      - 0.8658
-     - 1.936
+     - 1.935
      - Feasible, on the front and chosen
    * - ``long_input``
      - M1 and M5 at L = 0.85 um, M6 and M3 at 0.6 um
@@ -802,15 +802,15 @@ the ten corners.
      - M6 and M3 at L = 0.8 um, M1 and M5 at 0.6 um
      - 0.9669
      - 0.9871
-     - 1.787
+     - 1.785
      - Infeasible: hysteresis at ff_125C_3v60, ss_125C_4v50 and
-       ff_125C_5v50, with 17.29% at ff_125C_5v50
+       ff_125C_5v50, with 17.33% at ff_125C_5v50
    * - ``wide_output``
      - The library's Schmitt stage and an output inverter of 0.84 and
        1.66 um at L = 0.5 um
      - 4.142
      - 4.162
-     - 1.501
+     - 1.499
      - Feasible, on the front
 
 The minimum point takes 10 sites and the others 11. It fails at sf_n40C_3v30
