@@ -159,8 +159,8 @@ sf_n40C_3v30 and Vth+ lower at fs_n40C_3v30 than the ramps of the DC bench
 that sign-off runs, which is the unsafe side (design-review finding 21).
 Each ramp is followed by a tenth of its length at the top, and the
 transient takes 10,000 steps to a ramp. The 20 us ramps thus keep the step
-of 2 ns and the deck text that the loop ran before, and the 200 ms ramps of
-the near-threshold cells take a step of 20 us.
+of 2 ns, and the 200 ms ramps of the near-threshold cells take a step of
+20 us.
 
 The deck's ``.option`` line sets gmin 1e-15, the benches' gmin, for the
 transients and the first two operating points. The ranked figures at 1e-18
@@ -171,13 +171,20 @@ The transients ran at 1e-18 before commit cb3701d, and on the chosen
 points that put the thresholds up to 0.013% of VDD away from the DC bench's,
 so they now run at the benches' gmin.
 
-Each ngspice run of the loop has ``set ngbehavior=hsa`` in its
-``.spiceinit``, the compatibility mode in which ``signoff`` runs the
-benches. Before this was set, the chosen point g00382 of schmitt_buf_1 read
-its falling threshold at ss_125C_3v00 as 39.7803% of VDD where its DC bench
-read 39.8000%, a difference of 0.0197%, twice the tolerance of
-``test_thresholds_equal_the_dc_bench``. The same deck run in that mode gave
-39.7999%. The sweeps whose fronts are committed ran in that mode.
+The loop's thresholds are meant to equal the DC bench's, so the deck runs
+as the bench does in two respects. Each ngspice run has ``set
+ngbehavior=hsa`` in its ``.spiceinit``, the compatibility mode in which
+``signoff`` runs the benches, and the input A follows a share of the supply
+through a controlled source, as in the bench. Without the mode, the chosen
+point g00382 of schmitt_buf_1 read its falling threshold at ss_125C_3v00 as
+39.7803% of VDD where its DC bench read 39.8000%, a difference of 0.0197%,
+twice the tolerance of ``test_thresholds_equal_the_dc_bench``. With the mode
+and a voltage source on A itself, it read 38.6200% at ff_125C_5v50 against
+the bench's 38.6087%. With both, the loop's thresholds of g00382 and of
+schmitt_inv_1's g00011 equalled the bench's at every corner but one, in runs
+of their corner decks beside the bench logs of ``signoff sim`` (decks not
+committed), and the one, the rising threshold of g00011 at ss_125C_3v00,
+lay 0.0077% of VDD below it.
 
 Judgement
 ---------

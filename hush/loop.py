@@ -534,10 +534,14 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
         # the thresholds up to 0.013% of VDD away from the DC bench's.
         f".option gmin={settings['bench_gmin']:g}",
         f"Vdd vpwr 0 {vdd}",
-        f"Vin a 0 dc 0 pwl(0 0 {spice_time(ramp)} {vdd} {top} {vdd} {end} 0)",
+        # A follows a share of the supply through a controlled source, as in the
+        # DC bench. A source on A itself, in the same mode of ngspice, put a
+        # threshold of schmitt_buf_1 0.011% of VDD from the bench's.
+        f"Vshare share 0 dc 0 pwl(0 0 {spice_time(ramp)} 1 {top} 1 {end} 0)",
+        f"Ea a 0 share 0 {vdd}",
         instance,
         "Cload x 0 5f",
-        "Bpct pct 0 v=100*v(a)/v(vpwr)",
+        "Bpct pct 0 v=100*v(share)",
         "Bhalf half 0 v=v(x)/v(vpwr)",
         ".control",
         "set num_threads=1",
@@ -551,7 +555,7 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
         "print hysteresis_pct",
         "",
         "* delay and energy with the 1 ns edges of the transient bench",
-        f"alter @Vin[pwl] = [ 0 0 1n 0 2n {vdd} 21n {vdd} 22n 0 41n 0 ]",
+        "alter @Vshare[pwl] = [ 0 0 1n 0 2n 1 21n 1 22n 0 41n 0 ]",
         "alter Cload=5f",
         "tran 1p 41n",
         f"meas tran rise_5f trig v(pct) val=50 rise=1 targ v(half) val=0.5 {after_rise}=1",
@@ -569,11 +573,11 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
         "print tpd_50f_ns",
         "",
         "* supply current with A held at each rail, at the benches' gmin and then the ranked one",
-        "alter Vin dc=0",
+        "alter Vshare dc=0",
         "op",
         "let idd_low_bench_pa = -1e12 * i(Vdd)",
         "print idd_low_bench_pa",
-        f"alter Vin dc={vdd}",
+        "alter Vshare dc=1",
         "op",
         "let idd_high_bench_pa = -1e12 * i(Vdd)",
         "print idd_high_bench_pa",
@@ -581,11 +585,11 @@ def deck(cell: str, corner, netlist: Path, settings: dict, instance: str = "", i
         # Without a reset the option holds for the operating points below. The
         # independent decks of the loop's tests check the figures at both gmins.
         f"option gmin={settings['ranked_gmin']:g}",
-        "alter Vin dc=0",
+        "alter Vshare dc=0",
         "op",
         "let idd_low_pa = -1e12 * i(Vdd)",
         "print idd_low_pa",
-        f"alter Vin dc={vdd}",
+        "alter Vshare dc=1",
         "op",
         "let idd_high_pa = -1e12 * i(Vdd)",
         "print idd_high_pa",

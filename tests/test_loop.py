@@ -574,9 +574,9 @@ def test_cell_without_a_limits_file_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("ramp, lines", [
-    ("20e-6", ["Vin a 0 dc 0 pwl(0 0 20u 3.3 22u 3.3 42u 0)", "tran 2n 42u",
+    ("20e-6", ["Vshare share 0 dc 0 pwl(0 0 20u 1 22u 1 42u 0)", "Ea a 0 share 0 3.3", "tran 2n 42u",
                "* thresholds on the unloaded cell, from the 20 us ramps of the DC bench"]),
-    ("0.2", ["Vin a 0 dc 0 pwl(0 0 200m 3.3 220m 3.3 420m 0)", "tran 20u 420m",
+    ("0.2", ["Vshare share 0 dc 0 pwl(0 0 200m 1 220m 1 420m 0)", "Ea a 0 share 0 3.3", "tran 20u 420m",
              "* thresholds on the unloaded cell, from the 200 ms ramps of the DC bench"]),
 ])
 def test_threshold_step_scales_with_the_ramp(ramp, lines):
