@@ -99,7 +99,7 @@ fixtures:
 	$(PYTHON3) -m hush.fixtures $(REFERENCES)
 
 test: rebuilt fallback block loop
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=25 tests
 	signoff run signoff/hush.toml
 	signoff run signoff/hush_gdstk.toml --only drc,abutment,lvs,pex,lef,original
 
