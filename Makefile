@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := build/block
 
-.PHONY: all venvs views rebuilt datasheets fallback block debounce loop pareto sweep solver fixtures test clean
+.PHONY: all venvs views rebuilt datasheets fallback block debounce loop pareto sweep solver fixtures test pytest signoff clean
 
 all: views datasheets block
 
@@ -98,8 +98,14 @@ fixtures:
 	@test -n "$(REFERENCES)" || { echo "make fixtures needs REFERENCES=<folder of the reference documents>" >&2; exit 1; }
 	$(PYTHON3) -m hush.fixtures $(REFERENCES)
 
+# sign-off beside the tests
 test: rebuilt fallback block loop
+	$(MAKE) --no-print-directory -j2 --output-sync=line pytest signoff
+
+pytest:
 	$(PYTHON) -m pytest -q --durations=25 tests
+
+signoff:
 	signoff run signoff/hush.toml
 	signoff run signoff/hush_gdstk.toml --only drc,abutment,lvs,pex,lef,original
 

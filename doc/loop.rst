@@ -648,7 +648,7 @@ sky130_fd_sc_hd__buf_1 at 1.8 V and 25 C, the kit's typical corner. The kit
 cell is thin-oxide and runs at another supply, so the comparison is context
 only and gates nothing.
 
-.. list-table:: Context at the typical corner, from ``--context`` at commit c1ec59b
+.. list-table:: Context at the typical corner, from ``--context`` at commit ddba103
    :header-rows: 1
 
    * - Figure
@@ -658,7 +658,7 @@ only and gates nothing.
      - 0.7516, 0.8456
      - 1.547, 1.547
    * - The same at gmin 1e-15 (pA)
-     - 0.7721, 0.8658
+     - 0.7721, 0.8660
      - 1.550, 1.550
    * - tpd into 5 fF and 50 fF (ns)
      - 0.913, 1.381
