@@ -295,9 +295,10 @@ network, written as a level-1 deck with the fitted models, runs in ngspice
 on the same sweeps. The DC bench column is the schmitt_inv_1 DC bench, run
 by ``signoff sim`` on the extracted committed layout at tt_025C_3v30 in the
 same run of ``make solver``. The figures below were printed on commit
-ffbe1cb, with the sizes that the sizing loop chose. On 4e1dd3c, with the
-earlier sizes, the network gave 63.17% and 36.38% against the bench's 63.32%
-and 35.50%.
+b006f7c, with the sizes that the sizing loop chose at ten corners. On
+ffbe1cb, with the sizes of the loop at five corners, the network gave
+61.53% and 37.11% against the bench's 61.49% and 36.05%, and on 4e1dd3c,
+with the earlier sizes, 63.17% and 36.38% against 63.32% and 35.50%.
 
 .. list-table::
    :header-rows: 1
@@ -309,10 +310,10 @@ and 35.50%.
      - DC bench
      - Network less bench
    * - Vth+
-     - 61.53
-     - 61.53
-     - 61.49
-     - +0.04
+     - 64.08
+     - 64.08
+     - 63.73
+     - +0.35
    * - Vth-
      - 37.11
      - 37.11
