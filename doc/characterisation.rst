@@ -187,6 +187,28 @@ committed files. The characteriser can also be run alone.
      - prints the typical figures of each cell beside the kit cell of the
        same function
 
+Sign-off settings
+-----------------
+
+``signoff/hush.toml`` sets ``gmin=1e-15`` under ``[spice]``, so that every
+simulation of ``signoff run`` uses the gmin of the characteriser and of the
+benches. The logic and arcs checks ran at the default of 1e-12 S before.
+
+The setting was made when the logic check first ran at the ten corners of
+the locked specification. At 1e-12 S its transient of schmitt_nand2_1 at
+fs_n40C_5v00 stopped at 318.04 ns with a time step too small, at the end of
+an 83 ps rising edge of A while B is low. The output stays high through the
+B pfet there, so the node between M1 and M2 floats, and the edge lifts it to
+6.13 V, 1.13 V above its n-well at -40 C. The check's retry, with a largest
+step of 25 ps, had not finished after 30 minutes in the last CI run before
+the setting, which failed on it. At 1e-15 S the same deck runs through.
+
+The stop is sensitive to small changes of the netlist. In a probe that is
+not committed, the extracted capacitances of the NAND were scaled by 0.97 to
+1.03 in 21 steps, and the check's deck stopped in 9 of the 21 netlists at
+1e-12 S, in 1 at 1e-15 S and in none with the junctions of that node left
+out. A new layout of the NAND can therefore meet it again.
+
 Results
 -------
 
