@@ -913,7 +913,10 @@ The figures below come from the runs named in each item, on this machine.
   case grid through the loop's scheduling both ways and gets the same front
   and chosen point, and a point that fails only at fs_n40C_5v00, outside the
   screening, is never chosen. No row that skipped a corner is marked
-  feasible in either table of the sweep.
+  feasible in either table of the sweep. A second sweep at commit ad15c09,
+  whose corner deck drives A through a controlled source, ran the same
+  corners, chose the same two points and again marked no such row
+  feasible.
 * The plan's finding that schmitt_buf_1 needed 11 sites even at L = 0.5 um
   throughout (results of part 3) held for the first stick. The redrawn stick
   has one break in each row and draws schmitt_buf_1 in 10 sites at

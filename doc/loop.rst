@@ -501,6 +501,15 @@ every corner would have run 6,080 and 1,200. One front round settled each
 front: 30 further corners on the 5 points of schmitt_buf_1's front and tie
 set, and 78 on the 13 of schmitt_inv_1's.
 
+The fronts in ``runs/pareto/`` are those of a second ``make sweep`` at commit
+ad15c09, after the corner deck was changed to drive A through a controlled
+source. It ran as many corners, found the same counts as the table above
+and chose the same two points. Every figure of the front rows lies within
+0.3% of the run at a2efe29, except gmin's share, the difference of two
+figures, which moved by up to 0.7%. That run was stopped after 11 minutes
+and resumed from its journals, and the remaining 71 minutes shared the
+machine with sign-off runs, so its time is not a measure of the sweep.
+
 An earlier run of the same grids at commit f252317, with ngspice in its own
 mode and ff_125C_5v50 screened before ss_125C_3v00, took 85 minutes and
 chose the same two points. Most points of schmitt_buf_1 that fail do so on
@@ -590,7 +599,7 @@ named.
      - 0.1917
      - 0.1786
    * - Leakage at tt_025C_3v30, gmin 1e-15 (pA)
-     - 0.8658
+     - 0.8660
      - 1.498
      - 0.2088
      - 0.1962
@@ -605,7 +614,7 @@ named.
      - 2.850
      - 2.837
    * - Hysteresis at ff_125C_5v50 (% of VDD)
-     - 20.09
+     - 20.10
      - 20.32
      - 20.39
      - 17.73
@@ -622,15 +631,16 @@ ss_125C_3v00 (1.935 ns against 1.837 ns), within the 2.0 ns row. The redrawn
 stick gives the three columns that hold the off devices 0.75, 0.6 and
 0.8 um, where the first stick left them 0.55, 0.65 and 0.62 um within the
 same 11 sites, and the output inverter takes the full widths of the bands
-to keep the delay within its row. Its hysteresis at ff_125C_5v50 is 20.09%
+to keep the delay within its row. Its hysteresis at ff_125C_5v50 is 20.10%
 of VDD, on the floor, because the loop keeps no margin from the rows.
 
 schmitt_inv_1's chosen point widens M6 from 0.63 to 0.84 um and keeps every
 other size of g00203. It draws 7.3% more at tt_025C_3v30 (0.1917 pA against
 0.1786 pA) and 3.3% more at ff_125C_3v60, for hysteresis of 20.39% of VDD at
 ff_125C_5v50, where g00203 has 17.73%. The least leakage of the grid,
-0.1861 pA at g00151, lies within its gmin share of 0.0171 pA (8.4% of the
-figure) of g00011, and the rule takes the fastest of the tie set.
+0.1786 pA at g00147, lies within its gmin share of 0.0176 pA (9.0% of its
+figure at gmin 1e-15) of g00011, and the rule takes the fastest of the tie
+set. g00147 keeps M6 at 0.63 um and M1 at L = 1.13 um, and takes 3.530 ns.
 
 The chosen sizes are in ``cells/sizes.toml``, and every view of both cells
 was rebuilt from them. schmitt_inv_2 follows schmitt_inv_1, two fingers of
@@ -784,7 +794,7 @@ the ten corners.
      - 7.162
      - 7.183
      - 2.629
-     - Infeasible: delay at ss_125C_3v00, and Vth- of 28.33% at
+     - Infeasible: delay at ss_125C_3v00, and Vth- of 28.34% at
        sf_n40C_3v30 and 28.29% at sf_n40C_5v00
    * - ``long_output``
      - Output inverter 0.42 and 0.83 um at L = 0.95 um, with the three
@@ -796,7 +806,7 @@ the ten corners.
    * - ``library``
      - ``cells/sizes.toml``
      - 0.8456
-     - 0.8658
+     - 0.8660
      - 1.935
      - Feasible, on the front and chosen
    * - ``long_input``
@@ -811,7 +821,7 @@ the ten corners.
      - 0.9871
      - 1.785
      - Infeasible: hysteresis at ff_125C_3v60, ss_125C_4v50 and
-       ff_125C_5v50, with 17.33% at ff_125C_5v50
+       ff_125C_5v50, with 17.35% at ff_125C_5v50
    * - ``wide_output``
      - The library's Schmitt stage and an output inverter of 0.84 and
        1.66 um at L = 0.5 um
