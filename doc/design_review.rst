@@ -106,7 +106,7 @@ Findings
      - Parts 3 and 9, run in CI (``make test``): the specification rows of
        schmitt_inv_1 and schmitt_buf_1 pass at all five corners on the sizes of
        ``cells/sizes.toml``. ``tests/test_loop.py`` marks the minimum point
-       infeasible at sf_n40C_3v30 (Vth- 28.33%) and the ``long_output``
+       infeasible at sf_n40C_3v30 (Vth- 28.34% in the committed ``runs/pareto/ci.csv``) and the ``long_output``
        point infeasible on delay at ss_125C_3v00. Part 10 adopted the chosen
        points of both cells, and the specification rows pass on them in
        ``signoff run``. Part 13 runs the loop at the ten corners, and the
