@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := build/block
 
-.PHONY: all venvs views rebuilt datasheets fallback block debounce loop pareto sweep solver fixtures test pytest signoff clean
+.PHONY: all venvs views rebuilt datasheets fallback block debounce loop pareto sweep solver fixtures test pytest tests-first tests-other signoff clean
 
 all: views datasheets block
 
@@ -98,12 +98,23 @@ fixtures:
 	@test -n "$(REFERENCES)" || { echo "make fixtures needs REFERENCES=<folder of the reference documents>" >&2; exit 1; }
 	$(PYTHON3) -m hush.fixtures $(REFERENCES)
 
-# sign-off beside the tests
+# The tests run in two halves beside sign-off, so that the three share the
+# cores, and make prints the output of each when it ends. The latch's two
+# test files share one extraction of the latch and stay in one half.
+FIRST_TESTS := tests/test_loop.py tests/test_latch_figures.py tests/test_latch_characterise.py tests/test_stick.py
+OTHER_TESTS = $(filter-out $(FIRST_TESTS),$(wildcard tests/test_*.py))
+
 test: rebuilt fallback block loop
-	$(MAKE) --no-print-directory -j2 --output-sync=line pytest signoff
+	$(MAKE) --no-print-directory -j3 --output-sync=target tests-first tests-other signoff
 
 pytest:
 	$(PYTHON) -m pytest -q --durations=25 tests
+
+tests-first:
+	$(PYTHON) -m pytest -q -p no:cacheprovider --durations=15 $(FIRST_TESTS)
+
+tests-other:
+	$(PYTHON) -m pytest -q -p no:cacheprovider --durations=15 $(OTHER_TESTS)
 
 signoff:
 	signoff run signoff/hush.toml

@@ -209,6 +209,16 @@ not committed, the extracted capacitances of the NAND were scaled by 0.97 to
 1e-12 S, in 1 at 1e-15 S and in none with the junctions of that node left
 out. A new layout of the NAND can therefore meet it again.
 
+In the ``signoff run`` of ``make test`` on a fresh clone of commit c5a19f7,
+the first with the setting, the logic check passed all 121 items. The
+setting also moved figures of the arcs check at its coarse steps. The four
+items of srlatch_n_1 at an input transition of 600 ns passed there. S_N to
+Q_N into 15 fF at tt_025C_3v30 gave 152.6 ns and 764.1 ps against the
+table's 152.8 ns and 765.5 ps, and S_N to Q into 5 fF at ss_125C_3v00 gave
+148.4 ns against 148.5 ns in its slowest side state. Their rows were removed
+from ``signoff/pending``. The rows of schmitt_buf_1 and schmitt_inv_2 still
+stand and quote that run.
+
 Results
 -------
 

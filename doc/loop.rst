@@ -900,8 +900,11 @@ Tests
        ``tests/faults/chosen_exchanged.patch``, whose rule takes the greatest
        in place of the least, picks another point on the chain
    * - ``test_rebuild_matches_its_committed_row``
-     - The chosen point of each cell, rebuilt from scratch in a fresh
-       folder, matches its row of the front within 2% in every figure
+     - The chosen point of each cell, rebuilt from scratch, matches its row
+       of the front within 2% in every figure. schmitt_inv_1's is built in a
+       fresh folder. schmitt_buf_1's is the CI point ``library``, which
+       ``make loop`` builds from scratch at every corner, and the test
+       first holds its sizes equal to the chosen point's
    * - ``test_chosen_sizes_are_the_library_sizes``
      - ``cells/sizes.toml`` holds the chosen point of each cell
    * - ``test_independent_operating_point_gives_the_leakage``
@@ -952,7 +955,8 @@ Faults
 Three planted faults in ``tests/faults/`` are ``[[fault]]`` entries of
 ``signoff/hush.toml``. Each patches ``hush/loop.py`` in a copy of the
 project, and ``signoff run`` requires the named test to pass on a clean copy
-and fail on the patched one.
+and fail on the patched one. The first two run their test on schmitt_inv_1
+alone, whose chosen point the test builds under the patch.
 
 .. list-table::
    :header-rows: 1

@@ -235,6 +235,18 @@ def point_of(row: dict, cell: str) -> loop.Point:
     return loop.Point(int(row["index"]), row["name"], cell, sizes)
 
 
+def library_point(committed: dict, folder: Path) -> dict:
+    # make loop builds the CI point library from scratch at every corner, and
+    # its sizes are those of cells/sizes.toml, so schmitt_buf_1's chosen point
+    # is taken from there and not built a second time
+    row = fresh_rows()["library"]
+    devices = [f"{device}_{key}" for device in BUFFER.devices for key in ("w", "l", "fingers")]
+    differ = [name for name in devices if row[name] != committed[name]]
+    assert not differ, f"the CI point library differs from the chosen point in {', '.join(differ)}"
+    shutil.copytree(FRESH.parent / "library" / "extracted", folder / "extracted")
+    return {**row, "index": committed["index"], "name": committed["name"]}
+
+
 @pytest.fixture(scope="module", params=list(loop.CELLS))
 def rebuilt(request, tmp_path_factory):
     cell = loop.CELLS[request.param]
@@ -242,6 +254,8 @@ def rebuilt(request, tmp_path_factory):
     committed = chosen_row(cell.name)
     folder = tmp_path_factory.mktemp("loop")
     point = point_of(committed, cell.name)
+    if cell is BUFFER:
+        return cell, folder, library_point(committed, folder), committed, setup.corners, setup.settings
     rows = loop.run([point], setup, folder, len(os.sched_getaffinity(0)), every=True)
     return cell, folder / point.name, rows[0], committed, setup.corners, setup.settings
 

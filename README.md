@@ -14,7 +14,8 @@ hush is a SKY130 standard-cell library of 3.3 V thick-oxide cells for the Schmit
 | `make loop` | runs the sizing loop's six fixed points of `cells/loop.toml` for hush__schmitt_buf_1 at every corner of its limits file into `build/loop/ci/` |
 | `make pareto` | runs the same six points and writes the committed table `runs/pareto/ci.csv` |
 | `make sweep` | runs the loop's grids of hush__schmitt_buf_1 and hush__schmitt_inv_1 into `build/loop/sweep/`, resuming a stopped sweep, and writes each cell's front and plot to `runs/pareto/` |
-| `make test` | rebuilds the views and datasheets into `build/views/`, runs the fallback and its XOR, builds the block, runs the loop's six points, then runs the tests beside `signoff run signoff/hush.toml` and the drawn checks of `signoff/hush_gdstk.toml` |
+| `make test` | rebuilds the views and datasheets into `build/views/`, runs the fallback and its XOR, builds the block, runs the loop's six points, then runs the tests in two halves beside `signoff run signoff/hush.toml` and the drawn checks of `signoff/hush_gdstk.toml` |
+| `make pytest` | runs every test of `tests/` in one session, on views already built by `make test` |
 | `make solver` | prints the reference solver's tables: the chapter's Schmitt trigger figures beside the solver's and ngspice's, the level-1 fit of the kit's thick-oxide devices, and the predicted thresholds of hush__schmitt_inv_1 beside its DC bench |
 | `make fixtures REFERENCES=FOLDER` | cuts the chapter's Schmitt trigger deck out of the reference documents in FOLDER into `tests/fixtures/`, correcting its misread gate lengths. CI does not run it |
 | `.venv/bin/python -m hush.compare` | prints the typical figures of each cell beside the kit cell of the same function |
