@@ -3,15 +3,15 @@ CI budget
 
 CI runs ``.ci/run`` on a fresh clone with an empty HOME, and must end within
 60 minutes on a 2-core machine. The table gives the time of each step of
-``.ci/run`` as measured after the datasheets and the debounce block were
-added. Two fresh clones of commit ec1a843 ran the whole of ``.ci/run`` at the
-same time on this machine, which has 8 cores, one pinned to 2 cores with
-``taskset`` and one pinned to the remaining 6, each with a read-only copy of
-the shared folder beside it. A run of the datasheet generator on six cells,
-with two ngspice processes, shared the machine during the first minutes of
-both. The times are read from time stamps put on each run's output as it
-was written. Both runs exited with 0, with 559 tests passed and one listed
-miss.
+``.ci/run`` with the specification at ten corners, the sizes of the loop at
+ten corners and the tests in two halves beside sign-off. Two fresh clones of
+commit 2c45328 ran the whole of ``.ci/run`` at the same time on this
+machine, which has 8 cores, one pinned to 2 cores with ``taskset`` and one
+pinned to the remaining 6, each with a read-only copy of the shared folder
+beside it. The times are read from time stamps put on each run's output as
+it was written. Both runs exited with 0, with 622 tests passed and two
+listed misses, and ``signoff run`` ended in SIGNOFF OPEN with the rows of
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,39 +21,71 @@ miss.
      - 2 cores (s)
    * - ``make venvs`` (both venvs from PyPI), after ``apt-get`` and the check
        of the tools
-     - 73
-     - 75
+     - 99
+     - 98
    * - ``make rebuilt`` (netlists, layouts, LEF, extraction, Liberty,
        Verilog and the datasheets into ``build/views/``)
-     - 359
-     - 641
+     - 548
+     - 1032
+   * - of which the characteriser (``python -m hush.characterise``)
+     - 383
+     - 585
    * - of which the datasheets (``python -m hush.datasheet``)
-     - 83
-     - 225
+     - 154
+     - 430
    * - ``make fallback`` (the gdstk GDS of every cell, and its round trip
        through Magic and XOR)
-     - 2
-     - 1
+     - 4
+     - 4
    * - ``make block`` (cell GDS from Magic, then OpenROAD-flow-scripts from
        RTL to the routed central and debounce blocks)
-     - 72
-     - 88
-   * - ``make loop`` (the six CI points of the sizing loop at the five
+     - 133
+     - 147
+   * - ``make loop`` (the six CI points of the sizing loop at the ten
        corners)
-     - 42
-     - 112
-   * - ``pytest`` (the project's tests)
-     - 447
-     - 510
-   * - ``signoff run signoff/hush.toml``
-     - 137
-     - 365
-   * - ``signoff run signoff/hush_gdstk.toml`` with the drawn checks
-     - 9
-     - 14
+     - 108
+     - 293
+   * - The two halves of the tests beside ``signoff run signoff/hush.toml``
+       and the drawn checks of ``signoff/hush_gdstk.toml``, until the last
+       of the three ends
+     - 651
+     - 1380
+   * - of which the first half of the tests (``tests-first``)
+     - 650
+     - 1242
+   * - of which the other half (``tests-other``)
+     - 635
+     - 1154
+   * - of which both ``signoff run`` commands
+     - 484
+     - 1380
    * - Total
-     - 1144
-     - 1809
+     - 1543
+     - 2954
+
+The 2-core run ended 646 s within the hour. The logic, spec and faults
+checks of ``signoff run`` and the CI points of the loop now run at twice as
+many corners as on ec1a843. The CI run of the previous submission, at ten
+corners, failed after 5254 s. Its logic check waited 30 minutes on the
+retry of one stalled transient, as the section Sign-off settings of
+``doc/characterisation.rst`` describes, and its faults check took 1909 s.
+
+Three changes brought the run within the hour. ``signoff/hush.toml`` sets
+the characteriser's gmin for every simulation of ``signoff``, which ends the
+stall. The two loop faults run their test on schmitt_inv_1 alone, and the
+test of schmitt_buf_1's chosen point reads the CI point ``library`` that
+``make loop`` has just built, in place of building it again. The tests run
+in two halves beside ``signoff run``, because one session of them ran on
+alone for 464 s after sign-off had ended. A fresh clone of commit c5a19f7, with
+one session of the tests beside sign-off, took 3367 s on 2 cores, of which
+1674 s in the tests and 1211 s in ``signoff run``, and 2058 s on 6 cores.
+Make prints the output of each half and of sign-off when it ends, so the
+log is quiet for most of the last step.
+
+The measurement after the datasheets and the debounce block, on commit
+ec1a843 with five corners, gave 1809 s on 2 cores and 1144 s on 6 cores,
+with 641 s for ``make rebuilt`` (225 s of them in the datasheets), 112 s for
+``make loop``, 510 s for ``pytest`` and 365 s for ``signoff run`` on 2 cores.
 
 The datasheets add about 4 minutes on 2 cores, most of it in the latch's
 transient bench at five corners, whose pulse search runs ten transients of
