@@ -63,7 +63,12 @@ listed misses, and ``signoff run`` ended in SIGNOFF OPEN with the rows of
      - 1543
      - 2954
 
-The 2-core run ended 646 s within the hour. The logic, spec and faults
+The 2-core run ended 646 s within the hour. A second fresh clone, of
+commit 42d4c3e, which changes only this page, ran alone on 2 cores of the
+otherwise idle machine and took 3016 s: 1361 s to the last step, where the
+other half of the tests took 1423 s, the first half 1539 s and both
+``signoff run`` commands 1655 s. The last step thus varies by a fifth
+between runs, and the margin to the hour is about ten minutes. The logic, spec and faults
 checks of ``signoff run`` and the CI points of the loop now run at twice as
 many corners as on ec1a843. The CI run of the previous submission, at ten
 corners, failed after 5254 s. Its logic check waited 30 minutes on the
