@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hush import characterise, spice
+from hush import characterise, liberty, spice
 
 from decks import oxide_capacitance
 
@@ -112,3 +112,39 @@ def test_delay_agrees_with_a_separate_transient(inv):
     assert table_fall == pytest.approx(alone["fall"] * 1e9, rel=0.02)
     # the edges differ by more than the tolerance, so a swap would fail
     assert abs(table_rise - table_fall) > 0.05 * table_fall
+
+
+SLOW = characterise.load_corners(["ss_125C_3v00"])[0]
+
+
+@pytest.mark.xfail(strict=True, reason="issue 37: the Liberty at ss_125C_3v00 was characterised in plain ngspice")
+@pytest.mark.parametrize("slew_ns, load_pf", [(10.0, 0.0005), (600.0, 0.1)])
+def test_slow_corner_fall_agrees_in_the_mode_of_signoff(inv, slew_ns, load_pf):
+    # signoff and the kit's start-up file evaluate the models with ngbehavior=hsa
+    netlist, _, folder = inv
+    text = (ROOT / "lib" / "hush__ss_125C_3v00.lib").read_text()
+    slews, loads, rows = liberty.read_indexed(text, "hush__inv_1", "Y", "A", "cell_fall")
+    table = rows[slews.index(slew_ns)][loads.index(load_pf)]
+
+    ramp_ns = slew_ns / 0.6
+    half = SLOW.vdd / 2
+    lines = [
+        f"inv_1 falling output at {slew_ns} ns and {load_pf} pF, ss_125C_3v00",
+        f".lib {KIT} ss",
+        f".include {netlist}",
+        f".temp {SLOW.temp}",
+        ".option gmin=1e-15",
+        f"vvpwr vpwr 0 {SLOW.vdd}",
+        f"va a 0 pwl(0 0 1n 0 {1 + ramp_ns}n {SLOW.vdd})",
+        "x0 vpwr 0 vpwr 0 a y hush__inv_1",
+        f"cy y 0 {load_pf}p",
+        ".control",
+        f"tran 1p {1 + 1.2 * ramp_ns + 20}n 0 {ramp_ns / 2000}n",
+        f"meas tran fall trig v(a) val={half} rise=1 targ v(y) val={half} fall=1",
+        f"echo {spice.DONE}",
+        ".endc",
+        ".end",
+    ]
+    alone = spice.run_lines(folder, f"slow_fall_{slew_ns:g}", lines, ["fall"], behaviour="hsa")["fall"] * 1e9
+    print(f"inv_1 fall at ss_125C_3v00, {slew_ns} ns and {load_pf} pF: table {table:.4g} ns, alone {alone:.4g} ns")
+    assert abs(table - alone) <= max(0.05 * abs(alone), 0.002)
