@@ -709,7 +709,7 @@ def characterise_one(cell: str, corner: Corner, settings: dict, extracted: Path,
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "characterise.sp"
     path.write_text(text)
-    log = spice.run(path, folder)
+    log = spice.run(path, folder, spice.KIT_BEHAVIOUR)
     values = spice.read_values(log, expected, str(folder / "ngspice.log"))
 
     if latch:

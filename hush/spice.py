@@ -9,6 +9,10 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|\babort", re.IGNORECASE)
 DONE = "hush_run_complete"
 
+# The kit's ngspice start-up file and signoff evaluate the models in this
+# compatibility mode, so the runs compared with them use it too.
+KIT_BEHAVIOUR = "hsa"
+
 
 class SpiceError(Exception):
     pass

@@ -51,7 +51,7 @@ def test_leakage_agrees_with_a_lone_operating_point(inv):
         ".endc",
         ".end",
     ]
-    alone = spice.run_lines(folder, "leakage", lines, ["low", "high"])
+    alone = spice.run_lines(folder, "leakage", lines, ["low", "high"], spice.KIT_BEHAVIOUR)
     session = {item["when"]: item["current_a"] for item in figures["leakage"]}
     print(f"leakage pA, session and alone: A low {session['!A'] * 1e12:.4g} {alone['low'] * 1e12:.4g},"
           f" A high {session['A'] * 1e12:.4g} {alone['high'] * 1e12:.4g}")
@@ -103,7 +103,7 @@ def test_delay_agrees_with_a_separate_transient(inv):
         ".endc",
         ".end",
     ]
-    alone = spice.run_lines(folder, "delay", lines, ["fall", "rise"])
+    alone = spice.run_lines(folder, "delay", lines, ["fall", "rise"], spice.KIT_BEHAVIOUR)
     arc = figures["arcs"][0]
     table_rise, table_fall = arc["cell_rise"][row][column], arc["cell_fall"][row][column]
     print(f"delay ps at {slew} ns and {load} pF, table and alone: rise {table_rise * 1e3:.4g} {alone['rise'] * 1e12:.4g},"
@@ -117,10 +117,8 @@ def test_delay_agrees_with_a_separate_transient(inv):
 SLOW = characterise.load_corners(["ss_125C_3v00"])[0]
 
 
-@pytest.mark.xfail(strict=True, reason="issue 37: the Liberty at ss_125C_3v00 was characterised in plain ngspice")
 @pytest.mark.parametrize("slew_ns, load_pf", [(10.0, 0.0005), (600.0, 0.1)])
 def test_slow_corner_fall_agrees_in_the_mode_of_signoff(inv, slew_ns, load_pf):
-    # signoff and the kit's start-up file evaluate the models with ngbehavior=hsa
     netlist, _, folder = inv
     text = (ROOT / "lib" / "hush__ss_125C_3v00.lib").read_text()
     slews, loads, rows = liberty.read_indexed(text, "hush__inv_1", "Y", "A", "cell_fall")
@@ -145,6 +143,6 @@ def test_slow_corner_fall_agrees_in_the_mode_of_signoff(inv, slew_ns, load_pf):
         ".endc",
         ".end",
     ]
-    alone = spice.run_lines(folder, f"slow_fall_{slew_ns:g}", lines, ["fall"], behaviour="hsa")["fall"] * 1e9
+    alone = spice.run_lines(folder, f"slow_fall_{slew_ns:g}", lines, ["fall"], spice.KIT_BEHAVIOUR)["fall"] * 1e9
     print(f"inv_1 fall at ss_125C_3v00, {slew_ns} ns and {load_pf} pF: table {table:.4g} ns, alone {alone:.4g} ns")
     assert abs(table - alone) <= max(0.05 * abs(alone), 0.002)

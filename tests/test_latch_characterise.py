@@ -33,7 +33,7 @@ def operating_point(folder, netlist, name: str, nodeset: str) -> dict:
     lines += [f"let {name} = {probe}" for name, probe in names.items()]
     lines += [f'echo "{name} = $&{name}"' for name in ["current", *names]]
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
-    values = spice.run_lines(folder, name, lines, ["current", *names])
+    values = spice.run_lines(folder, name, lines, ["current", *names], spice.KIT_BEHAVIOUR)
     print(f"{name}: sq {values['sq']:.4g} V, sqn {values['sqn']:.4g} V, Q {values['q']:.4g} V, "
           f"Q_N {values['qn']:.4g} V, supply {values['current']:.4g} A")
     return values
@@ -101,7 +101,7 @@ def test_other_output_load_barely_moves_the_set_delay(extracted):
                          f"val={vdd / 2:g} fall=1")
             names.append(f"{other}{index}")
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
-    delays = spice.run_lines(folder, "other_load", lines, names)
+    delays = spice.run_lines(folder, "other_load", lines, names, spice.KIT_BEHAVIOUR)
     for index, load in enumerate(loads):
         bare, loaded = delays[f"bare{index}"], delays[f"loaded{index}"]
         print(f"S_N to Q_N at ss, slew {slew} ns, Q_N at {load} pF: {bare * 1e12:.5g} ps with Q bare, "
@@ -153,7 +153,7 @@ def test_pulse_width_sets_the_latch_and_falls_short_below_it(extracted):
                 lines.append(f"meas tran {pin.lower()}{factor}_{output} find v({pin.lower()}{factor}_{output}) at={stop:.6g}n")
                 names.append(f"{pin.lower()}{factor}_{output}")
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
-    levels = spice.run_lines(folder, "pulse", lines, names)
+    levels = spice.run_lines(folder, "pulse", lines, names, spice.KIT_BEHAVIOUR)
     for pin, _, _ in cases:
         slew, width = widths[pin]
         # S_N low sets Q high and R_N low sets Q_N high
@@ -181,7 +181,7 @@ def test_slow_set_matches_its_table_with_a_fine_step(extracted, corner_name, out
     lines += [f"meas tran delay trig v(s_n) val={vdd / 2:g} fall=1 targ v({node}) val={vdd / 2:g} {edge}=1",
               f"meas tran slew trig v({node}) val={first * vdd:g} {edge}=1 targ v({node}) val={second * vdd:g} {edge}=1",
               f"echo {spice.DONE}", ".endc", ".end"]
-    alone = spice.run_lines(folder, f"slow_{corner_name}", lines, ["delay", "slew"])
+    alone = spice.run_lines(folder, f"slow_{corner_name}", lines, ["delay", "slew"], spice.KIT_BEHAVIOUR)
     text = (ROOT / "lib" / liberty.file_name(corner_name)).read_text()
     row, column = SETTINGS["slews_ns"].index(slew), SETTINGS["loads_pf"].index(load)
     delay = liberty.read_table(text, LATCH, output, "S_N", f"cell_{edge}")[row][column]
@@ -218,7 +218,8 @@ def test_set_energy_and_the_edges_after_it_that_move_nothing_match_a_separate_de
              # a measure named q would hide the node q from the measures after it
              "meas tran set_q find v(q) at=299n", "meas tran held_q find v(q) at=699n",
              f"echo {spice.DONE}", ".endc", ".end"]
-    alone = spice.run_lines(folder, "energy", lines, ["set", "back", "again", "set_q", "held_q"])
+    alone = spice.run_lines(folder, "energy", lines, ["set", "back", "again", "set_q", "held_q"],
+                           spice.KIT_BEHAVIOUR)
     assert alone["set_q"] > 0.99 * vdd and alone["held_q"] > 0.99 * vdd
     # the latch leaks 2 pW, which over these 200 ns windows is 0.4 aJ and is left in
     set_energy = -alone["set"] * vdd - HEAVIEST * 1e-12 * vdd ** 2

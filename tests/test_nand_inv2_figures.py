@@ -170,7 +170,7 @@ def fine_step(folder: Path, netlist: Path, corner: tuple, slew_ns: float, load_p
         ".end",
     ]
     name = f"fine_{process}_{edge}"
-    return spice.run_lines(folder, name, lines, ["delay", "transition"])
+    return spice.run_lines(folder, name, lines, ["delay", "transition"], spice.KIT_BEHAVIOUR)
 
 
 # Signoff's arcs check runs these points with a largest step of about 420 ns,

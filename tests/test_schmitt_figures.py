@@ -148,7 +148,7 @@ def test_slow_slew_table_point_agrees_with_a_fine_step_run(extracted):
         ".endc",
         ".end",
     ]
-    fine = spice.run_lines(extracted, "slow_slew", lines, ["delay", "transition"])
+    fine = spice.run_lines(extracted, "slow_slew", lines, ["delay", "transition"], spice.KIT_BEHAVIOUR)
     print(f"schmitt_buf_1 at 600 ns and 0.5 fF, table and 10 ps run: delay {delay:.5g} {fine['delay'] * 1e9:.5g} ns,"
           f" transition {transition:.4g} {fine['transition'] * 1e9:.4g} ns")
     assert delay == pytest.approx(fine["delay"] * 1e9, rel=0.05)

@@ -81,22 +81,22 @@ Timing and energy
      - 0.345/0.116
      - 0.511/0.177
      - 0.399/0.106
-     - 0.581/0.163
+     - 0.581/0.164
    * - 0.02 ns, 50 fF
      - 0.679/0.515
      - 0.992/0.748
      - 0.679/0.379
-     - 1.01/0.599
+     - 1.01/0.602
    * - 10 us, 5 fF
      - -704/26
      - -403/31.6
      - 725/28
-     - 431/33.9
+     - 431/34
    * - 10 us, 50 fF
      - -700/28.5
-     - -398/35.3
+     - -398/35.4
      - 729/30.9
-     - 435/37.8
+     - 436/37.9
    * - Energy (fJ), 0.02 ns, 5 fF
      - 94.4
      - 79.2
@@ -104,9 +104,9 @@ Timing and energy
      - 104
    * - Energy (fJ), 10 us, 5 fF
      - 269524
-     - 149930
+     - 149895
      - 269333
-     - 149820
+     - 149788
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 

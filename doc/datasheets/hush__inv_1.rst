@@ -81,32 +81,32 @@ Timing and energy
      - 0.163/0.155
      - 0.222/0.227
      - 0.126/0.101
-     - 0.201/0.169
+     - 0.203/0.171
    * - 0.02 ns, 50 fF
      - 0.846/1.11
      - 1.2/1.61
      - 0.611/0.744
-     - 0.981/1.24
+     - 0.992/1.25
    * - 10 us, 5 fF
      - 698/399
-     - 389/446
+     - 375/452
      - -692/399
-     - -381/447
+     - -367/453
    * - 10 us, 50 fF
      - 716/397
-     - 415/445
+     - 401/451
      - -675/403
-     - -356/453
+     - -342/458
    * - Energy (fJ), 0.02 ns, 5 fF
      - 64
      - 51.1
      - -19.2
      - -14.8
    * - Energy (fJ), 10 us, 5 fF
-     - 195430
-     - 110803
+     - 195429
+     - 110182
      - 195338
-     - 110728
+     - 110108
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 
@@ -132,7 +132,7 @@ Size
      - 7.186
      - 219.8
      - 176.5
-     - 34.21
+     - 34.2
    * - sky130_fd_sc_hd__inv_1, 1.8 V
      - 3.754
      - 5.327

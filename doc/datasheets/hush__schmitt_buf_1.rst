@@ -28,7 +28,7 @@ Pins
      - Thresholds or load
    * - A
      - input
-     - 7.6 / 7.526
+     - 7.6 / 7.527
      - Schmitt, Vth+ 2.085 V, Vth- 1.27 V
    * - X
      - output
@@ -97,24 +97,24 @@ Timing and energy
      - A to X fall, ss_125C_3v00
    * - 0.02 ns, 5 fF
      - 0.455/0.156
-     - 0.692/0.237
+     - 0.693/0.237
      - 0.683/0.16
      - 1.01/0.248
    * - 0.02 ns, 50 fF
      - 0.998/0.855
      - 1.46/1.23
      - 1.15/0.628
-     - 1.71/0.974
+     - 1.71/0.975
    * - 10 us, 5 fF
-     - 2213/0.213
-     - 2247/0.345
+     - 2213/0.214
+     - 2248/0.344
      - 1939/0.331
-     - 1707/0.52
+     - 1704/0.52
    * - 10 us, 50 fF
      - 2214/0.886
      - 2248/1.3
      - 1940/0.795
-     - 1708/1.24
+     - 1705/1.24
    * - Energy (fJ), 0.02 ns, 5 fF
      - 87.7
      - 71.7
@@ -122,9 +122,9 @@ Timing and energy
      - 133
    * - Energy (fJ), 10 us, 5 fF
      - 555154
-     - 279596
+     - 279514
      - 293794
-     - 166557
+     - 166263
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 

@@ -28,7 +28,7 @@ Pins
      - Thresholds or load
    * - A
      - input
-     - 9.565 / 9.498
+     - 9.566 / 9.498
      - Schmitt, Vth+ 2.1 V, Vth- 1.192 V
    * - Y
      - output
@@ -97,18 +97,18 @@ Timing and energy
      - A to Y fall, ss_125C_3v00
    * - 0.02 ns, 5 fF
      - 0.47/0.393
-     - 0.665/0.591
+     - 0.665/0.59
      - 0.344/0.268
-     - 0.571/0.468
+     - 0.572/0.468
    * - 0.02 ns, 50 fF
      - 1.77/2.12
      - 2.56/3.13
      - 1.28/1.47
      - 2.17/2.56
    * - 10 us, 5 fF
-     - 2335/1.49
+     - 2335/1.5
      - 2161/2.34
-     - 2296/0.886
+     - 2296/0.887
      - 2384/1.65
    * - 10 us, 50 fF
      - 2374/7.83
@@ -122,9 +122,9 @@ Timing and energy
      - 11.6
    * - Energy (fJ), 10 us, 5 fF
      - 231907
-     - 132806
-     - 313892
-     - 151650
+     - 132695
+     - 313895
+     - 151631
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 

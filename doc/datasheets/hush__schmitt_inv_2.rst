@@ -28,7 +28,7 @@ Pins
      - Thresholds or load
    * - A
      - input
-     - 18.88 / 18.76
+     - 18.89 / 18.76
      - Schmitt, Vth+ 2.1 V, Vth- 1.192 V
    * - Y
      - output
@@ -97,7 +97,7 @@ Timing and energy
      - A to Y fall, ss_125C_3v00
    * - 0.02 ns, 5 fF
      - 0.385/0.281
-     - 0.535/0.424
+     - 0.534/0.424
      - 0.286/0.192
      - 0.471/0.334
    * - 0.02 ns, 50 fF
@@ -106,13 +106,13 @@ Timing and energy
      - 0.749/0.791
      - 1.26/1.37
    * - 10 us, 5 fF
-     - 2332/1.07
+     - 2332/1.06
      - 2156/1.67
-     - 2293/0.631
+     - 2293/0.63
      - 2379/1.17
    * - 10 us, 50 fF
      - 2355/4.29
-     - 2189/6.62
+     - 2188/6.61
      - 2315/2.56
      - 2411/4.71
    * - Energy (fJ), 0.02 ns, 5 fF
@@ -121,10 +121,10 @@ Timing and energy
      - 26.2
      - 18.1
    * - Energy (fJ), 10 us, 5 fF
-     - 463299
-     - 265190
-     - 626990
-     - 302781
+     - 463308
+     - 264990
+     - 626983
+     - 302739
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 

@@ -118,9 +118,9 @@ Timing and energy
      - 0.483/0.403
      - 0.825/0.718
      - 0.658/0.707
-     - 0.971/1.07
+     - 0.97/1.07
      - 0.425/0.418
-     - 0.745/0.741
+     - 0.744/0.74
    * - 0.02 ns, 50 fF
      - 2.23/2.7
      - 3.28/4.04
@@ -131,23 +131,23 @@ Timing and energy
      - 1.56/1.95
      - 2.74/3.44
    * - 10 us, 5 fF
-     - 2366/2.05
+     - 2366/2.06
      - 2213/3.23
      - 2261/1.11
-     - 2261/2.1
+     - 2261/2.11
      - 1657/385
-     - 1456/441
+     - 1457/441
      - -1635/388
-     - -1422/445
+     - -1423/445
    * - 10 us, 50 fF
      - 2407/9.84
      - 2270/15.2
      - 2302/5.37
-     - 2320/9.99
+     - 2320/9.98
      - 1686/384
-     - 1497/441
+     - 1498/441
      - -1605/394
-     - -1380/456
+     - -1381/456
    * - Energy (fJ), 0.02 ns, 5 fF
      - 137
      - 109
@@ -158,14 +158,14 @@ Timing and energy
      - 21.2
      - 18.6
    * - Energy (fJ), 10 us, 5 fF
-     - 159241
-     - 91789
-     - 244788
-     - 114353
+     - 159242
+     - 91791
+     - 244787
+     - 114358
      - 127739
-     - 70080
-     - 127623
-     - 69989
+     - 70203
+     - 127622
+     - 70112
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 

@@ -150,24 +150,24 @@ Timing and energy
      - 1.92/0.366
      - 3/0.59
      - 1.2/0.312
-     - 1.84/0.519
-     - 1.19/0.312
      - 1.83/0.518
+     - 1.19/0.312
+     - 1.83/0.517
      - 1.91/0.366
      - 2.99/0.59
    * - 0.02 ns, 50 fF
      - 3.23/2.01
-     - 4.97/3.02
+     - 4.97/3.03
      - 2.23/1.36
-     - 3.57/2.37
+     - 3.57/2.36
      - 2.23/1.36
-     - 3.56/2.37
+     - 3.56/2.36
      - 3.22/2.01
-     - 4.96/3.02
+     - 4.96/3.03
    * - 10 us, 5 fF
      - 2372/0.391
      - 2222/0.633
-     - 2372/0.565
+     - 2371/0.569
      - 2221/0.902
      - 2372/0.565
      - 2221/0.903
@@ -175,13 +175,13 @@ Timing and energy
      - 2222/0.633
    * - 10 us, 50 fF
      - 2373/2.03
-     - 2224/3.06
+     - 2224/3.05
      - 2373/1.44
-     - 2223/2.48
+     - 2223/2.47
      - 2373/1.44
-     - 2223/2.48
+     - 2223/2.47
      - 2373/2.03
-     - 2224/3.04
+     - 2224/3.05
    * - Energy (fJ), 0.02 ns, 5 fF
      - 260
      - 214
@@ -193,13 +193,13 @@ Timing and energy
      - 214
    * - Energy (fJ), 10 us, 5 fF
      - 149580
-     - 85954
-     - 149595
-     - 85965
-     - 149598
-     - 85957
-     - 149580
-     - 85946
+     - 85955
+     - 149591
+     - 85966
+     - 149599
+     - 85958
+     - 149577
+     - 85947
 
 Delay/output transition in ns, and the internal energy of the output edge. The 50 fF figures are interpolated linearly between the grid's loads, as a timer does. From lib/hush__tt_025C_3v30.lib and lib/hush__ss_125C_3v00.lib, written by make views.
 
