@@ -269,7 +269,7 @@ row bounds in another way with a hand calculation or a deck of its own.
 
 The hand figure of B is about half that of A, so a swapped pin falls outside
 the bounds, as does a factor of 2. A run of ``pytest -s`` on that file, on
-commit 91d9e6d, printed the figures below.
+commit 3932a9c, printed the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -291,15 +291,15 @@ commit 91d9e6d, printed the figures below.
      - 5.613, 5.575
      - 5.421
    * - Pull-down and pull-up current at half the supply (uA)
-     - 73.85, 45.99 for schmitt_inv_1
-     - 147.7, 91.97 for schmitt_inv_2
+     - 81.39, 57.39 for schmitt_inv_1
+     - 162.8, 114.8 for schmitt_inv_2
 
 The currents of schmitt_inv_2 are twice those of schmitt_inv_1 to four
 digits, since the operating point sees the devices and not the wiring. The
-three table points of schmitt_inv_2 at 2500 ns gave delays of 590.8, 574.6
-and 575.5 ns in the table against 590.9, 574.8 and 575.6 ns in the fine
-runs, and transitions of 4993, 1148 and 1704 ps against 4956, 1140 and
-1701 ps.
+three table points of schmitt_inv_2 at 2500 ns gave delays of 604.89,
+602.13 and 546.00 ns in the table against 604.97, 602.35 and 546.16 ns in
+the fine runs, and transitions of 4518, 923.0 and 1302 ps against 4505,
+915.7 and 1300 ps.
 
 SR latch
 --------

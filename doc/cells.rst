@@ -1394,21 +1394,15 @@ the falling threshold is lowest (design-review finding 13).
 Timing and leakage
 ------------------
 
-The figures below are entries of the committed Liberty files, which the
-characteriser wrote for commit 1fb71da, for commit 8f12e8b in the case of
-the latch, for commit 91d9e6d in the case of schmitt_nand2_1, and for commit
-6127b60 in the case of schmitt_inv_1, schmitt_buf_1 and schmitt_inv_2, whose
-Liberty entries were rebuilt with the sizes that the loop chose at ten
-corners (``doc/characterisation.rst``). The entries of inv_1 and buf_2 were
-written by ``make views`` for commit ec1a843, with the gate lengths of their
-added site. Those of the three Schmitt cells were read from
-``lib/hush__tt_025C_3v30.lib`` and ``lib/hush__ss_125C_3v00.lib`` on commit
-379be18. No Liberty file of the 5.0 V corners is written yet. Delays,
-transitions and energy are taken at an input transition of 0.2 ns unless a
-row names another. The input transitions of 0.2 ns and 150 ns and the loads
-of 5 fF and 40 fF are points of every table's indexes, so these figures are
-entries as written, with no interpolation. Leakage is taken at gmin
-1e-15 S, and a leakage of 1 pW is 0.30 pA at 3.3 V.
+The figures below are entries of the committed Liberty files
+``lib/hush__tt_025C_3v30.lib`` and ``lib/hush__ss_125C_3v00.lib``, which
+``make views`` wrote for commit 3932a9c (``doc/characterisation.rst``). No
+Liberty file of the 5.0 V corners is written yet. Delays, transitions and
+energy are taken at an input transition of 0.2 ns unless a row names
+another. The input transitions of 0.2 ns and 150 ns and the loads of 5 fF
+and 40 fF are points of every table's indexes, so these figures are entries
+as written, with no interpolation. Leakage is taken at gmin 1e-15 S, and a
+leakage of 1 pW is 0.30 pA at 3.3 V.
 
 .. list-table:: hush__inv_1
    :header-rows: 1
@@ -1422,19 +1416,19 @@ entries as written, with no interpolation. Leakage is taken at gmin
      - 7.13
    * - Rise and fall delay into 5 fF (ps)
      - 219.8, 176.5
-     - 284.8, 249.9
+     - 285.0, 251.7
    * - Rise and fall delay into 40 fF (ps)
      - 758.4, 561.4
-     - 1049, 868.8
+     - 1049, 877.2
    * - Rise and fall transition into 40 fF (ps)
      - 901.3, 601.1
-     - 1305, 999.1
+     - 1305, 1012
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 34.21
-     - 30.83
+     - 34.20
+     - 30.85
    * - Leakage with A low and A high (pW)
      - 0.7955, 0.01198
-     - 69.73, 1.997
+     - 70.27, 1.997
 
 With A low the nfet blocks the supply, and it leaks about 66 times more
 than the pfet does with A high at tt_025C_3v30. conb_1 has no device that
@@ -1453,22 +1447,22 @@ at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
      - 9.45
    * - Rise and fall delay into 5 fF (ps)
      - 525.7, 413.7
-     - 740.0, 648.5
+     - 739.9, 648.5
    * - Rise and fall delay into 40 fF (ps)
      - 1557, 1153
      - 2238, 1911
    * - Rise and fall transition into 40 fF (ps)
      - 1736, 1207
-     - 2565, 2094
+     - 2564, 2094
    * - Rise and fall delay into 5 fF at a 150 ns input (ns)
      - 39.69, 38.84
-     - 38.84, 42.10
+     - 38.83, 42.10
    * - Energy of a rise and a fall into 5 fF (fJ)
      - 130.7
      - 108.6
    * - Leakage with A low and A high (pW)
      - 0.6472, 0.6889
-     - 97.23, 71.75
+     - 97.23, 71.76
 
 .. list-table:: hush__schmitt_buf_1
    :header-rows: 1
@@ -1482,22 +1476,22 @@ at both corners, negative at tt_025C_3v30 (``doc/characterisation.rst``).
      - 7.48
    * - Rise and fall delay into 5 fF (ps)
      - 529.2, 733.5
-     - 763.9, 1066
+     - 764.0, 1065
    * - Rise and fall delay into 40 fF (ps)
      - 956.8, 1113
-     - 1374, 1639
+     - 1373, 1637
    * - Rise and fall transition into 40 fF (ps)
      - 694.4, 522.8
-     - 1001, 811.0
+     - 1000, 811.5
    * - Rise and fall delay into 5 fF at a 150 ns input (ns)
      - 37.25, 34.00
-     - 39.50, 32.39
+     - 39.50, 32.34
    * - Energy of a rise and a fall into 5 fF (fJ)
      - 251.7
      - 205.3
    * - Leakage with A low and A high (pW)
      - 2.548, 2.858
-     - 176.6, 227.2
+     - 179.1, 226.8
 
 A rise or fall names the edge of the output. At a 150 ns input transition a
 Schmitt cell's delay is almost all the input's travel from 50% of the supply
@@ -1517,19 +1511,19 @@ is negative: the output falls before the input reaches 50%.
      - 3.59
    * - Rise and fall delay into 5 fF (ps)
      - 393.8, 457.2
-     - 562.0, 638.4
+     - 562.0, 639.0
    * - Rise and fall delay into 40 fF (ps)
      - 659.9, 686.8
-     - 948.9, 990.3
+     - 948.9, 991.8
    * - Rise and fall transition into 40 fF (ps)
      - 422.8, 318.4
-     - 616.7, 501.6
+     - 616.7, 504.0
    * - Energy of a rise and a fall into 5 fF (fJ)
      - 217.7
-     - 181.0
+     - 180.9
    * - Leakage with A low and A high (pW)
      - 2.712, 2.247
-     - 126.8, 159.9
+     - 126.8, 163.6
 
 buf_2 takes 1.8 to 2.6 times the delay of inv_1 into 5 fF, where its two
 stages count, and 0.87 to 1.22 times into 40 fF, where the long gate of
@@ -1550,13 +1544,13 @@ input the rising output leads the input's 50% crossing by 7.1 ns.
      - 18.6
    * - Rise and fall delay into 5 fF (ps)
      - 435.4, 347.8
-     - 607.0, 536.0
+     - 607.0, 536.1
    * - Rise and fall delay into 40 fF (ps)
      - 963.1, 725.5
-     - 1373, 1179
+     - 1372, 1179
    * - Rise and fall transition into 40 fF (ps)
      - 952.1, 659.5
-     - 1408, 1142
+     - 1407, 1142
    * - Energy of a rise and a fall into 5 fF (fJ)
      - 241.7
      - 201.3
@@ -1572,29 +1566,29 @@ input the rising output leads the input's 50% crossing by 7.1 ns.
      - tt_025C_3v30
      - ss_125C_3v00
    * - Capacitance of A and B (fF)
-     - 11.06, 5.61
-     - 10.96, 5.57
+     - 11.03, 5.59
+     - 10.92, 5.55
    * - Rise and fall delay from A into 5 fF (ps)
      - 705.4, 556.3
-     - 1018, 922.7
+     - 1018, 922.4
    * - Rise and fall delay from A into 40 fF (ps)
      - 1971, 1441
-     - 2886, 2474
+     - 2886, 2473
    * - Rise and fall delay from B into 40 fF (ps)
      - 1946, 1348
-     - 2863, 2348
+     - 2861, 2347
    * - Rise and fall transition from A into 40 fF (ps)
      - 2226, 1599
-     - 3329, 2822
+     - 3329, 2821
    * - Energy of a rise and a fall into 5 fF, from A and from B (fJ)
      - 142.1, 122.0
-     - 118.4, 104.5
+     - 118.5, 104.5
    * - Leakage, A low with B low and high (pW)
-     - 0.358, 0.647
-     - 89.71, 99.73
+     - 0.358, 0.648
+     - 89.73, 99.73
    * - Leakage, A high with B low and high (pW)
      - 0.802, 0.635
-     - 155.4, 58.51
+     - 155.5, 58.51
 
 The delays of schmitt_nand2_1 from A are taken with B high, and those from B
 with A high, the only side states in which each input moves Y. The
@@ -1612,16 +1606,16 @@ capacitance of B is half that of A, since B takes only MNB and MPB.
      - 9.34, 9.32
    * - Set delay into 5 fF, S_N to Q rising and to Q_N falling (ps)
      - 1985, 1260
-     - 3104, 1935
+     - 3102, 1933
    * - Reset delay into 5 fF, R_N to Q_N rising and to Q falling (ps)
      - 1971, 1256
-     - 3088, 1928
+     - 3087, 1926
    * - Set delay into 40 fF, S_N to Q and to Q_N (ps)
      - 3024, 2106
-     - 4676, 3345
+     - 4674, 3340
    * - Transition into 40 fF, Q rising and Q_N falling after S_N (ps)
      - 1632, 1125
-     - 2460, 1947
+     - 2462, 1942
    * - Set delay into 5 fF at a 150 ns input, to Q and to Q_N (ns)
      - 43.28, 42.65
      - 44.21, 43.23
@@ -1633,13 +1627,13 @@ capacitance of B is half that of A, since B takes only MNB and MPB.
      - 273.8
    * - Energy of a rise and a fall of S_N that move no output (fJ)
      - 7.25
-     - 5.82
+     - 5.83
    * - Leakage, stored states (pW)
      - 2.051, 2.051
-     - 259.9, 259.9
+     - 260.3, 260.3
    * - Leakage, S_N low and R_N low (pW)
      - 1.607, 1.608
-     - 194.2, 194.2
+     - 194.5, 194.5
 
 Each delay of the latch is taken with the other output at its
 ``max_capacitance`` of 0.1 pF, which moves it by less than 0.01%, since the
@@ -1659,13 +1653,9 @@ The kit under PDK_ROOT holds no 3.3 V library, so the nearest cells are
 those of sky130_fd_sc_hd, thin-oxide cells at 1.8 V, and the comparison is
 given for scale only. That library has no Schmitt cell either, so each
 Schmitt cell stands beside the plain cell of the same function.
-``.venv/bin/python -m hush.compare`` on commit 379be18 printed the figures
+``.venv/bin/python -m hush.compare`` on commit 3932a9c printed the figures
 below, interpolated in each library's own typical tables at an input
-transition of 0.2 ns. In that run the figures of schmitt_inv_1,
-schmitt_buf_1 and schmitt_inv_2 are those of the sizes adopted at commit
-6127b60, and those of inv_1, buf_2, schmitt_nand2_1 and the kit's cells are
-the same as in the earlier runs that this page gave.
-The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
+transition of 0.2 ns. The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
 25 C.
 
 .. list-table::
@@ -1693,7 +1683,7 @@ The hush figures are at 3.3 V and those of the kit at 1.8 V, both at tt and
      - 1557, 1153
      - 326.7, 219.8
    * - Energy of a rise and a fall into 5 fF (fJ)
-     - 34.21
+     - 34.20
      - 130.7
      - 5.269
    * - Leakage, mean of the two states (pW)

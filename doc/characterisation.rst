@@ -14,14 +14,19 @@ Method
 ------
 
 One ngspice process runs for each cell and corner, in a run folder of its
-own under ``build/characterise/CORNER/CELL/``, with one thread. The process,
-supply and temperature of a corner are read from the ``[[corner]]`` list of
-``signoff/hush.limits.toml``. The models are loaded by copying the corner's
-section of the kit's ``libs.tech/combined/sky130.lib.spice`` into the deck as
-``.param`` and ``.include`` lines with absolute paths. In a probe on this
-machine that loaded in 0.3 s, against 6.8 s for the same section through
-``.lib``. A section that holds any other kind of line is refused, so that
-no model is loaded twice or missed.
+own under ``build/characterise/CORNER/CELL/``, with one thread. Its
+``.spiceinit`` sets ``ngbehavior=hsa``, the compatibility mode in which the
+kit's own ngspice start-up file and ``signoff`` evaluate the models, and the
+project's tests that check the tables run their decks in the same mode.
+
+The process, supply and temperature of a corner are read from the
+``[[corner]]`` list of ``signoff/hush.limits.toml``. The models are loaded
+by copying the corner's section of the kit's
+``libs.tech/combined/sky130.lib.spice`` into the deck as ``.param`` and
+``.include`` lines with absolute paths. In a probe on this machine that
+loaded in 0.3 s, against 6.8 s for the same section through ``.lib``. A
+section that holds any other kind of line is refused, so that no model is
+loaded twice or missed.
 
 The deck ties VPWR and VPB to one source at the corner's supply and VGND and
 VNB to ground. gmin is set to 1e-15 S on an ``.option`` line of the netlist,
@@ -129,11 +134,15 @@ rise delay of schmitt_buf_1 into 5 fF is 2.21 us, which is 13.3% of the
 supply, the distance from 50% to its rising threshold, crossed at the ramp's
 rate. The output transition stays near that of a fast input, about 0.1 ns
 into 0.5 fF, since the cell switches by its own feedback once the input
-reaches the threshold. At 0.1 pF inv_1 gives an output
-transition of 1.52 ns at ss_125C_3v00 from a fast input and 3.22 ns from the
-slowest, well inside the input range of the next cell. The delay threshold is 50% and the transition thresholds are 20%
-and 80%, for rising and falling edges alike, with ``slew_derate_from_library``
-of 1, so a Liberty transition is the 20% to 80% time itself.
+reaches the threshold. The plain inverter has no such feedback, and its
+output follows a slow input. At 0.1 pF and ss_125C_3v00 the output
+transition of inv_1 is 3.16 ns rising and 2.45 ns falling from a fast
+input, and 452 ns and 469 ns from the slowest, well inside the input range
+of the next cell.
+
+The delay threshold is 50% and the transition thresholds are 20% and 80%,
+for rising and falling edges alike, with ``slew_derate_from_library`` of 1,
+so a Liberty transition is the 20% to 80% time itself.
 
 Reading the log
 ---------------
@@ -215,40 +224,45 @@ setting also moved figures of the arcs check at its coarse steps. The four
 items of srlatch_n_1 at an input transition of 600 ns passed there. S_N to
 Q_N into 15 fF at tt_025C_3v30 gave 152.6 ns and 764.1 ps against the
 table's 152.8 ns and 765.5 ps, and S_N to Q into 5 fF at ss_125C_3v00 gave
-148.4 ns against 148.5 ns in its slowest side state. Their rows were removed
-from ``signoff/pending``. The rows of schmitt_buf_1 and schmitt_inv_2 still
-stand and quote that run.
+148.4 ns against 148.5 ns in its slowest side state. The coarse steps
+gave other figures in the run on commit 3932a9c, where S_N to Q at
+ss_125C_3v00 failed again and the fall of schmitt_inv_2 at ss_125C_3v00
+passed. ``signoff/pending`` lists the items that fail in that run, each
+with the figures of its deck run again at finer steps.
 
 Results
 -------
 
-The committed files were written by the characteriser for commit 1fb71da.
-Both corners of the six cells took about 30 s on this machine's 8 cores,
-most of it in the slow input ramps. ``signoff run signoff/hush.toml`` in
-``make test`` on that commit passed logic, liberty and rebuilt, and 64 of the
-66 items of arcs. On the commit that added the
+The committed files were written by ``make views`` for commit 3932a9c,
+which took 3 min 47 s on this machine's 8 cores with the netlists, the
+layouts and the extraction. ``make rebuilt`` wrote the same files again.
+``signoff run signoff/hush.toml --only arcs,rebuilt,liberty,logic,spec -j 8``
+on that commit passed logic (121 of 121 items), liberty (107 of 107) and
+rebuilt (71 of 71), and 178 of the 184 items of arcs. The six items that
+failed stand on ``signoff/pending``. On the commit that added the
 characteriser the arcs check had found the tables of inv_1 within 1% of its
 own ngspice runs, for instance 70.78 ps against 70.88 ps for the fall delay
 at 0.2 ns and 2 fF at tt_025C_3v30, and 28.23 fJ against 28.21 fJ for its
 energy.
 
-The two items that did not pass are the rise delay and the rise transition
+Two of those six items are the rise delay and the rise transition
 of schmitt_buf_1 at an input transition of 600 ns into 0.5 fF at
 tt_025C_3v30. The arcs check simulates that point with a largest step of
 100 ns, ``reltol`` 1e-3 and the gear method, and its figure moves with that
 step. In the clean-clone run of commit 32bac0e it gave 55.11 ns and
 5361 ps. The same deck of the check, run again with only the largest step
 changed, gave 125.3 ns and 319 ps at 10 ns and 137.9 ns and 95.6 ps at
-10 ps, and the table holds 137.9 ns and 99.1 ps. Both items
+10 ps, and the table of that commit held 137.9 ns and 99.1 ps. Both items
 stand on ``signoff/pending`` with a reason that starts with ``tool:``, and
 ``tests/test_schmitt_figures.py`` holds that table point to a run of its own
 with a 10 ps step within 5% in its place.
 
-The three figures that the project checks by a second calculation are those
-of ``tests/test_inv_figures.py``, which extracts inv_1 from its committed
-layout and characterises it at tt_025C_3v30. A run of ``pytest -s`` on that
-file, on the work tree that became commit ec1a843, with inv_1 at 4 sites
-and L = 0.98 um, printed the figures below.
+The figures that the project checks by a second calculation are those of
+``tests/test_inv_figures.py``, which extracts inv_1 from its committed
+layout and characterises it at tt_025C_3v30. It also holds two entries of
+the committed table of inv_1's fall at ss_125C_3v00 to a separate transient
+deck, within the 5% or 2 ps of signoff's arcs check. A run of ``pytest -s``
+on that file, on commit 3932a9c, printed the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +292,14 @@ and L = 0.98 um, printed the figures below.
      - 694.2
      - 694.2, separate transient deck
      - 2%
+   * - Fall delay at ss_125C_3v00, 10 ns and 0.5 fF (ps)
+     - 223.0, committed table
+     - 222.9, separate transient deck
+     - 5% or 2 ps
+   * - Fall delay at ss_125C_3v00, 600 ns and 0.1 pF (ns)
+     - 4.562, committed table
+     - 4.562, separate transient deck
+     - 5% or 2 ps
 
 The lone decks load the models through ``.lib``, apart from the
 characteriser's expansion. The hand figure for A takes the gate area of both
@@ -379,16 +401,16 @@ states draw the most at both corners.
      - ss_125C_3v00 (pW)
    * - ``S_N & R_N & Q & !Q_N``
      - 2.051
-     - 259.9
+     - 260.3
    * - ``S_N & R_N & !Q & Q_N``
      - 2.051
-     - 259.9
+     - 260.3
    * - ``!S_N & R_N & Q & !Q_N``
      - 1.607
-     - 194.2
+     - 194.5
    * - ``S_N & !R_N & !Q & Q_N``
      - 1.608
-     - 194.2
+     - 194.5
 
 Arcs
 ~~~~
@@ -517,7 +539,7 @@ and 10 us into 0.5 fF, S_N to Q gave the same energy within 0.02% with a
      - ss_125C_3v00 (fJ)
    * - S_N to Q, ``rise_power``
      - 258.6
-     - 217.1
+     - 217.2
    * - S_N to Q_N, ``fall_power``
      - 258.0
      - 215.6
@@ -526,7 +548,7 @@ and 10 us into 0.5 fF, S_N to Q gave the same energy within 0.02% with a
      - 215.9
    * - R_N to Q_N, ``rise_power``
      - 258.7
-     - 217.3
+     - 217.4
    * - S_N, ``rise_power``
      - -61.60
      - -50.79
@@ -673,15 +695,16 @@ step changed, gives the following figures.
      - 152.6 ns, 764 ps
      - 152.8 ns, 763 ps
    * - S_N to Q, ss_125C_3v00, 5 fF
-     - 148.5 ns, 626.2 ps
+     - 148.5 ns, 626.6 ps
      - 131.4 ns, 2617 ps
      - 148.4 ns, 629 ps
      - 148.6 ns, 630 ps
 
 The check printed 108.3 ns and 2300 ps for the first point and 62.08 ns and
 2460 ps for the second. ``tests/test_latch_characterise.py`` holds both
-table points to a run of their own with a 50 ps step within 5%, which gave
-152.76 ns and 763.9 ps, and 148.49 ns and 623.6 ps.
+table points to a run of their own with a 50 ps step within 5%. In a run of
+``pytest -s`` on commit 3932a9c it gave 152.76 ns and 763.9 ps, and
+148.49 ns and 623.8 ps.
 
 The tests of ``tests/test_latch_characterise.py`` extract the latch from its
 committed layout. A run of ``pytest -s`` on that file on commit 3b56509,
@@ -739,14 +762,11 @@ Verilog models and the text of the other cells are the same as those of
 tt_025C_3v30, where the step of the run leaves a few percent, as the section
 Energy says.
 
-``signoff run signoff/hush.toml --only liberty,arcs -j 3 --out build/signoff_F``
-passed liberty (74 of 74 items). Arcs passed 96 of 102 items and failed the
-same six as the run in the section Results of the latch, which are the four
-items of the latch at 600 ns and the two of schmitt_buf_1 on
-``signoff/pending``. The arcs check now makes an energy item for S_N and for
-R_N at each corner from a cycle of the input that moves no output, and it
-passed all four. At an input transition of 0.02 ns into 0.5 fF it compared
-the sum of ``rise_power`` and ``fall_power`` with its own ngspice run.
+The arcs check makes an energy item for S_N and for R_N at each corner from
+a cycle of the input that moves no output. At an input transition of
+0.02 ns into 0.5 fF it compares the sum of ``rise_power`` and
+``fall_power`` with its own ngspice run. In ``signoff run`` on commit
+3932a9c it passed all four items with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -755,11 +775,11 @@ the sum of ``rise_power`` and ``fall_power`` with its own ngspice run.
      - tt_025C_3v30, table and ngspice (fJ)
      - ss_125C_3v00, table and ngspice (fJ)
    * - S_N
-     - 7.613, 4.329
-     - 6.012, 3.889
+     - 7.613, 3.536
+     - 6.012, 3.880
    * - R_N
-     - 7.650, 4.326
-     - 5.865, 3.895
+     - 7.695, 3.577
+     - 5.987, 3.826
 
 The tables read more than the check's cycle because the rise of each entry
 follows a set or a reset, and a rise after a fall that moved nothing gives
@@ -863,14 +883,16 @@ The arcs check runs that ramp of 4.17 us with a largest step of about
 420 ns, and an output edge of one or two nanoseconds falls between its
 points. Its own deck, run again alone with only that step changed, moves
 from 224.0 ns at the check's step to 589.3 ns at 10 ns and 590.9 ns at
-0.1 ns for the delay at tt_025C_3v30, where the table holds 590.8 ns. The
-other items behave alike, and each stands on ``signoff/pending`` as a
-'tool:' row with the figures of that run. ``tests/test_nand_inv2_figures.py``
+0.1 ns for the delay at tt_025C_3v30, where the table of that commit held
+590.8 ns. The
+other items behaved alike. Of the six, the delay and transition of the
+rise at ss_125C_3v00 still fail, and they stand on ``signoff/pending`` as
+'tool:' rows. ``tests/test_nand_inv2_figures.py``
 holds the three table points to a deck of its own with a largest step of
 0.1 ns within 5%, and they agreed within 1% (``doc/benches.rst``). The
 characteriser's own step at this ramp is 0.83 ns, and its trtol of 0.1
-resolves the output edge: at 10 us and 2 fF at ss_125C_3v00 the table's fall
-transition of 1.170 ns lies 0.6% from the 1.162 ns of a probe with a
-0.1 ns step, run with the deck of that test at this point and not
+resolved the output edge: at 10 us and 2 fF at ss_125C_3v00 the fall
+transition of 1.170 ns in the table of that commit lay 0.6% from the
+1.162 ns of a probe with a 0.1 ns step, run with the deck of that test at this point and not
 committed.
 

@@ -375,6 +375,13 @@ Findings
        called feasible.
      - Part 13, runs in CI (``tests/test_loop.py``). ``make sweep`` ran once
        outside CI (``doc/loop.rst``).
+   * -
+     - The characteriser ran ngspice in its plain mode, so inv_1's fall at
+       ss_125C_3v00 missed 5% or 2 ps.
+     - High
+     - It runs with ``ngbehavior=hsa``, as ``signoff`` does.
+     - ``test_slow_corner_fall_agrees_in_the_mode_of_signoff``
+     - Part 2, runs in CI.
 
 Failing cases
 -------------

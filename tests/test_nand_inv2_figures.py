@@ -174,9 +174,8 @@ def fine_step(folder: Path, netlist: Path, corner: tuple, slew_ns: float, load_p
 
 
 # Signoff's arcs check runs these points with a largest step of about 420 ns,
-# and the two at ss_125C_3v00 are on signoff/pending, so runs with a 0.1 ns
-# step stand in here. The point at tt_025C_3v30 was pending too, until the
-# sizes of the ten-corner sweep made the check's step good enough for it.
+# and its figure moves with that step, so runs with a 0.1 ns step stand in
+# here. The rise at ss_125C_3v00 is on signoff/pending.
 @pytest.mark.parametrize("corner, load_pf, input_rises", [
     ("tt_025C_3v30", 0.1, True),
     ("ss_125C_3v00", 0.002, True),
