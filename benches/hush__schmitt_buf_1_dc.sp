@@ -10,9 +10,10 @@ Bpct pct 0 v=100*v(share)
 Bhalf half 0 v=v(x)/v(vpwr)
 
 .control
-* The thresholds come from a ramp of 20 us each way, which the output follows
-* as a DC sweep would. A DC sweep of this bistable cell left the stable branch
-* in ngspice's HSPICE compatibility mode, in which signoff runs the bench.
+* The thresholds come from a ramp of 20 us each way. Near each threshold the
+* output lags the ramp, so each threshold reads a little past its DC level. A
+* DC sweep of this bistable cell left the stable branch in ngspice's HSPICE
+* compatibility mode, in which signoff runs the bench.
 tran 2n 42u
 meas tran a_vth_rise_pct find v(pct) when v(half)=0.5 rise=1
 meas tran a_vth_fall_pct find v(pct) when v(half)=0.5 fall=1

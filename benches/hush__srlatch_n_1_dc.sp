@@ -113,9 +113,10 @@ compose idd_states values $q_high_pa $q_low_pa $&idd_s_n_low_pa $&idd_r_n_low_pa
 let idd_max_pa = vecmax(idd_states)
 print idd_max_pa
 
-* The thresholds come from a ramp of 20 us each way, which the outputs follow
-* as a DC sweep would. A DC sweep of a Schmitt cell left the stable branch in
-* ngspice's HSPICE compatibility mode, in which signoff runs the bench.
+* The thresholds come from a ramp of 20 us each way. Near each threshold the
+* outputs lag the ramp, so each threshold reads a little past its DC level. A
+* DC sweep of a Schmitt cell left the stable branch in ngspice's HSPICE
+* compatibility mode, in which signoff runs the bench.
 tran 2n 42u
 meas tran s_n_vth_rise_pct find v(pct) when v(set_half)=0.5 rise=1
 meas tran s_n_vth_fall_pct find v(pct) when v(set_half)=0.5 fall=1

@@ -64,10 +64,9 @@ DC bench
 A is driven by a voltage-controlled source whose control runs from 0 to 1,
 so that the control reads directly as a share of the supply. A ramp of 20 us
 takes A from VGND to VPWR, and after 2 us a second ramp of 20 us takes it
-back. The output follows the input as it would in a DC sweep: at this rate A
-moves by less than 0.2 mV in a nanosecond, while the cell switches in under a
-nanosecond. ``meas`` finds the level of A where the output crosses half the
-supply, once on each ramp.
+back. Near each threshold the output lags the input, so each threshold reads
+a little past its DC level and the hysteresis a little high. ``meas`` finds
+the level of A where the output crosses half the supply, once on each ramp.
 
 The thresholds are not taken from DC sweeps, because ``signoff`` runs ngspice
 in its HSPICE compatibility mode (``ngbehavior`` hs and a), and in that mode a

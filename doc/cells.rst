@@ -393,7 +393,8 @@ views of both cells and of schmitt_inv_2 in ``cdl/``, ``mag/``, ``lef/``,
 ``lib/`` and ``verilog/`` were rebuilt. Their datasheets were rebuilt at
 commit 292a2bb. The loop keeps no margin from the rows, so the chosen points
 lie near the edges of the specification, most closely in hysteresis at
-ff_125C_5v50 (see Specification figures below).
+ff_125C_5v50, where schmitt_buf_1 fails the floor when A moves more slowly
+than in the DC bench (see Specification figures below).
 
 The sizes before this sweep are those of commit f2625c3, in the table below.
 They were the loop's choices, g00043 and g00203, from its first sweeps, which
@@ -1007,6 +1008,9 @@ width, and the widths of the LEF files (see Size above) meet the caps of
      - 6.460, 0.1954
      - 6.372, 0.1482
 
+The hysteresis of schmitt_buf_1 at ff_125C_5v50 fails the floor of 20% when
+A moves more slowly than on the DC bench's ramps.
+
 The supply current grows by more than three orders of magnitude from
 fs_n40C_3v30 to ff_125C_5v50, where it is largest, and there schmitt_buf_1
 draws 439.1 pA in its worse state, 4.4% of the 10 nA row. At 125 C the
@@ -1027,7 +1031,8 @@ The slowest delay into 50 fF of each cell is at ss_125C_3v00, 2.850 ns for
 the rising Y of schmitt_inv_1 against the 5.0 ns row and 1.935 ns for the
 falling X of schmitt_buf_1 against the 2.0 ns row. The hysteresis is least
 at ff_125C_5v50, 20.39% of VDD for schmitt_inv_1 and 20.10% for
-schmitt_buf_1, just over the floor of 20%.
+schmitt_buf_1, on the DC bench's 20 us ramps, and on a slower ramp
+schmitt_buf_1 fails the floor of 20% there.
 
 The table below sets the figures of the chosen sizes beside those of the
 sizes of commit f2625c3. The figures before are those of the run of
@@ -1108,8 +1113,9 @@ less in its worse state at tt_025C_3v30 and 44% less at ff_125C_3v60 than
 the sizes of f2625c3, for 5.3% more delay at ss_125C_3v00. The redrawn stick
 left about 0.5 um more of its 11 sites to the gate columns, and the sweep
 spent it on the columns of the off devices. Its hysteresis at ff_125C_5v50
-is 20.10% of VDD, on the floor, because the loop minimises the leakage up to
-the edges of the specification.
+reads 20.10% of VDD on the bench's ramps and fails the floor on a slower
+ramp, because the loop minimises the leakage up to the edges of the
+specification.
 
 The figures of schmitt_inv_2 below come from the same run on commit 379be18,
 and every bounded figure lies within its row, the project's own delay row of

@@ -382,6 +382,13 @@ Findings
      - It runs with ``ngbehavior=hsa``, as ``signoff`` does.
      - ``test_slow_corner_fall_agrees_in_the_mode_of_signoff``
      - Part 2, runs in CI.
+   * -
+     - The DC benches' 20 us ramps read the hysteresis high, and
+       schmitt_buf_1 fails the floor at ff_125C_5v50 on a slower ramp.
+     - Medium
+     - The documents say so. The 5.0 V option is not built.
+     - None yet.
+     - Part 13, listed under ``brief:release:5v0_option``.
 
 Failing cases
 -------------

@@ -631,8 +631,9 @@ ss_125C_3v00 (1.935 ns against 1.837 ns), within the 2.0 ns row. The redrawn
 stick gives the three columns that hold the off devices 0.75, 0.6 and
 0.8 um, where the first stick left them 0.55, 0.65 and 0.62 um within the
 same 11 sites, and the output inverter takes the full widths of the bands
-to keep the delay within its row. Its hysteresis at ff_125C_5v50 is 20.10%
-of VDD, on the floor, because the loop keeps no margin from the rows.
+to keep the delay within its row. Its hysteresis at ff_125C_5v50 reads
+20.10% of VDD on the bench's ramps and fails the floor on a slower ramp,
+because the loop keeps no margin from the rows.
 
 schmitt_inv_1's chosen point widens M6 from 0.63 to 0.84 um and keeps every
 other size of g00203. It draws 7.3% more at tt_025C_3v30 (0.1917 pA against
