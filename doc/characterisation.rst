@@ -225,10 +225,8 @@ items of srlatch_n_1 at an input transition of 600 ns passed there. S_N to
 Q_N into 15 fF at tt_025C_3v30 gave 152.6 ns and 764.1 ps against the
 table's 152.8 ns and 765.5 ps, and S_N to Q into 5 fF at ss_125C_3v00 gave
 148.4 ns against 148.5 ns in its slowest side state. The coarse steps
-gave other figures in the run on commit 3932a9c, where S_N to Q at
-ss_125C_3v00 failed again and the fall of schmitt_inv_2 at ss_125C_3v00
-passed. ``signoff/pending`` lists the items that fail in that run, each
-with the figures of its deck run again at finer steps.
+gave other figures in the run on commit 3932a9c, which the section Results
+gives.
 
 Results
 -------
@@ -878,21 +876,19 @@ states. buf_2 and schmitt_inv_2 have one arc each and two leakage states.
 and 166 of the 178 items of arcs. Besides the six items already on
 ``signoff/pending``, six items of schmitt_inv_2 failed, all at an input
 transition of 2500 ns: the fall delay and transition into 100 fF at
-tt_025C_3v30, and both delays and transitions into 2 fF at ss_125C_3v00.
-The arcs check runs that ramp of 4.17 us with a largest step of about
-420 ns, and an output edge of one or two nanoseconds falls between its
-points. Its own deck, run again alone with only that step changed, moves
-from 224.0 ns at the check's step to 589.3 ns at 10 ns and 590.9 ns at
-0.1 ns for the delay at tt_025C_3v30, where the table of that commit held
-590.8 ns. The
-other items behaved alike. Of the six, the delay and transition of the
-rise at ss_125C_3v00 still fail, and they stand on ``signoff/pending`` as
-'tool:' rows. ``tests/test_nand_inv2_figures.py``
-holds the three table points to a deck of its own with a largest step of
-0.1 ns within 5%, and they agreed within 1% (``doc/benches.rst``). The
-characteriser's own step at this ramp is 0.83 ns, and its trtol of 0.1
-resolved the output edge: at 10 us and 2 fF at ss_125C_3v00 the fall
-transition of 1.170 ns in the table of that commit lay 0.6% from the
-1.162 ns of a probe with a 0.1 ns step, run with the deck of that test at this point and not
-committed.
+tt_025C_3v30, and both delays and transitions into 2 fF at ss_125C_3v00. The
+arcs check runs that ramp of 4.17 us with a largest step of about 420 ns,
+and an output edge of one or two nanoseconds falls between its points. Its
+own deck, run again alone with only that step changed, moves from 224.0 ns
+at the check's step to 589.3 ns at 10 ns and 590.9 ns at 0.1 ns for the
+delay at tt_025C_3v30, where the table of that commit held 590.8 ns. The
+other items behaved alike. Of the six, the delay and transition of the rise
+at ss_125C_3v00 still fail, and they stand on ``signoff/pending`` as 'tool:'
+rows. ``tests/test_nand_inv2_figures.py`` holds the three table points to a
+deck of its own with a largest step of 0.1 ns within 5%, and they agreed
+within 1% (``doc/benches.rst``). The characteriser's own step at this ramp
+is 0.83 ns, and its trtol of 0.1 resolved the output edge: at 10 us and 2 fF
+at ss_125C_3v00 the fall transition of 1.170 ns in the table of that commit
+lay 0.6% from the 1.162 ns of a probe with a 0.1 ns step, run with the deck
+of that test at this point and not committed.
 

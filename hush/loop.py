@@ -29,8 +29,9 @@ SETTING_KEYS = {"ranked_gmin": float, "bench_gmin": float}
 PLAN_KEYS = ("objective_corner", "delay_corner", "threshold_ramp_s", "screening_corners", "report_corners")
 CORNER_KEYS = ("name", "process", "vdd", "temp")
 TOOLS = ("ngspice", "magic", "netgen", "signoff")
-# In ngspice's own mode the falling threshold of schmitt_buf_1 at ss_125C_3v00
-# read 0.02% of VDD below its bench's.
+# The loop runs in the mode of signoff's benches. In ngspice's own mode the
+# falling threshold of schmitt_buf_1 at ss_125C_3v00 read 0.02% of VDD below
+# its bench's.
 BEHAVIOUR = spice.KIT_BEHAVIOUR
 
 # The loop's figures at one corner, in the order of the CSV. Leakage is the
